@@ -1,0 +1,36 @@
+# Build, tests and the main job. The stand-ins and the lock are never remade here.
+BUILD := build/cmake
+WIRCO := $(BUILD)/bin/wirco
+JOBS ?= 2
+CELLS := sky130_fd_sc_hd__nand2_4 sky130_fd_sc_hd__inv_4
+EXTRACTED := $(patsubst %,build/extracted/%.spice,$(CELLS))
+
+.PHONY: all wirco test sweep surface extract signoff clean
+
+all: wirco
+
+$(BUILD)/Makefile: CMakeLists.txt
+	cmake -S . -B $(BUILD) -DCMAKE_BUILD_TYPE=RelWithDebInfo
+
+wirco: $(BUILD)/Makefile
+	cmake --build $(BUILD) -j $(JOBS)
+
+extract: $(EXTRACTED)
+
+$(EXTRACTED):
+	signoff extract signoff/wirco.toml $(CELLS)
+
+test: wirco extract
+	cd $(BUILD) && ctest --output-on-failure -j $(JOBS)
+
+sweep: wirco extract
+	$(WIRCO) sweep
+
+surface: wirco extract
+	$(WIRCO) surface
+
+signoff: sweep
+	signoff run signoff/wirco.toml
+
+clean:
+	rm -rf $(BUILD) build/wirco

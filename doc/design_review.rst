@@ -1,0 +1,138 @@
+Design review
+=============
+
+The plan was reviewed once before design work started (findings D1 to D15), and a second reading of the plan
+and the specification later gave two more cases (S1 and S2). Every finding below was accepted. The table gives
+the failing case in short, the change that answers it and what now covers it. Where the part is not built,
+the row says so and names the pending row that stands for it.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - The kit's plain cell SPICE has no layout parasitics, while its Liberty was characterised with them. OpenSTA
+       put type I's ring path 13% above ngspice.
+     - serious
+     - Every ngspice run uses nand2_4 and inv_4 as extracted by ``signoff extract``. The netlist writer copies
+       them into every oscillator netlist, so signoff's benches run the same cells.
+     - ``Oscillator.NetlistHoldsSubcircuitThenCells``. The OpenSTA comparison is not built yet
+       (``unbuilt:opensta-ring-path``).
+   * - D2
+     - A reader that counts EDGECAPACITANCE once puts met1 C 48% low, and every other row still passes.
+     - serious
+     - The reader is held to OpenROAD for every routing layer within 0.1%, and to hand values for met1.
+     - ``TechOpenroad.KitTechLefMatchesOpenroad`` and ``TechLef.KitMet1MatchesHandValues``. OpenROAD prints only three
+       digits, so ``sta/layer_rc_lef.tcl`` reads the same values at full precision.
+   * - D3
+     - No check loads the layer-RC file into OpenROAD, so a unit error in it passes.
+     - serious
+     - The written file is sourced in OpenROAD after the tt Liberty and compared with the LEF.
+     - not built yet (``unbuilt:layer-rc-writer``, ``unbuilt:layer-rc-openroad``)
+   * - D4
+     - An alter inside a subcircuit by its local name prints an error and returns 0, so every corner runs at
+       nominal.
+     - serious
+     - Alter by flattened name (``r.xosc.rwire1_2``), read every value back before the run, and fail on any
+       ngspice line that starts with "Error" or says "no such".
+     - ``EngineAlter.MisspeltElementFailsTheRun`` and ``EngineAlter.CmaxByAlterEqualsAFreshDeck`` (the altered
+       run at Cmax against a fresh deck with no alter, within 0.01%).
+   * - D5
+     - libngspice runs two OpenMP threads, and two workers on two cores ran 60 times slower.
+     - serious
+     - Every session sends ``set num_threads=1`` before the deck, and the setting is part of the cache key.
+     - ``EngineThreads.OneThreadAfterTheFirstTransient``
+   * - D6
+     - The R axis at the outside point carries about 1.5% of deterministic error and 1% of noise, so a fixed
+       seed list misses a 3% bound by chance.
+     - serious
+     - An oscillator study measures bias and sigma on the project's runs before the recovery rows are locked.
+     - not built yet (``unbuilt:oscillator-study``)
+   * - D7
+     - An absolute 3% bound on the scale factor lets R = 0.625 pass at a hidden 0.60.
+     - moderate
+     - The recovery rows bound the relative error on each axis.
+     - not built yet (``unbuilt:recovery``)
+   * - D8
+     - With C 1000 times too large, a stop time set from the nominal period ends before one cycle, and the run
+       fails instead of the recovery row.
+     - moderate
+     - The estimate is the Elmore delay of the deck's own element values, and a run goes on until its cycles
+       converge, up to a cycle count.
+     - ``Oscillator.EstimateMatchesTheClosedFormElmoreDelay`` and ``EngineCache.FailedRunIsNotCached``. The
+       planted fault is not built yet (``unbuilt:fault-wire-cap-1000``).
+   * - D9
+     - A ``_ns`` header with values in ps passes every format rule, and models scaled by 5 are written.
+     - moderate
+     - The calibration writes its result with flags and refuses to write models when one is raised.
+     - not built yet (``unbuilt:measured-csv``, ``unbuilt:projection``)
+   * - D10
+     - A SPEF written around the ring names the last net n4, while the cut Verilog has ``ring_in``.
+     - moderate
+     - The SPEF is written against the cut netlist, with the last wire as ``ring_out``.
+     - not built yet (``unbuilt:spef-writer``)
+   * - D11
+     - ``set_layer_rc`` holds one value per layer, so type III played back from the file runs a 0.14 um wire.
+     - moderate
+     - Type III is played back from the reader's 0.28 um values.
+     - not built yet (``unbuilt:direct-runs``)
+   * - D12
+     - One batch ``.tran`` step for all eight stand-in oscillators puts type I 4.8% off.
+     - moderate
+     - One ``tran`` per oscillator with the engine's step rule. The engine's step is printed with every run.
+     - not built yet (``unbuilt:standin-outside``, ``unbuilt:standin-inside``)
+   * - D13
+     - The crossing-number test puts Cmin inside and Cmax outside the corners' own quadrilateral.
+     - moderate
+     - A three-way hull verdict with tests at every vertex and edge.
+     - not built yet (``unbuilt:findings-report``)
+   * - D14
+     - ``--scribe C,R`` reads the paper's (R, C) pair the wrong way round.
+     - moderate
+     - Named options ``--scribe-c`` and ``--scribe-r``, echoed with units.
+     - not built yet (``unbuilt:scribe-line``)
+   * - D15
+     - A build target that regenerates the stand-ins hides a fault planted in the deck builder.
+     - moderate
+     - No build target regenerates the stand-ins.
+     - The Makefile has no stand-in target. The stand-ins are not made yet.
+
+Second review
+-------------
+
+Both cases were run with plain batch ngspice and OpenSTA outside the engine (``doc/probes``, with the commands
+and tables there). Both held.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - A straight line of period error against wire length over types I, II and IV gives the wrong sign for a
+       3 mm wire. At nominal against the outside point the errors are -5.77%, -9.14% and -2.03%, the
+       least-squares slope is +1.67% per mm (+5.0% at 3 mm), and type IV, itself a 3 mm wire, is 2.03% fast.
+       The sign is wrong at nominal, Cmin, RCmax and RCmin.
+     - moderate
+     - Report type IV's own signed error as the 3 mm margin, give slopes only between neighbouring lengths, and
+       state which sign is optimistic.
+     - not built yet. The rule stands in ``unbuilt:long-wire-margin``.
+   * - S2
+     - A SPEF writer that used minimum-width values for type III doubles R and lowers C by 4%, and OpenSTA's ring
+       path moves by only +0.34% (1407.6 ps against 1412.4 ps), well inside the 10% STA bound.
+     - moderate
+     - Compare every SPEF net's total R and C with length times the LEF value at that wire's width times
+       (R_si, C_si), within 0.1%.
+     - not built yet. The rule stands in ``unbuilt:spef-writer``.

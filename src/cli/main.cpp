@@ -1,0 +1,63 @@
+#include <cstdlib>
+
+#include <CLI/CLI.hpp>
+#include <fmt/format.h>
+
+#include "calib/periods.h"
+#include "cli/project.h"
+#include "common/error.h"
+
+int main(int argc, char** argv)
+{
+    using namespace wirco;
+
+    CLI::App app{"Interconnect corner calibration from ring-oscillator periods"};
+    app.require_subcommand(1);
+
+    cli::Paths paths;
+    std::string types = "I,II";
+    app.add_option("--root", paths.root, "project root")->check(CLI::ExistingDirectory);
+    app.add_option("--lef", paths.lef, "tech LEF (default: the kit's nominal one)")->check(CLI::ExistingFile);
+    app.add_option("--models", paths.models, "device models (default: the kit's combined sky130.lib.spice)")
+        ->check(CLI::ExistingFile);
+    app.add_option("--corners", paths.corners, "corner spec");
+
+    auto* netlists = app.add_subcommand("netlists", "write the oscillator netlists with their stage wires");
+    netlists->add_option("--types", types, "oscillator types, comma separated");
+    auto* sweep = app.add_subcommand("sweep", "simulate the types at every corner and fit their surfaces");
+    sweep->add_option("--types", types, "oscillator types, comma separated");
+    auto* surface = app.add_subcommand("surface", "compare the surfaces with direct runs at unseen points");
+    surface->add_option("--types", types, "oscillator types, comma separated");
+
+    auto* period = app.add_subcommand("period-check", "compare the engine's nominal period with a deck's .meas");
+    std::string period_type;
+    std::string log;
+    period->add_option("--type", period_type, "oscillator type")->required();
+    period->add_option("--log", log, "the deck's run log (default: $SIGNOFF_DIR/run.log)");
+
+    CLI11_PARSE(app, argc, argv);
+
+    try {
+        paths.fill_defaults();
+        if (*netlists)
+            return cli::run_netlists(paths, cli::parse_types(types));
+        if (*sweep)
+            return cli::run_sweep(paths, cli::parse_types(types));
+        if (*surface)
+            return cli::run_surface(paths, cli::parse_types(types));
+        if (*period) {
+            const auto type = cli::parse_types(period_type);
+            if (log.empty()) {
+                const char* folder = std::getenv("SIGNOFF_DIR");
+                if (folder == nullptr)
+                    fail("period-check needs --log or SIGNOFF_DIR");
+                log = std::string(folder) + "/run.log";
+            }
+            return cli::run_period_check(paths, type.front(), log);
+        }
+    } catch (const std::exception& error) {
+        fmt::print(stderr, "wirco: {}\n", error.what());
+        return 1;
+    }
+    return 1;
+}

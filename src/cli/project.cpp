@@ -1,0 +1,127 @@
+#include "cli/project.h"
+
+#include <algorithm>
+#include <cstdlib>
+#include <fstream>
+#include <sstream>
+
+#include <fmt/format.h>
+
+#include "calib/periods.h"
+#include "common/error.h"
+
+namespace wirco::cli {
+
+namespace {
+
+std::filesystem::path kit_path(const char* relative)
+{
+    const char* root = std::getenv("PDK_ROOT");
+    if (root == nullptr || *root == '\0')
+        fail("PDK_ROOT is not set, so the kit's {} cannot be found", relative);
+    return std::filesystem::path(root) / relative;
+}
+
+std::string read_file(const std::filesystem::path& path)
+{
+    std::ifstream stream(path);
+    if (!stream)
+        return {};
+    std::stringstream buffer;
+    buffer << stream.rdbuf();
+    return buffer.str();
+}
+
+}  // namespace
+
+std::filesystem::path Paths::netlist(int type) const
+{
+    return out() / "netlists" / fmt::format("rosc_type{}.sp", type);
+}
+
+std::filesystem::path Paths::case_netlist(int type) const
+{
+    return root / "tests/cases" / fmt::format("rosc_type{}.sp", type);
+}
+
+void Paths::fill_defaults()
+{
+    if (lef.empty())
+        lef = kit_path("sky130A/libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef");
+    if (models.empty())
+        models = kit_path("sky130A/libs.tech/combined/sky130.lib.spice");
+    if (corners.is_relative())
+        corners = root / corners;
+}
+
+std::vector<int> parse_types(const std::string& list)
+{
+    std::vector<int> types;
+    std::stringstream stream(list);
+    for (std::string item; std::getline(stream, item, ',');) {
+        const auto type = calib::parse_type_numeral(item);
+        if (!type)
+            fail("'{}' is not an oscillator type (I to IV)", item);
+        if (std::find(built_types.begin(), built_types.end(), *type) == built_types.end())
+            fail("oscillator type {} is not built yet", item);
+        if (std::find(types.begin(), types.end(), *type) != types.end())
+            fail("oscillator type {} is named twice", item);
+        types.push_back(*type);
+    }
+    if (types.empty())
+        fail("no oscillator type is named");
+    return types;
+}
+
+// PROJECT
+
+Project::Project(Paths paths, const std::vector<int>& types)
+    : paths_(std::move(paths)), types_(types), lef_(tech::TechLef::read(paths_.lef))
+{
+    const auto extracted = paths_.root / "build/extracted";
+    library_ = spice::CellLibrary::read({extracted / "sky130_fd_sc_hd__nand2_4.spice",
+                                         extracted / "sky130_fd_sc_hd__inv_4.spice"});
+    stage_models_ = spice::StageModels::read(paths_.root / "decks/stage_estimate.toml");
+
+    std::filesystem::create_directories(paths_.out() / "netlists");
+    for (int type : types_) {
+        oscillators_.push_back(spice::Oscillator::read(paths_.case_netlist(type), lef_));
+        const std::string text = oscillators_.back().netlist(library_);
+        const auto path = paths_.netlist(type);
+        if (read_file(path) != text) {
+            std::ofstream stream(path);
+            stream << text;
+            if (!stream)
+                fail("cannot write {}", path.string());
+        }
+    }
+}
+
+const spice::Oscillator& Project::oscillator(int type) const
+{
+    const auto at = std::find(types_.begin(), types_.end(), type);
+    if (at == types_.end())
+        fail("oscillator type {} is not loaded", calib::type_numeral(type));
+    return oscillators_[static_cast<std::size_t>(at - types_.begin())];
+}
+
+spice::Engine& Project::engine()
+{
+    if (!engine_) {
+        spice::EngineSettings settings;
+        settings.deck_template = paths_.root / "decks/engine.sp";
+        settings.models = paths_.models;
+        settings.run_folder = paths_.out() / "runs/0";
+        settings.cache_folder = paths_.out() / "cache";
+        engine_ = std::make_unique<spice::Engine>(settings, library_, stage_models_);
+    }
+    return *engine_;
+}
+
+spice::Engine& Project::select(int type)
+{
+    engine().select(oscillator(type), paths_.netlist(type));
+    return engine();
+}
+
+}  // namespace wirco::cli

@@ -1,0 +1,60 @@
+#pragma once
+
+#include <filesystem>
+#include <memory>
+#include <string>
+#include <vector>
+
+#include "calib/corners.h"
+#include "spice/engine.h"
+#include "spice/oscillator.h"
+#include "tech/lef.h"
+
+namespace wirco::cli {
+
+struct Paths {
+    std::filesystem::path root = ".";
+    std::filesystem::path lef;     // default: the kit's nominal tech LEF
+    std::filesystem::path models;  // default: the kit's combined sky130.lib.spice
+    std::filesystem::path corners = "corners/sky130hd_met1.toml";
+
+    std::filesystem::path out() const { return root / "build/wirco"; }
+    std::filesystem::path netlist(int type) const;
+    std::filesystem::path case_netlist(int type) const;
+    void fill_defaults();
+};
+
+// The types built so far. Each is a case netlist tests/cases/rosc_type<N>.sp.
+inline const std::vector<int> built_types{1, 2};
+
+std::vector<int> parse_types(const std::string& list);
+
+// Everything a command needs to run oscillators: the LEF, the netlists and the engine.
+class Project {
+public:
+    explicit Project(Paths paths, const std::vector<int>& types);
+
+    const Paths& paths() const { return paths_; }
+    const std::vector<int>& types() const { return types_; }
+    const tech::TechLef& lef() const { return lef_; }
+    const spice::Oscillator& oscillator(int type) const;
+    spice::Engine& engine();
+    spice::Engine& select(int type);
+
+private:
+    Paths paths_;
+    std::vector<int> types_;
+    tech::TechLef lef_;
+    spice::CellLibrary library_;
+    spice::StageModels stage_models_;
+    std::vector<spice::Oscillator> oscillators_;
+    std::unique_ptr<spice::Engine> engine_;
+};
+
+// SUBCOMMANDS
+int run_netlists(const Paths& paths, const std::vector<int>& types);
+int run_sweep(const Paths& paths, const std::vector<int>& types);
+int run_surface(const Paths& paths, const std::vector<int>& types);
+int run_period_check(const Paths& paths, int type, const std::filesystem::path& log);
+
+}  // namespace wirco::cli

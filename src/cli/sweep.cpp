@@ -1,0 +1,230 @@
+#include <chrono>
+#include <cmath>
+#include <cstdlib>
+#include <fstream>
+#include <map>
+#include <regex>
+#include <sstream>
+
+#include <fmt/format.h>
+
+#include "calib/fit.h"
+#include "calib/periods.h"
+#include "calib/points.h"
+#include "calib/units.h"
+#include "cli/project.h"
+#include "common/error.h"
+
+namespace wirco::cli {
+
+namespace {
+
+using Clock = std::chrono::steady_clock;
+
+struct Sweep {
+    std::vector<calib::CornerPeriod> rows;
+    std::map<int, spice::RunResult> nominal;
+    std::map<int, calib::SurfaceFit> fits;
+};
+
+std::string read_file(const std::filesystem::path& path)
+{
+    std::ifstream stream(path);
+    if (!stream)
+        fail("cannot read {}", path.string());
+    std::stringstream buffer;
+    buffer << stream.rdbuf();
+    return buffer.str();
+}
+
+void write_file(const std::filesystem::path& path, const std::string& text)
+{
+    std::filesystem::create_directories(path.parent_path());
+    std::ofstream stream(path);
+    stream << text;
+    if (!stream)
+        fail("cannot write {}", path.string());
+}
+
+std::string replace_all(std::string text, const std::string& from, const std::string& to)
+{
+    for (std::size_t at = text.find(from); at != std::string::npos; at = text.find(from, at + to.size()))
+        text.replace(at, from.size(), to);
+    return text;
+}
+
+void print_run(int type, const std::string& point, double c_scale, double r_scale, const spice::RunResult& run)
+{
+    fmt::print("type {:<3} {:<12} C {}  R {}  {:>11}  {:>2} cycles  spread {:>10}  step {:.3f} ps{}\n",
+               calib::type_numeral(type), point, calib::format_scale(c_scale), calib::format_scale(r_scale),
+               calib::format_ps(run.period_s * 1e12), run.cycles, calib::format_ppm(run.spread_ppm),
+               run.step_s * 1e12, run.cached ? "  (cached)" : "");
+}
+
+const calib::Corner& nominal_corner(const std::vector<calib::Corner>& corners)
+{
+    const calib::Corner* found = nullptr;
+    for (const auto& corner : corners)
+        if (corner.c_scale == 1.0 && corner.r_scale == 1.0) {
+            if (found != nullptr)
+                fail("the corner spec has two nominal corners");
+            found = &corner;
+        }
+    if (found == nullptr)
+        fail("the corner spec has no corner at (1, 1)");
+    return *found;
+}
+
+Sweep corner_sweep(Project& project)
+{
+    const auto corners = calib::read_corner_spec(project.paths().corners);
+    const calib::Corner& nominal = nominal_corner(corners);
+
+    Sweep sweep;
+    for (int type : project.types()) {
+        spice::Engine& engine = project.select(type);
+        for (const calib::Corner& corner : corners) {
+            const spice::RunResult run = engine.run(corner.r_scale, corner.c_scale);
+            print_run(type, corner.name, corner.c_scale, corner.r_scale, run);
+            sweep.rows.push_back({type, corner.name, corner.c_scale, corner.r_scale, run.period_s * 1e12, run.cycles,
+                                  run.spread_ppm});
+            if (&corner == &nominal)
+                sweep.nominal.emplace(type, run);
+        }
+    }
+
+    sweep.fits = calib::fit_corner_periods(sweep.rows, project.types());
+    return sweep;
+}
+
+// The second simulation repeats the engine's nominal run as a plain deck with the same step,
+// measuring the same rising crossings that the meter averaged.
+void write_period_bench(const Project& project, int type, const spice::RunResult& run)
+{
+    const auto& root = project.paths().root;
+    const int window = spice::EngineSettings{}.meter.window;
+    const int first = run.cycles - window + 1;
+    const int last = run.cycles + 1;
+    const double stop = run.period_s * (last + 2);
+
+    std::string text = read_file(root / "decks/period_bench.sp");
+    text = replace_all(text, "@CELL@", project.oscillator(type).name);
+    text = replace_all(text, "@STEP@", fmt::format("{:.6g}", run.step_s));
+    text = replace_all(text, "@STOP@", fmt::format("{:.6g}", stop));
+    text = replace_all(text, "@FIRST@", std::to_string(first));
+    text = replace_all(text, "@LAST@", std::to_string(last));
+    text = replace_all(text, "@PERIODS@", std::to_string(window));
+    write_file(project.paths().out() / "benches" / fmt::format("period_type{}.sp", type), text);
+}
+
+void print_fits(const std::map<int, calib::SurfaceFit>& fits)
+{
+    for (const auto& [type, fit] : fits) {
+        fmt::print("type {:<3} k1 {}  k2 {}  k3 {}  k4 {}  condition {:.1f}\n", calib::type_numeral(type),
+                   calib::format_ps(fit.k1_ps), calib::format_ps(fit.k2_ps), calib::format_ps(fit.k3_ps),
+                   calib::format_ps(fit.k4_ps), fit.condition_number);
+        for (const auto& residual : fit.residuals)
+            fmt::print("         {:<8} residual {} ({})\n", residual.name, calib::format_ps(residual.residual_ps),
+                       calib::format_pct(residual.residual_pct));
+    }
+}
+
+}  // namespace
+
+int run_netlists(const Paths& paths, const std::vector<int>& types)
+{
+    Project project(paths, types);
+    for (int type : types)
+        fmt::print("wrote {}\n", paths.netlist(type).string());
+    return 0;
+}
+
+int run_sweep(const Paths& paths, const std::vector<int>& types)
+{
+    const auto start = Clock::now();
+    Project project(paths, types);
+    const Sweep sweep = corner_sweep(project);
+    calib::write_corner_periods(paths.out() / "corner_periods.csv", sweep.rows);
+    calib::write_fit_report(sweep.fits, paths.out() / "fits.txt", paths.out() / "fits.json");
+    for (const auto& [type, run] : sweep.nominal)
+        write_period_bench(project, type, run);
+    print_fits(sweep.fits);
+    fmt::print("corner sweep of {} types in {:.1f} s, written to {}\n", types.size(),
+               std::chrono::duration<double>(Clock::now() - start).count(), paths.out().string());
+    return 0;
+}
+
+int run_surface(const Paths& paths, const std::vector<int>& types)
+{
+    Project project(paths, types);
+    const Sweep sweep = corner_sweep(project);
+
+    auto points = calib::read_scale_points(paths.root / "tests/cases/standin/hidden_points.toml");
+    for (const auto& point : calib::read_scale_points(paths.root / "corners/unseen_points.toml"))
+        points.push_back(point);
+
+    std::string table = "type,point,c_scale,r_scale,direct_ps,surface_ps,error_pct\n";
+    std::map<int, std::pair<double, std::string>> worst;
+    for (int type : types) {
+        spice::Engine& engine = project.select(type);
+        const calib::SurfaceFit& fit = sweep.fits.at(type);
+        for (const auto& point : points) {
+            const spice::RunResult run = engine.run(point.r_scale, point.c_scale);
+            print_run(type, point.name, point.c_scale, point.r_scale, run);
+            const double direct_ps = run.period_s * 1e12;
+            const double surface_ps = fit.period_ps(point.r_scale, point.c_scale);
+            const double error_pct = (surface_ps / direct_ps - 1) * 100;
+            table += fmt::format("{},{},{:.3f},{:.3f},{:.3f},{:.3f},{:.4f}\n", calib::type_numeral(type), point.name,
+                                 point.c_scale, point.r_scale, direct_ps, surface_ps, error_pct);
+            const auto found = worst.find(type);
+            if (found == worst.end() || std::abs(error_pct) > found->second.first)
+                worst[type] = {std::abs(error_pct), point.name};
+        }
+    }
+    write_file(paths.out() / "surface_check.csv", table);
+
+    for (const auto& [type, entry] : worst)
+        fmt::print("surface type {} worst at {}: {}\n", calib::type_numeral(type), entry.second,
+                   calib::format_pct(entry.first));
+    for (const auto& [type, entry] : worst)
+        fmt::print("unseen_type{}_pct = {:.4f}\n", type, entry.first);
+    return 0;
+}
+
+int run_period_check(const Paths& paths, int type, const std::filesystem::path& log)
+{
+    // Deck period from the bench's own .meas line
+    const std::regex line_pattern(R"(^\s*period_ps\s*=\s*([-+0-9.eE]+)\s*$)");
+    std::istringstream stream(read_file(log));
+    std::vector<double> deck_values;
+    for (std::string line; std::getline(stream, line);) {
+        std::smatch match;
+        if (std::regex_match(line, match, line_pattern))
+            deck_values.push_back(std::stod(match[1]));
+    }
+    if (deck_values.size() != 1)
+        fail("{}: expected one 'period_ps = number' line, found {}", log.string(), deck_values.size());
+    const double deck_ps = deck_values.front();
+    if (!(deck_ps > 0) || !std::isfinite(deck_ps))
+        fail("{}: the deck's period {} is not a positive number", log.string(), deck_ps);
+
+    // Engine period at the nominal corner
+    const auto corners = calib::read_corner_spec(paths.corners);
+    const calib::Corner& nominal = nominal_corner(corners);
+    const auto rows = calib::read_corner_periods(paths.out() / "corner_periods.csv");
+    const calib::CornerPeriod* engine = nullptr;
+    for (const auto& row : rows)
+        if (row.type == type && row.corner == nominal.name)
+            engine = &row;
+    if (engine == nullptr)
+        fail("{} has no nominal row for type {}", (paths.out() / "corner_periods.csv").string(),
+             calib::type_numeral(type));
+
+    const double error_pct = std::abs(engine->period_ps / deck_ps - 1) * 100;
+    fmt::print("engine_period_ps = {:.4f}\n", engine->period_ps);
+    fmt::print("deck_period_ps = {:.4f}\n", deck_ps);
+    fmt::print("engine_error_pct = {:.5f}\n", error_pct);
+    return 0;
+}
+
+}  // namespace wirco::cli

@@ -1,0 +1,188 @@
+#include "spice/engine.h"
+
+#include <cmath>
+#include <fstream>
+#include <sstream>
+
+#include <fmt/format.h>
+
+#include "common/error.h"
+#include "spice/includes.h"
+#include "spice/library.h"
+
+namespace wirco::spice {
+
+namespace {
+
+std::string read_text(const std::filesystem::path& path)
+{
+    std::ifstream stream(path);
+    if (!stream)
+        fail("cannot read {}", path.string());
+    std::stringstream buffer;
+    buffer << stream.rdbuf();
+    return buffer.str();
+}
+
+std::string replace_all(std::string text, const std::string& from, const std::string& to)
+{
+    for (std::size_t at = text.find(from); at != std::string::npos; at = text.find(from, at + to.size()))
+        text.replace(at, from.size(), to);
+    return text;
+}
+
+std::vector<std::string> lines_of(const std::string& text)
+{
+    std::vector<std::string> lines;
+    std::istringstream stream(text);
+    for (std::string line; std::getline(stream, line);)
+        lines.push_back(line);
+    return lines;
+}
+
+}  // namespace
+
+std::string meter_key(const MeterSettings& settings)
+{
+    return fmt::format("threshold_v={:.17g} startup_cycles={} window={} convergence_ppm={:.17g} cycle_limit={}",
+                       settings.threshold_v, settings.startup_cycles, settings.window, settings.convergence_ppm,
+                       settings.cycle_limit);
+}
+
+Engine::Engine(EngineSettings settings, CellLibrary library, StageModels models)
+    : settings_(std::move(settings)), library_(std::move(library)), models_(std::move(models)),
+      cache_(settings_.cache_folder)
+{
+    std::filesystem::create_directories(settings_.run_folder);
+}
+
+Engine::~Engine() = default;
+
+Session& Engine::session()
+{
+    if (!session_)
+        session_ = std::make_unique<Session>(settings_.run_folder / "run.log");
+    return *session_;
+}
+
+std::string Engine::deck_for(const Oscillator& oscillator, const std::filesystem::path& netlist) const
+{
+    std::string text = read_text(settings_.deck_template);
+    text = replace_all(text, "@CELL@", oscillator.name);
+    text = replace_all(text, "@MODELS@\n", library_section(settings_.models, settings_.section));
+    text = replace_all(text, "@NETLIST@", std::filesystem::absolute(netlist).string());
+    if (text.find('@') != std::string::npos)
+        fail("{}: a placeholder was left unfilled", settings_.deck_template.string());
+    return text;
+}
+
+void Engine::select(const Oscillator& oscillator, const std::filesystem::path& netlist)
+{
+    oscillator_ = &oscillator;
+    deck_text_ = deck_for(oscillator, netlist);
+    std::ofstream(settings_.run_folder / (oscillator.name + ".sp")) << deck_text_;
+
+    include_key_.clear();
+    for (const IncludedFile& file : included_files_in_text(deck_text_, settings_.run_folder))
+        include_key_ += file.path.string() + " " + file.sha256 + "\n";
+}
+
+TransientPlan Engine::plan(const std::vector<double>& element_values) const
+{
+    if (oscillator_ == nullptr)
+        fail("no oscillator is selected for the engine");
+    TransientPlan plan{};
+    plan.estimate_s = estimate_period_s(*oscillator_, library_, models_, element_values);
+    plan.step_s = plan.estimate_s / settings_.steps_per_period;
+    plan.stop_s = plan.estimate_s * settings_.stop_margin * (settings_.meter.cycle_limit + 2);
+    plan.arguments = fmt::format("{:.6g} {:.6g} 0 {:.6g}", plan.step_s, plan.stop_s, plan.step_s);
+    return plan;
+}
+
+std::vector<std::string> Engine::alter_commands(const std::vector<double>& values) const
+{
+    std::vector<std::string> commands;
+    for (std::size_t index = 0; index < values.size(); ++index)
+        commands.push_back(fmt::format("alter {} = {:.12g}", oscillator_->elements[index].flat_name(instance),
+                                       values[index]));
+    return commands;
+}
+
+CacheKey Engine::key_for(const std::vector<double>& element_values)
+{
+    const TransientPlan transient = plan(element_values);
+    std::string alters;
+    for (const auto& alter : alter_commands(element_values))
+        alters += alter + "\n";
+
+    CacheKey key;
+    key.add("deck", deck_text_);
+    key.add("includes", include_key_);
+    key.add("alter", alters);
+    key.add("tran", transient.arguments);
+    key.add("meter", meter_key(settings_.meter));
+    key.add("threads", "num_threads=1");
+    key.add("seed", "none");
+    key.add("ngspice", session().version());
+    return key;
+}
+
+void Engine::load_selected()
+{
+    if (loaded_deck_ == deck_text_)
+        return;
+    if (!loaded_deck_.empty())
+        session().command("remcirc");
+    loaded_deck_.clear();
+    session().load_circuit(lines_of(deck_text_));
+    loaded_deck_ = deck_text_;
+}
+
+RunResult Engine::run(double r_scale, double c_scale)
+{
+    if (oscillator_ == nullptr)
+        fail("no oscillator is selected for the engine");
+    return run_values(oscillator_->element_values(r_scale, c_scale));
+}
+
+RunResult Engine::run_values(const std::vector<double>& values)
+{
+    if (oscillator_ == nullptr)
+        fail("no oscillator is selected for the engine");
+    if (values.size() != oscillator_->elements.size())
+        fail("{} needs {} element values, got {}", oscillator_->name, oscillator_->elements.size(), values.size());
+
+    const TransientPlan transient = plan(values);
+    const CacheKey key = key_for(values);
+    std::string discarded;
+    if (const auto cached = cache_.load(key, &discarded))
+        return {cached->period_s, cached->spread_ppm, cached->cycles, transient.estimate_s, transient.step_s, true};
+    if (!discarded.empty())
+        session().note("cache entry " + key.digest() + " was discarded and the run is repeated: " + discarded);
+
+    load_selected();
+    Session& spice = session();
+    spice.command("destroy all");
+    for (const auto& alter : alter_commands(values))
+        spice.command(alter);
+
+    // Read every altered value back, because an alter that missed its element prints an error at best.
+    for (std::size_t index = 0; index < values.size(); ++index) {
+        const WireElement& element = oscillator_->elements[index];
+        const double read = spice.read_parameter(element.flat_name(instance), element.parameter());
+        if (!(std::abs(read / values[index] - 1) <= 1e-9))
+            fail("{} reads {:.9g} after alter to {:.9g}", element.flat_name(instance), read, values[index]);
+    }
+
+    PeriodMeter meter(settings_.meter);
+    spice.transient(transient.arguments, probe,
+                    [&meter](double time_s, double value_v) { return meter.add(time_s, value_v); });
+    if (!meter.converged())
+        meter.finish();
+
+    const MeterResult result = meter.result();
+    cache_.store(key, result);
+    return {result.period_s, result.spread_ppm, result.cycles, transient.estimate_s, transient.step_s, false};
+}
+
+}  // namespace wirco::spice

@@ -1,0 +1,81 @@
+#pragma once
+
+#include <filesystem>
+#include <memory>
+#include <string>
+#include <vector>
+
+#include "spice/oscillator.h"
+#include "spice/period_meter.h"
+#include "spice/run_cache.h"
+#include "spice/session.h"
+
+namespace wirco::spice {
+
+struct EngineSettings {
+    MeterSettings meter{0.9, 3, 5, 50.0, 40};
+    int steps_per_period = 200;  // the maximum step is the period estimate over this
+    int stop_margin = 4;         // the stop time allows the cycle limit at this many times the estimate
+    std::filesystem::path deck_template;
+    std::filesystem::path models;  // the kit's combined sky130.lib.spice
+    std::string section = "tt";
+    std::filesystem::path run_folder;
+    std::filesystem::path cache_folder;
+};
+
+struct TransientPlan {
+    double estimate_s;
+    double step_s;
+    double stop_s;
+    std::string arguments;  // for tran: step, stop, start and maximum step
+};
+
+struct RunResult {
+    double period_s;
+    double spread_ppm;
+    int cycles;
+    double estimate_s;
+    double step_s;
+    bool cached;
+};
+
+// Runs one oscillator deck at a time. The deck is loaded once and every corner is set by alter.
+class Engine {
+public:
+    Engine(EngineSettings settings, CellLibrary library, StageModels models);
+    ~Engine();
+
+    void select(const Oscillator& oscillator, const std::filesystem::path& netlist);
+    RunResult run(double r_scale, double c_scale);
+    RunResult run_values(const std::vector<double>& element_values);
+
+    TransientPlan plan(const std::vector<double>& element_values) const;
+    CacheKey key_for(const std::vector<double>& element_values);
+    std::string deck_for(const Oscillator& oscillator, const std::filesystem::path& netlist) const;
+
+    const std::string& deck_text() const { return deck_text_; }
+    const EngineSettings& settings() const { return settings_; }
+    Session& session();
+
+    static constexpr const char* instance = "xosc";
+    static constexpr const char* probe = "probe";
+
+private:
+    std::vector<std::string> alter_commands(const std::vector<double>& values) const;
+    void load_selected();
+
+    EngineSettings settings_;
+    CellLibrary library_;
+    StageModels models_;
+    RunCache cache_;
+    std::unique_ptr<Session> session_;
+
+    const Oscillator* oscillator_ = nullptr;
+    std::string deck_text_;
+    std::string include_key_;
+    std::string loaded_deck_;
+};
+
+std::string meter_key(const MeterSettings& settings);
+
+}  // namespace wirco::spice

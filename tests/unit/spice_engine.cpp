@@ -1,0 +1,228 @@
+#include <cstdlib>
+#include <fstream>
+#include <sstream>
+
+#include <gtest/gtest.h>
+
+#include "common/error.h"
+#include "spice/engine.h"
+#include "spice/includes.h"
+
+using namespace wirco;
+using namespace wirco::spice;
+
+namespace {
+
+const std::filesystem::path root = WIRCO_SOURCE_DIR;
+
+std::filesystem::path kit(const char* relative)
+{
+    const char* pdk = std::getenv("PDK_ROOT");
+    if (pdk == nullptr)
+        throw std::runtime_error("PDK_ROOT is not set");
+    return std::filesystem::path(pdk) / relative;
+}
+
+std::filesystem::path scratch(const std::string& name)
+{
+    const auto folder = std::filesystem::temp_directory_path()
+                        / ("wirco_engine_" + name + "_" + std::to_string(::getpid()));
+    std::filesystem::remove_all(folder);
+    std::filesystem::create_directories(folder);
+    return folder;
+}
+
+int thread_count()
+{
+    std::ifstream status("/proc/self/status");
+    for (std::string line; std::getline(status, line);)
+        if (line.rfind("Threads:", 0) == 0)
+            return std::stoi(line.substr(8));
+    throw std::runtime_error("/proc/self/status has no Threads line");
+}
+
+// One oscillator with its netlist, and an engine whose cache starts empty.
+struct Bench {
+    tech::TechLef lef = tech::TechLef::read(kit("sky130A/libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef"));
+    CellLibrary library = CellLibrary::read({root / "build/extracted/sky130_fd_sc_hd__nand2_4.spice",
+                                             root / "build/extracted/sky130_fd_sc_hd__inv_4.spice"});
+    StageModels models = StageModels::read(root / "decks/stage_estimate.toml");
+    std::filesystem::path folder;
+    Oscillator oscillator;
+    std::filesystem::path netlist;
+    std::unique_ptr<Engine> engine;
+
+    explicit Bench(const std::string& name, int type = 1, MeterSettings meter = EngineSettings{}.meter)
+        : folder(scratch(name))
+    {
+        oscillator = Oscillator::read(root / "tests/cases" / ("rosc_type" + std::to_string(type) + ".sp"), lef);
+        netlist = write_netlist(oscillator, "netlist.sp");
+
+        EngineSettings settings;
+        settings.meter = meter;
+        settings.deck_template = root / "decks/engine.sp";
+        settings.models = kit("sky130A/libs.tech/combined/sky130.lib.spice");
+        settings.run_folder = folder / "run";
+        settings.cache_folder = folder / "cache";
+        engine = std::make_unique<Engine>(settings, library, models);
+        engine->select(oscillator, netlist);
+    }
+
+    ~Bench() { std::filesystem::remove_all(folder); }
+
+    std::filesystem::path write_netlist(const Oscillator& written, const std::string& name) const
+    {
+        const auto path = folder / name;
+        std::ofstream(path) << written.netlist(library);
+        return path;
+    }
+
+    std::size_t cache_entries() const
+    {
+        std::size_t count = 0;
+        if (std::filesystem::exists(folder / "cache"))
+            for (const auto& entry : std::filesystem::directory_iterator(folder / "cache"))
+                count += entry.is_regular_file() ? 1 : 0;
+        return count;
+    }
+};
+
+std::size_t first_of(const Oscillator& oscillator, ElementKind kind)
+{
+    for (std::size_t index = 0; index < oscillator.elements.size(); ++index)
+        if (oscillator.elements[index].kind == kind)
+            return index;
+    throw std::runtime_error("no such element kind");
+}
+
+}  // namespace
+
+// CACHE KEY
+
+TEST(EngineKey, ResistorAndCapacitorChangesMoveTheKey)
+{
+    Bench bench("key");
+    const auto nominal = bench.oscillator.element_values(1.0, 1.0);
+    const std::size_t resistor = first_of(bench.oscillator, ElementKind::resistor);
+    const std::size_t capacitor = first_of(bench.oscillator, ElementKind::capacitor);
+
+    auto resistor_up = nominal;
+    resistor_up[resistor] *= 1.01;
+    resistor_up[capacitor] *= 0.99;
+    auto capacitor_up = nominal;
+    capacitor_up[resistor] *= 0.99;
+    capacitor_up[capacitor] *= 1.01;
+
+    const std::string base = bench.engine->key_for(nominal).digest();
+    const std::string first = bench.engine->key_for(resistor_up).digest();
+    const std::string second = bench.engine->key_for(capacitor_up).digest();
+    EXPECT_NE(base, first);
+    EXPECT_NE(base, second);
+    EXPECT_NE(first, second);
+    EXPECT_EQ(base, bench.engine->key_for(nominal).digest());
+}
+
+TEST(EngineKey, CoversEveryModelFileOfTheDeck)
+{
+    Bench bench("includes");
+    const auto files = included_files_in_text(bench.engine->deck_text(), bench.folder);
+    bool has_models = false;
+    bool has_netlist = false;
+    for (const auto& file : files) {
+        has_models |= file.path.filename() == "models_fet.spice";
+        has_netlist |= file.path == std::filesystem::canonical(bench.netlist);
+    }
+    EXPECT_TRUE(has_models);
+    EXPECT_TRUE(has_netlist);
+}
+
+// ALTER
+
+TEST(EngineAlter, MisspeltElementFailsTheRun)
+{
+    Bench bench("misspelt");
+    Oscillator misspelt = bench.oscillator;
+    misspelt.elements[first_of(misspelt, ElementKind::resistor) + 1].name = "rwrie1_2";
+    bench.engine->select(misspelt, bench.netlist);
+    try {
+        bench.engine->run(1.0, 1.0);
+        FAIL() << "the run passed with a misspelt element";
+    } catch (const Error& error) {
+        EXPECT_NE(std::string(error.what()).find("rwrie1_2"), std::string::npos) << error.what();
+    }
+    EXPECT_EQ(bench.cache_entries(), 0u);
+}
+
+TEST(EngineAlter, CmaxByAlterEqualsAFreshDeck)
+{
+    Bench bench("cmax");
+    const double c_scale = 1.17;
+    const double r_scale = 0.78;
+    const RunResult altered = bench.engine->run(r_scale, c_scale);
+    ASSERT_FALSE(altered.cached);
+
+    // The same values written into the elements and loaded anew, with no alter at all
+    Oscillator fresh = bench.oscillator;
+    const auto values = fresh.element_values(r_scale, c_scale);
+    for (std::size_t index = 0; index < values.size(); ++index)
+        fresh.elements[index].nominal = values[index];
+    const auto fresh_netlist = bench.write_netlist(fresh, "fresh.sp");
+    const std::string deck = bench.engine->deck_for(fresh, fresh_netlist);
+    const TransientPlan plan = bench.engine->plan(values);
+
+    Session& session = bench.engine->session();
+    session.command("remcirc");
+    std::vector<std::string> lines;
+    std::istringstream stream(deck);
+    for (std::string line; std::getline(stream, line);)
+        lines.push_back(line);
+    session.load_circuit(lines);
+    PeriodMeter meter(bench.engine->settings().meter);
+    session.transient(plan.arguments, Engine::probe, [&meter](double time, double value) { return meter.add(time, value); });
+    ASSERT_TRUE(meter.converged());
+
+    const double fresh_period = meter.result().period_s;
+    EXPECT_NEAR(altered.period_s / fresh_period - 1, 0.0, 1e-4)
+        << "altered " << altered.period_s << " s, fresh " << fresh_period << " s";
+}
+
+// THREADS
+
+TEST(EngineThreads, OneThreadAfterTheFirstTransient)
+{
+    Bench bench("threads");
+    const RunResult run = bench.engine->run(1.0, 1.0);
+    ASSERT_FALSE(run.cached);
+    EXPECT_EQ(thread_count(), 1);
+}
+
+// CACHE
+
+TEST(EngineCache, TornEntryIsRerun)
+{
+    Bench bench("torn");
+    const RunResult first = bench.engine->run(1.0, 1.0);
+    ASSERT_FALSE(first.cached);
+    EXPECT_TRUE(bench.engine->run(1.0, 1.0).cached);
+
+    const CacheKey key = bench.engine->key_for(bench.oscillator.element_values(1.0, 1.0));
+    const auto entry = RunCache(bench.folder / "cache").entry_path(key);
+    ASSERT_TRUE(std::filesystem::exists(entry));
+    std::filesystem::resize_file(entry, std::filesystem::file_size(entry) / 2);
+
+    const RunResult again = bench.engine->run(1.0, 1.0);
+    EXPECT_FALSE(again.cached);
+    EXPECT_DOUBLE_EQ(again.period_s, first.period_s);
+    EXPECT_TRUE(bench.engine->run(1.0, 1.0).cached);
+}
+
+TEST(EngineCache, FailedRunIsNotCached)
+{
+    // A bound no real ring meets, so the run ends at its cycle limit
+    MeterSettings strict = EngineSettings{}.meter;
+    strict.convergence_ppm = 1e-6;
+    strict.cycle_limit = strict.startup_cycles + strict.window + 2;
+    Bench bench("failed", 1, strict);
+    EXPECT_THROW(bench.engine->run(1.0, 1.0), Error);
+    EXPECT_EQ(bench.cache_entries(), 0u);
+}

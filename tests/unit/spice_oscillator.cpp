@@ -1,0 +1,184 @@
+#include <cmath>
+#include <cstdlib>
+#include <fstream>
+#include <numbers>
+
+#include <gtest/gtest.h>
+
+#include "common/error.h"
+#include "spice/oscillator.h"
+
+using namespace wirco;
+using namespace wirco::spice;
+
+namespace {
+
+const std::filesystem::path root = WIRCO_SOURCE_DIR;
+
+tech::TechLef kit_lef()
+{
+    const char* pdk = std::getenv("PDK_ROOT");
+    if (pdk == nullptr)
+        throw std::runtime_error("PDK_ROOT is not set");
+    return tech::TechLef::read(std::filesystem::path(pdk)
+                               / "sky130A/libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef");
+}
+
+CellLibrary kit_cells()
+{
+    return CellLibrary::read({root / "build/extracted/sky130_fd_sc_hd__nand2_4.spice",
+                              root / "build/extracted/sky130_fd_sc_hd__inv_4.spice"});
+}
+
+// A case netlist with one line replaced
+std::filesystem::path variant(const std::string& from, const std::string& to)
+{
+    std::ifstream stream(root / "tests/cases/rosc_type1.sp");
+    std::string text((std::istreambuf_iterator<char>(stream)), std::istreambuf_iterator<char>());
+    const auto at = text.find(from);
+    if (at == std::string::npos)
+        throw std::runtime_error("no '" + from + "' in the case netlist");
+    text.replace(at, from.size(), to);
+    const auto path = std::filesystem::temp_directory_path() / ("wirco_case_" + std::to_string(::getpid()) + ".sp");
+    std::ofstream(path) << text;
+    return path;
+}
+
+}  // namespace
+
+// EXPANSION
+
+TEST(Oscillator, TypeOneStageWiresAtHandValues)
+{
+    const Oscillator oscillator = Oscillator::read(root / "tests/cases/rosc_type1.sp", kit_lef());
+    ASSERT_EQ(oscillator.wires.size(), 5u);
+    ASSERT_EQ(oscillator.elements.size(), 55u);
+
+    // met1 at 0.14 um: 0.8929 ohm/um and 0.08474 fF/um, so 100 um is 89.29 ohm and 8.474 fF
+    for (int stage = 1; stage <= 5; ++stage) {
+        double ohm = 0;
+        double farad = 0;
+        for (const auto& element : oscillator.elements)
+            if (element.stage == stage)
+                (element.kind == ElementKind::resistor ? ohm : farad) += element.nominal;
+        EXPECT_NEAR(ohm, 89.29, 0.01) << "stage " << stage;
+        EXPECT_NEAR(farad * 1e15, 8.474, 0.001) << "stage " << stage;
+    }
+
+    const auto& first = oscillator.elements.front();
+    EXPECT_EQ(first.name, "rwire1_1");
+    EXPECT_EQ(first.flat_name("xosc"), "r.xosc.rwire1_1");
+    EXPECT_EQ(first.node_a, "y1");
+    EXPECT_NEAR(first.nominal, 89.2857 / 5, 1e-3);
+
+    const auto& end_cap = oscillator.elements[5];
+    const auto& inner_cap = oscillator.elements[6];
+    EXPECT_EQ(end_cap.name, "cwire1_0");
+    EXPECT_EQ(end_cap.flat_name("xosc"), "c.xosc.cwire1_0");
+    EXPECT_NEAR(inner_cap.nominal / end_cap.nominal, 2.0, 1e-12);
+    EXPECT_EQ(oscillator.elements[10].node_a, "a2");
+    EXPECT_EQ(oscillator.elements.back().node_a, "b1");
+}
+
+TEST(Oscillator, TypeTwoIsTenTimesTypeOne)
+{
+    const auto lef = kit_lef();
+    const Oscillator one = Oscillator::read(root / "tests/cases/rosc_type1.sp", lef);
+    const Oscillator two = Oscillator::read(root / "tests/cases/rosc_type2.sp", lef);
+    ASSERT_EQ(one.elements.size(), two.elements.size());
+    for (std::size_t index = 0; index < one.elements.size(); ++index)
+        EXPECT_NEAR(two.elements[index].nominal / one.elements[index].nominal, 10.0, 1e-9);
+}
+
+TEST(Oscillator, ScalesMoveOnlyTheirOwnKind)
+{
+    const Oscillator oscillator = Oscillator::read(root / "tests/cases/rosc_type1.sp", kit_lef());
+    const auto values = oscillator.element_values(0.6, 1.2);
+    for (std::size_t index = 0; index < values.size(); ++index) {
+        const double expected = oscillator.elements[index].kind == ElementKind::resistor ? 0.6 : 1.2;
+        EXPECT_DOUBLE_EQ(values[index] / oscillator.elements[index].nominal, expected);
+    }
+}
+
+TEST(Oscillator, NetlistHoldsSubcircuitThenCells)
+{
+    const Oscillator oscillator = Oscillator::read(root / "tests/cases/rosc_type1.sp", kit_lef());
+    const std::string text = oscillator.netlist(kit_cells());
+    EXPECT_NE(text.find(".subckt rosc_type1 en y1 VPWR VGND\n"), std::string::npos);
+    EXPECT_NE(text.find("\nrwire3_4 wire3_3 wire3_4 "), std::string::npos);
+    EXPECT_NE(text.find("\ncwire5_5 b1 VGND "), std::string::npos);
+    EXPECT_LT(text.find(".ends rosc_type1"), text.find(".subckt sky130_fd_sc_hd__nand2_4"));
+    EXPECT_NE(text.find(".subckt sky130_fd_sc_hd__inv_4"), std::string::npos);
+    EXPECT_EQ(text.find("wirco_wire"), std::string::npos);
+}
+
+// GARBLED CASES
+
+TEST(Oscillator, GarbledWireLinesFail)
+{
+    const auto lef = kit_lef();
+    const std::string line = "xwire3 y3 a4 VGND wirco_wire layer=met1 length_um=100 width_x=1";
+    for (const std::string& bad : {
+             std::string("xwire3 y3 a4 VGND wirco_wire layer=met1 length_um=100"),
+             std::string("xwire3 y3 a4 VGND wirco_wire layer=met1 length_um=1o0 width_x=1"),
+             std::string("xwire3 y3 a4 VGND wirco_wire layer=met1 length_um=-100 width_x=1"),
+             std::string("xwire3 y3 a4 VGND wirco_wire layer=met9 length_um=100 width_x=1"),
+             std::string("xwire3 y3 a4 VGND wirco_wire layer=met1 length_um=100 width_x=1 extra=2"),
+             std::string("xwire3 y3 a4 VGND wirco_wire layer=met1 length=100 width_x=1"),
+             std::string("xwire3 y3 a4 VGND wirco_wire layer=met1 length_um=100 length_um=100"),
+             std::string("rwire3 y3 a4 100"),
+         })
+        EXPECT_THROW(Oscillator::read(variant(line, bad), lef), Error) << bad;
+}
+
+TEST(Oscillator, UnknownCellOrWrongPortCountFails)
+{
+    const auto lef = kit_lef();
+    const auto cells = kit_cells();
+    const std::string line = "x2 a2 VGND VGND VPWR VPWR y2 sky130_fd_sc_hd__inv_4";
+    EXPECT_THROW(Oscillator::read(variant(line, "x2 a2 VGND VGND VPWR VPWR y2 sky130_fd_sc_hd__inv_8"), lef)
+                     .netlist(cells),
+                 Error);
+    EXPECT_THROW(Oscillator::read(variant(line, "x2 a2 VGND VGND VPWR y2 sky130_fd_sc_hd__inv_4"), lef)
+                     .netlist(cells),
+                 Error);
+    EXPECT_THROW(Oscillator::read(root / "tests/cases/no_such_case.sp", lef), Error);
+}
+
+// PERIOD ESTIMATE
+
+TEST(Oscillator, EstimateMatchesTheClosedFormElmoreDelay)
+{
+    const Oscillator oscillator = Oscillator::read(root / "tests/cases/rosc_type1.sp", kit_lef());
+    const StageModels models = StageModels::read(root / "decks/stage_estimate.toml");
+    const auto& inv = models.cells.at("sky130_fd_sc_hd__inv_4");
+    const auto& nand = models.cells.at("sky130_fd_sc_hd__nand2_4");
+
+    // For five pi sections the wire term sums to R (C / 2 + Cpin), as for a distributed line.
+    const double r_scale = 0.6;
+    const double c_scale = 1.2;
+    const double ohm = 89.2857142857 * r_scale;
+    const double farad = 8.4742976e-15 * c_scale;
+    auto stage = [&](const StageModel& driver, double pin) {
+        return driver.drive_ohm * (driver.self_farad + farad + pin) + ohm * (farad / 2 + pin);
+    };
+    const double tau = stage(nand, inv.input_farad.at("A")) + 3 * stage(inv, inv.input_farad.at("A"))
+                       + stage(inv, nand.input_farad.at("B"));
+    const double hand = 2 * std::numbers::ln2 * tau;
+
+    const double estimate
+        = estimate_period_s(oscillator, kit_cells(), models, oscillator.element_values(r_scale, c_scale));
+    EXPECT_NEAR(estimate / hand - 1, 0.0, 1e-9);
+}
+
+TEST(Oscillator, StageModelsWithoutDriveFail)
+{
+    const auto path = std::filesystem::temp_directory_path() / ("wirco_stage_" + std::to_string(::getpid()) + ".toml");
+    std::ofstream(path) << "[sky130_fd_sc_hd__inv_4]\noutput = \"Y\"\nself_ff = 17.0\ninput_ff = { A = 9.6 }\n";
+    EXPECT_THROW(StageModels::read(path), Error);
+    std::ofstream(path) << "[sky130_fd_sc_hd__inv_4]\noutput = \"Y\"\ndrive_ohm = 2100\nself_ff = 17.0\n"
+                           "input_ff = { A = 0 }\n";
+    EXPECT_THROW(StageModels::read(path), Error);
+    std::ofstream(path) << "[sky130_fd_sc_hd__inv_4\n";
+    EXPECT_THROW(StageModels::read(path), Error);
+}

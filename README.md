@@ -1,0 +1,75 @@
+# Wirco
+
+Wirco calibrates the interconnect corners of sky130 from ring-oscillator periods. Each oscillator type is simulated with ngspice at the five RC corners of the corner spec, and its period is fitted as D = k1 R + k2 C + k3 RC + k4, with R and C as scale factors against the tech LEF's nominal met1 values. The method follows "Calibration of Interconnect Corners Using On-Chip Ring Oscillators", sections II and III.
+
+Oscillator types I and II are built so far, with the corner sweep, the surface fits and the checks of both against direct runs. The stand-in measurements, the projection to (R_si, C_si) and the written models come later, and `signoff/pending` lists everything that is not built yet.
+
+## Fresh machine
+
+The main job on the committed inputs (today the corner sweep and fits of types I and II):
+
+```
+make sweep
+```
+
+The tests:
+
+```
+make test
+```
+
+Both build with CMake into `build/cmake`, and both first write the extracted kit cells to `build/extracted/` with `signoff extract`. `PDK_ROOT` must name the kit folder. CI runs `.ci/run`, which installs the packages, runs `make test` and `make sweep`, and then the whole sign-off.
+
+## Tools and packages
+
+| Need | Source |
+|---|---|
+| `signoff` | the machine's sign-off command (see below) |
+| libngspice 45 and `sharedspice.h` | the machine's ngspice build under `/usr/local` (Debian's libngspice0 is version 44 and is not used) |
+| OpenROAD | the machine's `openroad`, for the tech LEF reference test |
+| sky130A with sky130_fd_sc_hd | `$PDK_ROOT` |
+| Eigen, fmt, toml++, CLI11, nlohmann-json, GoogleTest, OpenSSL | Debian packages, installed by `.ci/run` |
+
+## Sign-off
+
+The project needs the `signoff` command. It judges what Wirco builds, and only its last line SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands on `signoff/pending`.
+
+```
+signoff run signoff/wirco.toml
+```
+
+The specification's limits are in `signoff/wirco.limits.toml`, a locked copy that is never edited here. The configuration `signoff/wirco.toml` names the oscillators and their benches:
+
+| Bench | Figure | What it does |
+|---|---|---|
+| `surface` | `unseen_type1_pct`, `unseen_type2_pct` | runs every type directly at the hidden points and at (C, R) = (0.90, 1.10), (1.10, 0.90) and (1.25, 0.70), and prints the worst error of the fitted surface |
+| `period_type1`, `period_type2` | `engine_error_pct` | reruns the engine's nominal run as a plain ngspice deck and compares the `.meas` period with the engine's |
+
+An accuracy row (surface, engine period, recovery, direct runs, STA, layer RC) never stands on the pending list, and CI fails if one does (`.ci/pending_accuracy.sh`).
+
+## Outputs
+
+| Path | Content |
+|---|---|
+| `build/wirco/netlists/rosc_typeN.sp` | the oscillator with its stage wires as five pi sections at nominal values, followed by the extracted kit cells |
+| `build/wirco/corner_periods.csv` | period of every type at every corner, with cycles and spread |
+| `build/wirco/fits.txt`, `fits.json` | k1 to k4 per type, the residual at every corner and the condition number |
+| `build/wirco/surface_check.csv` | direct runs against the surface at the unseen points |
+| `build/wirco/benches/period_typeN.sp` | the second-simulation deck of each type |
+| `build/wirco/runs/0/` | the engine's deck and ngspice log |
+| `build/wirco/cache/` | measured periods keyed by the SHA-256 of everything that reaches ngspice |
+
+## Layout
+
+| Folder | Content |
+|---|---|
+| `src/tech` | tech LEF reader |
+| `src/spice` | deck builder, libngspice session, period meter, run cache |
+| `src/calib` | corner spec, surface fit, corner-period table, units |
+| `src/cli` | the `wirco` command |
+| `corners` | corner spec and the surface check's unseen points |
+| `decks` | SPICE deck templates, and the cell probe behind the period estimate |
+| `sta` | OpenROAD Tcl |
+| `signoff` | sign-off configuration, locked limits, pending list |
+| `tests` | GoogleTest units (`unit`), our own inputs (`cases`), the CI script test (`ci`) |
+| `doc` | the project's review table, and probes of review cases |
