@@ -55,10 +55,14 @@ std::string replace_all(std::string text, const std::string& from, const std::st
 
 void print_run(int type, const std::string& point, double c_scale, double r_scale, const spice::RunResult& run)
 {
-    fmt::print("type {:<3} {:<12} C {}  R {}  {:>11}  {:>2} cycles  spread {:>10}  step {:.3f} ps{}\n",
+    std::string timing = "cached";
+    if (!run.cached)
+        timing = run.load_seconds > 0 ? fmt::format("deck load {:.2f} s, run {:.2f} s", run.load_seconds, run.run_seconds)
+                                      : fmt::format("run {:.2f} s", run.run_seconds);
+    fmt::print("type {:<3} {:<12} C {}  R {}  {:>11}  {:>2} cycles  spread {:>10}  step {:.3f} ps  {}\n",
                calib::type_numeral(type), point, calib::format_scale(c_scale), calib::format_scale(r_scale),
                calib::format_ps(run.period_s * 1e12), run.cycles, calib::format_ppm(run.spread_ppm),
-               run.step_s * 1e12, run.cached ? "  (cached)" : "");
+               run.step_s * 1e12, timing);
 }
 
 const calib::Corner& nominal_corner(const std::vector<calib::Corner>& corners)

@@ -1,5 +1,6 @@
 #include "spice/engine.h"
 
+#include <chrono>
 #include <cmath>
 #include <fstream>
 #include <sstream>
@@ -156,11 +157,19 @@ RunResult Engine::run_values(const std::vector<double>& values)
     const CacheKey key = key_for(values);
     std::string discarded;
     if (const auto cached = cache_.load(key, &discarded))
-        return {cached->period_s, cached->spread_ppm, cached->cycles, transient.estimate_s, transient.step_s, true};
+        return {cached->period_s, cached->spread_ppm, cached->cycles, transient.estimate_s, transient.step_s, true,
+                0.0, 0.0};
     if (!discarded.empty())
         session().note("cache entry " + key.digest() + " was discarded and the run is repeated: " + discarded);
 
-    load_selected();
+    using Clock = std::chrono::steady_clock;
+    double load_seconds = 0;
+    if (loaded_deck_ != deck_text_) {
+        const auto loading = Clock::now();
+        load_selected();
+        load_seconds = std::chrono::duration<double>(Clock::now() - loading).count();
+    }
+    const auto running = Clock::now();
     Session& spice = session();
     spice.command("destroy all");
     for (const auto& alter : alter_commands(values))
@@ -182,7 +191,15 @@ RunResult Engine::run_values(const std::vector<double>& values)
 
     const MeterResult result = meter.result();
     cache_.store(key, result);
-    return {result.period_s, result.spread_ppm, result.cycles, transient.estimate_s, transient.step_s, false};
+    const auto done = Clock::now();
+    return {result.period_s,
+            result.spread_ppm,
+            result.cycles,
+            transient.estimate_s,
+            transient.step_s,
+            false,
+            load_seconds,
+            std::chrono::duration<double>(done - running).count()};
 }
 
 }  // namespace wirco::spice

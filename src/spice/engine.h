@@ -37,6 +37,8 @@ struct RunResult {
     double estimate_s;
     double step_s;
     bool cached;
+    double load_seconds;  // deck parse before this run, 0 when it was loaded already
+    double run_seconds;   // alters, read-back and transient
 };
 
 // Runs one oscillator deck at a time. The deck is loaded once and every corner is set by alter.
