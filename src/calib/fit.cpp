@@ -9,6 +9,7 @@
 
 #include "calib/units.h"
 #include "common/error.h"
+#include "common/text.h"
 
 namespace wirco::calib {
 
@@ -35,17 +36,6 @@ void check_points(const std::vector<FitPoint>& points)
             fail("surface fit point '{}': period {} ps must be positive and finite", point.name,
                  point.period_ps);
     }
-}
-
-void write_file(const std::filesystem::path& path, const std::string& text)
-{
-    if (path.has_parent_path())
-        std::filesystem::create_directories(path.parent_path());
-    std::ofstream out(path, std::ios::binary | std::ios::trunc);
-    out << text;
-    out.close();
-    if (!out)
-        fail("{}: cannot write file", path.string());
 }
 
 }  // namespace
@@ -177,8 +167,8 @@ void write_fit_report(const std::map<int, SurfaceFit>& fits, const std::filesyst
     }
     const nlohmann::json report = {{"model", "D = k1 R + k2 C + k3 R C + k4"}, {"types", types}};
 
-    write_file(text_path, text);
-    write_file(json_path, report.dump(2) + "\n");
+    write_text(text_path, text);
+    write_text(json_path, report.dump(2) + "\n");
 }
 
 }  // namespace wirco::calib

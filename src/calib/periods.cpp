@@ -9,6 +9,7 @@
 #include <utility>
 
 #include "common/error.h"
+#include "common/text.h"
 
 namespace wirco::calib {
 
@@ -111,13 +112,7 @@ void write_corner_periods(const std::filesystem::path& path, const std::vector<C
                             row.r_scale, row.period_ps, row.cycles, row.spread_ppm);
     }
 
-    if (path.has_parent_path())
-        std::filesystem::create_directories(path.parent_path());
-    std::ofstream out(path, std::ios::binary | std::ios::trunc);
-    out << text;
-    out.close();
-    if (!out)
-        fail("{}: cannot write file", file);
+    write_text(path, text);
 }
 
 std::vector<CornerPeriod> read_corner_periods(const std::filesystem::path& path)

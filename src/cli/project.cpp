@@ -9,6 +9,7 @@
 
 #include "calib/periods.h"
 #include "common/error.h"
+#include "common/text.h"
 
 namespace wirco::cli {
 
@@ -20,16 +21,6 @@ std::filesystem::path kit_path(const char* relative)
     if (root == nullptr || *root == '\0')
         fail("PDK_ROOT is not set, so the kit's {} cannot be found", relative);
     return std::filesystem::path(root) / relative;
-}
-
-std::string read_file(const std::filesystem::path& path)
-{
-    std::ifstream stream(path);
-    if (!stream)
-        return {};
-    std::stringstream buffer;
-    buffer << stream.rdbuf();
-    return buffer.str();
 }
 
 }  // namespace
@@ -88,12 +79,8 @@ Project::Project(Paths paths, const std::vector<int>& types)
         oscillators_.push_back(spice::Oscillator::read(paths_.case_netlist(type), lef_));
         const std::string text = oscillators_.back().netlist(library_);
         const auto path = paths_.netlist(type);
-        if (read_file(path) != text) {
-            std::ofstream stream(path);
-            stream << text;
-            if (!stream)
-                fail("cannot write {}", path.string());
-        }
+        if (!std::filesystem::exists(path) || read_text(path) != text)
+            write_text(path, text);
     }
 }
 

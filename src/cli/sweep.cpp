@@ -14,6 +14,7 @@
 #include "calib/units.h"
 #include "cli/project.h"
 #include "common/error.h"
+#include "common/text.h"
 
 namespace wirco::cli {
 
@@ -26,32 +27,6 @@ struct Sweep {
     std::map<int, spice::RunResult> nominal;
     std::map<int, calib::SurfaceFit> fits;
 };
-
-std::string read_file(const std::filesystem::path& path)
-{
-    std::ifstream stream(path);
-    if (!stream)
-        fail("cannot read {}", path.string());
-    std::stringstream buffer;
-    buffer << stream.rdbuf();
-    return buffer.str();
-}
-
-void write_file(const std::filesystem::path& path, const std::string& text)
-{
-    std::filesystem::create_directories(path.parent_path());
-    std::ofstream stream(path);
-    stream << text;
-    if (!stream)
-        fail("cannot write {}", path.string());
-}
-
-std::string replace_all(std::string text, const std::string& from, const std::string& to)
-{
-    for (std::size_t at = text.find(from); at != std::string::npos; at = text.find(from, at + to.size()))
-        text.replace(at, from.size(), to);
-    return text;
-}
 
 void print_run(int type, const std::string& point, double c_scale, double r_scale, const spice::RunResult& run)
 {
@@ -111,14 +86,14 @@ void write_period_bench(const Project& project, int type, const spice::RunResult
     const int last = run.cycles + 1;
     const double stop = run.period_s * (last + 2);
 
-    std::string text = read_file(root / "decks/period_bench.sp");
+    std::string text = read_text(root / "decks/period_bench.sp");
     text = replace_all(text, "@CELL@", project.oscillator(type).name);
     text = replace_all(text, "@STEP@", fmt::format("{:.6g}", run.step_s));
     text = replace_all(text, "@STOP@", fmt::format("{:.6g}", stop));
     text = replace_all(text, "@FIRST@", std::to_string(first));
     text = replace_all(text, "@LAST@", std::to_string(last));
     text = replace_all(text, "@PERIODS@", std::to_string(window));
-    write_file(project.paths().out() / "benches" / fmt::format("period_type{}.sp", type), text);
+    write_text(project.paths().out() / "benches" / fmt::format("period_type{}.sp", type), text);
 }
 
 void print_fits(const std::map<int, calib::SurfaceFit>& fits)
@@ -185,7 +160,7 @@ int run_surface(const Paths& paths, const std::vector<int>& types)
                 worst[type] = {std::abs(error_pct), point.name};
         }
     }
-    write_file(paths.out() / "surface_check.csv", table);
+    write_text(paths.out() / "surface_check.csv", table);
 
     for (const auto& [type, entry] : worst)
         fmt::print("surface type {} worst at {}: {}\n", calib::type_numeral(type), entry.second,
@@ -199,7 +174,7 @@ int run_period_check(const Paths& paths, int type, const std::filesystem::path& 
 {
     // Deck period from the bench's own .meas line
     const std::regex line_pattern(R"(^\s*period_ps\s*=\s*([-+0-9.eE]+)\s*$)");
-    std::istringstream stream(read_file(log));
+    std::istringstream stream(read_text(log));
     std::vector<double> deck_values;
     for (std::string line; std::getline(stream, line);) {
         std::smatch match;

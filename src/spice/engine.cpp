@@ -8,29 +8,13 @@
 #include <fmt/format.h>
 
 #include "common/error.h"
+#include "common/text.h"
 #include "spice/includes.h"
 #include "spice/library.h"
 
 namespace wirco::spice {
 
 namespace {
-
-std::string read_text(const std::filesystem::path& path)
-{
-    std::ifstream stream(path);
-    if (!stream)
-        fail("cannot read {}", path.string());
-    std::stringstream buffer;
-    buffer << stream.rdbuf();
-    return buffer.str();
-}
-
-std::string replace_all(std::string text, const std::string& from, const std::string& to)
-{
-    for (std::size_t at = text.find(from); at != std::string::npos; at = text.find(from, at + to.size()))
-        text.replace(at, from.size(), to);
-    return text;
-}
 
 std::vector<std::string> lines_of(const std::string& text)
 {

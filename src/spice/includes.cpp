@@ -7,6 +7,7 @@
 #include <sstream>
 
 #include "common/error.h"
+#include "common/text.h"
 #include "spice/sha256.h"
 
 namespace wirco::spice {
@@ -26,17 +27,9 @@ struct ParsedFile {
     std::set<std::string> sections;  // lower case
 };
 
-char lower(char c)
+char lower_char(char c)
 {
     return (c >= 'A' && c <= 'Z') ? static_cast<char>(c - 'A' + 'a') : c;
-}
-
-std::string lower(std::string_view text)
-{
-    std::string result(text);
-    for (char& c : result)
-        c = lower(c);
-    return result;
 }
 
 bool starts_with_nocase(std::string_view text, std::string_view prefix)
@@ -44,7 +37,7 @@ bool starts_with_nocase(std::string_view text, std::string_view prefix)
     if (text.size() < prefix.size())
         return false;
     for (std::size_t i = 0; i < prefix.size(); ++i)
-        if (lower(text[i]) != prefix[i])
+        if (lower_char(text[i]) != prefix[i])
             return false;
     return true;
 }
@@ -113,9 +106,9 @@ ParsedFile parse(std::string_view text, const std::string& source)
             if (words.empty() || words.front().empty())
                 fail("{}:{}: .lib without a file or section name", source, number);
             if (words.size() == 1)
-                parsed.sections.insert(lower(words.front()));
+                parsed.sections.insert(lower(std::string(words.front())));
             else
-                parsed.references.push_back({words[0], lower(words[1]), number});
+                parsed.references.push_back({words[0], lower(std::string(words[1])), number});
         }
     }
     return parsed;
@@ -150,18 +143,6 @@ fs::path resolve(const Reference& reference, const fs::path& folder, const std::
     return canonical;
 }
 
-std::string read_file(const fs::path& path)
-{
-    std::ifstream stream(path, std::ios::binary);
-    if (!stream)
-        fail("cannot open SPICE file {}", path.string());
-    std::ostringstream content;
-    content << stream.rdbuf();
-    if (stream.bad())
-        fail("read error in SPICE file {}", path.string());
-    return content.str();
-}
-
 class Walker {
 public:
     void follow(const std::vector<Reference>& references, const fs::path& folder, const std::string& source)
@@ -180,7 +161,7 @@ public:
         if (sections_.count(file) != 0)
             return;
 
-        const std::string text = read_file(file);
+        const std::string text = read_text(file);
         ParsedFile parsed = parse(text, file.string());
         sections_.emplace(file, std::move(parsed.sections));
         files_.push_back({file, sha256_hex(text)});

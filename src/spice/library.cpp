@@ -4,17 +4,11 @@
 #include <sstream>
 
 #include "common/error.h"
+#include "common/text.h"
 
 namespace wirco::spice {
 
 namespace {
-
-std::string lower(std::string text)
-{
-    for (char& c : text)
-        c = static_cast<char>(std::tolower(static_cast<unsigned char>(c)));
-    return text;
-}
 
 std::string unquote(const std::string& word)
 {

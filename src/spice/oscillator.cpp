@@ -9,20 +9,11 @@
 #include <toml++/toml.hpp>
 
 #include "common/error.h"
+#include "common/text.h"
 
 namespace wirco::spice {
 
 namespace {
-
-std::string read_text(const std::filesystem::path& path)
-{
-    std::ifstream stream(path);
-    if (!stream)
-        fail("cannot read {}", path.string());
-    std::stringstream buffer;
-    buffer << stream.rdbuf();
-    return buffer.str();
-}
 
 std::vector<std::string> split(const std::string& line)
 {
@@ -31,13 +22,6 @@ std::vector<std::string> split(const std::string& line)
     for (std::string word; stream >> word;)
         words.push_back(word);
     return words;
-}
-
-std::string lower(std::string text)
-{
-    for (char& c : text)
-        c = static_cast<char>(std::tolower(static_cast<unsigned char>(c)));
-    return text;
 }
 
 double parse_number(const std::string& text, const std::string& where)

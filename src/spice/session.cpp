@@ -5,6 +5,7 @@
 #include <ngspice/sharedspice.h>
 
 #include "common/error.h"
+#include "common/text.h"
 
 namespace wirco::spice {
 
@@ -62,13 +63,6 @@ std::string strip_stream(const char* text)
 bool names_error(const std::string& line)
 {
     return line.rfind("Error", 0) == 0 || line.find("no such") != std::string::npos;
-}
-
-std::string lower(std::string text)
-{
-    for (char& c : text)
-        c = static_cast<char>(std::tolower(static_cast<unsigned char>(c)));
-    return text;
 }
 
 }  // namespace

@@ -8,6 +8,8 @@
 
 #include <gtest/gtest.h>
 
+#include "support.h"
+
 #include "common/error.h"
 #include "spice/run_cache.h"
 #include "spice/sha256.h"
@@ -16,26 +18,7 @@ namespace wirco::spice {
 namespace {
 
 namespace fs = std::filesystem;
-
-class TemporaryFolder {
-public:
-    TemporaryFolder()
-    {
-        std::string pattern = (fs::temp_directory_path() / "wirco_cache_XXXXXX").string();
-        if (::mkdtemp(pattern.data()) == nullptr)
-            throw std::runtime_error("mkdtemp failed");
-        path_ = pattern;
-    }
-    ~TemporaryFolder()
-    {
-        std::error_code ignored;
-        fs::remove_all(path_, ignored);
-    }
-    const fs::path& path() const { return path_; }
-
-private:
-    fs::path path_;
-};
+using wirco::testing::TemporaryFolder;
 
 std::string read_text(const fs::path& path)
 {

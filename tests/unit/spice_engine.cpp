@@ -4,33 +4,20 @@
 
 #include <gtest/gtest.h>
 
+#include "support.h"
+
 #include "common/error.h"
 #include "spice/engine.h"
 #include "spice/includes.h"
 
 using namespace wirco;
 using namespace wirco::spice;
+using wirco::testing::kit_file;
+using wirco::testing::TemporaryFolder;
 
 namespace {
 
 const std::filesystem::path root = WIRCO_SOURCE_DIR;
-
-std::filesystem::path kit(const char* relative)
-{
-    const char* pdk = std::getenv("PDK_ROOT");
-    if (pdk == nullptr)
-        throw std::runtime_error("PDK_ROOT is not set");
-    return std::filesystem::path(pdk) / relative;
-}
-
-std::filesystem::path scratch(const std::string& name)
-{
-    const auto folder = std::filesystem::temp_directory_path()
-                        / ("wirco_engine_" + name + "_" + std::to_string(::getpid()));
-    std::filesystem::remove_all(folder);
-    std::filesystem::create_directories(folder);
-    return folder;
-}
 
 int thread_count()
 {
@@ -43,17 +30,17 @@ int thread_count()
 
 // One oscillator with its netlist, and an engine whose cache starts empty.
 struct Bench {
-    tech::TechLef lef = tech::TechLef::read(kit("sky130A/libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef"));
+    tech::TechLef lef = tech::TechLef::read(kit_file("sky130A/libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef"));
     CellLibrary library = CellLibrary::read({root / "build/extracted/sky130_fd_sc_hd__nand2_4.spice",
                                              root / "build/extracted/sky130_fd_sc_hd__inv_4.spice"});
     StageModels models = StageModels::read(root / "decks/stage_estimate.toml");
-    std::filesystem::path folder;
+    TemporaryFolder temporary{"wirco_engine"};
+    std::filesystem::path folder = temporary.path();
     Oscillator oscillator;
     std::filesystem::path netlist;
     std::unique_ptr<Engine> engine;
 
-    explicit Bench(const std::string& name, int type = 1, MeterSettings meter = EngineSettings{}.meter)
-        : folder(scratch(name))
+    explicit Bench(int type = 1, MeterSettings meter = EngineSettings{}.meter)
     {
         oscillator = Oscillator::read(root / "tests/cases" / ("rosc_type" + std::to_string(type) + ".sp"), lef);
         netlist = write_netlist(oscillator, "netlist.sp");
@@ -61,14 +48,12 @@ struct Bench {
         EngineSettings settings;
         settings.meter = meter;
         settings.deck_template = root / "decks/engine.sp";
-        settings.models = kit("sky130A/libs.tech/combined/sky130.lib.spice");
+        settings.models = kit_file("sky130A/libs.tech/combined/sky130.lib.spice");
         settings.run_folder = folder / "run";
         settings.cache_folder = folder / "cache";
         engine = std::make_unique<Engine>(settings, library, models);
         engine->select(oscillator, netlist);
     }
-
-    ~Bench() { std::filesystem::remove_all(folder); }
 
     std::filesystem::path write_netlist(const Oscillator& written, const std::string& name) const
     {
@@ -101,7 +86,7 @@ std::size_t first_of(const Oscillator& oscillator, ElementKind kind)
 
 TEST(EngineKey, ResistorAndCapacitorChangesMoveTheKey)
 {
-    Bench bench("key");
+    Bench bench;
     const auto nominal = bench.oscillator.element_values(1.0, 1.0);
     const std::size_t resistor = first_of(bench.oscillator, ElementKind::resistor);
     const std::size_t capacitor = first_of(bench.oscillator, ElementKind::capacitor);
@@ -124,7 +109,7 @@ TEST(EngineKey, ResistorAndCapacitorChangesMoveTheKey)
 
 TEST(EngineKey, CoversEveryModelFileOfTheDeck)
 {
-    Bench bench("includes");
+    Bench bench;
     const auto files = included_files_in_text(bench.engine->deck_text(), bench.folder);
     bool has_models = false;
     bool has_netlist = false;
@@ -140,7 +125,7 @@ TEST(EngineKey, CoversEveryModelFileOfTheDeck)
 
 TEST(EngineAlter, MisspeltElementFailsTheRun)
 {
-    Bench bench("misspelt");
+    Bench bench;
     Oscillator misspelt = bench.oscillator;
     misspelt.elements[first_of(misspelt, ElementKind::resistor) + 1].name = "rwrie1_2";
     bench.engine->select(misspelt, bench.netlist);
@@ -155,7 +140,7 @@ TEST(EngineAlter, MisspeltElementFailsTheRun)
 
 TEST(EngineAlter, CmaxByAlterEqualsAFreshDeck)
 {
-    Bench bench("cmax");
+    Bench bench;
     const double c_scale = 1.17;
     const double r_scale = 0.78;
     const RunResult altered = bench.engine->run(r_scale, c_scale);
@@ -190,7 +175,7 @@ TEST(EngineAlter, CmaxByAlterEqualsAFreshDeck)
 
 TEST(EngineThreads, OneThreadAfterTheFirstTransient)
 {
-    Bench bench("threads");
+    Bench bench;
     const RunResult run = bench.engine->run(1.0, 1.0);
     ASSERT_FALSE(run.cached);
     EXPECT_EQ(thread_count(), 1);
@@ -200,7 +185,7 @@ TEST(EngineThreads, OneThreadAfterTheFirstTransient)
 
 TEST(EngineCache, TornEntryIsRerun)
 {
-    Bench bench("torn");
+    Bench bench;
     const RunResult first = bench.engine->run(1.0, 1.0);
     ASSERT_FALSE(first.cached);
     EXPECT_TRUE(bench.engine->run(1.0, 1.0).cached);
@@ -222,7 +207,7 @@ TEST(EngineCache, FailedRunIsNotCached)
     MeterSettings strict = EngineSettings{}.meter;
     strict.convergence_ppm = 1e-6;
     strict.cycle_limit = strict.startup_cycles + strict.window + 2;
-    Bench bench("failed", 1, strict);
+    Bench bench(1, strict);
     EXPECT_THROW(bench.engine->run(1.0, 1.0), Error);
     EXPECT_EQ(bench.cache_entries(), 0u);
 }

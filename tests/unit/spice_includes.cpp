@@ -6,6 +6,8 @@
 
 #include <gtest/gtest.h>
 
+#include "support.h"
+
 #include "common/error.h"
 #include "spice/includes.h"
 #include "spice/sha256.h"
@@ -14,35 +16,7 @@ namespace wirco::spice {
 namespace {
 
 namespace fs = std::filesystem;
-
-class TemporaryFolder {
-public:
-    TemporaryFolder()
-    {
-        std::string pattern = (fs::temp_directory_path() / "wirco_includes_XXXXXX").string();
-        if (::mkdtemp(pattern.data()) == nullptr)
-            throw std::runtime_error("mkdtemp failed");
-        path_ = fs::canonical(pattern);
-    }
-    ~TemporaryFolder()
-    {
-        std::error_code ignored;
-        fs::remove_all(path_, ignored);
-    }
-    const fs::path& path() const { return path_; }
-
-    fs::path write(const std::string& name, const std::string& text) const
-    {
-        const fs::path file = path_ / name;
-        fs::create_directories(file.parent_path());
-        std::ofstream stream(file, std::ios::binary | std::ios::trunc);
-        stream << text;
-        return file;
-    }
-
-private:
-    fs::path path_;
-};
+using wirco::testing::TemporaryFolder;
 
 std::vector<std::string> relative_names(const std::vector<IncludedFile>& files, const fs::path& base)
 {

@@ -3,6 +3,8 @@
 
 #include <gtest/gtest.h>
 
+#include "support.h"
+
 #include "common/error.h"
 #include "spice/library.h"
 
@@ -11,20 +13,21 @@ using namespace wirco::spice;
 
 namespace {
 
-std::filesystem::path folder()
-{
-    const auto path = std::filesystem::temp_directory_path() / ("wirco_library_" + std::to_string(::getpid()));
-    std::filesystem::create_directories(path / "models");
-    std::ofstream(path / "models/fast.spice") << "* fast\n";
-    std::ofstream(path / "models/slow.spice") << "* slow\n";
-    return path;
-}
+// A library folder with two model files
+struct Models : wirco::testing::TemporaryFolder {
+    Models() : wirco::testing::TemporaryFolder("wirco_library")
+    {
+        write("models/fast.spice", "* fast\n");
+        write("models/slow.spice", "* slow\n");
+    }
+};
 
 }  // namespace
 
 TEST(LibrarySection, TakesOnlyItsOwnLinesWithAbsoluteIncludes)
 {
-    const auto root = folder();
+    const Models models;
+    const auto& root = models.path();
     std::ofstream(root / "lib.spice") << "* two corners\n.lib ff\n.param corner=1\n.include \"models/fast.spice\"\n"
                                          ".endl ff\n.lib ss\n.param corner=2\n.inc models/slow.spice\n.endl ss\n";
     const std::string text = library_section(root / "lib.spice", "ss");
@@ -34,7 +37,8 @@ TEST(LibrarySection, TakesOnlyItsOwnLinesWithAbsoluteIncludes)
 
 TEST(LibrarySection, MissingOrBrokenSectionsFail)
 {
-    const auto root = folder();
+    const Models models;
+    const auto& root = models.path();
     std::ofstream(root / "open.spice") << ".lib tt\n.param corner=1\n";
     std::ofstream(root / "lost.spice") << ".lib tt\n.include models/lost.spice\n.endl tt\n";
     std::ofstream(root / "twice.spice") << ".lib tt\n.endl tt\n.lib tt\n.endl tt\n";
@@ -49,10 +53,7 @@ TEST(LibrarySection, MissingOrBrokenSectionsFail)
 
 TEST(LibrarySection, KitTypicalSectionReachesTheFetModels)
 {
-    const char* pdk = std::getenv("PDK_ROOT");
-    ASSERT_NE(pdk, nullptr) << "PDK_ROOT is not set";
-    const std::string text
-        = library_section(std::filesystem::path(pdk) / "sky130A/libs.tech/combined/sky130.lib.spice", "tt");
+    const std::string text = library_section(wirco::testing::kit_file("sky130A/libs.tech/combined/sky130.lib.spice"), "tt");
     EXPECT_NE(text.find("/sky130A/libs.tech/combined/continuous/models_fet.spice\"\n"), std::string::npos);
     EXPECT_NE(text.find("parameters_fet_tt.spice"), std::string::npos);
     EXPECT_EQ(text.find("parameters_fet_ff.spice"), std::string::npos);

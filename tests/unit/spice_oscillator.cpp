@@ -5,6 +5,8 @@
 
 #include <gtest/gtest.h>
 
+#include "support.h"
+
 #include "common/error.h"
 #include "spice/oscillator.h"
 
@@ -17,11 +19,7 @@ const std::filesystem::path root = WIRCO_SOURCE_DIR;
 
 tech::TechLef kit_lef()
 {
-    const char* pdk = std::getenv("PDK_ROOT");
-    if (pdk == nullptr)
-        throw std::runtime_error("PDK_ROOT is not set");
-    return tech::TechLef::read(std::filesystem::path(pdk)
-                               / "sky130A/libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef");
+    return tech::TechLef::read(wirco::testing::kit_file("sky130A/libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef"));
 }
 
 CellLibrary kit_cells()

@@ -11,10 +11,15 @@
 #include <fmt/format.h>
 #include <gtest/gtest.h>
 
+#include "support.h"
+
 #include "common/error.h"
 #include "tech/lef.h"
 
 namespace {
+
+using wirco::testing::error_of;
+using wirco::testing::expect_error;
 
 using wirco::tech::TechLef;
 
@@ -28,25 +33,6 @@ std::filesystem::path kit_tech_lef()
         wirco::fail("PDK_ROOT is not set, so the kit's tech LEF cannot be found");
     }
     return std::filesystem::path(root) / "sky130A/libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef";
-}
-
-std::string error_of(const std::function<void()>& call)
-{
-    try {
-        call();
-    } catch (const wirco::Error& error) {
-        return error.what();
-    }
-    return {};
-}
-
-void expect_error(const std::function<void()>& call, std::initializer_list<std::string_view> parts)
-{
-    const std::string message = error_of(call);
-    ASSERT_FALSE(message.empty()) << "no wirco::Error was thrown";
-    for (const std::string_view part : parts) {
-        EXPECT_NE(message.find(part), std::string::npos) << "'" << part << "' missing from: " << message;
-    }
 }
 
 // Line numbers in the messages below refer to this text.

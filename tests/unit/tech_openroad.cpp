@@ -20,10 +20,15 @@
 #include <fmt/ranges.h>
 #include <gtest/gtest.h>
 
+#include "support.h"
+
 #include "common/error.h"
 #include "tech/lef.h"
 
 namespace {
+
+using wirco::testing::error_of;
+using wirco::testing::expect_error;
 
 using wirco::tech::LayerRc;
 using wirco::tech::TechLef;
@@ -51,25 +56,6 @@ std::filesystem::path kit_tech_lef()
 std::filesystem::path kit_tt_liberty()
 {
     return pdk_root() / "sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib";
-}
-
-std::string error_of(const std::function<void()>& call)
-{
-    try {
-        call();
-    } catch (const wirco::Error& error) {
-        return error.what();
-    }
-    return {};
-}
-
-void expect_error(const std::function<void()>& call, std::initializer_list<std::string_view> parts)
-{
-    const std::string message = error_of(call);
-    ASSERT_FALSE(message.empty()) << "no wirco::Error was thrown";
-    for (const std::string_view part : parts) {
-        EXPECT_NE(message.find(part), std::string::npos) << "'" << part << "' missing from: " << message;
-    }
 }
 
 // OPENROAD OUTPUT

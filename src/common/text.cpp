@@ -1,0 +1,60 @@
+#include "common/text.h"
+
+#include <fstream>
+#include <sstream>
+
+#include <unistd.h>
+
+#include "common/error.h"
+
+namespace wirco {
+
+std::string read_text(const std::filesystem::path& path)
+{
+    std::ifstream stream(path, std::ios::binary);
+    if (!stream || std::filesystem::is_directory(path))
+        fail("cannot read {}", path.string());
+    std::stringstream buffer;
+    buffer << stream.rdbuf();
+    return buffer.str();
+}
+
+void write_text(const std::filesystem::path& path, std::string_view text)
+{
+    if (path.has_parent_path())
+        std::filesystem::create_directories(path.parent_path());
+    const auto temporary = path.string() + "." + std::to_string(::getpid()) + ".tmp";
+    {
+        std::ofstream stream(temporary, std::ios::binary | std::ios::trunc);
+        stream << text;
+        stream.close();
+        if (!stream) {
+            std::filesystem::remove(temporary);
+            fail("cannot write {}", path.string());
+        }
+    }
+    std::error_code error;
+    std::filesystem::rename(temporary, path, error);
+    if (error) {
+        std::filesystem::remove(temporary);
+        fail("cannot write {}: {}", path.string(), error.message());
+    }
+}
+
+std::string replace_all(std::string text, std::string_view from, std::string_view to)
+{
+    if (from.empty())
+        return text;
+    for (std::size_t at = text.find(from); at != std::string::npos; at = text.find(from, at + to.size()))
+        text.replace(at, from.size(), to);
+    return text;
+}
+
+std::string lower(std::string text)
+{
+    for (char& c : text)
+        c = static_cast<char>(std::tolower(static_cast<unsigned char>(c)));
+    return text;
+}
+
+}  // namespace wirco

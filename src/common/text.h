@@ -1,0 +1,18 @@
+#pragma once
+
+#include <filesystem>
+#include <string>
+#include <string_view>
+
+namespace wirco {
+
+std::string read_text(const std::filesystem::path& path);  // fails when the file can't be read
+
+// Writes to a temporary name beside the file and renames it, so that a reader in another
+// process (a signoff bench, say) never sees a half-written file.
+void write_text(const std::filesystem::path& path, std::string_view text);
+
+std::string replace_all(std::string text, std::string_view from, std::string_view to);
+std::string lower(std::string text);
+
+}  // namespace wirco
