@@ -3,11 +3,11 @@
 #include <cstdlib>
 #include <fstream>
 #include <map>
-#include <regex>
 #include <sstream>
 
 #include <fmt/format.h>
 
+#include "calib/checks.h"
 #include "calib/fit.h"
 #include "calib/periods.h"
 #include "calib/points.h"
@@ -142,50 +142,33 @@ int run_surface(const Paths& paths, const std::vector<int>& types)
     for (const auto& point : calib::read_scale_points(paths.root / "corners/unseen_points.toml"))
         points.push_back(point);
 
-    std::string table = "type,point,c_scale,r_scale,direct_ps,surface_ps,error_pct\n";
-    std::map<int, std::pair<double, std::string>> worst;
+    std::vector<calib::UnseenRun> runs;
     for (int type : types) {
         spice::Engine& engine = project.select(type);
         const calib::SurfaceFit& fit = sweep.fits.at(type);
         for (const auto& point : points) {
             const spice::RunResult run = engine.run(point.r_scale, point.c_scale);
             print_run(type, point.name, point.c_scale, point.r_scale, run);
-            const double direct_ps = run.period_s * 1e12;
-            const double surface_ps = fit.period_ps(point.r_scale, point.c_scale);
-            const double error_pct = (surface_ps / direct_ps - 1) * 100;
-            table += fmt::format("{},{},{:.3f},{:.3f},{:.3f},{:.3f},{:.4f}\n", calib::type_numeral(type), point.name,
-                                 point.c_scale, point.r_scale, direct_ps, surface_ps, error_pct);
-            const auto found = worst.find(type);
-            if (found == worst.end() || std::abs(error_pct) > found->second.first)
-                worst[type] = {std::abs(error_pct), point.name};
+            runs.push_back({type, point.name, point.c_scale, point.r_scale, run.period_s * 1e12,
+                            fit.period_ps(point.r_scale, point.c_scale)});
         }
     }
-    write_text(paths.out() / "surface_check.csv", table);
+    write_text(paths.out() / "surface_check.csv", calib::unseen_runs_csv(runs));
 
+    const auto worst = calib::worst_unseen_errors(runs);
     for (const auto& [type, entry] : worst)
-        fmt::print("surface type {} worst at {}: {}\n", calib::type_numeral(type), entry.second,
-                   calib::format_pct(entry.first));
+        fmt::print("surface type {} worst at {}: {}\n", calib::type_numeral(type), entry.point,
+                   calib::format_pct(entry.abs_error_pct));
     for (const auto& [type, entry] : worst)
-        fmt::print("unseen_type{}_pct = {:.4f}\n", type, entry.first);
+        fmt::print("unseen_type{}_pct = {:.4f}\n", type, entry.abs_error_pct);
     return 0;
 }
 
 int run_period_check(const Paths& paths, int type, const std::filesystem::path& log)
 {
-    // Deck period from the bench's own .meas line
-    const std::regex line_pattern(R"(^\s*period_ps\s*=\s*([-+0-9.eE]+)\s*$)");
-    std::istringstream stream(read_text(log));
-    std::vector<double> deck_values;
-    for (std::string line; std::getline(stream, line);) {
-        std::smatch match;
-        if (std::regex_match(line, match, line_pattern))
-            deck_values.push_back(std::stod(match[1]));
-    }
-    if (deck_values.size() != 1)
-        fail("{}: expected one 'period_ps = number' line, found {}", log.string(), deck_values.size());
-    const double deck_ps = deck_values.front();
-    if (!(deck_ps > 0) || !std::isfinite(deck_ps))
-        fail("{}: the deck's period {} is not a positive number", log.string(), deck_ps);
+    const double deck_ps = calib::read_printed_value(log, "period_ps");
+    if (!(deck_ps > 0))
+        fail("{}: the deck's period {} ps is not positive", log.string(), deck_ps);
 
     // Engine period at the nominal corner
     const auto corners = calib::read_corner_spec(paths.corners);
