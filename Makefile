@@ -5,7 +5,7 @@ JOBS ?= 2
 CELLS := sky130_fd_sc_hd__nand2_4 sky130_fd_sc_hd__inv_4
 EXTRACTED := $(patsubst %,build/extracted/%.spice,$(CELLS))
 
-.PHONY: all wirco test sweep surface extract signoff clean
+.PHONY: all wirco test sweep surface extract stage-estimate signoff clean
 
 all: wirco
 
@@ -28,6 +28,10 @@ sweep: wirco extract
 
 surface: wirco extract
 	$(WIRCO) surface
+
+# Rewrites decks/stage_estimate.toml, which is committed.
+stage-estimate: extract
+	decks/stage_probe.sh
 
 signoff: sweep
 	signoff run signoff/wirco.toml

@@ -72,4 +72,4 @@ An accuracy row (surface, engine period, recovery, direct runs, STA, layer RC) n
 | `sta` | OpenROAD Tcl |
 | `signoff` | sign-off configuration, locked limits, pending list |
 | `tests` | GoogleTest units (`unit`), our own inputs (`cases`), the CI script test (`ci`) |
-| `doc` | the project's review table, and probes of review cases |
+| `doc` | engine notes, the project's review table, and probes of review cases |
