@@ -65,7 +65,7 @@ void Engine::select(const Oscillator& oscillator, const std::filesystem::path& n
 {
     oscillator_ = &oscillator;
     deck_text_ = deck_for(oscillator, netlist);
-    std::ofstream(settings_.run_folder / (oscillator.name + ".sp")) << deck_text_;
+    write_text(settings_.run_folder / (oscillator.name + ".sp"), deck_text_);
 
     include_key_.clear();
     for (const IncludedFile& file : included_files_in_text(deck_text_, settings_.run_folder))
@@ -95,15 +95,19 @@ std::vector<std::string> Engine::alter_commands(const std::vector<double>& value
 
 CacheKey Engine::key_for(const std::vector<double>& element_values)
 {
-    const TransientPlan transient = plan(element_values);
-    std::string alters;
-    for (const auto& alter : alter_commands(element_values))
-        alters += alter + "\n";
+    return cache_key(alter_commands(element_values), plan(element_values));
+}
+
+CacheKey Engine::cache_key(const std::vector<std::string>& alters, const TransientPlan& transient)
+{
+    std::string joined;
+    for (const auto& alter : alters)
+        joined += alter + "\n";
 
     CacheKey key;
     key.add("deck", deck_text_);
     key.add("includes", include_key_);
-    key.add("alter", alters);
+    key.add("alter", joined);
     key.add("tran", transient.arguments);
     key.add("meter", meter_key(settings_.meter));
     key.add("threads", "num_threads=1");
@@ -138,7 +142,8 @@ RunResult Engine::run_values(const std::vector<double>& values)
         fail("{} needs {} element values, got {}", oscillator_->name, oscillator_->elements.size(), values.size());
 
     const TransientPlan transient = plan(values);
-    const CacheKey key = key_for(values);
+    const std::vector<std::string> alters = alter_commands(values);
+    const CacheKey key = cache_key(alters, transient);
     std::string discarded;
     if (const auto cached = cache_.load(key, &discarded))
         return {cached->period_s, cached->spread_ppm, cached->cycles, transient.estimate_s, transient.step_s, true,
@@ -156,7 +161,7 @@ RunResult Engine::run_values(const std::vector<double>& values)
     const auto running = Clock::now();
     Session& spice = session();
     spice.command("destroy all");
-    for (const auto& alter : alter_commands(values))
+    for (const auto& alter : alters)
         spice.command(alter);
 
     // Read every altered value back, because an alter that missed its element prints an error at best.

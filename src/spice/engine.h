@@ -64,6 +64,7 @@ public:
 
 private:
     std::vector<std::string> alter_commands(const std::vector<double>& values) const;
+    CacheKey cache_key(const std::vector<std::string>& alters, const TransientPlan& transient);
     void load_selected();
 
     EngineSettings settings_;
