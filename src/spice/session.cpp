@@ -1,6 +1,7 @@
 #include "spice/session.h"
 
 #include <cstring>
+#include <exception>
 
 #include <ngspice/sharedspice.h>
 
@@ -266,7 +267,19 @@ void Session::transient(const std::string& tran_arguments, const std::string& pr
         points_ = 0;
     }
 
-    command("bg_tran " + tran_arguments);
+    // The sink is a local of the caller, so the thread is stopped before any error leaves here.
+    std::exception_ptr start_error;
+    try {
+        command("bg_tran " + tran_arguments);
+    } catch (...) {
+        start_error = std::current_exception();
+        std::lock_guard lock(mutex_);
+        stop_requested_ = true;
+        if (!ngSpice_running()) {
+            sink_ = nullptr;
+            running_ = false;
+        }
+    }
 
     // Wait for the sink to be satisfied or for the analysis to end, then stop the thread.
     {
@@ -283,6 +296,8 @@ void Session::transient(const std::string& tran_arguments, const std::string& pr
         sink_ = nullptr;
     }
 
+    if (start_error)
+        std::rethrow_exception(start_error);
     check_alive();
     throw_on_error("the transient run failed");
     if (!sink_error_.empty())
