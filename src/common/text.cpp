@@ -1,5 +1,6 @@
 #include "common/text.h"
 
+#include <atomic>
 #include <fstream>
 #include <sstream>
 
@@ -23,20 +24,24 @@ void write_text(const std::filesystem::path& path, std::string_view text)
 {
     if (path.has_parent_path())
         std::filesystem::create_directories(path.parent_path());
-    const auto temporary = path.string() + "." + std::to_string(::getpid()) + ".tmp";
+    // Unique per process and call, because worker processes and threads may share the folder.
+    static std::atomic<unsigned> sequence{0};
+    const auto temporary = path.string() + "." + std::to_string(::getpid()) + "." + std::to_string(sequence++) + ".tmp";
     {
         std::ofstream stream(temporary, std::ios::binary | std::ios::trunc);
         stream << text;
         stream.close();
         if (!stream) {
-            std::filesystem::remove(temporary);
+            std::error_code ignored;
+            std::filesystem::remove(temporary, ignored);
             fail("cannot write {}", path.string());
         }
     }
     std::error_code error;
     std::filesystem::rename(temporary, path, error);
     if (error) {
-        std::filesystem::remove(temporary);
+        std::error_code ignored;
+        std::filesystem::remove(temporary, ignored);
         fail("cannot write {}: {}", path.string(), error.message());
     }
 }

@@ -1,15 +1,14 @@
 #include "spice/run_cache.h"
 
-#include <atomic>
 #include <charconv>
 #include <cmath>
 #include <fstream>
 #include <sstream>
 #include <vector>
 
-#include <unistd.h>
 
 #include "common/error.h"
+#include "common/text.h"
 
 namespace wirco::spice {
 
@@ -166,29 +165,7 @@ void RunCache::store(const CacheKey& key, const MeterResult& result) const
     const std::string body = body_text(digest, result);
     const std::string text = fmt::format("{}sha256 {}\nend\n", body, sha256_hex(body));
 
-    // The temporary name is unique per process and call, because worker processes share the folder.
-    static std::atomic<unsigned> sequence{0};
-    const fs::path final_path = folder_ / (digest + ".run");
-    const fs::path temporary = folder_ / fmt::format("{}.{}.{}.tmp", digest, ::getpid(), sequence++);
-
-    {
-        std::ofstream stream(temporary, std::ios::binary | std::ios::trunc);
-        stream << text;
-        stream.close();
-        if (!stream) {
-            std::error_code ignored;
-            fs::remove(temporary, ignored);
-            fail("cannot write run cache entry {}", temporary.string());
-        }
-    }
-
-    std::error_code error;
-    fs::rename(temporary, final_path, error);
-    if (error) {
-        std::error_code ignored;
-        fs::remove(temporary, ignored);
-        fail("cannot rename {} to {}: {}", temporary.string(), final_path.string(), error.message());
-    }
+    write_text(folder_ / (digest + ".run"), text);
 }
 
 }  // namespace wirco::spice
