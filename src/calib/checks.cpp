@@ -52,16 +52,7 @@ double read_printed_value(const std::filesystem::path& log, std::string_view nam
     if (values.size() != 1)
         fail("{}: expected one '{} = number' line, found {}", log.string(), name, values.size());
 
-    std::size_t used = 0;
-    double value = 0;
-    try {
-        value = std::stod(values.front(), &used);
-    } catch (const std::exception&) {
-        used = 0;
-    }
-    if (used != values.front().size() || !std::isfinite(value))
-        fail("{}: {} = {} is not a number", log.string(), name, values.front());
-    return value;
+    return parse_number(values.front(), fmt::format("{}: {}", log.string(), name));
 }
 
 }  // namespace wirco::calib

@@ -1,6 +1,7 @@
 #include "common/text.h"
 
 #include <atomic>
+#include <cmath>
 #include <fstream>
 #include <sstream>
 
@@ -53,6 +54,20 @@ std::string replace_all(std::string text, std::string_view from, std::string_vie
     for (std::size_t at = text.find(from); at != std::string::npos; at = text.find(from, at + to.size()))
         text.replace(at, from.size(), to);
     return text;
+}
+
+double parse_number(const std::string& text, const std::string& where)
+{
+    std::size_t used = 0;
+    double value = 0;
+    try {
+        value = std::stod(text, &used);
+    } catch (const std::exception&) {
+        used = 0;
+    }
+    if (used != text.size() || !std::isfinite(value))
+        fail("{}: '{}' is not a number", where, text);
+    return value;
 }
 
 std::string lower(std::string text)

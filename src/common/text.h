@@ -15,4 +15,7 @@ void write_text(const std::filesystem::path& path, std::string_view text);
 std::string replace_all(std::string text, std::string_view from, std::string_view to);
 std::string lower(std::string text);
 
+// The whole text as one finite number, or an error that names where it came from.
+double parse_number(const std::string& text, const std::string& where);
+
 }  // namespace wirco

@@ -24,20 +24,6 @@ std::vector<std::string> split(const std::string& line)
     return words;
 }
 
-double parse_number(const std::string& text, const std::string& where)
-{
-    std::size_t used = 0;
-    double value = 0;
-    try {
-        value = std::stod(text, &used);
-    } catch (const std::exception&) {
-        used = 0;
-    }
-    if (used != text.size() || !std::isfinite(value))
-        fail("{}: '{}' is not a number", where, text);
-    return value;
-}
-
 StageWire read_wire(const std::vector<std::string>& words, const std::string& where, const tech::TechLef& lef)
 {
     // xwireN from to ground wirco_wire layer=L length_um=X width_x=Y
