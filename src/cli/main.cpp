@@ -4,8 +4,10 @@
 #include <fmt/format.h>
 
 #include "calib/periods.h"
+#include "cli/jobs.h"
 #include "cli/project.h"
 #include "common/error.h"
+#include "spice/pool.h"
 
 int main(int argc, char** argv)
 {
@@ -15,19 +17,34 @@ int main(int argc, char** argv)
     app.require_subcommand(1);
 
     cli::Paths paths;
-    std::string types = "I,II";
+    std::string types = "I,II,III,IV";
+    int workers = spice::online_cores();
     app.add_option("--root", paths.root, "project root")->check(CLI::ExistingDirectory);
     app.add_option("--lef", paths.lef, "tech LEF (default: the kit's nominal one)")->check(CLI::ExistingFile);
     app.add_option("--models", paths.models, "device models (default: the kit's combined sky130.lib.spice)")
         ->check(CLI::ExistingFile);
     app.add_option("--corners", paths.corners, "corner spec");
+    app.add_option("--out", paths.out_folder, "output folder (default: build/wirco under the root)");
 
     auto* netlists = app.add_subcommand("netlists", "write the oscillator netlists with their stage wires");
     netlists->add_option("--types", types, "oscillator types, comma separated");
     auto* sweep = app.add_subcommand("sweep", "simulate the types at every corner and fit their surfaces");
     sweep->add_option("--types", types, "oscillator types, comma separated");
+    sweep->add_option("--jobs", workers, "most workers at once (default: the online cores)")
+        ->check(CLI::PositiveNumber);
     auto* surface = app.add_subcommand("surface", "compare the surfaces with direct runs at unseen points");
     surface->add_option("--types", types, "oscillator types, comma separated");
+    surface->add_option("--jobs", workers, "most workers at once (default: the online cores)")
+        ->check(CLI::PositiveNumber);
+
+    // Started by the main process for one job group; not meant to be run by hand.
+    auto* worker = app.add_subcommand("worker", "run one job group")->group("");
+    std::string worker_type;
+    int slot = -1;
+    std::vector<std::string> worker_points;
+    worker->add_option("--type", worker_type)->required();
+    worker->add_option("--slot", slot)->required();
+    worker->add_option("--point", worker_points)->required();
 
     auto* period = app.add_subcommand("period-check", "compare the engine's nominal period with a deck's .meas");
     std::string period_type;
@@ -42,9 +59,18 @@ int main(int argc, char** argv)
         if (*netlists)
             return cli::run_netlists(paths, cli::parse_types(types));
         if (*sweep)
-            return cli::run_sweep(paths, cli::parse_types(types));
+            return cli::run_sweep(paths, cli::parse_types(types), workers);
         if (*surface)
-            return cli::run_surface(paths, cli::parse_types(types));
+            return cli::run_surface(paths, cli::parse_types(types), workers);
+        if (*worker) {
+            const auto type = cli::parse_types(worker_type);
+            if (type.size() != 1)
+                fail("a worker runs one type");
+            cli::JobGroup group{type.front(), {}};
+            for (const auto& point : worker_points)
+                group.points.push_back(cli::parse_point_argument(point));
+            return cli::run_worker(paths, group, slot);
+        }
         if (*period) {
             const auto type = cli::parse_types(period_type);
             if (log.empty()) {

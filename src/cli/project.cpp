@@ -36,12 +36,19 @@ std::filesystem::path Paths::case_netlist(int type) const
 
 void Paths::fill_defaults()
 {
+    // Absolute paths, so that a worker started with them builds the very same deck.
+    root = std::filesystem::absolute(root).lexically_normal();
     if (lef.empty())
         lef = kit_path("sky130A/libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef");
     if (models.empty())
         models = kit_path("sky130A/libs.tech/combined/sky130.lib.spice");
+    if (out_folder.empty())
+        out_folder = root / "build/wirco";
+    lef = std::filesystem::absolute(lef).lexically_normal();
+    models = std::filesystem::absolute(models).lexically_normal();
     if (corners.is_relative())
         corners = root / corners;
+    out_folder = std::filesystem::absolute(out_folder).lexically_normal();
 }
 
 std::vector<int> parse_types(const std::string& list)
@@ -52,8 +59,6 @@ std::vector<int> parse_types(const std::string& list)
         const auto type = calib::parse_type_numeral(item);
         if (!type)
             fail("'{}' is not an oscillator type (I to IV)", item);
-        if (std::find(built_types.begin(), built_types.end(), *type) == built_types.end())
-            fail("oscillator type {} is not built yet", item);
         if (std::find(types.begin(), types.end(), *type) != types.end())
             fail("oscillator type {} is named twice", item);
         types.push_back(*type);
@@ -65,8 +70,8 @@ std::vector<int> parse_types(const std::string& list)
 
 // PROJECT
 
-Project::Project(Paths paths, const std::vector<int>& types)
-    : paths_(std::move(paths)), types_(types), lef_(tech::TechLef::read(paths_.lef))
+Project::Project(Paths paths, const std::vector<int>& types, std::string run_name)
+    : paths_(std::move(paths)), types_(types), run_name_(std::move(run_name)), lef_(tech::TechLef::read(paths_.lef))
 {
     const auto extracted = paths_.root / "build/extracted";
     library_ = spice::CellLibrary::read({extracted / "sky130_fd_sc_hd__nand2_4.spice",
@@ -97,7 +102,7 @@ spice::Engine& Project::engine()
         spice::EngineSettings settings;
         settings.deck_template = paths_.root / "decks/engine.sp";
         settings.models = paths_.models;
-        settings.run_folder = paths_.out() / "runs/0";
+        settings.run_folder = paths_.out() / "runs" / run_name_;
         settings.cache_folder = paths_.out() / "cache";
         engine_ = std::make_unique<spice::Engine>(settings, library_, stage_models_);
     }

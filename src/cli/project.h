@@ -17,22 +17,22 @@ struct Paths {
     std::filesystem::path lef;     // default: the kit's nominal tech LEF
     std::filesystem::path models;  // default: the kit's combined sky130.lib.spice
     std::filesystem::path corners = "corners/sky130hd_met1.toml";
+    std::filesystem::path out_folder;  // default: build/wirco under the root
 
-    std::filesystem::path out() const { return root / "build/wirco"; }
+    const std::filesystem::path& out() const { return out_folder; }
     std::filesystem::path netlist(int type) const;
     std::filesystem::path case_netlist(int type) const;
     void fill_defaults();
 };
 
-// The types built so far. Each is a case netlist tests/cases/rosc_type<N>.sp.
-inline const std::vector<int> built_types{1, 2};
-
+// Types I to IV, each a case netlist tests/cases/rosc_type<N>.sp.
 std::vector<int> parse_types(const std::string& list);
 
 // Everything a command needs to run oscillators: the LEF, the netlists and the engine.
 class Project {
 public:
-    explicit Project(Paths paths, const std::vector<int>& types);
+    // The engine runs in out/runs/<run_name>.
+    Project(Paths paths, const std::vector<int>& types, std::string run_name = "main");
 
     const Paths& paths() const { return paths_; }
     const std::vector<int>& types() const { return types_; }
@@ -44,6 +44,7 @@ public:
 private:
     Paths paths_;
     std::vector<int> types_;
+    std::string run_name_;
     tech::TechLef lef_;
     spice::CellLibrary library_;
     spice::StageModels stage_models_;
@@ -53,8 +54,8 @@ private:
 
 // SUBCOMMANDS
 int run_netlists(const Paths& paths, const std::vector<int>& types);
-int run_sweep(const Paths& paths, const std::vector<int>& types);
-int run_surface(const Paths& paths, const std::vector<int>& types);
+int run_sweep(const Paths& paths, const std::vector<int>& types, int workers);
+int run_surface(const Paths& paths, const std::vector<int>& types, int workers);
 int run_period_check(const Paths& paths, int type, const std::filesystem::path& log);
 
 }  // namespace wirco::cli

@@ -12,6 +12,7 @@
 #include "calib/periods.h"
 #include "calib/points.h"
 #include "calib/units.h"
+#include "cli/jobs.h"
 #include "cli/project.h"
 #include "common/error.h"
 #include "common/text.h"
@@ -26,50 +27,46 @@ struct Sweep {
     std::vector<calib::CornerPeriod> rows;
     std::map<int, spice::RunResult> nominal;
     std::map<int, calib::SurfaceFit> fits;
+    std::vector<PointRun> others;  // runs at the extra points, in type and point order
 };
-
-void print_run(int type, const std::string& point, double c_scale, double r_scale, const spice::RunResult& run)
-{
-    std::string timing = "cached";
-    if (!run.cached)
-        timing = run.load_seconds > 0 ? fmt::format("deck load {:.2f} s, run {:.2f} s", run.load_seconds, run.run_seconds)
-                                      : fmt::format("run {:.2f} s", run.run_seconds);
-    fmt::print("type {:<3} {:<12} C {}  R {}  {:>11}  {:>2} cycles  spread {:>10}  step {:.3f} ps  {}\n",
-               calib::type_numeral(type), point, calib::format_scale(c_scale), calib::format_scale(r_scale),
-               calib::format_ps(run.period_s * 1e12), run.cycles, calib::format_ppm(run.spread_ppm),
-               run.step_s * 1e12, timing);
-}
 
 const calib::Corner& nominal_corner(const std::vector<calib::Corner>& corners)
 {
-    const calib::Corner* found = nullptr;
     for (const auto& corner : corners)
-        if (corner.c_scale == 1.0 && corner.r_scale == 1.0) {
-            if (found != nullptr)
-                fail("the corner spec has two nominal corners");
-            found = &corner;
-        }
-    if (found == nullptr)
-        fail("the corner spec has no corner at (1, 1)");
-    return *found;
+        if (corner.name == "nominal")
+            return corner;
+    fail("the corner spec has no corner named nominal");
 }
 
-Sweep corner_sweep(Project& project)
+// Each type is one job group: the corners first, then the extra points.
+Sweep corner_sweep(Project& project, const std::vector<calib::ScalePoint>& extra, int workers)
 {
     const auto corners = calib::read_corner_spec(project.paths().corners);
     const calib::Corner& nominal = nominal_corner(corners);
 
-    Sweep sweep;
+    std::vector<JobGroup> groups;
     for (int type : project.types()) {
-        spice::Engine& engine = project.select(type);
-        for (const calib::Corner& corner : corners) {
-            const spice::RunResult run = engine.run(corner.r_scale, corner.c_scale);
-            print_run(type, corner.name, corner.c_scale, corner.r_scale, run);
-            sweep.rows.push_back({type, corner.name, corner.c_scale, corner.r_scale, run.period_s * 1e12, run.cycles,
-                                  run.spread_ppm});
-            if (&corner == &nominal)
-                sweep.nominal.emplace(type, run);
+        JobGroup group{type, {}};
+        for (const calib::Corner& corner : corners)
+            group.points.push_back({corner.name, corner.c_scale, corner.r_scale});
+        group.points.insert(group.points.end(), extra.begin(), extra.end());
+        groups.push_back(std::move(group));
+    }
+    const std::vector<PointRun> runs = run_job_groups(project, groups, workers);
+
+    Sweep sweep;
+    const std::size_t per_type = corners.size() + extra.size();
+    for (std::size_t index = 0; index < runs.size(); ++index) {
+        const PointRun& entry = runs[index];
+        print_run(entry);
+        if (index % per_type >= corners.size()) {
+            sweep.others.push_back(entry);
+            continue;
         }
+        sweep.rows.push_back({entry.type, entry.point.name, entry.point.c_scale, entry.point.r_scale,
+                              entry.run.period_s * 1e12, entry.run.cycles, entry.run.spread_ppm});
+        if (entry.point.name == nominal.name)
+            sweep.nominal.emplace(entry.type, entry.run);
     }
 
     sweep.fits = calib::fit_corner_periods(sweep.rows, project.types());
@@ -118,11 +115,11 @@ int run_netlists(const Paths& paths, const std::vector<int>& types)
     return 0;
 }
 
-int run_sweep(const Paths& paths, const std::vector<int>& types)
+int run_sweep(const Paths& paths, const std::vector<int>& types, int workers)
 {
     const auto start = Clock::now();
     Project project(paths, types);
-    const Sweep sweep = corner_sweep(project);
+    const Sweep sweep = corner_sweep(project, {}, workers);
     calib::write_corner_periods(paths.out() / "corner_periods.csv", sweep.rows);
     calib::write_fit_report(sweep.fits, paths.out() / "fits.txt", paths.out() / "fits.json");
     for (const auto& [type, run] : sweep.nominal)
@@ -133,25 +130,20 @@ int run_sweep(const Paths& paths, const std::vector<int>& types)
     return 0;
 }
 
-int run_surface(const Paths& paths, const std::vector<int>& types)
+int run_surface(const Paths& paths, const std::vector<int>& types, int workers)
 {
-    Project project(paths, types);
-    const Sweep sweep = corner_sweep(project);
-
     auto points = calib::read_scale_points(paths.root / "tests/cases/standin/hidden_points.toml");
     for (const auto& point : calib::read_scale_points(paths.root / "corners/unseen_points.toml"))
         points.push_back(point);
 
+    Project project(paths, types);
+    const Sweep sweep = corner_sweep(project, points, workers);
+
     std::vector<calib::UnseenRun> runs;
-    for (int type : types) {
-        spice::Engine& engine = project.select(type);
-        const calib::SurfaceFit& fit = sweep.fits.at(type);
-        for (const auto& point : points) {
-            const spice::RunResult run = engine.run(point.r_scale, point.c_scale);
-            print_run(type, point.name, point.c_scale, point.r_scale, run);
-            runs.push_back({type, point.name, point.c_scale, point.r_scale, run.period_s * 1e12,
-                            fit.period_ps(point.r_scale, point.c_scale)});
-        }
+    for (const PointRun& entry : sweep.others) {
+        const calib::ScalePoint& point = entry.point;
+        runs.push_back({entry.type, point.name, point.c_scale, point.r_scale, entry.run.period_s * 1e12,
+                        sweep.fits.at(entry.type).period_ps(point.r_scale, point.c_scale)});
     }
     write_text(paths.out() / "surface_check.csv", calib::unseen_runs_csv(runs));
 

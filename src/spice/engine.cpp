@@ -38,7 +38,6 @@ Engine::Engine(EngineSettings settings, CellLibrary library, StageModels models)
     : settings_(std::move(settings)), library_(std::move(library)), models_(std::move(models)),
       cache_(settings_.cache_folder)
 {
-    std::filesystem::create_directories(settings_.run_folder);
 }
 
 Engine::~Engine() = default;
@@ -65,7 +64,6 @@ void Engine::select(const Oscillator& oscillator, const std::filesystem::path& n
 {
     oscillator_ = &oscillator;
     deck_text_ = deck_for(oscillator, netlist);
-    write_text(settings_.run_folder / (oscillator.name + ".sp"), deck_text_);
 
     include_key_.clear();
     for (const IncludedFile& file : included_files_in_text(deck_text_, settings_.run_folder))
@@ -123,8 +121,26 @@ void Engine::load_selected()
     if (!loaded_deck_.empty())
         session().command("remcirc");
     loaded_deck_.clear();
+    write_text(settings_.run_folder / (oscillator_->name + ".sp"), deck_text_);
     session().load_circuit(lines_of(deck_text_));
     loaded_deck_ = deck_text_;
+}
+
+std::optional<RunResult> Engine::load_cached(const CacheKey& key, const TransientPlan& transient)
+{
+    std::string discarded;
+    if (const auto cached = cache_.load(key, &discarded))
+        return RunResult{cached->period_s, cached->spread_ppm, cached->cycles, transient.estimate_s, transient.step_s,
+                         true, 0.0, 0.0};
+    if (!discarded.empty())
+        session().note("cache entry " + key.digest() + " was discarded and the run is repeated: " + discarded);
+    return std::nullopt;
+}
+
+std::optional<RunResult> Engine::cached(const std::vector<double>& values)
+{
+    const TransientPlan transient = plan(values);
+    return load_cached(cache_key(alter_commands(values), transient), transient);
 }
 
 RunResult Engine::run(double r_scale, double c_scale)
@@ -144,12 +160,8 @@ RunResult Engine::run_values(const std::vector<double>& values)
     const TransientPlan transient = plan(values);
     const std::vector<std::string> alters = alter_commands(values);
     const CacheKey key = cache_key(alters, transient);
-    std::string discarded;
-    if (const auto cached = cache_.load(key, &discarded))
-        return {cached->period_s, cached->spread_ppm, cached->cycles, transient.estimate_s, transient.step_s, true,
-                0.0, 0.0};
-    if (!discarded.empty())
-        session().note("cache entry " + key.digest() + " was discarded and the run is repeated: " + discarded);
+    if (auto cached = load_cached(key, transient))
+        return *cached;
 
     using Clock = std::chrono::steady_clock;
     double load_seconds = 0;

@@ -2,6 +2,7 @@
 
 #include <filesystem>
 #include <memory>
+#include <optional>
 #include <string>
 #include <vector>
 
@@ -50,6 +51,7 @@ public:
     void select(const Oscillator& oscillator, const std::filesystem::path& netlist);
     RunResult run(double r_scale, double c_scale);
     RunResult run_values(const std::vector<double>& element_values);
+    std::optional<RunResult> cached(const std::vector<double>& element_values);  // runs nothing
 
     TransientPlan plan(const std::vector<double>& element_values) const;
     CacheKey key_for(const std::vector<double>& element_values);
@@ -65,6 +67,7 @@ public:
 private:
     std::vector<std::string> alter_commands(const std::vector<double>& values) const;
     CacheKey cache_key(const std::vector<std::string>& alters, const TransientPlan& transient);
+    std::optional<RunResult> load_cached(const CacheKey& key, const TransientPlan& transient);
     void load_selected();
 
     EngineSettings settings_;

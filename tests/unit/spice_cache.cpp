@@ -1,3 +1,4 @@
+#include <cerrno>
 #include <cmath>
 #include <cstdlib>
 #include <filesystem>
@@ -5,8 +6,11 @@
 #include <limits>
 #include <sstream>
 #include <string>
+#include <vector>
 
 #include <gtest/gtest.h>
+#include <sys/wait.h>
+#include <unistd.h>
 
 #include "support.h"
 
@@ -44,6 +48,13 @@ CacheKey sample_key()
 }
 
 const MeterResult sample_result{587.3e-12 / 3.0, 12.345678901234, 41};
+
+// Distinct for every writer and round, and the cycle count tells which one it was.
+MeterResult stored_value(int writer, int round)
+{
+    const int serial = writer * 1000 + round + 1;
+    return MeterResult{serial * 1e-12, serial * 0.25, serial};
+}
 
 int entries_in(const fs::path& folder)
 {
@@ -248,6 +259,67 @@ TEST(RunCache, ImpossibleResultIsRefused)
     EXPECT_THROW(cache.store(sample_key(), MeterResult{1e-9, 1.0, 0}), Error);
     EXPECT_THROW(cache.store(sample_key(), MeterResult{1e-9, -1.0, 41}), Error);
     EXPECT_EQ(entries_in(folder.path()), 0);
+}
+
+TEST(RunCache, TwoProcessesStoringOneKeyLeaveOneWholeEntry)
+{
+    TemporaryFolder folder;
+    const RunCache cache(folder.path());
+    constexpr int rounds = 200;
+
+    // Both writers block on the gate until the parent closes it, so their stores overlap.
+    int gate[2];
+    ASSERT_EQ(::pipe(gate), 0);
+    std::vector<pid_t> writers;
+    for (int writer = 0; writer < 2; ++writer) {
+        const pid_t pid = ::fork();
+        if (pid == 0) {
+            ::close(gate[1]);
+            char byte;
+            int status = ::read(gate[0], &byte, 1) == 0 ? 0 : 2;
+            try {
+                for (int round = 0; round < rounds && status == 0; ++round)
+                    cache.store(sample_key(), stored_value(writer, round));
+            } catch (...) {
+                status = 1;
+            }
+            ::_exit(status);
+        }
+        if (pid > 0)
+            writers.push_back(pid);
+    }
+    ::close(gate[0]);
+    ::close(gate[1]);
+
+    // A reader meanwhile never meets a torn entry
+    for (int round = 0; round < rounds; ++round) {
+        std::string discarded;
+        cache.load(sample_key(), &discarded);
+        EXPECT_EQ(discarded, "");
+    }
+
+    for (const pid_t pid : writers) {
+        int status = 0;
+        pid_t reaped;
+        do
+            reaped = ::waitpid(pid, &status, 0);
+        while (reaped < 0 && errno == EINTR);
+        EXPECT_EQ(reaped, pid);
+        EXPECT_TRUE(WIFEXITED(status) && WEXITSTATUS(status) == 0) << "writer " << pid << " ended with " << status;
+    }
+    ASSERT_EQ(writers.size(), 2u);
+
+    // The last rename wins, and it is some writer's final round.
+    std::string discarded;
+    const auto loaded = cache.load(sample_key(), &discarded);
+    ASSERT_TRUE(loaded.has_value()) << discarded;
+    const int writer = (loaded->cycles - 1) / 1000;
+    const int round = (loaded->cycles - 1) % 1000;
+    ASSERT_TRUE(writer == 0 || writer == 1) << loaded->cycles;
+    EXPECT_EQ(round, rounds - 1);
+    EXPECT_EQ(loaded->period_s, stored_value(writer, round).period_s);
+    EXPECT_EQ(loaded->spread_ppm, stored_value(writer, round).spread_ppm);
+    EXPECT_EQ(entries_in(folder.path()), 1);
 }
 
 TEST(RunCache, FolderThatIsAFileFails)

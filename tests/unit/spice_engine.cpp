@@ -211,3 +211,21 @@ TEST(EngineCache, FailedRunIsNotCached)
     EXPECT_THROW(bench.engine->run(1.0, 1.0), Error);
     EXPECT_EQ(bench.cache_entries(), 0u);
 }
+
+TEST(EngineCache, LookUpRunsNothing)
+{
+    Bench bench;
+    const auto values = bench.oscillator.element_values(1.17, 0.78);
+    EXPECT_FALSE(bench.engine->cached(values).has_value());
+    EXPECT_FALSE(std::filesystem::exists(bench.folder / "run" / (bench.oscillator.name + ".sp")));
+    EXPECT_EQ(bench.cache_entries(), 0u);
+
+    const RunResult run = bench.engine->run_values(values);
+    ASSERT_FALSE(run.cached);
+    const auto found = bench.engine->cached(values);
+    ASSERT_TRUE(found.has_value());
+    EXPECT_TRUE(found->cached);
+    EXPECT_EQ(found->period_s, run.period_s);
+    EXPECT_EQ(found->cycles, run.cycles);
+    EXPECT_FALSE(bench.engine->cached(bench.oscillator.element_values(1.0, 1.0)).has_value());
+}

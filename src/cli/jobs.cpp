@@ -1,0 +1,226 @@
+#include "cli/jobs.h"
+
+#include <algorithm>
+#include <cstdio>
+#include <optional>
+
+#include <fmt/format.h>
+#include <nlohmann/json.hpp>
+
+#include "calib/periods.h"
+#include "calib/units.h"
+#include "common/error.h"
+#include "common/text.h"
+#include "spice/pool.h"
+#include "spice/run_cache.h"
+
+namespace wirco::cli {
+
+namespace {
+
+namespace fs = std::filesystem;
+
+fs::path worker_folder(const Paths& paths, std::size_t slot)
+{
+    return paths.out() / "runs" / std::to_string(slot);
+}
+
+std::vector<std::string> worker_command(const Paths& paths, const JobGroup& group, std::size_t slot)
+{
+    std::vector<std::string> command{fs::read_symlink("/proc/self/exe").string(),
+                                     "--root", paths.root.string(),
+                                     "--lef", paths.lef.string(),
+                                     "--models", paths.models.string(),
+                                     "--corners", paths.corners.string(),
+                                     "--out", paths.out().string(),
+                                     "worker",
+                                     "--type", calib::type_numeral(group.type),
+                                     "--slot", std::to_string(slot)};
+    for (const calib::ScalePoint& point : group.points) {
+        command.push_back("--point");
+        command.push_back(point_argument(point));
+    }
+    return command;
+}
+
+// RESULT FILE
+nlohmann::json result_json(const PointRun& entry)
+{
+    const spice::RunResult& run = entry.run;
+    return {{"point", entry.point.name},
+            {"c_scale", entry.point.c_scale},
+            {"r_scale", entry.point.r_scale},
+            {"period_s", run.period_s},
+            {"spread_ppm", run.spread_ppm},
+            {"cycles", run.cycles},
+            {"estimate_s", run.estimate_s},
+            {"step_s", run.step_s},
+            {"cached", run.cached},
+            {"load_seconds", run.load_seconds},
+            {"run_seconds", run.run_seconds}};
+}
+
+std::vector<PointRun> read_result(const fs::path& path, const JobGroup& group)
+{
+    const std::string where = path.string();
+    nlohmann::json result;
+    try {
+        result = nlohmann::json::parse(read_text(path));
+    } catch (const nlohmann::json::exception& error) {
+        fail("{}: {}", where, error.what());
+    }
+
+    std::vector<PointRun> runs;
+    try {
+        if (result.at("type").get<std::string>() != calib::type_numeral(group.type))
+            fail("{}: the result is of type {}, not {}", where, result.at("type").get<std::string>(),
+                 calib::type_numeral(group.type));
+        const auto& entries = result.at("runs");
+        if (!entries.is_array() || entries.size() != group.points.size())
+            fail("{}: {} runs expected", where, group.points.size());
+        for (std::size_t index = 0; index < group.points.size(); ++index) {
+            const auto& entry = entries[index];
+            const calib::ScalePoint& point = group.points[index];
+            if (entry.at("point").get<std::string>() != point.name || entry.at("c_scale").get<double>() != point.c_scale
+                || entry.at("r_scale").get<double>() != point.r_scale)
+                fail("{}: run {} is not point {}", where, index + 1, point.name);
+            spice::RunResult run{};
+            run.period_s = entry.at("period_s").get<double>();
+            run.spread_ppm = entry.at("spread_ppm").get<double>();
+            run.cycles = entry.at("cycles").get<int>();
+            run.estimate_s = entry.at("estimate_s").get<double>();
+            run.step_s = entry.at("step_s").get<double>();
+            run.cached = entry.at("cached").get<bool>();
+            run.load_seconds = entry.at("load_seconds").get<double>();
+            run.run_seconds = entry.at("run_seconds").get<double>();
+            if (!(run.period_s > 0) || run.cycles <= 0)
+                fail("{}: run {} holds no period", where, point.name);
+            runs.push_back({group.type, point, run});
+        }
+    } catch (const nlohmann::json::exception& error) {
+        fail("{}: {}", where, error.what());
+    }
+    return runs;
+}
+
+}  // namespace
+
+std::string point_argument(const calib::ScalePoint& point)
+{
+    if (point.name.empty() || point.name.find_first_of("=,") != std::string::npos)
+        fail("point name '{}' is empty or holds '=' or ','", point.name);
+    return fmt::format("{}={:.17g},{:.17g}", point.name, point.c_scale, point.r_scale);
+}
+
+calib::ScalePoint parse_point_argument(const std::string& text)
+{
+    const auto equals = text.find('=');
+    const auto comma = text.find(',', equals == std::string::npos ? 0 : equals);
+    if (equals == std::string::npos || equals == 0 || comma == std::string::npos)
+        fail("'{}' is not a point NAME=C,R", text);
+    calib::ScalePoint point;
+    point.name = text.substr(0, equals);
+    point.c_scale = parse_number(text.substr(equals + 1, comma - equals - 1), "point " + point.name);
+    point.r_scale = parse_number(text.substr(comma + 1), "point " + point.name);
+    if (!(point.c_scale > 0) || !(point.r_scale > 0))
+        fail("point {}: scales must be positive", point.name);
+    return point;
+}
+
+void print_run(const PointRun& entry)
+{
+    const spice::RunResult& run = entry.run;
+    std::string timing = "cached";
+    if (!run.cached)
+        timing = run.load_seconds > 0 ? fmt::format("deck load {:.2f} s, run {:.2f} s", run.load_seconds, run.run_seconds)
+                                      : fmt::format("run {:.2f} s", run.run_seconds);
+    fmt::print("type {:<3} {:<12} C {}  R {}  {:>11}  {:>2} cycles  spread {:>10}  step {:.3f} ps  {}\n",
+               calib::type_numeral(entry.type), entry.point.name, calib::format_scale(entry.point.c_scale),
+               calib::format_scale(entry.point.r_scale), calib::format_ps(run.period_s * 1e12), run.cycles,
+               calib::format_ppm(run.spread_ppm), run.step_s * 1e12, timing);
+}
+
+// MAIN PROCESS
+std::vector<PointRun> run_job_groups(Project& project, const std::vector<JobGroup>& groups, int workers)
+{
+    if (workers < 1)
+        fail("the number of workers must be at least 1, got {}", workers);
+    const Paths& paths = project.paths();
+    const spice::RunCache cache(paths.out() / "cache");
+
+    // CACHE LOOK-UP
+    std::vector<std::vector<std::optional<spice::RunResult>>> cached(groups.size());
+    std::vector<std::vector<fs::path>> new_entries(groups.size());
+    std::vector<spice::WorkerJob> jobs;
+    std::vector<std::size_t> job_groups;
+    for (std::size_t index = 0; index < groups.size(); ++index) {
+        const JobGroup& group = groups[index];
+        spice::Engine& engine = project.select(group.type);
+        const spice::Oscillator& oscillator = project.oscillator(group.type);
+        for (const calib::ScalePoint& point : group.points) {
+            const auto values = oscillator.element_values(point.r_scale, point.c_scale);
+            cached[index].push_back(engine.cached(values));
+            if (!cached[index].back())
+                new_entries[index].push_back(cache.entry_path(engine.key_for(values)));
+        }
+        if (new_entries[index].empty())
+            continue;
+        jobs.push_back({"type " + calib::type_numeral(group.type), worker_command(paths, group, index),
+                        worker_folder(paths, index)});
+        job_groups.push_back(index);
+    }
+
+    // WORKERS
+    if (jobs.empty()) {
+        fmt::print("every run was found in the cache, so no worker was started\n");
+    } else {
+        fmt::print("starting {} workers, at most {} at once\n", jobs.size(),
+                   std::min<std::size_t>(jobs.size(), static_cast<std::size_t>(workers)));
+        std::fflush(stdout);
+    }
+    // A failed job keeps its logs, but neither its result file nor the cache entries it added.
+    spice::run_workers(jobs, workers, [&](std::size_t job) {
+        const std::size_t index = job_groups[job];
+        std::error_code ignored;
+        fs::remove(worker_folder(paths, index) / "result.json", ignored);
+        for (const fs::path& entry : new_entries[index])
+            fs::remove(entry, ignored);
+    });
+
+    // MERGE IN GROUP ORDER
+    std::vector<PointRun> runs;
+    for (std::size_t index = 0; index < groups.size(); ++index) {
+        const JobGroup& group = groups[index];
+        if (new_entries[index].empty()) {
+            for (std::size_t point = 0; point < group.points.size(); ++point)
+                runs.push_back({group.type, group.points[point], *cached[index][point]});
+            continue;
+        }
+        const auto result = read_result(worker_folder(paths, index) / "result.json", group);
+        runs.insert(runs.end(), result.begin(), result.end());
+    }
+    return runs;
+}
+
+// WORKER
+int run_worker(const Paths& paths, const JobGroup& group, int slot)
+{
+    if (slot < 0)
+        fail("worker slot {} is negative", slot);
+    if (group.points.empty())
+        fail("the worker has no point to run");
+    Project project(paths, {group.type}, std::to_string(slot));
+    spice::Engine& engine = project.select(group.type);
+
+    nlohmann::json runs = nlohmann::json::array();
+    for (const calib::ScalePoint& point : group.points) {
+        const PointRun entry{group.type, point, engine.run(point.r_scale, point.c_scale)};
+        print_run(entry);
+        runs.push_back(result_json(entry));
+    }
+    const nlohmann::json result = {{"type", calib::type_numeral(group.type)}, {"runs", runs}};
+    write_text(worker_folder(paths, static_cast<std::size_t>(slot)) / "result.json", result.dump(2) + "\n");
+    return 0;
+}
+
+}  // namespace wirco::cli

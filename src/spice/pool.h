@@ -1,0 +1,29 @@
+#pragma once
+
+#include <cstddef>
+#include <filesystem>
+#include <functional>
+#include <string>
+#include <vector>
+
+namespace wirco::spice {
+
+// One job group, run by one worker process.
+struct WorkerJob {
+    std::string name;                  // names the job in errors (type III)
+    std::vector<std::string> command;  // program path and arguments, for execv
+    std::filesystem::path folder;      // the worker's own run folder, emptied before it starts
+};
+
+// Starts each job as its own process, at most max_workers at once, in job order, and waits for all.
+// The worker's standard output and error go to worker.log in its folder, and it runs with
+// OMP_NUM_THREADS=1. Once a job has failed no further job is started. Every failed job (non-zero
+// exit, a signal, or a command that could not start) is given to discard, and then an Error names
+// each of them with its folder and how it ended.
+void run_workers(const std::vector<WorkerJob>& jobs, int max_workers,
+                 const std::function<void(std::size_t job)>& discard = {});
+
+// The cores this process may run on.
+int online_cores();
+
+}  // namespace wirco::spice
