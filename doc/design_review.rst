@@ -2,7 +2,8 @@ Design review
 =============
 
 The plan was reviewed once before design work started (findings D1 to D15), and a second reading of the plan
-and the specification later gave two more cases (S1 and S2). Every finding below was accepted. The table gives
+and the specification later gave two more cases (S1 and S2). The later cases R1, R5 and R6 came from the landed
+sweep and the plan of the worker pool. Every finding below was accepted. The table gives
 the failing case in short, the change that answers it and what now covers it. Where the part is not built,
 the row says so and names the pending row that stands for it.
 
@@ -136,3 +137,48 @@ and tables there). Both held.
      - Compare every SPEF net's total R and C with length times the LEF value at that wire's width times
        (R_si, C_si), within 0.1%.
      - not built yet. The rule stands in ``unbuilt:spef-writer``.
+
+Later cases
+-----------
+
+R1 was found by feeding the corner sweep bad corner specs. R5 and R6 were worked on the plan of the worker pool and
+by arithmetic on the landed fits. R1 and R6 are answered in the corner spec reader, which runs before any sweep, and
+R5 in the sweep's own test.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - A spec with four corners, or with RCmin moved onto Cmax, is swept and fitted without a message. Four
+       points leave the fit no degree of freedom, so every residual reads 0.0 ps.
+     - moderate
+     - The spec must hold nominal, Cmax, Cmin, RCmax and RCmin once each at five distinct points, and nominal
+       must sit at (C, R) = (1, 1). Any other spec is an error that names the corner.
+     - ``CalibCorners.FourCornersNameTheMissingOne``, ``CalibCorners.TwoCornersAtOnePointNameBoth``,
+       ``CalibCorners.RepeatedNameFails``, ``CalibCorners.UnknownNameFails``, ``CalibCorners.NominalOffOneFails``
+       and ``CalibCorners.FirstFaultInOrderIsNamed``
+   * - R5
+     - A worker-count test that runs two sweeps in one build tree finds every result of the second in the cache and
+       starts no worker, so a pool that merged results in completion order would pass.
+     - moderate
+     - Each sweep of the test has its own empty output folder and cache, and the test counts the transients in every
+       worker's ngspice log. A warm run must start no worker.
+     - ``SweepWorkers.OneAndFourWorkersGiveEqualPeriods`` (one and four workers, every period equal bit for bit,
+       five transients in each worker's log, then a warm run that starts none)
+   * - R6
+     - RCmin moved to (C, R) = (1.085, 0.89) sits on the line through Cmin, nominal and Cmax, and the five points
+       are still distinct and not all on one line. The fit's condition number stays near 298, as for the committed
+       spec, but RCmax's leverage is 1, so its residual reads 0.0 ps whatever the periods.
+     - moderate
+     - A spec is rejected when any corner's leverage exceeds 1 - 1e-6. The error names that corner and the four
+       others, which lie on one curve k1 R + k2 C + k3 RC + k4 = 0. A spec with all five on one curve is rank
+       deficient and names all five.
+     - ``CalibCorners.RCminOnLineThroughCminNominalCmaxNamesRCmax``,
+       ``CalibCorners.LeverageJustPastLimitOnBothSides``, ``CalibCorners.FiveOnOneCurveNameAll``,
+       ``CalibCorners.CommittedSpecLeveragesBelowLimit`` and ``CalibCorners.LeveragesOfHandCaseInTwoOrders``

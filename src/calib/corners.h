@@ -13,7 +13,13 @@ struct Corner {
     std::string reason;
 };
 
-// Corners in file order.
+// A corner above this leverage is fitted exactly, whatever its period.
+inline constexpr double leverage_limit = 1 - 1e-6;
+
+// Exactly nominal, Cmax, Cmin, RCmax and RCmin, in file order.
 std::vector<Corner> read_corner_spec(const std::filesystem::path& path);
+
+// Diagonal of the surface fit's hat matrix, in the corners' order. Fails when the design is rank deficient.
+std::vector<double> corner_leverages(const std::vector<Corner>& corners);
 
 }  // namespace wirco::calib

@@ -93,18 +93,24 @@ std::string cmax_corner(const std::string& scales)
     return "[[corner]]\nname = \"Cmax\"\n" + scales + "reason = \"paper\"\n";
 }
 
+const std::string other_corners =
+    "[[corner]]\nname = \"Cmin\"\nc_scale = 0.83\nr_scale = 1.22\nreason = \"mirrored\"\n"
+    "[[corner]]\nname = \"RCmax\"\nc_scale = 0.92\nr_scale = 1.25\nreason = \"thinnest\"\n"
+    "[[corner]]\nname = \"RCmin\"\nc_scale = 1.08\nr_scale = 0.75\nreason = \"thickest\"\n";
+
 TEST_F(CalibFiles, CornerSpecSmallestScaleReads)
 {
-    const fs::path path = write("small.toml", nominal_corner + cmax_corner("c_scale = 1e-9\nr_scale = 2\n"));
+    const fs::path path =
+        write("small.toml", nominal_corner + cmax_corner("c_scale = 1e-9\nr_scale = 2\n") + other_corners);
     const std::vector<Corner> corners = read_corner_spec(path);
-    ASSERT_EQ(corners.size(), 2u);
+    ASSERT_EQ(corners.size(), 5u);
     EXPECT_EQ(corners[1].c_scale, 1e-9);
     EXPECT_EQ(corners[1].r_scale, 2.0);
 }
 
 TEST_F(CalibFiles, CornerSpecMissingKeyFails)
 {
-    const fs::path path = write("missing.toml", nominal_corner + cmax_corner("c_scale = 1.17\n"));
+    const fs::path path = write("missing.toml", nominal_corner + cmax_corner("c_scale = 1.17\n") + other_corners);
     expect_error([&] { read_corner_spec(path); }, {"missing.toml", "'Cmax'", "r_scale"});
 
     const fs::path unnamed =
@@ -114,8 +120,8 @@ TEST_F(CalibFiles, CornerSpecMissingKeyFails)
 
 TEST_F(CalibFiles, CornerSpecUnknownKeyFails)
 {
-    const fs::path path =
-        write("unknown.toml", nominal_corner + cmax_corner("c_scale = 1.17\nr_scale = 0.78\nl_scale = 1.0\n"));
+    const std::string scales = "c_scale = 1.17\nr_scale = 0.78\nl_scale = 1.0\n";
+    const fs::path path = write("unknown.toml", nominal_corner + cmax_corner(scales) + other_corners);
     expect_error([&] { read_corner_spec(path); }, {"unknown.toml", "'Cmax'", "l_scale"});
 
     const fs::path top = write("top.toml", "version = 1\n" + nominal_corner);
@@ -134,7 +140,7 @@ TEST_F(CalibFiles, CornerSpecBadScaleFails)
         "c_scale = 0.0\nr_scale = 0.78\n", "c_scale = 1.17\nr_scale = 0\n", "c_scale = -1.17\nr_scale = 0.78\n",
         "c_scale = inf\nr_scale = 0.78\n", "c_scale = 1.17\nr_scale = nan\n", "c_scale = \"1.17\"\nr_scale = 0.78\n"};
     for (const std::string& scale : scales) {
-        const fs::path path = write("scale.toml", nominal_corner + cmax_corner(scale));
+        const fs::path path = write("scale.toml", nominal_corner + cmax_corner(scale) + other_corners);
         expect_error([&] { read_corner_spec(path); }, {"scale.toml", "'Cmax'"});
     }
 }
