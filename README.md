@@ -2,11 +2,11 @@
 
 Wirco calibrates the interconnect corners of sky130 from ring-oscillator periods. Each oscillator type is simulated with ngspice at the five RC corners of the corner spec, and its period is fitted as D = k1 R + k2 C + k3 RC + k4, with R and C as scale factors against the tech LEF's nominal met1 values. The method follows "Calibration of Interconnect Corners Using On-Chip Ring Oscillators", sections II and III.
 
-Oscillator types I and II are built so far, with the corner sweep, the surface fits and the checks of both against direct runs. The stand-in measurements, the projection to (R_si, C_si) and the written models come later, and `signoff/pending` lists everything that is not built yet.
+All four oscillator types of the paper's Table I are built, with the corner sweep, the surface fits and the checks of both against direct runs. Each type runs in a worker process of its own, at most one per core. The stand-in measurements, the projection to (R_si, C_si) and the written models come later, and `signoff/pending` lists everything that is not built yet.
 
 ## Fresh machine
 
-The main job on the committed inputs (today the corner sweep and fits of types I and II):
+The main job on the committed inputs (today the corner sweep and fits of types I to IV):
 
 ```
 make sweep
@@ -18,7 +18,7 @@ The tests:
 make test
 ```
 
-Both build with CMake into `build/cmake`, and both first write the extracted kit cells to `build/extracted/` with `signoff extract`. `PDK_ROOT` must name the kit folder. CI runs `.ci/run`, which installs the packages, runs `make test` and `make sweep`, and then the whole sign-off.
+Both build with CMake into `build/cmake`, and both first write the extracted kit cells to `build/extracted/` with `signoff extract`. `PDK_ROOT` must name the kit folder. `wirco sweep` and `wirco surface` take `--jobs N` (default: the cores this process may use), and every command takes `--out DIR` in place of `build/wirco`. CI runs `.ci/run`, which installs the packages, runs `make test` and `make sweep`, and then the whole sign-off.
 
 ## Tools and packages
 
@@ -42,8 +42,8 @@ The specification's limits are in `signoff/wirco.limits.toml`, a locked copy tha
 
 | Bench | Figure | What it does |
 |---|---|---|
-| `surface` | `unseen_type1_pct`, `unseen_type2_pct` | runs every type directly at the hidden points and at (C, R) = (0.90, 1.10), (1.10, 0.90) and (1.25, 0.70), and prints the worst error of the fitted surface |
-| `period_type1`, `period_type2` | `engine_error_pct` | reruns the engine's nominal run as a plain ngspice deck and compares the `.meas` period with the engine's |
+| `surface` | `unseen_type1_pct` to `unseen_type4_pct` | runs every type directly at the hidden points and at (C, R) = (0.90, 1.10), (1.10, 0.90) and (1.25, 0.70), and prints the worst error of the fitted surface |
+| `period_type1` to `period_type4` | `engine_error_pct` | reruns the engine's nominal run as a plain ngspice deck and compares the `.meas` period with the engine's |
 
 An accuracy row (surface, engine period, recovery, direct runs, STA, layer RC) never stands on the pending list, and CI fails if one does (`.ci/pending_accuracy.sh`).
 
@@ -56,7 +56,8 @@ An accuracy row (surface, engine period, recovery, direct runs, STA, layer RC) n
 | `build/wirco/fits.txt`, `fits.json` | k1 to k4 per type, the residual at every corner and the condition number |
 | `build/wirco/surface_check.csv` | direct runs against the surface at the unseen points |
 | `build/wirco/benches/period_typeN.sp` | the second-simulation deck of each type |
-| `build/wirco/runs/0/` | the engine's deck and ngspice log |
+| `build/wirco/runs/N/` | the worker of the Nth type named: its engine deck, ngspice log (`run.log`), output (`worker.log`) and results (`result.json`) |
+| `build/wirco/runs/main/` | the main process's ngspice log, which only reads the version for the cache key |
 | `build/wirco/cache/` | measured periods keyed by the SHA-256 of everything that reaches ngspice |
 
 ## Layout
@@ -64,12 +65,13 @@ An accuracy row (surface, engine period, recovery, direct runs, STA, layer RC) n
 | Folder | Content |
 |---|---|
 | `src/tech` | tech LEF reader |
-| `src/spice` | deck builder, libngspice session, period meter, run cache |
+| `src/spice` | deck builder, libngspice session, period meter, run cache, worker pool |
 | `src/calib` | corner spec, surface fit, corner-period table, units |
-| `src/cli` | the `wirco` command |
+| `src/cli` | the `wirco` command and its job groups |
 | `corners` | corner spec and the surface check's unseen points |
 | `decks` | SPICE deck templates, and the cell probe behind the period estimate |
 | `sta` | OpenROAD Tcl |
+| `bench` | the sweep benchmark (`bench/sweep.sh`), which is not run in CI |
 | `signoff` | sign-off configuration, locked limits, pending list |
-| `tests` | GoogleTest units (`unit`), our own inputs (`cases`), the CI script test (`ci`) |
-| `doc` | engine notes, the project's review table, and probes of review cases |
+| `tests` | GoogleTest units and command tests (`unit`), our own inputs (`cases`), the CI script test (`ci`) |
+| `doc` | engine notes, performance, the project's review table, and probes of review cases |

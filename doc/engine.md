@@ -8,6 +8,12 @@ or point is set by `alter` on the flattened wire elements, each read back before
 The transient runs in ngspice's background thread. Every accepted time point of the NAND output goes to the
 period meter, and the run is halted as soon as the meter has converged, so the stop time is only an upper bound.
 
+## Workers
+
+libngspice keeps global state, so a process holds one session. The sweep and the surface check therefore make one job group per type (one deck with its list of points) and start each group as a worker process, `wirco worker`, at most `--jobs` at once. Each worker runs in `build/wirco/runs/<N>/`, where N is the type's place in the list, with `OMP_NUM_THREADS=1` and its output in `worker.log`. The pool is a fork, exec and wait loop. The main process reads every worker's `result.json` in group order, so the printed runs and the written files do not depend on the number of workers.
+
+Before it starts any worker, the main process looks every point up in the run cache, and a group whose points are all cached starts no worker. A worker that exits non-zero or is killed by a signal fails the command, which names the type and the run folder. Its result file and the cache entries that it added are removed, and no further group is started.
+
 ## Settings
 
 | Setting | Value |
@@ -26,7 +32,7 @@ resistance, self load and pin capacitance from `decks/stage_estimate.toml`. That
 
 ## Figures
 
-From `make sweep` and `build/cmake/bin/wirco surface` on 2026-12-19, on the machine's 8-core host.
+From `make sweep` and `signoff run signoff/wirco.toml` on 2026-12-19, on the machine's 8-core host with four workers.
 
 | Type | Corner | C | R | Period |
 |---|---|---|---|---|
@@ -40,14 +46,24 @@ From `make sweep` and `build/cmake/bin/wirco surface` on 2026-12-19, on the mach
 | II | Cmin | 0.83 | 1.22 | 2400.2 ps |
 | II | RCmax | 0.92 | 1.25 | 2620.0 ps |
 | II | RCmin | 1.08 | 0.75 | 2784.7 ps |
+| III | nominal | 1.00 | 1.00 | 2606.5 ps |
+| III | Cmax | 1.17 | 0.78 | 2930.7 ps |
+| III | Cmin | 0.83 | 1.22 | 2271.3 ps |
+| III | RCmax | 0.92 | 1.25 | 2476.6 ps |
+| III | RCmin | 1.08 | 0.75 | 2731.0 ps |
+| IV | nominal | 1.00 | 1.00 | 9345.2 ps |
+| IV | Cmax | 1.17 | 0.78 | 9987.7 ps |
+| IV | Cmin | 0.83 | 1.22 | 8482.1 ps |
+| IV | RCmax | 0.92 | 1.25 | 9419.9 ps |
+| IV | RCmin | 1.08 | 0.75 | 9158.5 ps |
 
-Every run converged after 8 periods with a window spread of 0.5 ppm to 7.3 ppm.
+Every run converged after 8 periods with a window spread of 0.5 ppm to 14.6 ppm.
 
 | Type | k1 | k2 | k3 | k4 | Largest corner residual | Worst unseen error |
 |---|---|---|---|---|---|---|
 | I | 6.2 ps | 196.7 ps | 3.4 ps | 380.2 ps | 0.006 ps (0.001 %) | 0.0035 % (outside point) |
 | II | 97.7 ps | 1956.5 ps | 292.6 ps | 361.0 ps | 0.39 ps (0.015 %) | 0.051 % (outside point) |
+| III | 43.1 ps | 2038.6 ps | 147.8 ps | 377.1 ps | 0.14 ps (0.006 %) | 0.017 % (outside point) |
+| IV | 344.1 ps | 5746.4 ps | 2966.9 ps | 289.4 ps | 1.7 ps (0.018 %) | 0.12 % (outside point) |
 
-The condition number of the five-corner design matrix is 296.3. A cold sweep of both types took 9.9 s of wall
-time (median of three), of which each deck load took 0.4 s and each run 0.7 s to 1.1 s. With a warm cache the
-sweep took 0.05 s.
+The condition number of the five-corner design matrix is 296.3. The cold sweep of the four types took 5.7 s of wall time with four workers. The slowest run of each type took 0.78 s (I), 1.09 s (II), 1.13 s (III) and 1.05 s (IV), and each deck load took 0.3 s to 0.5 s. The worker counts are compared in the performance notes.
