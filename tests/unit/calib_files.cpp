@@ -14,6 +14,7 @@
 #include "calib/fit.h"
 #include "calib/periods.h"
 #include "common/error.h"
+#include "common/text.h"
 
 namespace wirco::calib {
 namespace {
@@ -52,14 +53,6 @@ void expect_error(const std::function<void()>& action, const std::vector<std::st
             EXPECT_NE(std::string(error.what()).find(fragment), std::string::npos)
                 << "'" << fragment << "' not in: " << error.what();
     }
-}
-
-std::string read_text(const fs::path& path)
-{
-    std::ifstream in(path);
-    std::stringstream buffer;
-    buffer << in.rdbuf();
-    return buffer.str();
 }
 
 // CORNER SPEC

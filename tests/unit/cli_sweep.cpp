@@ -11,12 +11,14 @@
 #include <sys/wait.h>
 
 #include "support.h"
+#include "common/text.h"
 
 using wirco::testing::TemporaryFolder;
 
 namespace {
 
 namespace fs = std::filesystem;
+using wirco::read_text;
 
 const fs::path root = WIRCO_SOURCE_DIR;
 const fs::path binary = WIRCO_BINARY;
@@ -38,14 +40,6 @@ Outcome run_wirco(const std::string& arguments, const fs::path& output)
     text << stream.rdbuf();
     outcome.output = text.str();
     return outcome;
-}
-
-std::string read_file(const fs::path& path)
-{
-    std::ifstream stream(path);
-    std::stringstream text;
-    text << stream.rdbuf();
-    return text.str();
 }
 
 std::vector<std::string> lines_with(const std::string& text, const std::string& part)
@@ -93,14 +87,14 @@ TEST(SweepWorkers, OneAndFourWorkersGiveEqualPeriods)
     for (const TemporaryFolder* folder : {&one, &four})
         for (int worker = 0; worker < types; ++worker) {
             const fs::path log = folder->path() / "runs" / std::to_string(worker) / "run.log";
-            EXPECT_EQ(count_of(read_file(log), "> bg_tran "), static_cast<std::size_t>(corners)) << log;
+            EXPECT_EQ(count_of(read_text(log), "> bg_tran "), static_cast<std::size_t>(corners)) << log;
         }
 
     // Periods bit for bit, worker by worker
     for (int worker = 0; worker < types; ++worker) {
         const fs::path result = fs::path("runs") / std::to_string(worker) / "result.json";
-        const auto left = nlohmann::json::parse(read_file(one.path() / result));
-        const auto right = nlohmann::json::parse(read_file(four.path() / result));
+        const auto left = nlohmann::json::parse(read_text(one.path() / result));
+        const auto right = nlohmann::json::parse(read_text(four.path() / result));
         ASSERT_EQ(left.at("runs").size(), static_cast<std::size_t>(corners));
         ASSERT_EQ(right.at("runs").size(), static_cast<std::size_t>(corners));
         for (int run = 0; run < corners; ++run) {
@@ -112,8 +106,8 @@ TEST(SweepWorkers, OneAndFourWorkersGiveEqualPeriods)
             EXPECT_EQ(a.at("spread_ppm").get<double>(), b.at("spread_ppm").get<double>()) << a.at("point");
         }
     }
-    EXPECT_EQ(read_file(one.path() / "corner_periods.csv"), read_file(four.path() / "corner_periods.csv"));
-    EXPECT_EQ(read_file(one.path() / "fits.json"), read_file(four.path() / "fits.json"));
+    EXPECT_EQ(read_text(one.path() / "corner_periods.csv"), read_text(four.path() / "corner_periods.csv"));
+    EXPECT_EQ(read_text(one.path() / "fits.json"), read_text(four.path() / "fits.json"));
 
     // A warm cache needs no worker
     const fs::path kept = four.path() / "runs/3/worker.log";
@@ -123,7 +117,7 @@ TEST(SweepWorkers, OneAndFourWorkersGiveEqualPeriods)
     EXPECT_NE(warm.output.find("no worker was started"), std::string::npos) << warm.output;
     EXPECT_EQ(lines_with(warm.output, " cached").size(), static_cast<std::size_t>(types * corners));
     EXPECT_EQ(fs::last_write_time(kept), written);
-    EXPECT_EQ(read_file(one.path() / "corner_periods.csv"), read_file(four.path() / "corner_periods.csv"));
+    EXPECT_EQ(read_text(one.path() / "corner_periods.csv"), read_text(four.path() / "corner_periods.csv"));
 }
 
 // Models without transistors make every worker fail at the deck load.
@@ -140,7 +134,7 @@ TEST(SweepWorkers, FailedWorkerFailsTheCommandAndKeepsNoResult)
     EXPECT_NE(outcome.output.find((out / "runs/0").string()), std::string::npos) << outcome.output;
     EXPECT_NE(outcome.output.find("status 1"), std::string::npos) << outcome.output;
     EXPECT_NE(outcome.output.find("1 job was not started"), std::string::npos) << outcome.output;
-    EXPECT_NE(read_file(out / "runs/0/worker.log").find("could not load the deck"), std::string::npos);
+    EXPECT_NE(read_text(out / "runs/0/worker.log").find("could not load the deck"), std::string::npos);
     EXPECT_FALSE(fs::exists(out / "runs/0/result.json"));
     EXPECT_FALSE(fs::exists(out / "runs/1"));
     EXPECT_FALSE(fs::exists(out / "corner_periods.csv"));

@@ -17,20 +17,13 @@
 #include "common/error.h"
 #include "spice/run_cache.h"
 #include "spice/sha256.h"
+#include "common/text.h"
 
 namespace wirco::spice {
 namespace {
 
 namespace fs = std::filesystem;
 using wirco::testing::TemporaryFolder;
-
-std::string read_text(const fs::path& path)
-{
-    std::ifstream stream(path, std::ios::binary);
-    std::ostringstream content;
-    content << stream.rdbuf();
-    return content.str();
-}
 
 void write_text(const fs::path& path, const std::string& text)
 {

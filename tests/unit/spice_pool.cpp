@@ -14,6 +14,7 @@
 
 #include "common/error.h"
 #include "spice/pool.h"
+#include "common/text.h"
 
 namespace wirco::spice {
 namespace {
@@ -21,14 +22,6 @@ namespace {
 namespace fs = std::filesystem;
 using wirco::testing::expect_error;
 using wirco::testing::TemporaryFolder;
-
-std::string read_text(const fs::path& path)
-{
-    std::ifstream stream(path, std::ios::binary);
-    std::ostringstream content;
-    content << stream.rdbuf();
-    return content.str();
-}
 
 // Sets a variable for one test and puts the old value back afterwards.
 class ScopedVariable {
