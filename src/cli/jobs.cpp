@@ -12,7 +12,6 @@
 #include "common/error.h"
 #include "common/text.h"
 #include "spice/pool.h"
-#include "spice/run_cache.h"
 
 namespace wirco::cli {
 
@@ -146,7 +145,6 @@ std::vector<PointRun> run_job_groups(Project& project, const std::vector<JobGrou
     if (workers < 1)
         fail("the number of workers must be at least 1, got {}", workers);
     const Paths& paths = project.paths();
-    const spice::RunCache cache(paths.out() / "cache");
 
     // CACHE LOOK-UP
     std::vector<std::vector<std::optional<spice::RunResult>>> cached(groups.size());
@@ -158,10 +156,10 @@ std::vector<PointRun> run_job_groups(Project& project, const std::vector<JobGrou
         spice::Engine& engine = project.select(group.type);
         const spice::Oscillator& oscillator = project.oscillator(group.type);
         for (const calib::ScalePoint& point : group.points) {
-            const auto values = oscillator.element_values(point.r_scale, point.c_scale);
-            cached[index].push_back(engine.cached(values));
+            fs::path entry;
+            cached[index].push_back(engine.cached(oscillator.element_values(point.r_scale, point.c_scale), &entry));
             if (!cached[index].back())
-                new_entries[index].push_back(cache.entry_path(engine.key_for(values)));
+                new_entries[index].push_back(entry);
         }
         if (new_entries[index].empty())
             continue;

@@ -137,10 +137,13 @@ std::optional<RunResult> Engine::load_cached(const CacheKey& key, const Transien
     return std::nullopt;
 }
 
-std::optional<RunResult> Engine::cached(const std::vector<double>& values)
+std::optional<RunResult> Engine::cached(const std::vector<double>& values, std::filesystem::path* entry)
 {
     const TransientPlan transient = plan(values);
-    return load_cached(cache_key(alter_commands(values), transient), transient);
+    const CacheKey key = cache_key(alter_commands(values), transient);
+    if (entry != nullptr)
+        *entry = cache_.entry_path(key);
+    return load_cached(key, transient);
 }
 
 RunResult Engine::run(double r_scale, double c_scale)

@@ -51,7 +51,8 @@ public:
     void select(const Oscillator& oscillator, const std::filesystem::path& netlist);
     RunResult run(double r_scale, double c_scale);
     RunResult run_values(const std::vector<double>& element_values);
-    std::optional<RunResult> cached(const std::vector<double>& element_values);  // runs nothing
+    // Runs nothing. entry, when given, receives the cache entry's path whether or not it exists.
+    std::optional<RunResult> cached(const std::vector<double>& element_values, std::filesystem::path* entry = nullptr);
 
     TransientPlan plan(const std::vector<double>& element_values) const;
     CacheKey key_for(const std::vector<double>& element_values);

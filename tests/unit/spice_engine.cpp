@@ -222,8 +222,11 @@ TEST(EngineCache, LookUpRunsNothing)
 
     const RunResult run = bench.engine->run_values(values);
     ASSERT_FALSE(run.cached);
-    const auto found = bench.engine->cached(values);
+    std::filesystem::path entry;
+    const auto found = bench.engine->cached(values, &entry);
     ASSERT_TRUE(found.has_value());
+    EXPECT_EQ(entry, RunCache(bench.folder / "cache").entry_path(bench.engine->key_for(values)));
+    EXPECT_TRUE(std::filesystem::is_regular_file(entry));
     EXPECT_TRUE(found->cached);
     EXPECT_EQ(found->period_s, run.period_s);
     EXPECT_EQ(found->cycles, run.cycles);
