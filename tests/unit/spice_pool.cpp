@@ -72,6 +72,15 @@ std::vector<WorkerJob> shell_jobs(const fs::path& parent, int count, const std::
     return jobs;
 }
 
+// Runs jobs of which some must fail, and keeps the jobs that the pool discarded.
+std::vector<std::size_t> discarded_by(const std::vector<WorkerJob>& jobs, int max_workers,
+                                      std::initializer_list<std::string_view> parts)
+{
+    std::vector<std::size_t> discarded;
+    expect_error([&] { run_workers(jobs, max_workers, [&](std::size_t job) { discarded.push_back(job); }); }, parts);
+    return discarded;
+}
+
 struct Overlap {
     int greatest = 0;
     std::string order;
@@ -167,10 +176,7 @@ TEST(WorkerPool, KilledJobFails)
     TemporaryFolder temporary{"wirco_pool"};
     const std::vector<WorkerJob> jobs = {shell_job("type1", temporary.path() / "type1", "true"),
                                          shell_job("type2", temporary.path() / "type2", "kill -KILL $$")};
-    std::vector<std::size_t> discarded;
-
-    expect_error([&] { run_workers(jobs, 2, [&](std::size_t job) { discarded.push_back(job); }); },
-                 {"type2", jobs[1].folder.string(), "signal 9", "SIGKILL"});
+    const auto discarded = discarded_by(jobs, 2, {"type2", jobs[1].folder.string(), "signal 9", "SIGKILL"});
     EXPECT_EQ(discarded, std::vector<std::size_t>{1});
 }
 
@@ -206,10 +212,8 @@ TEST(WorkerPool, OneWorkerStartsNothingAfterAFailure)
         shell_job("type3", temporary.path() / "type3", ": > \"$1/done\""),
         shell_job("type4", temporary.path() / "type4", ": > \"$1/done\""),
     };
-    std::vector<std::size_t> discarded;
-
-    expect_error([&] { run_workers(jobs, 1, [&](std::size_t job) { discarded.push_back(job); }); },
-                 {"type2", jobs[1].folder.string(), "status 1", "2 jobs were not started"});
+    const auto discarded =
+        discarded_by(jobs, 1, {"type2", jobs[1].folder.string(), "status 1", "2 jobs were not started"});
     EXPECT_EQ(discarded, std::vector<std::size_t>{1});
     EXPECT_TRUE(fs::exists(jobs[0].folder / "done"));
     EXPECT_TRUE(fs::exists(jobs[1].folder / "done"));
@@ -222,10 +226,8 @@ TEST(WorkerPool, EveryFailedJobIsNamed)
     TemporaryFolder temporary{"wirco_pool"};
     const std::vector<WorkerJob> jobs = {shell_job("type1", temporary.path() / "type1", "exit 1"),
                                          shell_job("type2", temporary.path() / "type2", "exit 3")};
-    std::vector<std::size_t> discarded;
-
-    expect_error([&] { run_workers(jobs, 2, [&](std::size_t job) { discarded.push_back(job); }); },
-                 {"type1", jobs[0].folder.string(), "status 1", "type2", jobs[1].folder.string(), "status 3"});
+    const auto discarded = discarded_by(
+        jobs, 2, {"type1", jobs[0].folder.string(), "status 1", "type2", jobs[1].folder.string(), "status 3"});
     EXPECT_EQ(discarded, (std::vector<std::size_t>{0, 1}));
 
     // Without a discard callback the failure is still reported.
@@ -251,10 +253,8 @@ TEST(WorkerPool, MissingProgramCannotStart)
         {"type1", {program.string(), "--job", "type1"}, temporary.path() / "type1"},
         shell_job("type2", temporary.path() / "type2", ": > \"$1/done\""),
     };
-    std::vector<std::size_t> discarded;
-
-    expect_error([&] { run_workers(jobs, 2, [&](std::size_t job) { discarded.push_back(job); }); },
-                 {"type1", jobs[0].folder.string(), "could not start", program.string(), "1 job was not started"});
+    const auto discarded = discarded_by(
+        jobs, 2, {"type1", jobs[0].folder.string(), "could not start", program.string(), "1 job was not started"});
     EXPECT_EQ(discarded, std::vector<std::size_t>{0});
     EXPECT_FALSE(fs::exists(jobs[1].folder));
 }
