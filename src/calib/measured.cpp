@@ -1,0 +1,191 @@
+#include "calib/measured.h"
+
+#include <algorithm>
+#include <array>
+#include <charconv>
+#include <cmath>
+#include <optional>
+#include <utility>
+
+#include "calib/periods.h"
+#include "common/error.h"
+#include "common/text.h"
+
+namespace wirco::calib {
+
+namespace {
+
+enum Field { type_field, corner_field, period_field, samples_field };
+
+constexpr std::array<std::string_view, 4> column_names = {"type", "device_corner",
+                                                          "median_period_ps or median_period_ns", "samples"};
+
+constexpr std::array<std::pair<std::string_view, Field>, 5> header_names = {
+    {{"type", type_field},
+     {"device_corner", corner_field},
+     {"median_period_ps", period_field},
+     {"median_period_ns", period_field},
+     {"samples", samples_field}}};
+
+struct Header {
+    std::array<std::size_t, 4> position{};  // index in a row of each Field
+    std::string period_name;                // median_period_ps or median_period_ns
+};
+
+std::string_view trim(std::string_view text)
+{
+    const std::size_t first = text.find_first_not_of(" \t");
+    if (first == std::string_view::npos)
+        return {};
+    return text.substr(first, text.find_last_not_of(" \t") - first + 1);
+}
+
+std::vector<std::string_view> split_fields(std::string_view line)
+{
+    std::vector<std::string_view> fields;
+    while (true) {
+        const std::size_t comma = line.find(',');
+        fields.push_back(trim(line.substr(0, comma)));
+        if (comma == std::string_view::npos)
+            return fields;
+        line.remove_prefix(comma + 1);
+    }
+}
+
+// HEADER
+Header parse_header(std::string_view line, const std::string& where)
+{
+    Header header;
+    std::array<bool, 4> seen{};
+    const std::vector<std::string_view> fields = split_fields(line);
+    for (std::size_t index = 0; index < fields.size(); ++index) {
+        const std::string_view name = fields[index];
+        const auto known = std::find_if(header_names.begin(), header_names.end(),
+                                        [&](const auto& entry) { return entry.first == name; });
+        if (known == header_names.end() && name.starts_with("median_period"))
+            fail("{}: period column '{}' must name the unit (_ps or _ns)", where, name);
+        if (known == header_names.end())
+            fail("{}: unknown column '{}'", where, name);
+        const Field field = known->second;
+
+        if (seen[field])
+            fail("{}: '{}' repeats the {} column", where, name, column_names[field]);
+        seen[field] = true;
+        header.position[field] = index;
+        if (field == period_field)
+            header.period_name = std::string(name);
+    }
+
+    for (std::size_t field = 0; field < seen.size(); ++field)
+        if (!seen[field])
+            fail("{}: the header has no {} column", where, column_names[field]);
+    return header;
+}
+
+// ROW FIELDS
+double parse_period(std::string_view text, const Header& header, const std::string& where)
+{
+    double period_ps = parse_number(std::string(text), fmt::format("{}: {}", where, header.period_name));
+    if (header.period_name == "median_period_ns")
+        period_ps *= 1000.0;
+    if (!std::isfinite(period_ps) || period_ps <= 0.0)
+        fail("{}: {} '{}' is not a finite period above zero", where, header.period_name, text);
+    return period_ps;
+}
+
+int parse_samples(std::string_view text, const std::string& where)
+{
+    int samples = 0;
+    const bool digits = !text.empty() && text.find_first_not_of("0123456789") == std::string_view::npos;
+    if (!digits || std::from_chars(text.data(), text.data() + text.size(), samples).ec != std::errc() || samples <= 0)
+        fail("{}: samples '{}' is not a positive whole number", where, text);
+    return samples;
+}
+
+}  // namespace
+
+const MeasuredPeriod& MeasuredFile::row(int type) const
+{
+    for (const MeasuredPeriod& period : rows)
+        if (period.type == type)
+            return period;
+    const std::string name = type >= 1 && type <= 4 ? type_numeral(type) : std::to_string(type);
+    fail("{}: no measured period for type {}", source, name);
+}
+
+std::string MeasuredFile::unit() const
+{
+    return period_column == "median_period_ns" ? "ns" : "ps";
+}
+
+MeasuredFile parse_measured(std::string_view text, const std::string& source)
+{
+    MeasuredFile file;
+    file.source = source;
+    std::optional<Header> header;
+    std::array<std::optional<MeasuredPeriod>, 4> by_type;
+
+    for (int line = 1; !text.empty(); ++line) {
+        const std::size_t newline = text.find('\n');
+        std::string_view content = text.substr(0, newline);
+        text.remove_prefix(newline == std::string_view::npos ? text.size() : newline + 1);
+        if (content.ends_with('\r'))
+            content.remove_suffix(1);
+        const std::string where = fmt::format("{}: line {}", source, line);
+        if (trim(content).empty())
+            fail("{}: blank line", where);
+
+        // COMMENTS AND HEADER
+        if (content.starts_with('#')) {
+            if (header)
+                fail("{}: '#' line after the header, comments may only stand before it", where);
+            content.remove_prefix(content.starts_with("# ") ? 2 : 1);
+            file.comments.emplace_back(content);
+            continue;
+        }
+        if (!header) {
+            header = parse_header(content, where);
+            file.period_column = header->period_name;
+            continue;
+        }
+
+        // ROW
+        const std::vector<std::string_view> fields = split_fields(content);
+        if (fields.size() != 4)
+            fail("{}: {} fields, expected 4", where, fields.size());
+
+        const std::string_view type_text = fields[header->position[type_field]];
+        const std::optional<int> type = parse_type_numeral(type_text);
+        if (!type)
+            fail("{}: type '{}' is not one of I to IV", where, type_text);
+
+        // The engine runs the kit's tt models, so a period taken at a slow or fast device corner would
+        // be fitted as an interconnect shift.
+        const std::string_view corner = fields[header->position[corner_field]];
+        if (corner != "tt")
+            fail("{}: device_corner '{}' is not tt", where, corner);
+
+        std::optional<MeasuredPeriod>& slot = by_type[*type - 1];
+        if (slot)
+            fail("{}: type {} is given again, first on line {}", where, type_text, slot->line);
+        slot = MeasuredPeriod{*type, line, parse_period(fields[header->position[period_field]], *header, where),
+                              parse_samples(fields[header->position[samples_field]], where)};
+    }
+    if (!header)
+        fail("{}: no header, expected type,device_corner,median_period_ps,samples", source);
+
+    // ALL FOUR TYPES
+    for (std::size_t type = 0; type < by_type.size(); ++type) {
+        if (!by_type[type])
+            fail("{}: no row for type {}", source, type_numeral(static_cast<int>(type) + 1));
+        file.rows.push_back(*by_type[type]);
+    }
+    return file;
+}
+
+MeasuredFile read_measured(const std::filesystem::path& path)
+{
+    return parse_measured(read_text(path), path.string());
+}
+
+}  // namespace wirco::calib
