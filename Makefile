@@ -2,10 +2,11 @@
 BUILD := build/cmake
 WIRCO := $(BUILD)/bin/wirco
 JOBS ?= 2
+MEASURED ?= tests/cases/standin/outside_nominal.csv
 CELLS := sky130_fd_sc_hd__nand2_4 sky130_fd_sc_hd__inv_4
 EXTRACTED := $(patsubst %,build/extracted/%.spice,$(CELLS))
 
-.PHONY: all wirco test sweep surface extract stage-estimate signoff clean
+.PHONY: all wirco test sweep surface calibrate standin-nominal extract stage-estimate signoff clean
 
 all: wirco
 
@@ -28,6 +29,13 @@ sweep: wirco extract
 
 surface: wirco extract
 	$(WIRCO) surface
+
+calibrate: wirco extract
+	$(WIRCO) calibrate --measured $(MEASURED)
+
+# Rewrites tests/cases/standin/*_nominal.csv, which are committed.
+standin-nominal: wirco extract
+	$(WIRCO) standin-nominal
 
 # Rewrites decks/stage_estimate.toml, which is committed.
 stage-estimate: extract

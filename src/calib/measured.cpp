@@ -188,4 +188,17 @@ MeasuredFile read_measured(const std::filesystem::path& path)
     return parse_measured(read_text(path), path.string());
 }
 
+std::string measured_csv(const std::vector<std::string>& comments, const std::map<int, double>& periods_ps,
+                         int samples)
+{
+    std::string text;
+    for (const std::string& comment : comments)
+        text += fmt::format("# {}\n", comment);
+    text += "type,device_corner,median_period_ps,samples\n";
+    for (const auto& [type, period_ps] : periods_ps)
+        text += fmt::format("{},tt,{:.4f},{}\n", type_numeral(type), period_ps, samples);
+    parse_measured(text, "the written CSV");
+    return text;
+}
+
 }  // namespace wirco::calib

@@ -1,6 +1,7 @@
 #pragma once
 
 #include <filesystem>
+#include <map>
 #include <string>
 #include <string_view>
 #include <vector>
@@ -28,5 +29,9 @@ struct MeasuredFile {
 // Never reads the disk, so that the CLI parses the very bytes it hashed.
 MeasuredFile parse_measured(std::string_view text, const std::string& source);
 MeasuredFile read_measured(const std::filesystem::path& path);
+
+// A file in ps that parse_measured reads back, with the comment lines first.
+std::string measured_csv(const std::vector<std::string>& comments, const std::map<int, double>& periods_ps,
+                         int samples);
 
 }  // namespace wirco::calib

@@ -15,6 +15,7 @@ int main(int argc, char** argv)
 
     CLI::App app{"Interconnect corner calibration from ring-oscillator periods"};
     app.require_subcommand(1);
+    app.fallthrough();  // global options may follow the subcommand
 
     cli::Paths paths;
     std::string types = "I,II,III,IV";
@@ -35,6 +36,16 @@ int main(int argc, char** argv)
     auto* surface = app.add_subcommand("surface", "compare the surfaces with direct runs at unseen points");
     surface->add_option("--types", types, "oscillator types, comma separated");
     surface->add_option("--jobs", workers, "most workers at once (default: the online cores)")
+        ->check(CLI::PositiveNumber);
+
+    auto* calibrate = app.add_subcommand("calibrate", "find (R_si, C_si) from a measured CSV of median periods");
+    std::string measured;
+    calibrate->add_option("--measured", measured, "measured CSV")->required();
+    calibrate->add_option("--jobs", workers, "most workers at once (default: the online cores)")
+        ->check(CLI::PositiveNumber);
+    auto* standin_nominal =
+        app.add_subcommand("standin-nominal", "write the nominal-device CSVs at the hidden points");
+    standin_nominal->add_option("--jobs", workers, "most workers at once (default: the online cores)")
         ->check(CLI::PositiveNumber);
 
     // Started by the main process for one job group; not meant to be run by hand.
@@ -62,6 +73,10 @@ int main(int argc, char** argv)
             return cli::run_sweep(paths, cli::parse_types(types), workers);
         if (*surface)
             return cli::run_surface(paths, cli::parse_types(types), workers);
+        if (*calibrate)
+            return cli::run_calibrate(paths, measured, workers);
+        if (*standin_nominal)
+            return cli::run_standin_nominal(paths, workers);
         if (*worker) {
             const auto type = cli::parse_types(worker_type);
             if (type.size() != 1)

@@ -57,5 +57,7 @@ int run_netlists(const Paths& paths, const std::vector<int>& types);
 int run_sweep(const Paths& paths, const std::vector<int>& types, int workers);
 int run_surface(const Paths& paths, const std::vector<int>& types, int workers);
 int run_period_check(const Paths& paths, int type, const std::filesystem::path& log);
+int run_calibrate(const Paths& paths, const std::filesystem::path& measured, int workers);
+int run_standin_nominal(const Paths& paths, int workers);
 
 }  // namespace wirco::cli

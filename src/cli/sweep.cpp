@@ -14,6 +14,7 @@
 #include "calib/units.h"
 #include "cli/jobs.h"
 #include "cli/project.h"
+#include "cli/sweep.h"
 #include "common/error.h"
 #include "common/text.h"
 
@@ -23,12 +24,7 @@ namespace {
 
 using Clock = std::chrono::steady_clock;
 
-struct Sweep {
-    std::vector<calib::CornerPeriod> rows;
-    std::map<int, spice::RunResult> nominal;
-    std::map<int, calib::SurfaceFit> fits;
-    std::vector<PointRun> others;  // runs at the extra points, in type and point order
-};
+}  // namespace
 
 const calib::Corner& nominal_corner(const std::vector<calib::Corner>& corners)
 {
@@ -38,7 +34,6 @@ const calib::Corner& nominal_corner(const std::vector<calib::Corner>& corners)
     fail("the corner spec has no corner named nominal");
 }
 
-// Each type is one job group: the corners first, then the extra points.
 Sweep corner_sweep(Project& project, const std::vector<calib::ScalePoint>& extra, int workers)
 {
     const auto corners = calib::read_corner_spec(project.paths().corners);
@@ -72,6 +67,8 @@ Sweep corner_sweep(Project& project, const std::vector<calib::ScalePoint>& extra
     sweep.fits = calib::fit_corner_periods(sweep.rows, project.types());
     return sweep;
 }
+
+namespace {
 
 // The second simulation repeats the engine's nominal run as a plain deck with the same step,
 // measuring the same rising crossings that the meter averaged.
@@ -115,16 +112,21 @@ int run_netlists(const Paths& paths, const std::vector<int>& types)
     return 0;
 }
 
-int run_sweep(const Paths& paths, const std::vector<int>& types, int workers)
+void write_sweep(const Project& project, const Sweep& sweep)
 {
-    const auto start = Clock::now();
-    Project project(paths, types);
-    const Sweep sweep = corner_sweep(project, {}, workers);
+    const Paths& paths = project.paths();
     calib::write_corner_periods(paths.out() / "corner_periods.csv", sweep.rows);
     calib::write_fit_report(sweep.fits, paths.out() / "fits.txt", paths.out() / "fits.json");
     for (const auto& [type, run] : sweep.nominal)
         write_period_bench(project, type, run);
     print_fits(sweep.fits);
+}
+
+int run_sweep(const Paths& paths, const std::vector<int>& types, int workers)
+{
+    const auto start = Clock::now();
+    Project project(paths, types);
+    write_sweep(project, corner_sweep(project, {}, workers));
     fmt::print("corner sweep of {} types in {:.1f} s, written to {}\n", types.size(),
                std::chrono::duration<double>(Clock::now() - start).count(), paths.out().string());
     return 0;

@@ -10,6 +10,7 @@
 #include <nlohmann/json.hpp>
 #include <sys/wait.h>
 
+#include "cli_support.h"
 #include "support.h"
 #include "common/text.h"
 
@@ -19,28 +20,8 @@ namespace {
 
 namespace fs = std::filesystem;
 using wirco::read_text;
-
-const fs::path root = WIRCO_SOURCE_DIR;
-const fs::path binary = WIRCO_BINARY;
-
-struct Outcome {
-    int status = -1;
-    std::string output;
-};
-
-Outcome run_wirco(const std::string& arguments, const fs::path& output)
-{
-    const std::string command = binary.string() + " --root " + root.string() + " " + arguments + " > " +
-                                output.string() + " 2>&1";
-    const int raw = std::system(command.c_str());
-    Outcome outcome;
-    outcome.status = WIFEXITED(raw) ? WEXITSTATUS(raw) : -1;
-    std::ifstream stream(output);
-    std::stringstream text;
-    text << stream.rdbuf();
-    outcome.output = text.str();
-    return outcome;
-}
+using wirco::testing::Outcome;
+using wirco::testing::run_wirco;
 
 std::vector<std::string> lines_with(const std::string& text, const std::string& part)
 {

@@ -1,0 +1,194 @@
+#include "calib/calibration.h"
+
+#include <algorithm>
+#include <cmath>
+
+#include <fmt/format.h>
+#include <nlohmann/json.hpp>
+
+#include "calib/units.h"
+#include "common/error.h"
+
+namespace wirco::calib {
+
+namespace {
+
+struct PeriodRange {
+    double shortest_ps = 0.0;
+    double longest_ps = 0.0;
+};
+
+PeriodRange corner_range(const std::vector<CornerPeriod>& corner_periods, int type)
+{
+    PeriodRange range{INFINITY, -INFINITY};
+    for (const CornerPeriod& row : corner_periods) {
+        if (row.type != type)
+            continue;
+        range.shortest_ps = std::min(range.shortest_ps, row.period_ps);
+        range.longest_ps = std::max(range.longest_ps, row.period_ps);
+    }
+    if (!(range.shortest_ps <= range.longest_ps))
+        fail("type {} has no corner periods to judge its measured period against", type_numeral(type));
+    return range;
+}
+
+std::string where(const MeasuredFile& measured, const MeasuredPeriod& row)
+{
+    return fmt::format("{} line {}, type {}, {}", measured.source, row.line, type_numeral(row.type),
+                       measured.period_column);
+}
+
+std::string bound_text(const ActiveBound& bound)
+{
+    return fmt::format("{} sits on its {} bound {}", bound.axis == "r_si" ? "R_si" : "C_si",
+                       bound.lower ? "lower" : "upper", format_scale(bound.value));
+}
+
+}  // namespace
+
+std::map<int, double> measured_periods(const MeasuredFile& measured)
+{
+    std::map<int, double> periods;
+    for (const MeasuredPeriod& row : measured.rows)
+        periods[row.type] = row.period_ps;
+    return periods;
+}
+
+std::vector<Flag> calibration_flags(const MeasuredFile& measured, const Projection& point,
+                                    const std::vector<CornerPeriod>& corner_periods)
+{
+    std::vector<Flag> flags;
+
+    // BOUNDS
+    for (const ActiveBound& bound : point.active_bounds)
+        flags.push_back({"bound", 0, 0,
+                         fmt::format("{}, with the periods of {} read as {}", bound_text(bound), measured.source,
+                                     measured.period_column)});
+
+    // RESIDUALS
+    for (const TypeResidual& residual : point.residuals) {
+        if (std::abs(residual.residual_pct) <= residual_flag_pct)
+            continue;
+        const MeasuredPeriod& row = measured.row(residual.type);
+        flags.push_back({"residual", row.type, row.line,
+                         fmt::format("{}: the surface misses D_si by {} ({}), more than {}", where(measured, row),
+                                     format_ps(residual.residual_ps), format_pct(residual.residual_pct),
+                                     format_pct(residual_flag_pct))});
+    }
+
+    // RANGE
+    // Written as "not inside", so that a value that is not finite raises the flag.
+    for (const MeasuredPeriod& row : measured.rows) {
+        const PeriodRange range = corner_range(corner_periods, row.type);
+        const double low = range_low * range.shortest_ps;
+        const double high = range_high * range.longest_ps;
+        if (row.period_ps >= low && row.period_ps <= high)
+            continue;
+        flags.push_back({"range", row.type, row.line,
+                         fmt::format("{}: D_si {} lies outside {} to {} times the type's corner periods ({} to {})",
+                                     where(measured, row), format_ps(row.period_ps), range_low, range_high,
+                                     format_ps(low), format_ps(high))});
+    }
+    return flags;
+}
+
+std::string calibration_json(const Calibration& calibration)
+{
+    const Projection& best = calibration.projection.best;
+    nlohmann::json types = nlohmann::json::array();
+    for (const TypeResidual& residual : best.residuals)
+        types.push_back({{"type", type_numeral(residual.type)},
+                         {"line", calibration.measured.row(residual.type).line},
+                         {"measured_ps", residual.measured_ps},
+                         {"surface_ps", residual.surface_ps},
+                         {"residual_ps", residual.residual_ps},
+                         {"residual_pct", residual.residual_pct}});
+
+    nlohmann::json bounds = nlohmann::json::array();
+    for (const ActiveBound& bound : best.active_bounds)
+        bounds.push_back({{"axis", bound.axis}, {"value", bound.value}, {"lower", bound.lower}});
+
+    nlohmann::json starts = nlohmann::json::array();
+    for (const Projection& start : calibration.projection.starts)
+        starts.push_back({{"start", start.start},
+                          {"r_si", start.r_scale},
+                          {"c_si", start.c_scale},
+                          {"cost", start.cost},
+                          {"iterations", start.iterations}});
+
+    nlohmann::json flags = nlohmann::json::array();
+    for (const Flag& flag : calibration.flags) {
+        nlohmann::json entry = {{"kind", flag.kind}, {"message", flag.message}};
+        if (flag.type != 0) {
+            entry["type"] = type_numeral(flag.type);
+            entry["line"] = flag.line;
+        }
+        flags.push_back(entry);
+    }
+
+    const nlohmann::json result = {
+        {"measured", calibration.measured_path},
+        {"measured_sha256", calibration.measured_sha256},
+        {"period_column", calibration.measured.period_column},
+        {"comments", calibration.measured.comments},
+        {"r_si", best.r_scale},
+        {"c_si", best.c_scale},
+        {"scale", "x nominal"},
+        {"cost", best.cost},
+        {"start", best.start},
+        {"iterations", best.iterations},
+        {"condition_number", best.condition_number},
+        {"active_bounds", bounds},
+        {"types", types},
+        {"starts", starts},
+        {"flags", flags},
+    };
+    return result.dump(2) + "\n";
+}
+
+std::string calibration_markdown(const Calibration& calibration)
+{
+    const Projection& best = calibration.projection.best;
+    std::string text = "# Calibration\n\n";
+    text += fmt::format("The measured periods were read from `{}` (column `{}`, SHA-256 `{}`).\n",
+                        calibration.measured_path, calibration.measured.period_column, calibration.measured_sha256);
+    if (!calibration.measured.comments.empty()) {
+        text += "Its comment lines:\n\n";
+        for (const std::string& comment : calibration.measured.comments)
+            text += fmt::format("> {}\n", comment);
+    }
+
+    text += "\n## Calibrated point\n\n| Axis | Scale factor |\n|---|---|\n";
+    text += fmt::format("| C_si | {} |\n| R_si | {} |\n\n", format_scale(best.c_scale), format_scale(best.r_scale));
+    text += fmt::format("The least cost ({:.3e}, sum of squared relative residuals) came from the start at {}, after {} "
+                        "iterations. The Jacobian's condition number there is {:.1f}.",
+                        best.cost, best.start, best.iterations, best.condition_number);
+    if (best.active_bounds.empty()) {
+        text += " No bound is active.\n";
+    } else {
+        for (const ActiveBound& bound : best.active_bounds)
+            text += fmt::format(" {}.", bound_text(bound));
+        text += "\n";
+    }
+
+    text += "\n| Type | Line | Measured | Surface | Residual | Residual |\n|---|---|---|---|---|---|\n";
+    for (const TypeResidual& residual : best.residuals)
+        text += fmt::format("| {} | {} | {} | {} | {} | {} |\n", type_numeral(residual.type),
+                            calibration.measured.row(residual.type).line, format_ps(residual.measured_ps),
+                            format_ps(residual.surface_ps), format_ps(residual.residual_ps),
+                            format_pct(residual.residual_pct));
+
+    text += "\n## Starts\n\n| Start | C_si | R_si | Cost | Iterations |\n|---|---|---|---|---|\n";
+    for (const Projection& start : calibration.projection.starts)
+        text += fmt::format("| {} | {} | {} | {:.3e} | {} |\n", start.start, format_scale(start.c_scale),
+                            format_scale(start.r_scale), start.cost, start.iterations);
+
+    text += "\n## Flags\n\n";
+    if (calibration.flags.empty())
+        text += "None was raised.\n";
+    for (const Flag& flag : calibration.flags)
+        text += fmt::format("- {}: {}\n", flag.kind, flag.message);
+    return text;
+}
+
+}  // namespace wirco::calib

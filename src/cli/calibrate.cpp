@@ -1,0 +1,120 @@
+#include <chrono>
+#include <filesystem>
+
+#include <fmt/format.h>
+
+#include "calib/calibration.h"
+#include "calib/measured.h"
+#include "calib/points.h"
+#include "calib/units.h"
+#include "cli/jobs.h"
+#include "cli/project.h"
+#include "cli/sweep.h"
+#include "common/error.h"
+#include "common/text.h"
+#include "spice/sha256.h"
+
+namespace wirco::cli {
+
+namespace fs = std::filesystem;
+
+namespace {
+
+const std::vector<int> all_types = {1, 2, 3, 4};
+
+std::vector<calib::ScalePoint> corner_starts(const std::vector<calib::Corner>& corners)
+{
+    std::vector<calib::ScalePoint> starts;
+    for (const calib::Corner& corner : corners)
+        starts.push_back({corner.name, corner.c_scale, corner.r_scale});
+    return starts;
+}
+
+void print_calibration(const calib::Calibration& calibration)
+{
+    const calib::Projection& best = calibration.projection.best;
+    fmt::print("calibrated C_si {}  R_si {}  (start {}, {} iterations, Jacobian condition number {:.1f})\n",
+               calib::format_scale(best.c_scale), calib::format_scale(best.r_scale), best.start, best.iterations,
+               best.condition_number);
+    for (const calib::TypeResidual& residual : best.residuals)
+        fmt::print("type {:<3} measured {}  surface {}  residual {} ({})\n", calib::type_numeral(residual.type),
+                   calib::format_ps(residual.measured_ps), calib::format_ps(residual.surface_ps),
+                   calib::format_ps(residual.residual_ps), calib::format_pct(residual.residual_pct));
+}
+
+}  // namespace
+
+int run_calibrate(const Paths& paths, const fs::path& measured_path, int workers)
+{
+    const auto start = std::chrono::steady_clock::now();
+
+    // An older result must never be read as this one's.
+    const fs::path json_path = paths.out() / "calibration.json";
+    const fs::path markdown_path = paths.out() / "calibration.md";
+    fs::remove(json_path);
+    fs::remove(markdown_path);
+
+    calib::Calibration calibration;
+    const std::string text = read_text(measured_path);
+    calibration.measured_path = measured_path.string();
+    calibration.measured_sha256 = spice::sha256_hex(text);
+    calibration.measured = calib::parse_measured(text, measured_path.string());
+
+    Project project(paths, all_types);
+    const Sweep sweep = corner_sweep(project, {}, workers);
+    write_sweep(project, sweep);
+
+    const auto corners = calib::read_corner_spec(paths.corners);
+    calibration.projection =
+        calib::project(sweep.fits, calib::measured_periods(calibration.measured), corner_starts(corners));
+    calibration.flags = calib::calibration_flags(calibration.measured, calibration.projection.best, sweep.rows);
+
+    write_text(json_path, calib::calibration_json(calibration));
+    write_text(markdown_path, calib::calibration_markdown(calibration));
+    print_calibration(calibration);
+    fmt::print("calibration written to {} in {:.1f} s\n", json_path.string(),
+               std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count());
+
+    if (calibration.flags.empty())
+        return 0;
+    for (const calib::Flag& flag : calibration.flags)
+        fmt::print(stderr, "wirco: flag {}: {}\n", flag.kind, flag.message);
+    fmt::print(stderr, "wirco: {} flags raised, so no models may be written from this calibration\n",
+               calibration.flags.size());
+    return 1;
+}
+
+// The deterministic stand-ins: one engine run per type at each hidden point, with nominal devices.
+int run_standin_nominal(const Paths& paths, int workers)
+{
+    const fs::path folder = paths.root / "tests/cases/standin";
+    const auto points = calib::read_scale_points(folder / "hidden_points.toml");
+
+    Project project(paths, all_types);
+    std::vector<JobGroup> groups;
+    for (int type : all_types)
+        groups.push_back({type, points});
+    const std::vector<PointRun> runs = run_job_groups(project, groups, workers);
+
+    for (const calib::ScalePoint& point : points) {
+        std::map<int, double> periods;
+        for (const PointRun& entry : runs) {
+            if (entry.point.name != point.name)
+                continue;
+            print_run(entry);
+            periods[entry.type] = entry.run.period_s * 1e12;
+        }
+        const std::vector<std::string> comments = {
+            "Written by `make standin-nominal` (wirco standin-nominal) and not edited.",
+            fmt::format("One engine run per type with nominal devices (tt) at the hidden point named {}, so samples "
+                        "is 1 and no device noise is in these periods.",
+                        point.name),
+        };
+        const fs::path path = folder / (point.name + "_nominal.csv");
+        write_text(path, calib::measured_csv(comments, periods, 1));
+        fmt::print("wrote {}\n", path.string());
+    }
+    return 0;
+}
+
+}  // namespace wirco::cli
