@@ -2,8 +2,8 @@ Design review
 =============
 
 The plan was reviewed once before design work started (findings D1 to D15), and a second reading of the plan
-and the specification later gave two more cases (S1 and S2). The later cases R1, R5 and R6 came from the landed
-sweep and the plan of the worker pool. Every finding below was accepted. The table gives
+and the specification later gave two more cases (S1 and S2). The later cases R1 to R7 came from the landed
+sweep and the plans of the next parts. Every finding below was accepted. The table gives
 the failing case in short, the change that answers it and what now covers it. Where the part is not built,
 the row says so and names the pending row that stands for it.
 
@@ -73,8 +73,13 @@ First review
    * - D9
      - A ``_ns`` header with values in ps passes every format rule, and models scaled by 5 are written.
      - moderate
-     - The calibration writes its result with flags and refuses to write models when one is raised.
-     - not built yet (``unbuilt:measured-csv``, ``unbuilt:projection``)
+     - The calibration writes its result with flags (an active bound, a residual above 2%, a D_si outside 0.5 to
+       2 times its type's corner periods), names the row and the column with its unit, and exits non-zero when
+       one is raised. No model writer exists yet, so "writes no models" is the exit status that the writers must
+       obey (``unbuilt:layer-rc-writer``, ``unbuilt:spef-writer``).
+     - ``CalibrateCommand.NsHeaderOverPicosecondValuesRaisesTheRangeFlag`` (the committed outside CSV relabelled
+       ``_ns`` raises the range flag on all four rows and exits 1), ``CalibrationFlags.RangeJustPastHalfAndTwiceTheCornerPeriods``,
+       ``CalibrationFlags.ResidualJustPastTwoPercentInEitherSign`` and ``CalibrationFlags.ActiveBoundNamesTheAxisAndTheColumn``
    * - D10
      - A SPEF written around the ring names the last net n4, while the cut Verilog has ``ring_in``.
      - moderate
@@ -104,7 +109,9 @@ First review
      - A build target that regenerates the stand-ins hides a fault planted in the deck builder.
      - moderate
      - No build target regenerates the stand-ins.
-     - The Makefile has no stand-in target. The stand-ins are not made yet.
+     - The Makefile's one stand-in target, ``standin-nominal``, rewrites only the two nominal-device CSVs, runs
+       only when it is named and is a prerequisite of nothing. The Monte Carlo stand-ins are not made yet
+       (``unbuilt:standin-outside``, ``unbuilt:standin-inside``).
 
 Second review
 -------------
@@ -141,9 +148,11 @@ and tables there). Both held.
 Later cases
 -----------
 
-R1 was found by feeding the corner sweep bad corner specs. R5 and R6 were worked on the plan of the worker pool and
-by arithmetic on the landed fits. R1 and R6 are answered in the corner spec reader, which runs before any sweep, and
-R5 in the sweep's own test.
+R1 was found by feeding the corner sweep bad corner specs. R2 to R8 were worked by arithmetic on the landed fits
+and on the plan of the worker pool, the projection, the stand-ins and the faults. R1 and R6 are answered in the
+corner spec reader, which runs before any sweep, R5 in the sweep's own test, R3 and R7 in the measured CSV reader,
+and R2 and R4 in the projection and the calibrate command. R8 waits for the oscillator study
+(``unbuilt:oscillator-study``).
 
 .. list-table::
    :header-rows: 1
@@ -163,6 +172,38 @@ R5 in the sweep's own test.
      - ``CalibCorners.FourCornersNameTheMissingOne``, ``CalibCorners.TwoCornersAtOnePointNameBoth``,
        ``CalibCorners.RepeatedNameFails``, ``CalibCorners.UnknownNameFails``, ``CalibCorners.NominalOffOneFails``
        and ``CalibCorners.FirstFaultInOrderIsNamed``
+   * - R2
+     - A Gauss-Newton step that is only clamped to the box stops at (C, R) = (1.00, 0.20) for targets made at
+       (1.00, 0.10), where the least-squares point on that bound has C = 0.973. With wire C 1000 times too large it
+       needs over 2,000 iterations, so the planted fault would end as an error.
+     - serious
+     - Each iteration holds a variable that sits on a bound with its gradient pointing outward (or whose step still
+       points outward), solves the Gauss-Newton step over the free variables with Eigen's QR, backtracks along the
+       projected path, and judges convergence on the projected gradient. On this sweep's fits (rounded as in the
+       tests) the case above ends on R = 0.2 at C = 0.9714 in 2 iterations from every corner, and surfaces whose
+       C terms are 1000 times too large end at (0.2, 0.2) in 2.
+     - ``Projection.TargetPastTheRBoundEndsOnItAtTheOneDimensionalLeastSquares`` (the closed-form C on the bound,
+       within 1e-9, from every start), ``Projection.TargetsFarBelowAndAboveStopOnABoxCorner``,
+       ``Projection.WireCapacitanceThousandTimesEndsOnTheLowerCorner`` and
+       ``Projection.IterationLimitOfOneFailsACaseThatNeedsMore``. A copy of the solver with the holding removed
+       fails the first three.
+   * - R3
+     - The reader rejected every unparsed line, while the committed CSVs begin with a comment naming the command
+       that made them.
+     - moderate
+     - ``#`` lines may stand before the header and nowhere else, and they are echoed in ``calibration.md``.
+     - ``CalibMeasured.CommentBeforeHeaderIsEchoed``, ``CalibMeasured.CommentAfterHeaderIsRejected`` and
+       ``CalibrationResult.JsonHoldsThePointFlagsAndHash``
+   * - R4
+     - Two calibrations that write one ``calibration.json`` let a bench read the first's result when the second
+       stops early.
+     - moderate
+     - ``wirco calibrate`` removes ``calibration.json`` and ``calibration.md`` from its output folder before it
+       reads its input, takes ``--out`` for a folder of its own, and records the SHA-256 of the bytes it parsed.
+       The recovery bench's side (fail on a missing file, a missing point or another hash) is not built yet
+       (``unbuilt:recovery``).
+     - ``CalibrateCommand.GarbledFileLeavesNoOlderResult`` and
+       ``CalibrateCommand.NominalStandinsGiveTheirPointsWithTheirHashes`` (each hash against ``sha256sum``)
    * - R5
      - A worker-count test that runs two sweeps in one build tree finds every result of the second in the cache and
        starts no worker, so a pool that merged results in completion order would pass.
@@ -182,3 +223,15 @@ R5 in the sweep's own test.
      - ``CalibCorners.RCminOnLineThroughCminNominalCmaxNamesRCmax``,
        ``CalibCorners.LeverageJustPastLimitOnBothSides``, ``CalibCorners.FiveOnOneCurveNameAll``,
        ``CalibCorners.CommittedSpecLeveragesBelowLimit`` and ``CalibCorners.LeveragesOfHandCaseInTwoOrders``
+   * - R7
+     - A reader that rejects only periods at or below zero accepts ``nan`` and ``inf``, and a range test written as
+       d < 0.5 min or d > 2 max raises nothing for NaN.
+     - moderate
+     - The reader rejects any period that is not finite and above zero and any samples that are not a positive
+       whole number, naming the line. The range and residual flags are written as "not inside", so a value that
+       is not finite raises them.
+     - ``CalibMeasured.ZeroPeriodIsRejected``, ``CalibMeasured.NegativePeriodIsRejected``,
+       ``CalibMeasured.NanPeriodIsRejected``, ``CalibMeasured.InfinitePeriodIsRejected``,
+       ``CalibMeasured.ZeroSamplesIsRejected``, ``CalibMeasured.FractionalSamplesIsRejected``,
+       ``CalibrationFlags.RangeOfAValueThatIsNotFiniteRaisesTheFlag`` and
+       ``CalibrationFlags.ResidualThatIsNotFiniteRaisesTheFlag``

@@ -2,14 +2,14 @@
 
 Wirco calibrates the interconnect corners of sky130 from ring-oscillator periods. Each oscillator type is simulated with ngspice at the five RC corners of the corner spec, and its period is fitted as D = k1 R + k2 C + k3 RC + k4, with R and C as scale factors against the tech LEF's nominal met1 values. The method follows "Calibration of Interconnect Corners Using On-Chip Ring Oscillators", sections II and III.
 
-All four oscillator types of the paper's Table I are built, with the corner sweep, the surface fits and the checks of both against direct runs. Each type runs in a worker process of its own, at most one per core. The stand-in measurements, the projection to (R_si, C_si) and the written models come later, and `signoff/pending` lists everything that is not built yet.
+All four oscillator types of the paper's Table I are built, with the corner sweep, the surface fits and the checks of both against direct runs. Each type runs in a worker process of its own, at most one per core. `wirco calibrate` reads a measured CSV of median periods and projects it onto the four surfaces to find (R_si, C_si). The Monte Carlo stand-in measurements and the written models come later, and `signoff/pending` lists everything that is not built yet.
 
 ## Fresh machine
 
-The main job on the committed inputs (today the corner sweep and fits of types I to IV):
+The main job on the committed inputs (the corner sweep, then the calibration of `tests/cases/standin/outside_nominal.csv`, the engine's own nominal-device periods at the outside hidden point, until the Monte Carlo stand-ins exist):
 
 ```
-make sweep
+make calibrate
 ```
 
 The tests:
@@ -18,7 +18,9 @@ The tests:
 make test
 ```
 
-Both build with CMake into `build/cmake`, and both first write the extracted kit cells to `build/extracted/` with `signoff extract`. `PDK_ROOT` must name the kit folder. `wirco sweep` and `wirco surface` take `--jobs N` (default: the cores this process may use), and every command takes `--out DIR` in place of `build/wirco`. CI runs `.ci/run`, which installs the packages, runs `make test` and `make sweep`, and then the whole sign-off.
+Both build with CMake into `build/cmake`, and both first write the extracted kit cells to `build/extracted/` with `signoff extract`. `PDK_ROOT` must name the kit folder. `wirco sweep`, `wirco surface` and `wirco calibrate` take `--jobs N` (default: the cores this process may use), and every command takes `--out DIR` in place of `build/wirco`. `make calibrate MEASURED=FILE` calibrates another CSV. The command exits 1 when the result raises a flag (doc/calibration.md). CI runs `.ci/run`, which installs the packages, runs `make test` and `make calibrate`, and then the whole sign-off.
+
+`make standin-nominal` rewrites the two committed nominal-device CSVs, and no other target does.
 
 ## Tools and packages
 
@@ -55,6 +57,7 @@ An accuracy row (surface, engine period, recovery, direct runs, STA, layer RC) n
 | `build/wirco/corner_periods.csv` | period of every type at every corner, with cycles and spread |
 | `build/wirco/fits.txt`, `fits.json` | k1 to k4 per type, the residual at every corner and the condition number |
 | `build/wirco/surface_check.csv` | direct runs against the surface at the unseen points |
+| `build/wirco/calibration.json`, `calibration.md` | the calibrated point (R_si, C_si), every type's residual, the solver's iterations and condition number, the flags, and the SHA-256 of the measured file |
 | `build/wirco/benches/period_typeN.sp` | the second-simulation deck of each type |
 | `build/wirco/runs/N/` | the worker of the Nth type named: its engine deck, ngspice log (`run.log`), output (`worker.log`) and results (`result.json`) |
 | `build/wirco/runs/main/` | the main process's ngspice log, which only reads the version for the cache key |
@@ -66,7 +69,7 @@ An accuracy row (surface, engine period, recovery, direct runs, STA, layer RC) n
 |---|---|
 | `src/tech` | tech LEF reader |
 | `src/spice` | deck builder, libngspice session, period meter, run cache, worker pool |
-| `src/calib` | corner spec, surface fit, corner-period table, units |
+| `src/calib` | corner spec, surface fit, corner-period table, measured CSV, projection and its flags, units |
 | `src/cli` | the `wirco` command and its job groups |
 | `corners` | corner spec and the surface check's unseen points |
 | `decks` | SPICE deck templates, and the cell probe behind the period estimate |

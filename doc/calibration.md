@@ -1,0 +1,53 @@
+# Calibration
+
+`wirco calibrate --measured FILE` turns the median periods of the four oscillator types into one point (R_si, C_si). It runs the corner sweep first, so the fits always come from this run's own periods (a warm cache makes that a look-up), and then projects the measured periods onto the four fitted surfaces.
+
+## Projection
+
+The point minimises the sum over the four types of ((D_t(R, C) - D_si,t) / D_si,t) squared. The residual is relative so that type IV's longer period does not outweigh the others.
+
+The solver is Gauss-Newton on Eigen's column-pivoting QR, bounded to scale factors from 0.2 to 5 on both axes. It is started from every corner of the spec (nominal among them) and keeps the start with the least cost, the first one on a tie. In each iteration a variable that sits on a bound is held there when its gradient points out of the box, or when the step over the free variables would still push it out. The step is then solved over the free variables and shortened by halving along the projected path until the cost falls. Convergence is judged on the projected gradient: every free term must be within 1e-13 plus 1e-10 times |J| |r|, where the second part covers rounding when the residuals are large. A start that has not converged within 100 iterations fails the command.
+
+Near the minimum the decrease of a step can fall below the rounding of the cost itself, which each residual's own rounding sets. A step whose cost rises by less than 64 eps (|r|_1 + cost) is therefore accepted, and the gradient test decides. Without that allowance the nominal-device CSV of the outside point stopped at a projected gradient of 1.15e-13 with the message "found no lower cost" (`Projection.ConvergesWithSmallResidualsLeft` repeats that case).
+
+## Measured CSV
+
+```
+# comment lines, only before the header
+type,device_corner,median_period_ps,samples
+I,tt,622.4317,100
+```
+
+The header names the unit (`median_period_ps` or `median_period_ns`), and `_ns` values are converted to ps. Every row is at device corner `tt`, each type appears once, periods are finite and above zero, and `samples` is a positive whole number. Every other line is an error that names its line. The comment lines are echoed in `calibration.md`.
+
+## Result and flags
+
+Every calibration removes `calibration.json` and `calibration.md` from its output folder (`--out`, default `build/wirco`) before it reads its input, and writes both again once the projection has converged. The JSON holds `r_si` and `c_si` (x nominal), `measured_sha256` (of the bytes that were parsed), the residual of every type, the iterations, the Jacobian's condition number, the active bounds, every start's result and `flags`.
+
+| Flag | Raised when |
+|---|---|
+| `bound` | R_si or C_si sits on 0.2 or 5 |
+| `residual` | a type's surface misses its D_si by more than 2 % |
+| `range` | a D_si lies outside 0.5 times the type's shortest to 2 times its longest corner period |
+
+The tests are written as "not inside the limit", so a value that is not finite raises the flag. With any flag raised the command still writes both files, names every flagged row with its line and column (and so its unit), and exits 1. No models may be written from such a result. The committed outside CSV relabelled `median_period_ns` raises all three kinds (10 flags) and ends on the upper corner (5, 5). `CalibrateCommand.NsHeaderOverPicosecondValuesRaisesTheRangeFlag` holds its four range flags and its exit status.
+
+## Nominal-device recovery
+
+`make standin-nominal` writes `tests/cases/standin/outside_nominal.csv` and `inside_nominal.csv` from one engine run per type at each hidden point, with nominal devices. They hold no device noise, so calibrating them shows the model's own error on each axis. The figures below come from `make calibrate` with `MEASURED` set to each file, run on 2026-12-19 at 23:23 UTC on the 8-core host with a warm cache.
+
+| Point | Hidden (C, R) | Recovered C_si | Recovered R_si | C error | R error | Start | Iterations | Condition number |
+|---|---|---|---|---|---|---|---|---|
+| outside | (1.20, 0.60) | 1.200004 x nominal | 0.602873 x nominal | +0.0004 % | +0.479 % | Cmin | 4 | 5.88 |
+| inside | (1.03, 0.95) | 1.029956 x nominal | 0.949532 x nominal | -0.0042 % | -0.049 % | nominal | 3 | 7.76 |
+
+Every start reached the same point to 1e-12, in 3 or 4 iterations. The residuals left at the point are:
+
+| Type | Outside | Inside |
+|---|---|---|
+| I | +0.008 ps (+0.0013 %) | -0.008 ps (-0.0013 %) |
+| II | -0.214 ps (-0.0072 %) | +0.098 ps (+0.0036 %) |
+| III | +0.137 ps (+0.0046 %) | -0.050 ps (-0.0019 %) |
+| IV | +0.166 ps (+0.0017 %) | -0.093 ps (-0.0010 %) |
+
+The R error at the outside point is the surfaces' own error. Type IV's surface is 0.116 % off at that point (the surface check), and 0.479 % is about 4.1 times that, close to 1 / 0.246, the inverse of type IV's d ln D / d ln R there. R is the weakly observed axis, and type IV carries most of it. The warm `make calibrate` took 0.6 s, of which the command itself took 0.1 s.
