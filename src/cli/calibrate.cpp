@@ -64,9 +64,8 @@ int run_calibrate(const Paths& paths, const fs::path& measured_path, int workers
     const Sweep sweep = corner_sweep(project, {}, workers);
     write_sweep(project, sweep);
 
-    const auto corners = calib::read_corner_spec(paths.corners);
     calibration.projection =
-        calib::project(sweep.fits, calib::measured_periods(calibration.measured), corner_starts(corners));
+        calib::project(sweep.fits, calib::measured_periods(calibration.measured), corner_starts(sweep.corners));
     calibration.flags = calib::calibration_flags(calibration.measured, calibration.projection.best, sweep.rows);
 
     write_text(json_path, calib::calibration_json(calibration));

@@ -36,7 +36,9 @@ const calib::Corner& nominal_corner(const std::vector<calib::Corner>& corners)
 
 Sweep corner_sweep(Project& project, const std::vector<calib::ScalePoint>& extra, int workers)
 {
-    const auto corners = calib::read_corner_spec(project.paths().corners);
+    Sweep sweep;
+    sweep.corners = calib::read_corner_spec(project.paths().corners);
+    const std::vector<calib::Corner>& corners = sweep.corners;
     const calib::Corner& nominal = nominal_corner(corners);
 
     std::vector<JobGroup> groups;
@@ -49,7 +51,6 @@ Sweep corner_sweep(Project& project, const std::vector<calib::ScalePoint>& extra
     }
     const std::vector<PointRun> runs = run_job_groups(project, groups, workers);
 
-    Sweep sweep;
     const std::size_t per_type = corners.size() + extra.size();
     for (std::size_t index = 0; index < runs.size(); ++index) {
         const PointRun& entry = runs[index];

@@ -13,6 +13,7 @@
 namespace wirco::cli {
 
 struct Sweep {
+    std::vector<calib::Corner> corners;  // the spec, in file order
     std::vector<calib::CornerPeriod> rows;
     std::map<int, spice::RunResult> nominal;
     std::map<int, calib::SurfaceFit> fits;
