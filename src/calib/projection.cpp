@@ -180,10 +180,14 @@ Projection project_from(const std::map<int, SurfaceFit>& fits, const std::map<in
         // A free variable on a bound whose step still points out is held as well, because clamping
         // it would bend the step away from a descent direction.
         Eigen::Vector2d step = free_step(jacobian, residuals, held);
-        for (int axis : {r_axis, c_axis}) {
-            if (!held[axis] && problem.pushed_out(point, axis, step(axis))) {
-                held[axis] = true;
-                step = free_step(jacobian, residuals, held);
+        for (bool changed = true; changed;) {
+            changed = false;
+            for (int axis : {r_axis, c_axis}) {
+                if (!held[axis] && problem.pushed_out(point, axis, step(axis))) {
+                    held[axis] = true;
+                    changed = true;
+                    step = free_step(jacobian, residuals, held);
+                }
             }
         }
         if (!(gradient.dot(step) < 0)) {

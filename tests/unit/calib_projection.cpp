@@ -176,7 +176,10 @@ TEST(Projection, TargetPastTheRBoundEndsOnItAtTheOneDimensionalLeastSquares)
     const double expected_c = -numerator / denominator;
     EXPECT_LT(expected_c, 0.99);
 
-    for (const ScalePoint& start : corner_starts) {
+    std::vector<ScalePoint> starts = corner_starts;
+    for (const double c_scale : {0.2, 0.5, 2.0, 5.0})
+        starts.push_back({fmt::format("on the R bound at C {}", c_scale), c_scale, 0.2});
+    for (const ScalePoint& start : starts) {
         const Projection result = project_from(sweep_fits, measured, start);
         EXPECT_EQ(result.r_scale, 0.2) << start.name;
         EXPECT_NEAR(result.c_scale, expected_c, 1e-9) << start.name;
