@@ -113,11 +113,6 @@ const MeasuredPeriod& MeasuredFile::row(int type) const
     fail("{}: no measured period for type {}", source, name);
 }
 
-std::string MeasuredFile::unit() const
-{
-    return period_column == "median_period_ns" ? "ns" : "ps";
-}
-
 MeasuredFile parse_measured(std::string_view text, const std::string& source)
 {
     MeasuredFile file;

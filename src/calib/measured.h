@@ -23,7 +23,6 @@ struct MeasuredFile {
     std::vector<MeasuredPeriod> rows;   // one per type, I to IV
 
     const MeasuredPeriod& row(int type) const;  // fails when absent
-    std::string unit() const;                   // "ps" or "ns", as the file gave it
 };
 
 // Never reads the disk, so that the CLI parses the very bytes it hashed.

@@ -22,14 +22,6 @@ namespace {
 
 const std::vector<int> all_types = {1, 2, 3, 4};
 
-std::vector<calib::ScalePoint> corner_starts(const std::vector<calib::Corner>& corners)
-{
-    std::vector<calib::ScalePoint> starts;
-    for (const calib::Corner& corner : corners)
-        starts.push_back({corner.name, corner.c_scale, corner.r_scale});
-    return starts;
-}
-
 void print_calibration(const calib::Calibration& calibration)
 {
     const calib::Projection& best = calibration.projection.best;
@@ -65,7 +57,7 @@ int run_calibrate(const Paths& paths, const fs::path& measured_path, int workers
     write_sweep(project, sweep);
 
     calibration.projection =
-        calib::project(sweep.fits, calib::measured_periods(calibration.measured), corner_starts(sweep.corners));
+        calib::project(sweep.fits, calib::measured_periods(calibration.measured), corner_points(sweep.corners));
     calibration.flags = calib::calibration_flags(calibration.measured, calibration.projection.best, sweep.rows);
 
     write_text(json_path, calib::calibration_json(calibration));

@@ -34,6 +34,14 @@ const calib::Corner& nominal_corner(const std::vector<calib::Corner>& corners)
     fail("the corner spec has no corner named nominal");
 }
 
+std::vector<calib::ScalePoint> corner_points(const std::vector<calib::Corner>& corners)
+{
+    std::vector<calib::ScalePoint> points;
+    for (const calib::Corner& corner : corners)
+        points.push_back({corner.name, corner.c_scale, corner.r_scale});
+    return points;
+}
+
 Sweep corner_sweep(Project& project, const std::vector<calib::ScalePoint>& extra, int workers)
 {
     Sweep sweep;
@@ -43,9 +51,7 @@ Sweep corner_sweep(Project& project, const std::vector<calib::ScalePoint>& extra
 
     std::vector<JobGroup> groups;
     for (int type : project.types()) {
-        JobGroup group{type, {}};
-        for (const calib::Corner& corner : corners)
-            group.points.push_back({corner.name, corner.c_scale, corner.r_scale});
+        JobGroup group{type, corner_points(corners)};
         group.points.insert(group.points.end(), extra.begin(), extra.end());
         groups.push_back(std::move(group));
     }

@@ -21,6 +21,7 @@ struct Sweep {
 };
 
 const calib::Corner& nominal_corner(const std::vector<calib::Corner>& corners);
+std::vector<calib::ScalePoint> corner_points(const std::vector<calib::Corner>& corners);
 
 // Each type is one job group: the corners first, then the extra points.
 Sweep corner_sweep(Project& project, const std::vector<calib::ScalePoint>& extra, int workers);

@@ -48,7 +48,6 @@ TEST(CalibMeasured, GoodFileIsReadInTypeOrder)
     EXPECT_EQ(file.source, "lab.csv");
     EXPECT_EQ(file.comments, (std::vector<std::string>{"ring bench, wafer 3", "die 14"}));
     EXPECT_EQ(file.period_column, "median_period_ps");
-    EXPECT_EQ(file.unit(), "ps");
 
     const double periods[] = {586.5, 2707.5, 2606.5, 9345.2};
     const int lines[] = {6, 5, 7, 4};
@@ -73,7 +72,6 @@ TEST(CalibMeasured, NanosecondColumnIsKeptInPicoseconds)
                                              "lab.csv");
 
     EXPECT_EQ(file.period_column, "median_period_ns");
-    EXPECT_EQ(file.unit(), "ns");
     EXPECT_DOUBLE_EQ(file.row(1).period_ps, 586.5);
     EXPECT_DOUBLE_EQ(file.row(4).period_ps, 9345.2);
 }
