@@ -6,7 +6,7 @@ MEASURED ?= tests/cases/standin/outside_nominal.csv
 CELLS := sky130_fd_sc_hd__nand2_4 sky130_fd_sc_hd__inv_4
 EXTRACTED := $(patsubst %,build/extracted/%.spice,$(CELLS))
 
-.PHONY: all wirco test sweep surface calibrate standin-nominal extract stage-estimate signoff clean
+.PHONY: all wirco test sweep surface calibrate standin standin-nominal extract stage-estimate signoff clean
 
 all: wirco
 
@@ -32,6 +32,10 @@ surface: wirco extract
 
 calibrate: wirco extract
 	$(WIRCO) calibrate --measured $(MEASURED)
+
+# Rewrites tests/cases/standin/samples.csv, outside.csv and inside.csv, which are committed.
+standin: wirco extract
+	$(WIRCO) standin
 
 # Rewrites tests/cases/standin/*_nominal.csv, which are committed.
 standin-nominal: wirco extract

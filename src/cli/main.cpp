@@ -48,6 +48,17 @@ int main(int argc, char** argv)
     standin_nominal->add_option("--jobs", workers, "most workers at once (default: the online cores)")
         ->check(CLI::PositiveNumber);
 
+    auto* standin = app.add_subcommand("standin", "run the 100 Monte Carlo stand-in samples and write their CSVs");
+    standin->add_option("--jobs", workers, "most workers at once (default: the online cores)")
+        ->check(CLI::PositiveNumber);
+    auto* standin_sample = app.add_subcommand("standin-sample", "run one stand-in sample's deck and print its periods");
+    int sample = 0;
+    std::string section = "tt_mm";
+    standin_sample->add_option("--sample", sample, "sample number (seed 1000 + sample)")
+        ->required()
+        ->check(CLI::NonNegativeNumber);
+    standin_sample->add_option("--section", section, "model library section (default tt_mm)");
+
     // Started by the main process for one job group; not meant to be run by hand.
     auto* worker = app.add_subcommand("worker", "run one job group")->group("");
     std::string worker_type;
@@ -77,6 +88,10 @@ int main(int argc, char** argv)
             return cli::run_calibrate(paths, measured, workers);
         if (*standin_nominal)
             return cli::run_standin_nominal(paths, workers);
+        if (*standin)
+            return cli::run_standin(paths, workers);
+        if (*standin_sample)
+            return cli::run_standin_sample(paths, sample, section);
         if (*worker) {
             const auto type = cli::parse_types(worker_type);
             if (type.size() != 1)

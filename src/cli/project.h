@@ -37,6 +37,8 @@ public:
     const Paths& paths() const { return paths_; }
     const std::vector<int>& types() const { return types_; }
     const tech::TechLef& lef() const { return lef_; }
+    const spice::CellLibrary& library() const { return library_; }
+    const spice::StageModels& stage_models() const { return stage_models_; }
     const spice::Oscillator& oscillator(int type) const;
     spice::Engine& engine();
     spice::Engine& select(int type);
@@ -59,5 +61,7 @@ int run_surface(const Paths& paths, const std::vector<int>& types, int workers);
 int run_period_check(const Paths& paths, int type, const std::filesystem::path& log);
 int run_calibrate(const Paths& paths, const std::filesystem::path& measured, int workers);
 int run_standin_nominal(const Paths& paths, int workers);
+int run_standin(const Paths& paths, int workers);
+int run_standin_sample(const Paths& paths, int sample, const std::string& section);
 
 }  // namespace wirco::cli

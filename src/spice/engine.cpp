@@ -34,6 +34,16 @@ std::string meter_key(const MeterSettings& settings)
                        settings.cycle_limit);
 }
 
+TransientPlan transient_plan(double estimate_s, const EngineSettings& settings)
+{
+    TransientPlan plan{};
+    plan.estimate_s = estimate_s;
+    plan.step_s = estimate_s / settings.steps_per_period;
+    plan.stop_s = estimate_s * settings.stop_margin * (settings.meter.cycle_limit + 2);
+    plan.arguments = fmt::format("{:.6g} {:.6g} 0 {:.6g}", plan.step_s, plan.stop_s, plan.step_s);
+    return plan;
+}
+
 Engine::Engine(EngineSettings settings, CellLibrary library, StageModels models)
     : settings_(std::move(settings)), library_(std::move(library)), models_(std::move(models)),
       cache_(settings_.cache_folder)
@@ -74,12 +84,7 @@ TransientPlan Engine::plan(const std::vector<double>& element_values) const
 {
     if (oscillator_ == nullptr)
         fail("no oscillator is selected for the engine");
-    TransientPlan plan{};
-    plan.estimate_s = estimate_period_s(*oscillator_, library_, models_, element_values);
-    plan.step_s = plan.estimate_s / settings_.steps_per_period;
-    plan.stop_s = plan.estimate_s * settings_.stop_margin * (settings_.meter.cycle_limit + 2);
-    plan.arguments = fmt::format("{:.6g} {:.6g} 0 {:.6g}", plan.step_s, plan.stop_s, plan.step_s);
-    return plan;
+    return transient_plan(estimate_period_s(*oscillator_, library_, models_, element_values), settings_);
 }
 
 std::vector<std::string> Engine::alter_commands(const std::vector<double>& values) const

@@ -31,6 +31,10 @@ struct TransientPlan {
     std::string arguments;  // for tran: step, stop, start and maximum step
 };
 
+// The step rule: the maximum step is the estimate over steps_per_period, and the stop time allows
+// the cycle limit at stop_margin times the estimate.
+TransientPlan transient_plan(double estimate_s, const EngineSettings& settings);
+
 struct RunResult {
     double period_s;
     double spread_ppm;

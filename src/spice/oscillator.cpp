@@ -175,13 +175,10 @@ std::vector<double> Oscillator::element_values(double r_scale, double c_scale) c
     return values;
 }
 
-std::string Oscillator::netlist(const CellLibrary& library) const
+std::string Oscillator::subcircuit(const std::string& subcircuit_name, const CellLibrary& library, double r_scale,
+                                   double c_scale) const
 {
-    std::string text;
-    text += fmt::format("* {} with its stage wires at nominal values, written by wirco\n", name);
-    text += fmt::format("* from {} and the tech LEF. The kit cells below were extracted by signoff extract.\n",
-                        source.filename().string());
-    text += fmt::format(".subckt {}", name);
+    std::string text = fmt::format(".subckt {}", subcircuit_name);
     for (const auto& port : ports)
         text += " " + port;
     text += "\n";
@@ -198,16 +195,27 @@ std::string Oscillator::netlist(const CellLibrary& library) const
         text += " " + cell.cell + "\n";
     }
 
+    const std::vector<double> values = element_values(r_scale, c_scale);
     for (const StageWire& wire : wires) {
         text += fmt::format("* stage wire {}: {} {} um at {} um, {:.4f} ohm, {:.4f} fF\n", wire.stage, wire.layer,
-                            wire.length_um, wire.width_um, wire.total_ohm, wire.total_farad * 1e15);
-        for (const WireElement& element : elements)
-            if (element.stage == wire.stage)
-                text += fmt::format("{} {} {} {:.12g}\n", element.name, element.node_a, element.node_b,
-                                    element.nominal);
+                            wire.length_um, wire.width_um, wire.total_ohm * r_scale,
+                            wire.total_farad * c_scale * 1e15);
+        for (std::size_t index = 0; index < elements.size(); ++index)
+            if (elements[index].stage == wire.stage)
+                text += fmt::format("{} {} {} {:.12g}\n", elements[index].name, elements[index].node_a,
+                                    elements[index].node_b, values[index]);
     }
-    text += fmt::format(".ends {}\n", name);
+    text += fmt::format(".ends {}\n", subcircuit_name);
+    return text;
+}
 
+std::string Oscillator::netlist(const CellLibrary& library) const
+{
+    std::string text;
+    text += fmt::format("* {} with its stage wires at nominal values, written by wirco\n", name);
+    text += fmt::format("* from {} and the tech LEF. The kit cells below were extracted by signoff extract.\n",
+                        source.filename().string());
+    text += subcircuit(name, library, 1.0, 1.0);
     for (const auto& file : library.files)
         text += "\n" + read_text(file);
     return text;

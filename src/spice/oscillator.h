@@ -66,6 +66,9 @@ struct Oscillator {
     static Oscillator read(const std::filesystem::path& case_netlist, const tech::TechLef& lef);
 
     std::string netlist(const CellLibrary& cells) const;  // the subcircuit, then the cells
+    // The subcircuit alone, under another name, with every wire element at its nominal value times the scale.
+    std::string subcircuit(const std::string& subcircuit_name, const CellLibrary& cells, double r_scale,
+                           double c_scale) const;
     std::vector<double> element_values(double r_scale, double c_scale) const;
 };
 

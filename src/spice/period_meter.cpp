@@ -46,37 +46,44 @@ bool PeriodMeter::add(double time_s, double value_v)
     return converged_;
 }
 
-void PeriodMeter::add_crossing(double time_s)
+bool PeriodMeter::add_crossing(double time_s)
 {
+    if (converged_)
+        return true;
+    if (!std::isfinite(time_s) || (crossings_seen_ > 0 && time_s <= last_crossing_s_))
+        fail("period meter got crossing {:.9e} s after {:.9e} s, crossings must be finite and strictly increase",
+             time_s, last_crossing_s_);
+
     ++crossings_seen_;
     if (crossings_seen_ == 1) {
         last_crossing_s_ = time_s;
-        return;
+        return false;
     }
 
     const double period = time_s - last_crossing_s_;
     last_crossing_s_ = time_s;
     ++periods_seen_;
     if (periods_seen_ <= settings_.startup_cycles)
-        return;
+        return false;
 
     window_.push_back(period);
     if (static_cast<int>(window_.size()) > settings_.window)
         window_.pop_front();
     if (static_cast<int>(window_.size()) < settings_.window)
-        return;
+        return false;
 
     // Convergence is tested before the limit, so a window that agrees on the last allowed cycle passes.
     const double spread = window_spread_ppm();
     if (spread <= settings_.convergence_ppm) {
         converged_ = true;
         result_ = MeterResult{window_mean_s(), spread, periods_seen_};
-        return;
+        return true;
     }
     if (periods_seen_ >= settings_.cycle_limit)
         fail("period did not converge within {} cycles: the last {} periods spread {:.3f} ppm "
              "(bound {:g} ppm, mean {:.6g} s)",
              settings_.cycle_limit, settings_.window, spread, settings_.convergence_ppm, window_mean_s());
+    return false;
 }
 
 double PeriodMeter::window_mean_s() const

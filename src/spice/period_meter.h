@@ -24,6 +24,7 @@ public:
     explicit PeriodMeter(MeterSettings settings);
 
     bool add(double time_s, double value_v);  // true once converged
+    bool add_crossing(double time_s);         // a rising crossing found elsewhere, such as by .meas
     bool converged() const { return converged_; }
     MeterResult result() const;
     void finish() const;
@@ -33,7 +34,6 @@ public:
     const MeterSettings& settings() const { return settings_; }
 
 private:
-    void add_crossing(double time_s);
     double window_spread_ppm() const;
     double window_mean_s() const;
 

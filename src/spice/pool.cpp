@@ -122,9 +122,11 @@ bool redirect(int from, int to)
     return ::dup2(from, to) == to;
 }
 
-[[noreturn]] void become_worker(int input, int log, int report, char* const* arguments, char* const* environment)
+[[noreturn]] void become_worker(int input, int log, int report, const char* directory, char* const* arguments,
+                               char* const* environment)
 {
-    if (redirect(input, STDIN_FILENO) && redirect(log, STDOUT_FILENO) && redirect(log, STDERR_FILENO))
+    if (redirect(input, STDIN_FILENO) && redirect(log, STDOUT_FILENO) && redirect(log, STDERR_FILENO)
+        && (directory == nullptr || ::chdir(directory) == 0))
         ::execve(arguments[0], arguments, environment);
 
     const int error = errno;
@@ -167,7 +169,8 @@ pid_t start_worker(const WorkerJob& job, int input, const std::vector<char*>& en
 
     const pid_t pid = ::fork();
     if (pid == 0)
-        become_worker(input, log_file.get(), report_writer.get(), arguments.data(), environment.data());
+        become_worker(input, log_file.get(), report_writer.get(),
+                      job.directory.empty() ? nullptr : job.directory.c_str(), arguments.data(), environment.data());
     if (pid < 0) {
         failure = fmt::format("could not start {}: fork failed: {}", job.command.front(), error_text(errno));
         return -1;
@@ -180,7 +183,8 @@ pid_t start_worker(const WorkerJob& job, int input, const std::vector<char*>& en
         received = ::read(report_reader.get(), &exec_error, sizeof exec_error);
     while (received < 0 && errno == EINTR);
     if (received > 0)
-        start_error = fmt::format("could not start {}: {}", job.command.front(), error_text(exec_error));
+        start_error = fmt::format("could not start {}{}: {}", job.command.front(),
+                                  job.directory.empty() ? "" : " in " + job.directory.string(), error_text(exec_error));
     return pid;
 }
 

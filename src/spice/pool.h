@@ -13,6 +13,7 @@ struct WorkerJob {
     std::string name;                  // names the job in errors (type III)
     std::vector<std::string> command;  // program path and arguments, for execv
     std::filesystem::path folder;      // the worker's own run folder, emptied before it starts
+    std::filesystem::path directory{};  // where the worker starts; empty keeps the caller's
 };
 
 // Starts each job as its own process, at most max_workers at once, in job order, and waits for all.

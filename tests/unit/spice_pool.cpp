@@ -276,6 +276,29 @@ TEST(WorkerPool, FileWithoutExecutePermissionCannotStart)
     expect_error([&] { run_workers(jobs, 1); }, {"type1", "could not start", program.string()});
 }
 
+// STARTING FOLDER
+TEST(WorkerPool, JobStartsInItsDirectory)
+{
+    TemporaryFolder temporary{"wirco_pool"};
+    const fs::path directory = temporary.path() / "deck";
+    fs::create_directories(directory);
+    WorkerJob job = shell_job("sample 3", temporary.path() / "run", "pwd > \"$1/started\"");
+    job.directory = directory;
+
+    run_workers({job}, 1);
+    EXPECT_EQ(read_text(job.folder / "started"), directory.string() + "\n");
+}
+
+TEST(WorkerPool, MissingDirectoryCannotStart)
+{
+    TemporaryFolder temporary{"wirco_pool"};
+    WorkerJob job = shell_job("sample 3", temporary.path() / "run", ": > \"$1/done\"");
+    job.directory = temporary.path() / "no_such_deck";
+
+    expect_error([&] { run_workers({job}, 1); }, {"sample 3", "could not start", job.directory.string()});
+    EXPECT_FALSE(fs::exists(job.folder / "done"));
+}
+
 // BAD ARGUMENTS
 TEST(WorkerPool, BadArgumentsFailBeforeAnyJobStarts)
 {

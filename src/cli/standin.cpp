@@ -1,0 +1,187 @@
+#include <algorithm>
+#include <chrono>
+#include <cstdlib>
+#include <sstream>
+
+#include <unistd.h>
+
+#include <fmt/format.h>
+#include <nlohmann/json.hpp>
+
+#include "calib/measured.h"
+#include "calib/periods.h"
+#include "calib/points.h"
+#include "calib/units.h"
+#include "cli/project.h"
+#include "cli/standin.h"
+#include "common/error.h"
+#include "common/text.h"
+#include "spice/pool.h"
+#include "spice/standin.h"
+
+namespace wirco::cli {
+
+namespace fs = std::filesystem;
+
+namespace {
+
+const std::vector<int> all_types = {1, 2, 3, 4};
+
+fs::path find_program(const std::string& name)
+{
+    const char* path = std::getenv("PATH");
+    std::stringstream folders(path == nullptr ? "" : path);
+    for (std::string folder; std::getline(folders, folder, ':');) {
+        const fs::path candidate = fs::path(folder.empty() ? "." : folder) / name;
+        if (::access(candidate.c_str(), X_OK) == 0)
+            return fs::absolute(candidate);
+    }
+    fail("{} is not on PATH", name);
+}
+
+std::vector<spice::StandinOscillator> standin_oscillators(const Project& project,
+                                                          const std::vector<calib::ScalePoint>& points)
+{
+    std::vector<spice::StandinOscillator> oscillators;
+    for (int type : all_types)
+        for (const calib::ScalePoint& point : points)
+            oscillators.push_back({type, point.name, point.c_scale, point.r_scale, &project.oscillator(type)});
+    return oscillators;
+}
+
+}  // namespace
+
+std::vector<StandinSample> run_standin_samples(Project& project, const std::vector<int>& samples,
+                                               const std::string& section, const std::string& label, int workers)
+{
+    const Paths& paths = project.paths();
+    const auto points = calib::read_scale_points(paths.root / "tests/cases/standin/hidden_points.toml");
+    const auto oscillators = standin_oscillators(project, points);
+    const spice::EngineSettings& settings = project.engine().settings();
+    const fs::path ngspice = find_program("ngspice");
+    const fs::path base = paths.out() / "standin" / label;
+
+    // DECKS
+    // ngspice reads .spiceinit from the folder it starts in, so each deck has a folder of its own.
+    std::vector<spice::StandinDeck> decks;
+    std::vector<spice::WorkerJob> jobs;
+    for (int sample : samples) {
+        decks.push_back(spice::standin_deck(oscillators, project.library(), project.stage_models(), settings,
+                                            paths.root / "decks/standin.sp", sample, section));
+        const fs::path deck_folder = base / "decks" / std::to_string(sample);
+        fs::create_directories(deck_folder);
+        write_text(deck_folder / "sample.sp", decks.back().text);
+        write_text(deck_folder / ".spiceinit", "set num_threads=1\n");
+        jobs.push_back({fmt::format("sample {}", sample), {ngspice.string(), "-b", "sample.sp"},
+                        base / "runs" / std::to_string(sample), deck_folder});
+    }
+
+    fmt::print("running {} stand-in samples ({}), at most {} at once\n", samples.size(), section, workers);
+    std::fflush(stdout);
+    spice::run_workers(jobs, workers);
+
+    // PERIODS
+    std::vector<StandinSample> results;
+    for (std::size_t index = 0; index < samples.size(); ++index) {
+        const fs::path log = jobs[index].folder / "worker.log";
+        StandinSample result{samples[index], spice::standin_seed_base + samples[index], {}};
+        const auto periods = spice::read_standin_log(read_text(log), log.string(), decks[index].runs,
+                                                     settings.meter);
+        for (std::size_t run = 0; run < periods.size(); ++run)
+            result.periods.push_back({oscillators[run].type, oscillators[run].point, periods[run]});
+        results.push_back(std::move(result));
+    }
+    return results;
+}
+
+std::string samples_csv(const std::vector<std::string>& comments, const std::vector<StandinSample>& samples)
+{
+    std::string text;
+    for (const std::string& comment : comments)
+        text += fmt::format("# {}\n", comment);
+    text += "sample,seed,type,point,period_ps,step_ps\n";
+    for (const StandinSample& sample : samples)
+        for (const StandinPeriod& entry : sample.periods)
+            text += fmt::format("{},{},{},{},{:.6f},{:.6g}\n", sample.sample, sample.seed,
+                                calib::type_numeral(entry.type), entry.point, entry.period.period_s * 1e12,
+                                entry.period.step_s * 1e12);
+    return text;
+}
+
+namespace {
+
+double median_of(std::vector<double> values)
+{
+    if (values.empty())
+        fail("no value to take the median of");
+    std::sort(values.begin(), values.end());
+    const std::size_t half = values.size() / 2;
+    return values.size() % 2 == 1 ? values[half] : (values[half - 1] + values[half]) / 2;
+}
+
+}  // namespace
+
+// The full stand-in set, committed in tests/cases/standin. Only make standin runs it.
+int run_standin(const Paths& paths, int workers)
+{
+    const auto start = std::chrono::steady_clock::now();
+    const fs::path folder = paths.root / "tests/cases/standin";
+    const auto points = calib::read_scale_points(folder / "hidden_points.toml");
+
+    Project project(paths, all_types);
+    std::vector<int> samples;
+    for (int sample = 0; sample < standin_sample_count; ++sample)
+        samples.push_back(sample);
+    const std::vector<StandinSample> results = run_standin_samples(project, samples, "tt_mm", "all", workers);
+    const double seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count();
+
+    const std::vector<std::string> comments = {
+        "Written by `make standin` (wirco standin) and not edited.",
+        fmt::format("Samples 0 to {} with seeds {} to {}, the kit's mismatch section tt_mm, and the engine's step "
+                    "rule.",
+                    standin_sample_count - 1, spice::standin_seed_base,
+                    spice::standin_seed_base + standin_sample_count - 1),
+    };
+    write_text(folder / "samples.csv", samples_csv(comments, results));
+    fmt::print("wrote {}\n", (folder / "samples.csv").string());
+
+    for (const calib::ScalePoint& point : points) {
+        std::map<int, double> medians;
+        for (int type : all_types) {
+            std::vector<double> periods;
+            for (const StandinSample& sample : results)
+                for (const StandinPeriod& entry : sample.periods)
+                    if (entry.type == type && entry.point == point.name)
+                        periods.push_back(entry.period.period_s * 1e12);
+            medians[type] = median_of(periods);
+        }
+        const std::vector<std::string> median_comments = {
+            "Written by `make standin` (wirco standin) and not edited.",
+            fmt::format("Median of {} Monte Carlo samples (tt_mm, seeds {} to {}) at the hidden point named {}. "
+                        "Every sample's period is in samples.csv.",
+                        standin_sample_count, spice::standin_seed_base,
+                        spice::standin_seed_base + standin_sample_count - 1, point.name),
+        };
+        const fs::path path = folder / (point.name + ".csv");
+        write_text(path, calib::measured_csv(median_comments, medians, standin_sample_count));
+        fmt::print("wrote {}\n", path.string());
+    }
+    fmt::print("{} stand-in samples in {:.1f} s on at most {} workers\n", standin_sample_count, seconds, workers);
+    return 0;
+}
+
+// One sample, run alone. With section tt it is the second simulation of the engine's nominal-device runs.
+int run_standin_sample(const Paths& paths, int sample, const std::string& section)
+{
+    Project project(paths, all_types);
+    const auto results = run_standin_samples(project, {sample}, section, "sample", 1);
+    for (const StandinPeriod& entry : results.front().periods)
+        fmt::print("type {:<3} {:<8} period {}  {} cycles  spread {}  step {:.6g} ps\n",
+                   calib::type_numeral(entry.type), entry.point, calib::format_ps(entry.period.period_s * 1e12),
+                   entry.period.cycles, calib::format_ppm(entry.period.spread_ppm), entry.period.step_s * 1e12);
+    for (const StandinPeriod& entry : results.front().periods)
+        fmt::print("type{}_{}_period_ps = {:.6f}\n", entry.type, entry.point, entry.period.period_s * 1e12);
+    return 0;
+}
+
+}  // namespace wirco::cli

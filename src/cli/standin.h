@@ -1,0 +1,31 @@
+#pragma once
+
+#include <string>
+#include <vector>
+
+#include "cli/project.h"
+#include "spice/standin.h"
+
+namespace wirco::cli {
+
+inline constexpr int standin_sample_count = 100;
+
+struct StandinPeriod {
+    int type = 0;
+    std::string point;
+    spice::StandinPeriod period;
+};
+
+struct StandinSample {
+    int sample = 0;
+    int seed = 0;
+    std::vector<StandinPeriod> periods;  // type by type, each at every hidden point
+};
+
+// Every sample is one batch ngspice deck, run as a job of the worker pool in out/standin/<label>.
+std::vector<StandinSample> run_standin_samples(Project& project, const std::vector<int>& samples,
+                                               const std::string& section, const std::string& label, int workers);
+
+std::string samples_csv(const std::vector<std::string>& comments, const std::vector<StandinSample>& samples);
+
+}  // namespace wirco::cli

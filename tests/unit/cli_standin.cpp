@@ -1,0 +1,87 @@
+#include <cmath>
+#include <filesystem>
+#include <map>
+#include <sstream>
+#include <string>
+
+#include <gtest/gtest.h>
+
+#include "cli_support.h"
+#include "support.h"
+#include "common/text.h"
+
+namespace {
+
+namespace fs = std::filesystem;
+using wirco::read_text;
+using wirco::testing::Outcome;
+using wirco::testing::root;
+using wirco::testing::run_wirco;
+using wirco::testing::TemporaryFolder;
+
+// type1_outside -> period in ps, from the committed engine runs with nominal devices
+std::map<std::string, double> nominal_periods()
+{
+    std::map<std::string, double> periods;
+    const std::map<std::string, std::string> numbers = {{"I", "1"}, {"II", "2"}, {"III", "3"}, {"IV", "4"}};
+    for (const std::string point : {"outside", "inside"}) {
+        std::istringstream lines(read_text(root / "tests/cases/standin" / (point + "_nominal.csv")));
+        for (std::string line; std::getline(lines, line);) {
+            std::istringstream fields(line);
+            std::string type, corner, period;
+            std::getline(fields, type, ',');
+            std::getline(fields, corner, ',');
+            std::getline(fields, period, ',');
+            if (numbers.contains(type))
+                periods["type" + numbers.at(type) + "_" + point] = std::stod(period);
+        }
+    }
+    return periods;
+}
+
+std::map<std::string, double> printed_periods(const std::string& output)
+{
+    std::map<std::string, double> periods;
+    std::istringstream lines(output);
+    for (std::string line; std::getline(lines, line);) {
+        const auto marker = line.find("_period_ps = ");
+        if (marker != std::string::npos)
+            periods[line.substr(0, marker)] = std::stod(line.substr(marker + 13));
+    }
+    return periods;
+}
+
+}  // namespace
+
+// The stand-in deck with nominal devices is a second simulation of the engine at both hidden points.
+TEST(StandinCommand, NominalSectionMatchesTheEngine)
+{
+    TemporaryFolder temporary{"wirco_standin"};
+    const Outcome outcome = run_wirco("standin-sample --sample 0 --section tt --out " + temporary.path().string(),
+                                      temporary.path() / "stdout.txt");
+    ASSERT_EQ(outcome.status, 0) << outcome.output;
+
+    const auto engine = nominal_periods();
+    const auto deck = printed_periods(outcome.output);
+    ASSERT_EQ(engine.size(), 8u);
+    ASSERT_EQ(deck.size(), 8u) << outcome.output;
+    for (const auto& [name, period] : engine) {
+        ASSERT_TRUE(deck.contains(name)) << name;
+        EXPECT_LE(std::abs(deck.at(name) / period - 1) * 100, 0.01) << name << " deck " << deck.at(name)
+                                                                    << " ps, engine " << period << " ps";
+    }
+
+    const fs::path folder = temporary.path() / "standin/sample/decks/0";
+    EXPECT_EQ(read_text(folder / ".spiceinit"), "set num_threads=1\n");
+    EXPECT_NE(read_text(folder / "sample.sp").find(".option seed=1000"), std::string::npos);
+}
+
+TEST(StandinCommand, UnknownSectionFailsBeforeAnyRun)
+{
+    TemporaryFolder temporary{"wirco_standin"};
+    const Outcome outcome = run_wirco("standin-sample --sample 0 --section nokit --out " + temporary.path().string(),
+                                      temporary.path() / "stdout.txt");
+    EXPECT_NE(outcome.status, 0);
+    EXPECT_NE(outcome.output.find("no section nokit"), std::string::npos) << outcome.output;
+    EXPECT_FALSE(fs::exists(temporary.path() / "standin/sample/runs"));
+}

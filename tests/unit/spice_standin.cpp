@@ -1,0 +1,263 @@
+#include <cmath>
+#include <regex>
+#include <sstream>
+
+#include <gtest/gtest.h>
+
+#include "support.h"
+
+#include "spice/standin.h"
+
+using namespace wirco;
+using namespace wirco::spice;
+using wirco::testing::expect_error;
+using wirco::testing::kit_file;
+
+namespace {
+
+const std::filesystem::path root = WIRCO_SOURCE_DIR;
+
+struct Kit {
+    tech::TechLef lef = tech::TechLef::read(kit_file("sky130A/libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef"));
+    CellLibrary library = CellLibrary::read({root / "build/extracted/sky130_fd_sc_hd__nand2_4.spice",
+                                             root / "build/extracted/sky130_fd_sc_hd__inv_4.spice"});
+    StageModels models = StageModels::read(root / "decks/stage_estimate.toml");
+    Oscillator type1 = Oscillator::read(root / "tests/cases/rosc_type1.sp", lef);
+    Oscillator type4 = Oscillator::read(root / "tests/cases/rosc_type4.sp", lef);
+    EngineSettings settings;
+
+    Kit() { settings.models = kit_file("sky130A/libs.tech/combined/sky130.lib.spice"); }
+
+    StandinDeck deck(int sample, const std::string& section = "tt_mm") const
+    {
+        const std::vector<StandinOscillator> oscillators = {
+            {1, "outside", 1.20, 0.60, &type1},
+            {1, "inside", 1.03, 0.95, &type1},
+            {4, "outside", 1.20, 0.60, &type4},
+        };
+        return standin_deck(oscillators, library, models, settings, root / "decks/standin.sp", sample, section);
+    }
+};
+
+// The value of an element line inside one subcircuit
+double element_value(const std::string& deck, const std::string& subcircuit, const std::string& element)
+{
+    const auto begin = deck.find(".subckt " + subcircuit + " ");
+    const auto end = deck.find(".ends " + subcircuit, begin);
+    if (begin == std::string::npos || end == std::string::npos)
+        throw std::runtime_error("no subcircuit " + subcircuit);
+    std::istringstream lines(deck.substr(begin, end - begin));
+    for (std::string line; std::getline(lines, line);) {
+        std::istringstream words(line);
+        std::string name, from, to, value;
+        if (words >> name >> from >> to >> value && name == element)
+            return std::stod(value);
+    }
+    throw std::runtime_error("no element " + element + " in " + subcircuit);
+}
+
+std::vector<StandinRun> runs_named(const std::vector<std::string>& names)
+{
+    std::vector<StandinRun> runs;
+    for (const auto& name : names)
+        runs.push_back({name, TransientPlan{600e-12, 3e-12, 1e-8, ""}});
+    return runs;
+}
+
+// ngspice's own layout of a trig/targ measure
+std::string measure_lines(const std::string& run, const std::vector<double>& periods)
+{
+    std::string text;
+    double time = 1e-10;
+    for (std::size_t index = 0; index < periods.size(); ++index) {
+        char line[200];
+        std::snprintf(line, sizeof line, "%-20s=  %e targ=  %e trig=  %e\n",
+                      (run + "_period" + std::to_string(index + 1)).c_str(), periods[index], time + periods[index],
+                      time);
+        text += line;
+        time += periods[index];
+    }
+    return text;
+}
+
+}  // namespace
+
+// DECK
+
+// Hand check from the tech LEF's met1 at 0.14 um: 0.8929 ohm/um and 0.08474 fF/um. A 100 um wire in
+// five sections has 17.857 ohm a section and 0.8474 fF at each end node.
+TEST(StandinDeck, WiresCarryTheHiddenValues)
+{
+    const Kit kit;
+    const std::string text = kit.deck(0).text;
+
+    const double section_ohm = 0.8929 * 100 / 5;
+    const double end_farad = 0.08474e-15 * 100 / 10;
+    EXPECT_NEAR(element_value(text, "rosc_type1_outside", "rwire1_1") / (section_ohm * 0.60), 1.0, 2e-4);
+    EXPECT_NEAR(element_value(text, "rosc_type1_outside", "cwire1_0") / (end_farad * 1.20), 1.0, 2e-4);
+    EXPECT_NEAR(element_value(text, "rosc_type1_inside", "rwire1_1") / (section_ohm * 0.95), 1.0, 2e-4);
+    EXPECT_NEAR(element_value(text, "rosc_type1_inside", "cwire1_0") / (end_farad * 1.03), 1.0, 2e-4);
+
+    // Inner nodes hold twice the end share, at 30 times the length for type IV
+    EXPECT_NEAR(element_value(text, "rosc_type4_outside", "cwire5_3") / (2 * 30 * end_farad * 1.20), 1.0, 2e-4);
+    EXPECT_NEAR(element_value(text, "rosc_type4_outside", "rwire5_5") / (30 * section_ohm * 0.60), 1.0, 2e-4);
+}
+
+TEST(StandinDeck, SeedFollowsTheSample)
+{
+    const Kit kit;
+    EXPECT_NE(kit.deck(0).text.find("\n.option seed=1000\n"), std::string::npos);
+    EXPECT_NE(kit.deck(42).text.find("\n.option seed=1042\n"), std::string::npos);
+    EXPECT_EQ(kit.deck(42).text.find("seed=1000"), std::string::npos);
+    expect_error([&] { kit.deck(-1); }, {"sample -1", "negative"});
+}
+
+TEST(StandinDeck, MismatchSectionIsRead)
+{
+    const Kit kit;
+    EXPECT_NE(kit.deck(0).text.find(".param MC_MM_SWITCH=1"), std::string::npos);
+    EXPECT_NE(kit.deck(0, "tt").text.find(".param MC_MM_SWITCH=0"), std::string::npos);
+    EXPECT_EQ(kit.deck(0, "tt").text.find("MC_MM_SWITCH=1"), std::string::npos);
+}
+
+TEST(StandinDeck, EachRunHasTheEngineStepAndItsOwnEnable)
+{
+    const Kit kit;
+    const StandinDeck deck = kit.deck(5);
+    ASSERT_EQ(deck.runs.size(), 3u);
+
+    // The engine's own plan for the same element values
+    const auto values = kit.type4.element_values(0.60, 1.20);
+    const TransientPlan engine = transient_plan(estimate_period_s(kit.type4, kit.library, kit.models, values),
+                                                kit.settings);
+    EXPECT_EQ(deck.runs[2].name, "type4_outside");
+    EXPECT_DOUBLE_EQ(deck.runs[2].plan.step_s, engine.step_s);
+    EXPECT_DOUBLE_EQ(deck.runs[2].plan.stop_s, engine.estimate_s * 1.5 * 12);
+
+    // Between one run's tran and the last run, its gain is 1 and every other is 0
+    const std::string& text = deck.text;
+    const auto block = text.find("* type4_outside\n");
+    ASSERT_NE(block, std::string::npos);
+    const std::string run = text.substr(block, text.find("destroy all", block) - block);
+    EXPECT_NE(run.find("alter e_type4_outside gain = 1\n"), std::string::npos);
+    EXPECT_NE(run.find("alter e_type1_outside gain = 0\n"), std::string::npos);
+    EXPECT_NE(run.find("alter e_type1_inside gain = 0\n"), std::string::npos);
+    EXPECT_NE(run.find("save v(p_type4_outside)\n"), std::string::npos);
+    EXPECT_NE(run.find("tran " + deck.runs[2].plan.arguments + "\n"), std::string::npos);
+    EXPECT_NE(run.find("meas tran type4_outside_period10 trig v(p_type4_outside) val=0.9 rise=10 "
+                       "targ v(p_type4_outside) val=0.9 rise=11\n"),
+              std::string::npos);
+    EXPECT_EQ(run.find("period11"), std::string::npos);
+}
+
+TEST(StandinDeck, BadOscillatorsFail)
+{
+    const Kit kit;
+    const std::vector<StandinOscillator> twice = {{1, "outside", 1.2, 0.6, &kit.type1},
+                                                  {1, "outside", 1.2, 0.6, &kit.type1}};
+    expect_error([&] { standin_deck(twice, kit.library, kit.models, kit.settings, root / "decks/standin.sp", 0, "tt"); },
+                 {"type1_outside", "twice"});
+    const std::vector<StandinOscillator> zero = {{1, "outside", 0.0, 0.6, &kit.type1}};
+    expect_error([&] { standin_deck(zero, kit.library, kit.models, kit.settings, root / "decks/standin.sp", 0, "tt"); },
+                 {"type1_outside", "positive"});
+    expect_error([&] { standin_deck({}, kit.library, kit.models, kit.settings, root / "decks/standin.sp", 0, "tt"); },
+                 {"at least one"});
+    const std::vector<StandinOscillator> good = {{1, "outside", 1.2, 0.6, &kit.type1}};
+    expect_error([&] { standin_deck(good, kit.library, kit.models, kit.settings, root / "decks/standin.sp", 0, "nokit"); },
+                 {"no section nokit"});
+}
+
+// LOG
+
+TEST(StandinLog, SteadyPeriodsConvergeOnTheFirstWindow)
+{
+    const auto runs = runs_named({"type1_outside", "type1_inside"});
+    const std::string log = measure_lines("type1_outside", std::vector<double>(10, 6.224327e-10))
+                            + measure_lines("type1_inside", std::vector<double>(10, 5.920102e-10));
+    const auto periods = read_standin_log(log, "sample.log", runs, EngineSettings{}.meter);
+    ASSERT_EQ(periods.size(), 2u);
+    EXPECT_NEAR(periods[0].period_s, 6.224327e-10, 1e-22);
+    EXPECT_EQ(periods[0].cycles, 8);
+    EXPECT_NEAR(periods[1].period_s, 5.920102e-10, 1e-22);
+    EXPECT_DOUBLE_EQ(periods[1].step_s, 3e-12);
+}
+
+// Period 4 is 100 ppm long, so the first window (4 to 8) spreads 100 ppm and the second (5 to 9) is taken.
+TEST(StandinLog, WindowSlidesPastASettlingPeriod)
+{
+    std::vector<double> values(10, 6.0e-10);
+    values[3] = 6.0e-10 * (1 + 100e-6);
+    values[8] = 6.0e-10 * (1 + 20e-6);
+    const auto periods = read_standin_log(measure_lines("type2_outside", values), "sample.log",
+                                          runs_named({"type2_outside"}), EngineSettings{}.meter);
+    EXPECT_EQ(periods[0].cycles, 9);
+    EXPECT_NEAR(periods[0].period_s, 6.0e-10 * (1 + 4e-6), 1e-21);  // (4 x 1 + 1.00002) / 5
+    EXPECT_NEAR(periods[0].spread_ppm, 20.0, 1e-3);
+}
+
+TEST(StandinLog, PeriodsThatNeverSettleFail)
+{
+    std::vector<double> values;
+    for (int index = 0; index < 10; ++index)
+        values.push_back(6.0e-10 * (1 + (index % 2 == 0 ? 60e-6 : 0.0)));
+    expect_error([&] { read_standin_log(measure_lines("type3_inside", values), "sample.log",
+                                        runs_named({"type3_inside"}), EngineSettings{}.meter); },
+                 {"did not converge within 10 cycles"});
+}
+
+TEST(StandinLog, MissingPeriodFails)
+{
+    std::vector<double> values(10, 6.0e-10);
+    std::string log = measure_lines("type1_outside", values);
+    log.erase(log.find("type1_outside_period6"), log.find('\n', log.find("type1_outside_period6")) + 1 -
+                                                     log.find("type1_outside_period6"));
+    expect_error([&] { read_standin_log(log, "sample.log", runs_named({"type1_outside"}), EngineSettings{}.meter); },
+                 {"sample.log", "type1_outside", "no period 6"});
+
+    expect_error([&] { read_standin_log(measure_lines("type1_outside", values), "sample.log",
+                                        runs_named({"type1_outside", "type1_inside"}), EngineSettings{}.meter); },
+                 {"type1_inside", "no period 1"});
+}
+
+TEST(StandinLog, ErrorAndFailedLinesFail)
+{
+    const std::string good = measure_lines("type1_outside", std::vector<double>(10, 6.0e-10));
+    const auto runs = runs_named({"type1_outside"});
+    const auto meter = EngineSettings{}.meter;
+    expect_error([&] { read_standin_log(good + "Error: measure  type1_outside_period10  trig(TARG) : out of interval\n",
+                                        "sample.log", runs, meter); },
+                 {"sample.log:11", "out of interval"});
+    expect_error([&] { read_standin_log(" meas tran type1_outside_period10 trig v(p) val=0.9 rise=10 failed!\n" + good,
+                                        "sample.log", runs, meter); },
+                 {"sample.log:1", "failed"});
+    expect_error([&] { read_standin_log("Error: no such device or model name e_type1_outside\n" + good, "sample.log",
+                                        runs, meter); },
+                 {"sample.log:1", "no such device"});
+    expect_error([&] { read_standin_log("Warning: singular matrix\n" + good, "sample.log", runs, meter); },
+                 {"sample.log:1", "singular"});
+}
+
+TEST(StandinLog, DuplicateOrGarbledPeriodFails)
+{
+    const std::string good = measure_lines("type1_outside", std::vector<double>(10, 6.0e-10));
+    const auto runs = runs_named({"type1_outside"});
+    const auto meter = EngineSettings{}.meter;
+    expect_error([&] { read_standin_log(good + good, "sample.log", runs, meter); },
+                 {"sample.log:11", "type1_outside_period1", "twice"});
+    expect_error([&] { read_standin_log("type1_outside_period1 =  6.0e-1x0 targ= 0\n" + good, "sample.log", runs,
+                                        meter); },
+                 {"sample.log:1"});
+
+    std::vector<double> values(10, 6.0e-10);
+    values[2] = -6.0e-10;
+    expect_error([&] { read_standin_log(measure_lines("type1_outside", values), "sample.log", runs, meter); },
+                 {"period 3", "not a positive time"});
+}
+
+TEST(StandinLog, LongNamesMeetTheirEqualsSign)
+{
+    const std::string log = "type1_outside_period10=  6.000000e-10 targ=  1e-9 trig=  4e-10\n";
+    std::string all = measure_lines("type1_outside", std::vector<double>(9, 6.0e-10)) + log;
+    const auto periods = read_standin_log(all, "sample.log", runs_named({"type1_outside"}), EngineSettings{}.meter);
+    EXPECT_NEAR(periods[0].period_s, 6.0e-10, 1e-22);
+}
