@@ -9,6 +9,7 @@
 
 #include "common/error.h"
 #include "spice/period_meter.h"
+#include "support.h"
 
 namespace wirco::spice {
 namespace {
@@ -309,6 +310,33 @@ TEST(PeriodMeter, ResultBeforeConvergenceFails)
 {
     PeriodMeter meter(make_settings(2, 4, 100.0, 20));
     EXPECT_THROW(meter.result(), Error);
+}
+
+// CROSSINGS GIVEN DIRECTLY
+TEST(PeriodMeter, GivenCrossingsPickTheSameWindowAsTheWaveform)
+{
+    const std::vector<double> periods = {520 * ps, 507 * ps, 501 * ps, 500 * ps, 500 * ps, 500 * ps, 500 * ps};
+    PeriodMeter from_wave(make_settings(2, 4, 100.0, 20));
+    feed_edges(from_wave, EdgeWave(50 * ps, periods));
+    PeriodMeter from_crossings(make_settings(2, 4, 100.0, 20));
+    double time = 0.0;
+    from_crossings.add_crossing(time);
+    for (double period : periods)
+        from_crossings.add_crossing(time += period);
+
+    ASSERT_TRUE(from_wave.converged());
+    ASSERT_TRUE(from_crossings.converged());
+    EXPECT_EQ(from_crossings.result().cycles, from_wave.result().cycles);
+    EXPECT_NEAR(from_crossings.result().period_s, from_wave.result().period_s, 1e-6 * ps);
+}
+
+TEST(PeriodMeter, GivenCrossingThatDoesNotAdvanceFails)
+{
+    PeriodMeter meter(make_settings(2, 4, 100.0, 20));
+    meter.add_crossing(1e-9);
+    wirco::testing::expect_error([&] { meter.add_crossing(1e-9); }, {"strictly increase"});
+    wirco::testing::expect_error([&] { meter.add_crossing(0.5e-9); }, {"strictly increase"});
+    wirco::testing::expect_error([&] { meter.add_crossing(std::numeric_limits<double>::infinity()); }, {"finite"});
 }
 
 // SETTINGS
