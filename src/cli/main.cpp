@@ -58,6 +58,15 @@ int main(int argc, char** argv)
         ->required()
         ->check(CLI::NonNegativeNumber);
     standin_sample->add_option("--section", section, "model library section (default tt_mm)");
+    auto* recovery = app.add_subcommand(
+        "recovery", "calibrate the stand-in of every hidden point and print the recovery error on each axis");
+    std::string standins;
+    recovery
+        ->add_option("--standins", standins,
+                     "folder of hidden_points.toml and NAME.csv per point (default: tests/cases/standin under the root)")
+        ->check(CLI::ExistingDirectory);
+    recovery->add_option("--jobs", workers, "most workers at once (default: the online cores)")
+        ->check(CLI::PositiveNumber);
 
     // Started by the main process for one job group; not meant to be run by hand.
     auto* worker = app.add_subcommand("worker", "run one job group")->group("");
@@ -92,6 +101,8 @@ int main(int argc, char** argv)
             return cli::run_standin(paths, workers);
         if (*standin_sample)
             return cli::run_standin_sample(paths, sample, section);
+        if (*recovery)
+            return cli::run_recovery(paths, standins, workers);
         if (*worker) {
             const auto type = cli::parse_types(worker_type);
             if (type.size() != 1)
