@@ -61,7 +61,9 @@ First review
      - An absolute 3% bound on the scale factor lets R = 0.625 pass at a hidden 0.60.
      - moderate
      - The recovery rows bound the relative error on each axis.
-     - not built yet (``unbuilt:recovery``)
+     - ``Recovery.ErrorIsRelativeToTheHiddenValue`` (R = 0.625 at a hidden 0.60 reads 4.1667%) and
+       ``Recovery.FiguresMatchTheHandCalculation``. The rows themselves wait for the stand-ins
+       (``unbuilt:recovery``).
    * - D8
      - With C 1000 times too large, a stop time set from the nominal period ends before one cycle, and the run
        fails instead of the recovery row.
@@ -79,7 +81,8 @@ First review
        obey (``unbuilt:layer-rc-writer``, ``unbuilt:spef-writer``).
      - ``CalibrateCommand.NsHeaderOverPicosecondValuesRaisesTheRangeFlag`` (the committed outside CSV relabelled
        ``_ns`` raises the range flag on all four rows and exits 1), ``CalibrationFlags.RangeJustPastHalfAndTwiceTheCornerPeriods``,
-       ``CalibrationFlags.ResidualJustPastTwoPercentInEitherSign`` and ``CalibrationFlags.ActiveBoundNamesTheAxisAndTheColumn``
+       ``CalibrationFlags.ResidualJustPastTwoPercentInEitherSign`` and ``CalibrationFlags.ActiveBoundNamesTheAxisAndTheColumn``.
+       The recovery bench reports a flagged point as a figure (``Recovery.FlaggedResultStillGivesItsPoint``).
    * - D10
      - A SPEF written around the ring names the last net n4, while the cut Verilog has ``ring_in``.
      - moderate
@@ -151,7 +154,7 @@ Later cases
 R1 was found by feeding the corner sweep bad corner specs. R2 to R8 were worked by arithmetic on the landed fits
 and on the plan of the worker pool, the projection, the stand-ins and the faults. R1 and R6 are answered in the
 corner spec reader, which runs before any sweep, R5 in the sweep's own test, R3 and R7 in the measured CSV reader,
-and R2 and R4 in the projection and the calibrate command. R8 waits for the oscillator study
+R2 in the projection, and R4 in the calibrate command and the recovery bench. R8 waits for the oscillator study
 (``unbuilt:oscillator-study``).
 
 .. list-table::
@@ -200,10 +203,14 @@ and R2 and R4 in the projection and the calibrate command. R8 waits for the osci
      - moderate
      - ``wirco calibrate`` removes ``calibration.json`` and ``calibration.md`` from its output folder before it
        reads its input, takes ``--out`` for a folder of its own, and records the SHA-256 of the bytes it parsed.
-       The recovery bench's side (fail on a missing file, a missing point or another hash) is not built yet
-       (``unbuilt:recovery``).
-     - ``CalibrateCommand.GarbledFileLeavesNoOlderResult`` and
-       ``CalibrateCommand.NominalStandinsGiveTheirPointsWithTheirHashes`` (each hash against ``sha256sum``)
+       ``wirco recovery`` calibrates each hidden point into ``recovery/NAME`` under its output folder, hashes each
+       measured file again and fails on a missing or garbled result, a point that is missing, not finite or not
+       positive, and another input's hash.
+     - ``CalibrateCommand.GarbledFileLeavesNoOlderResult``,
+       ``CalibrateCommand.NominalStandinsGiveTheirPointsWithTheirHashes`` (each hash against ``sha256sum``),
+       ``Recovery.MissingFileFails``, ``Recovery.GarbledJsonFails``, ``Recovery.ResultWithoutThePointFails``,
+       ``Recovery.PointThatIsNotFiniteFails``, ``Recovery.ResultOfAnotherInputFails`` and
+       ``RecoveryCommand.StaleResultBesideGarbledStandinPrintsNoFigures``
    * - R5
      - A worker-count test that runs two sweeps in one build tree finds every result of the second in the cache and
        starts no worker, so a pool that merged results in completion order would pass.

@@ -51,3 +51,16 @@ Every start reached the same point to 1e-12, in 3 or 4 iterations. The residuals
 | IV | +0.166 ps (+0.0017 %) | -0.093 ps (-0.0010 %) |
 
 The R error at the outside point is the surfaces' own error. Type IV's surface is 0.116 % off at that point (the surface check), and 0.479 % is about 4.1 times that, close to 1 / 0.246, the inverse of type IV's d ln D / d ln R there. R is the weakly observed axis, and type IV carries most of it. The warm `make calibrate` took 0.6 s, of which the command itself took 0.1 s.
+
+## Recovery bench
+
+`wirco recovery [--standins DIR]` is the bench of the recovery rows. It reads the hidden points from `DIR/hidden_points.toml` (default `tests/cases/standin`) and calibrates `DIR/NAME.csv` for each point, in file order, into a folder of its own, `recovery/NAME` under the output folder. Each folder keeps its own cache, so the first run of each point is a cold corner sweep.
+
+A raised flag does not stop the bench. The point in `calibration.json` is still reported, so a planted fault ends as a failing figure and not as an error (D8, D9). An input that cannot be read, or a failed run, ends the command non-zero as in `calibrate`. After every calibration the bench hashes each measured file again and reads each `calibration.json` back from disk. It fails, naming the file, when the file is missing or not valid JSON, when `c_si` or `r_si` is missing, null (how the writer records a value that is not finite) or not above zero, when the flags list is missing, and when `measured_sha256` differs from the file's hash now (R4).
+
+| Figure | Definition |
+|---|---|
+| `NAME_c_pct` | abs(C_si / C_hidden - 1), in percent |
+| `NAME_r_pct` | abs(R_si / R_hidden - 1), in percent |
+
+Each point also gets a line with the hidden and recovered values, the signed errors and the kinds of flags raised. `RecoveryCommand.NominalStandinsRecoverBothPoints` runs the bench on copies of the nominal-device CSVs named `outside.csv` and `inside.csv`, and printed 0.000354 and 0.478851 for outside (C, R) and 0.004247 and 0.049301 for inside, the errors of the table above. The Monte Carlo stand-ins are not committed yet, so `signoff/wirco.toml` holds the bench without its rows.
