@@ -44,6 +44,60 @@ std::string bound_text(const ActiveBound& bound)
                        bound.lower ? "lower" : "upper", format_scale(bound.value));
 }
 
+constexpr std::string_view no_spread_reason =
+    "no samples were given (--samples FILE --point NAME), so the spread of (R_si, C_si) was not estimated";
+
+nlohmann::json axis_json(const AxisSpread& axis)
+{
+    return {{"sigma", axis.sigma},
+            {"sigma_pct", axis.sigma_pct},
+            {"percentile_2_5", axis.low},
+            {"percentile_97_5", axis.high}};
+}
+
+nlohmann::json spread_json(const Calibration& calibration)
+{
+    const ProjectionSpread& spread = *calibration.spread;
+    return {{"samples", calibration.samples_path},
+            {"samples_sha256", calibration.samples_sha256},
+            {"point", spread.point},
+            {"sample_count", spread.samples},
+            {"resamples", spread.resamples},
+            {"seed", spread.seed},
+            {"scale", "x nominal"},
+            {"r_si", axis_json(spread.r_si)},
+            {"c_si", axis_json(spread.c_si)}};
+}
+
+std::string spread_markdown(const Calibration& calibration)
+{
+    std::string text = "\n## Spread\n\n";
+    if (!calibration.spread) {
+        text += "No samples were given (`--samples FILE --point NAME`), so the spread of (R_si, C_si) was not "
+                "estimated.\n";
+        return text;
+    }
+
+    const ProjectionSpread& spread = *calibration.spread;
+    const Projection& best = calibration.projection.best;
+    text += fmt::format("The spread comes from {} bootstrap resamples (seed {}) of the {} samples at point {} in `{}` "
+                        "(SHA-256 `{}`), whose medians are the measured periods within {:g} ppm. Each resample draws "
+                        "whole samples with replacement, takes every type's median and projects it from the same "
+                        "starts. The bootstrap is centred on the sample median, so it shows the median's noise and "
+                        "not its bias against the nominal-device period.\n\n",
+                        spread.resamples, spread.seed, spread.samples, spread.point, calibration.samples_path,
+                        calibration.samples_sha256, median_match * 1e6);
+    text += "| Axis | Calibrated | Sigma | Sigma | 2.5 % percentile | 97.5 % percentile |\n|---|---|---|---|---|---|\n";
+    const auto row = [](std::string_view axis, double value, const AxisSpread& spread_of) {
+        return fmt::format("| {} | {} | {:.5f} x nominal | {} | {:.4f} x nominal | {:.4f} x nominal |\n", axis,
+                           format_scale(value), spread_of.sigma, format_pct(spread_of.sigma_pct), spread_of.low,
+                           spread_of.high);
+    };
+    text += row("C_si", best.c_scale, spread.c_si);
+    text += row("R_si", best.r_scale, spread.r_si);
+    return text;
+}
+
 }  // namespace
 
 std::map<int, double> measured_periods(const MeasuredFile& measured)
@@ -52,6 +106,22 @@ std::map<int, double> measured_periods(const MeasuredFile& measured)
     for (const MeasuredPeriod& row : measured.rows)
         periods[row.type] = row.period_ps;
     return periods;
+}
+
+void check_sample_medians(const MeasuredFile& measured, const SamplesFile& samples, std::string_view point)
+{
+    const PointSamples at_point = point_samples(samples, point);
+    const std::map<int, double> medians = point_medians(at_point);
+    for (const MeasuredPeriod& row : measured.rows) {
+        const double median_ps = medians.at(row.type);
+        const double difference = std::abs(row.period_ps / median_ps - 1);
+        if (difference <= median_match)
+            continue;
+        fail("type {}: {} line {} gives {:.4f} ps, but the median of the {} samples at point {} in {} is {:.6f} ps "
+             "({:.3g} ppm apart, more than {:g} ppm), so these samples did not make the measured file",
+             type_numeral(row.type), measured.source, row.line, row.period_ps, at_point.samples.size(), point,
+             samples.source, median_ps, difference * 1e6, median_match * 1e6);
+    }
 }
 
 std::vector<Flag> calibration_flags(const MeasuredFile& measured, const Projection& point,
@@ -126,7 +196,7 @@ std::string calibration_json(const Calibration& calibration)
         flags.push_back(entry);
     }
 
-    const nlohmann::json result = {
+    nlohmann::json result = {
         {"measured", calibration.measured_path},
         {"measured_sha256", calibration.measured_sha256},
         {"period_column", calibration.measured.period_column},
@@ -143,6 +213,9 @@ std::string calibration_json(const Calibration& calibration)
         {"starts", starts},
         {"flags", flags},
     };
+    result["spread"] = calibration.spread ? spread_json(calibration) : nlohmann::json(nullptr);
+    if (!calibration.spread)
+        result["spread_reason"] = no_spread_reason;
     return result.dump(2) + "\n";
 }
 
@@ -182,6 +255,8 @@ std::string calibration_markdown(const Calibration& calibration)
     for (const Projection& start : calibration.projection.starts)
         text += fmt::format("| {} | {} | {} | {:.3e} | {} |\n", start.start, format_scale(start.c_scale),
                             format_scale(start.r_scale), start.cost, start.iterations);
+
+    text += spread_markdown(calibration);
 
     text += "\n## Flags\n\n";
     if (calibration.flags.empty())

@@ -6,6 +6,8 @@
 #include "calib/calibration.h"
 #include "calib/measured.h"
 #include "calib/points.h"
+#include "calib/samples.h"
+#include "calib/spread.h"
 #include "calib/units.h"
 #include "cli/jobs.h"
 #include "cli/project.h"
@@ -32,11 +34,18 @@ void print_calibration(const calib::Calibration& calibration)
         fmt::print("type {:<3} measured {}  surface {}  residual {} ({})\n", calib::type_numeral(residual.type),
                    calib::format_ps(residual.measured_ps), calib::format_ps(residual.surface_ps),
                    calib::format_ps(residual.residual_ps), calib::format_pct(residual.residual_pct));
+    if (!calibration.spread)
+        return;
+    const calib::ProjectionSpread& spread = *calibration.spread;
+    fmt::print("spread over {} samples at point {} ({} resamples): C_si sigma {:.5f} ({}), R_si sigma {:.5f} ({})\n",
+               spread.samples, spread.point, spread.resamples, spread.c_si.sigma,
+               calib::format_pct(spread.c_si.sigma_pct), spread.r_si.sigma, calib::format_pct(spread.r_si.sigma_pct));
 }
 
 }  // namespace
 
-int run_calibrate(const Paths& paths, const fs::path& measured_path, int workers)
+int run_calibrate(const Paths& paths, const fs::path& measured_path, const std::optional<fs::path>& samples_path,
+                  const std::optional<std::string>& point, int workers)
 {
     const auto start = std::chrono::steady_clock::now();
 
@@ -45,6 +54,9 @@ int run_calibrate(const Paths& paths, const fs::path& measured_path, int workers
     const fs::path markdown_path = paths.out() / "calibration.md";
     fs::remove(json_path);
     fs::remove(markdown_path);
+    if (samples_path.has_value() != point.has_value())
+        fail("--samples and --point must be given together, and only {} was given",
+             samples_path ? "--samples" : "--point");
 
     calib::Calibration calibration;
     const std::string text = read_text(measured_path);
@@ -52,13 +64,28 @@ int run_calibrate(const Paths& paths, const fs::path& measured_path, int workers
     calibration.measured_sha256 = spice::sha256_hex(text);
     calibration.measured = calib::parse_measured(text, measured_path.string());
 
+    // SAMPLES
+    // Checked before the sweep, so that a samples file of another measurement fails at once.
+    std::optional<calib::PointSamples> samples;
+    if (samples_path) {
+        const std::string samples_text = read_text(*samples_path);
+        calibration.samples_path = samples_path->string();
+        calibration.samples_sha256 = spice::sha256_hex(samples_text);
+        const calib::SamplesFile file = calib::parse_samples(samples_text, samples_path->string());
+        calib::check_sample_medians(calibration.measured, file, *point);
+        samples = calib::point_samples(file, *point);
+    }
+
     Project project(paths, all_types);
     const Sweep sweep = corner_sweep(project, {}, workers);
     write_sweep(project, sweep);
 
-    calibration.projection =
-        calib::project(sweep.fits, calib::measured_periods(calibration.measured), corner_points(sweep.corners));
+    // PROJECTION AND SPREAD
+    const std::vector<calib::ScalePoint> starts = corner_points(sweep.corners);
+    calibration.projection = calib::project(sweep.fits, calib::measured_periods(calibration.measured), starts);
     calibration.flags = calib::calibration_flags(calibration.measured, calibration.projection.best, sweep.rows);
+    if (samples)
+        calibration.spread = calib::projection_spread(sweep.fits, *samples, starts, calibration.projection.best);
 
     write_text(json_path, calib::calibration_json(calibration));
     write_text(markdown_path, calib::calibration_markdown(calibration));

@@ -1,4 +1,6 @@
 #include <cstdlib>
+#include <filesystem>
+#include <optional>
 
 #include <CLI/CLI.hpp>
 #include <fmt/format.h>
@@ -41,6 +43,11 @@ int main(int argc, char** argv)
     auto* calibrate = app.add_subcommand("calibrate", "find (R_si, C_si) from a measured CSV of median periods");
     std::string measured;
     calibrate->add_option("--measured", measured, "measured CSV")->required();
+    std::string samples;
+    std::string samples_point;
+    auto* samples_option =
+        calibrate->add_option("--samples", samples, "Monte Carlo samples whose medians the measured CSV holds");
+    auto* point_option = calibrate->add_option("--point", samples_point, "the samples' point that the CSV holds");
     calibrate->add_option("--jobs", workers, "most workers at once (default: the online cores)")
         ->check(CLI::PositiveNumber);
     auto* standin_nominal =
@@ -94,7 +101,10 @@ int main(int argc, char** argv)
         if (*surface)
             return cli::run_surface(paths, cli::parse_types(types), workers);
         if (*calibrate)
-            return cli::run_calibrate(paths, measured, workers);
+            return cli::run_calibrate(paths, measured,
+                                      *samples_option ? std::optional<std::filesystem::path>(samples) : std::nullopt,
+                                      *point_option ? std::optional<std::string>(samples_point) : std::nullopt,
+                                      workers);
         if (*standin_nominal)
             return cli::run_standin_nominal(paths, workers);
         if (*standin)

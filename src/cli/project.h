@@ -2,6 +2,7 @@
 
 #include <filesystem>
 #include <memory>
+#include <optional>
 #include <string>
 #include <vector>
 
@@ -59,7 +60,9 @@ int run_netlists(const Paths& paths, const std::vector<int>& types);
 int run_sweep(const Paths& paths, const std::vector<int>& types, int workers);
 int run_surface(const Paths& paths, const std::vector<int>& types, int workers);
 int run_period_check(const Paths& paths, int type, const std::filesystem::path& log);
-int run_calibrate(const Paths& paths, const std::filesystem::path& measured, int workers);
+int run_calibrate(const Paths& paths, const std::filesystem::path& measured,
+                  const std::optional<std::filesystem::path>& samples, const std::optional<std::string>& point,
+                  int workers);
 int run_standin_nominal(const Paths& paths, int workers);
 int run_standin(const Paths& paths, int workers);
 int run_standin_sample(const Paths& paths, int sample, const std::string& section);

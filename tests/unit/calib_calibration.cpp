@@ -10,6 +10,8 @@
 
 #include "calib/calibration.h"
 #include "calib/measured.h"
+#include "calib/periods.h"
+#include "calib/samples.h"
 #include "common/text.h"
 
 namespace wirco::calib {
@@ -167,6 +169,107 @@ TEST(CalibrationResult, FlagsListIsEmptyWhenNoneIsRaised)
     ASSERT_TRUE(json.at("flags").is_array());
     EXPECT_TRUE(json.at("flags").empty());
     EXPECT_NE(calibration_markdown(calibration).find("None was raised."), std::string::npos);
+}
+
+// SPREAD
+TEST(CalibrationResult, WithoutSamplesTheSpreadIsNullWithItsReason)
+{
+    Calibration calibration;
+    calibration.measured = measured(middle);
+    calibration.projection.best = point_with(no_residual);
+    const auto json = nlohmann::json::parse(calibration_json(calibration));
+    EXPECT_TRUE(json.at("spread").is_null());
+    EXPECT_NE(json.at("spread_reason").get<std::string>().find("no samples were given"), std::string::npos);
+
+    const std::string report = calibration_markdown(calibration);
+    EXPECT_NE(report.find("## Spread\n\nNo samples were given"), std::string::npos) << report;
+}
+
+TEST(CalibrationResult, SpreadIsWrittenWithItsSamplesAndHash)
+{
+    Calibration calibration;
+    calibration.measured = measured(middle);
+    calibration.projection.best = point_with(no_residual);
+    calibration.samples_path = "samples.csv";
+    calibration.samples_sha256 = std::string(64, 'b');
+    ProjectionSpread spread;
+    spread.point = "outside";
+    spread.samples = 100;
+    spread.resamples = 1000;
+    spread.seed = 130;
+    spread.r_si = {0.0045, 0.5, 0.8912, 0.9088};
+    spread.c_si = {0.0011, 0.1, 1.0978, 1.1021};
+    calibration.spread = spread;
+
+    const auto json = nlohmann::json::parse(calibration_json(calibration));
+    const auto& written = json.at("spread");
+    EXPECT_FALSE(json.contains("spread_reason"));
+    EXPECT_EQ(written.at("samples"), "samples.csv");
+    EXPECT_EQ(written.at("samples_sha256"), std::string(64, 'b'));
+    EXPECT_EQ(written.at("point"), "outside");
+    EXPECT_EQ(written.at("sample_count"), 100);
+    EXPECT_EQ(written.at("resamples"), 1000);
+    EXPECT_EQ(written.at("seed"), 130);
+    EXPECT_EQ(written.at("r_si").at("sigma").get<double>(), 0.0045);
+    EXPECT_EQ(written.at("r_si").at("sigma_pct").get<double>(), 0.5);
+    EXPECT_EQ(written.at("r_si").at("percentile_2_5").get<double>(), 0.8912);
+    EXPECT_EQ(written.at("r_si").at("percentile_97_5").get<double>(), 0.9088);
+    EXPECT_EQ(written.at("c_si").at("sigma").get<double>(), 0.0011);
+    EXPECT_EQ(written.at("c_si").at("percentile_97_5").get<double>(), 1.1021);
+
+    const std::string report = calibration_markdown(calibration);
+    EXPECT_NE(report.find("1000 bootstrap resamples (seed 130) of the 100 samples at point outside in `samples.csv`"),
+              std::string::npos)
+        << report;
+    EXPECT_NE(report.find("| C_si | 1.100 x nominal | 0.00110 x nominal | 0.10 % | 1.0978 x nominal | 1.1021 x "
+                          "nominal |"),
+              std::string::npos)
+        << report;
+    EXPECT_NE(report.find("| R_si | 0.900 x nominal | 0.00450 x nominal | 0.50 % |"), std::string::npos) << report;
+}
+
+// Three samples per type at outside with the given medians, the median sample in a different place for each type
+std::string samples_with_medians(const std::map<int, double>& medians_ps)
+{
+    const std::map<int, std::vector<double>> factors = {
+        {1, {0.998, 1.0, 1.003}}, {2, {1.0, 1.002, 0.997}}, {3, {1.004, 0.999, 1.0}}, {4, {1.0, 0.996, 1.001}}};
+    std::string text = "sample,seed,type,point,period_ps,step_ps\n";
+    for (int sample = 0; sample < 3; ++sample)
+        for (const auto& [type, median_ps] : medians_ps)
+            text += fmt::format("{},{},{},outside,{},3.0\n", sample, 1000 + sample, type_numeral(type),
+                                median_ps * factors.at(type)[sample]);
+    return text;
+}
+
+const std::map<int, double> outside_periods = {{1, 622.4317}, {2, 2979.6348}, {3, 2956.2091}, {4, 9538.7711}};
+
+TEST(SampleMedians, MeasuredPeriodsWithinOneTenMillionthPass)
+{
+    const MeasuredFile file = measured(outside_periods);
+    std::map<int, double> medians = outside_periods;
+    medians[1] *= 1 + 0.9e-7;
+    medians[4] *= 1 - 0.9e-7;
+    EXPECT_NO_THROW(check_sample_medians(file, parse_samples(samples_with_medians(medians), "samples.csv"), "outside"));
+}
+
+TEST(SampleMedians, MedianJustPastTheMatchNamesTheTypeAndBothValues)
+{
+    const MeasuredFile file = measured(outside_periods);
+    for (const double shift : {1.1e-7, -1.1e-7}) {
+        std::map<int, double> medians = outside_periods;
+        medians[3] *= 1 + shift;
+        const SamplesFile samples = parse_samples(samples_with_medians(medians), "samples.csv");
+        expect_error([&] { check_sample_medians(file, samples, "outside"); },
+                     {"type III", "test.csv line 5", "2956.2091 ps", fmt::format("{:.6f} ps", medians[3]),
+                      "3 samples at point outside in samples.csv"});
+    }
+}
+
+TEST(SampleMedians, AbsentPointFails)
+{
+    const SamplesFile samples = parse_samples(samples_with_medians(outside_periods), "samples.csv");
+    expect_error([&] { check_sample_medians(measured(outside_periods), samples, "inside"); },
+                 {"samples.csv", "'inside'"});
 }
 
 // STAND-IN FILES

@@ -1,12 +1,16 @@
+#include <cmath>
 #include <cstdio>
 #include <filesystem>
+#include <map>
 #include <string>
+#include <vector>
 
 #include <gtest/gtest.h>
 #include <nlohmann/json.hpp>
 
 #include "cli_support.h"
 #include "support.h"
+#include "calib/bootstrap.h"
 #include "common/text.h"
 
 namespace {
@@ -34,10 +38,51 @@ std::string sha256sum(const fs::path& file)
     return read == 64 ? std::string(digest, 64) : std::string{};
 }
 
-Outcome calibrate(const fs::path& out, const fs::path& measured)
+Outcome calibrate(const fs::path& out, const fs::path& measured, const std::string& extra = "")
 {
-    return run_wirco("calibrate --measured " + measured.string() + " --out " + out.string() + " --jobs 2",
+    return run_wirco("calibrate --measured " + measured.string() + " --out " + out.string() + " --jobs 2" + extra,
                      out / "stdout.txt");
+}
+
+// The period column of a measured CSV as written, by type numeral
+std::map<std::string, std::string> written_periods(const fs::path& measured)
+{
+    std::map<std::string, std::string> periods;
+    const std::string text = read_text(measured);
+    std::size_t start = 0;
+    while (start < text.size()) {
+        const std::size_t end = text.find('\n', start);
+        const std::string line = text.substr(start, end - start);
+        start = end == std::string::npos ? text.size() : end + 1;
+        if (line.empty() || line.starts_with('#') || line.starts_with("type,"))
+            continue;
+        const std::size_t first = line.find(',');
+        const std::size_t second = line.find(',', first + 1);
+        const std::size_t third = line.find(',', second + 1);
+        periods[line.substr(0, first)] = line.substr(second + 1, third - second - 1);
+    }
+    return periods;
+}
+
+// Nine samples a type at outside whose median is the measured period as written, the others spread by
+// steps of 0.2 % in an order of their own for each type, and the inside point's periods as nine copies.
+std::string samples_around(const fs::path& outside, const fs::path& inside)
+{
+    const std::map<std::string, std::string> outside_periods = written_periods(outside);
+    const std::map<std::string, std::string> inside_periods = written_periods(inside);
+    const std::map<std::string, int> strides = {{"I", 1}, {"II", 2}, {"III", 4}, {"IV", 5}};
+    std::string text = "# made for a test\nsample,seed,type,point,period_ps,step_ps\n";
+    for (int sample = 0; sample < 9; ++sample) {
+        for (const auto& [type, stride] : strides) {
+            const int offset = (sample * stride) % 9 - 4;
+            const std::string& period = outside_periods.at(type);
+            const std::string written =
+                offset == 0 ? period : fmt::format("{:.6f}", std::stod(period) * (1 + 0.002 * offset));
+            text += fmt::format("{},{},{},outside,{},3.0\n", sample, 1000 + sample, type, written);
+            text += fmt::format("{},{},{},inside,{},3.0\n", sample, 1000 + sample, type, inside_periods.at(type));
+        }
+    }
+    return text;
 }
 
 }  // namespace
@@ -53,6 +98,8 @@ TEST(CalibrateCommand, NominalStandinsGiveTheirPointsWithTheirHashes)
     EXPECT_NEAR(outside.at("c_si").get<double>(), 1.20, 0.012);
     EXPECT_NEAR(outside.at("r_si").get<double>(), 0.60, 0.018);
     EXPECT_NE(first.output.find("x nominal"), std::string::npos);
+    EXPECT_TRUE(outside.at("spread").is_null());
+    EXPECT_NE(outside.at("spread_reason").get<std::string>().find("no samples were given"), std::string::npos);
 
     // The second calibration replaces the first's pair in the same folder
     const Outcome second = calibrate(out.path(), inside_nominal);
@@ -104,4 +151,81 @@ TEST(CalibrateCommand, GarbledFileLeavesNoOlderResult)
     EXPECT_NE(outcome.output.find("line 5"), std::string::npos) << outcome.output;
     EXPECT_FALSE(fs::exists(out.path() / "calibration.json"));
     EXPECT_FALSE(fs::exists(out.path() / "calibration.md"));
+}
+
+// SPREAD
+TEST(CalibrateCommand, SamplesAndPointGoTogether)
+{
+    TemporaryFolder out{"wirco_calibrate_pair"};
+    const fs::path samples = out.write("samples.csv", samples_around(outside_nominal, inside_nominal));
+    out.write("calibration.json", "{\"r_si\": 0.6, \"c_si\": 1.2, \"flags\": []}\n");
+
+    const Outcome without_point = calibrate(out.path(), outside_nominal, " --samples " + samples.string());
+    EXPECT_EQ(without_point.status, 1) << without_point.output;
+    EXPECT_NE(without_point.output.find("--samples and --point must be given together, and only --samples was given"),
+              std::string::npos)
+        << without_point.output;
+    EXPECT_FALSE(fs::exists(out.path() / "calibration.json"));
+
+    const Outcome without_samples = calibrate(out.path(), outside_nominal, " --point outside");
+    EXPECT_EQ(without_samples.status, 1) << without_samples.output;
+    EXPECT_NE(without_samples.output.find("only --point was given"), std::string::npos) << without_samples.output;
+}
+
+// Type II's sample median moved by 0.01 %: the samples belong to another measurement and no run may start.
+TEST(CalibrateCommand, SamplesOfAnotherMeasurementNameTheType)
+{
+    TemporaryFolder out{"wirco_calibrate_other"};
+    const std::string period = written_periods(outside_nominal).at("II");
+    const std::string moved = fmt::format("{:.4f}", std::stod(period) * 1.0001);
+    const fs::path samples = out.write(
+        "samples.csv",
+        wirco::replace_all(samples_around(outside_nominal, inside_nominal), ",II,outside," + period + ",",
+                           ",II,outside," + moved + ","));
+
+    const Outcome outcome =
+        calibrate(out.path(), outside_nominal, " --samples " + samples.string() + " --point outside");
+    EXPECT_EQ(outcome.status, 1) << outcome.output;
+    EXPECT_NE(outcome.output.find("type II: " + outside_nominal.string() + " line 5 gives " + period + " ps"),
+              std::string::npos)
+        << outcome.output;
+    EXPECT_NE(outcome.output.find("median of the 9 samples at point outside"), std::string::npos) << outcome.output;
+    EXPECT_NE(outcome.output.find(moved), std::string::npos) << outcome.output;
+    EXPECT_EQ(outcome.output.find("worker"), std::string::npos) << outcome.output;
+    EXPECT_FALSE(fs::exists(out.path() / "calibration.json"));
+}
+
+TEST(CalibrateCommand, SamplesGiveTheSpreadInTheResult)
+{
+    TemporaryFolder out{"wirco_calibrate_spread"};
+    const fs::path samples = out.write("samples.csv", samples_around(outside_nominal, inside_nominal));
+
+    const Outcome outcome =
+        calibrate(out.path(), outside_nominal, " --samples " + samples.string() + " --point outside");
+    ASSERT_EQ(outcome.status, 0) << outcome.output;
+    EXPECT_NE(outcome.output.find("spread over 9 samples at point outside"), std::string::npos) << outcome.output;
+
+    const auto result = nlohmann::json::parse(read_text(out.path() / "calibration.json"));
+    EXPECT_FALSE(result.contains("spread_reason"));
+    const auto& spread = result.at("spread");
+    EXPECT_EQ(spread.at("samples").get<std::string>(), samples.string());
+    EXPECT_EQ(spread.at("samples_sha256").get<std::string>(), sha256sum(samples));
+    EXPECT_EQ(spread.at("point"), "outside");
+    EXPECT_EQ(spread.at("sample_count"), 9);
+    EXPECT_EQ(spread.at("resamples"), wirco::calib::bootstrap_resamples);
+    EXPECT_EQ(spread.at("seed"), wirco::calib::bootstrap_seed);
+    for (const std::string axis : {"r_si", "c_si"}) {
+        const double calibrated = result.at(axis).get<double>();
+        const double sigma = spread.at(axis).at("sigma").get<double>();
+        EXPECT_GT(sigma, 0.0) << axis;
+        EXPECT_TRUE(std::isfinite(sigma)) << axis;
+        EXPECT_NEAR(spread.at(axis).at("sigma_pct").get<double>(), sigma / calibrated * 100, 1e-9) << axis;
+        EXPECT_LT(spread.at(axis).at("percentile_2_5").get<double>(),
+                  spread.at(axis).at("percentile_97_5").get<double>())
+            << axis;
+    }
+
+    const std::string report = read_text(out.path() / "calibration.md");
+    EXPECT_NE(report.find("## Spread"), std::string::npos) << report;
+    EXPECT_NE(report.find("the 9 samples at point outside"), std::string::npos) << report;
 }
