@@ -154,7 +154,8 @@ Later cases
 R1 was found by feeding the corner sweep bad corner specs. R2 to R8 were worked by arithmetic on the landed fits
 and on the plan of the worker pool, the projection, the stand-ins and the faults. R1 and R6 are answered in the
 corner spec reader, which runs before any sweep, R5 in the sweep's own test, R3 and R7 in the measured CSV reader,
-R2 in the projection, and R4 in the calibrate command and the recovery bench. R8 waits for the oscillator study
+R2 in the projection, and R4 in the calibrate command and the recovery bench. R8 is answered in part by the
+bootstrap and the projection gains, and its prediction of the deterministic error waits for the oscillator study
 (``unbuilt:oscillator-study``).
 
 .. list-table::
@@ -242,3 +243,13 @@ R2 in the projection, and R4 in the calibrate command and the recovery bench. R8
        ``CalibMeasured.ZeroSamplesIsRejected``, ``CalibMeasured.FractionalSamplesIsRejected``,
        ``CalibrationFlags.RangeOfAValueThatIsNotFiniteRaisesTheFlag`` and
        ``CalibrationFlags.ResidualThatIsNotFiniteRaisesTheFlag``
+   * - R8
+     - A study that takes its deterministic error from the nominal-device recovery and its noise from a
+       bootstrap centred on the sample median sees the median bias in neither. A bootstrap that reported the
+       variance would print a 16.6 sigma margin instead of 7.1 and pass every listed test.
+     - moderate
+     - The bootstrap sigma of a median is held to 1.2533 sigma / sqrt(n) on a fixed set, and one projection gain
+       to a hand finite difference. The deterministic error from the nominal-device periods times one plus each
+       type's bias is not built yet (``unbuilt:oscillator-study``).
+     - ``Bootstrap.SigmaOfAMedianMatchesTheNormalTheory`` (ratio 1.0092 within 10 %, which fails the variance, a
+       factor of 2 and a 1 / n scaling) and ``ProjectionGains.TwoPlanesMatchTheHandFiniteDifference``

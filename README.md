@@ -2,7 +2,7 @@
 
 Wirco calibrates the interconnect corners of sky130 from ring-oscillator periods. Each oscillator type is simulated with ngspice at the five RC corners of the corner spec, and its period is fitted as D = k1 R + k2 C + k3 RC + k4, with R and C as scale factors against the tech LEF's nominal met1 values. The method follows "Calibration of Interconnect Corners Using On-Chip Ring Oscillators", sections II and III.
 
-All four oscillator types of the paper's Table I are built, with the corner sweep, the surface fits and the checks of both against direct runs. Each type runs in a worker process of its own, at most one per core. `wirco calibrate` reads a measured CSV of median periods and projects it onto the four surfaces to find (R_si, C_si). The Monte Carlo stand-in measurements and the written models come later, and `signoff/pending` lists everything that is not built yet.
+All four oscillator types of the paper's Table I are built, with the corner sweep, the surface fits and the checks of both against direct runs. Each type runs in a worker process of its own, at most one per core. `wirco calibrate` reads a measured CSV of median periods and projects it onto the four surfaces to find (R_si, C_si). Given the Monte Carlo samples that the medians came from (`--samples FILE --point NAME`), it also reports the bootstrap spread of that point. The Monte Carlo stand-in measurements and the written models come later, and `signoff/pending` lists everything that is not built yet.
 
 ## Fresh machine
 
@@ -57,7 +57,7 @@ An accuracy row (surface, engine period, recovery, direct runs, STA, layer RC) n
 | `build/wirco/corner_periods.csv` | period of every type at every corner, with cycles and spread |
 | `build/wirco/fits.txt`, `fits.json` | k1 to k4 per type, the residual at every corner and the condition number |
 | `build/wirco/surface_check.csv` | direct runs against the surface at the unseen points |
-| `build/wirco/calibration.json`, `calibration.md` | the calibrated point (R_si, C_si), every type's residual, the solver's iterations and condition number, the flags, and the SHA-256 of the measured file |
+| `build/wirco/calibration.json`, `calibration.md` | the calibrated point (R_si, C_si), every type's residual, the solver's iterations and condition number, the flags, the SHA-256 of the measured file, and the spread of the point when samples were given |
 | `build/wirco/benches/period_typeN.sp` | the second-simulation deck of each type |
 | `build/wirco/runs/N/` | the worker of the Nth type named: its engine deck, ngspice log (`run.log`), output (`worker.log`) and results (`result.json`) |
 | `build/wirco/runs/main/` | the main process's ngspice log, which only reads the version for the cache key |

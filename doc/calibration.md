@@ -22,7 +22,7 @@ The header names the unit (`median_period_ps` or `median_period_ns`), and `_ns` 
 
 ## Result and flags
 
-Every calibration removes `calibration.json` and `calibration.md` from its output folder (`--out`, default `build/wirco`) before it reads its input, and writes both again once the projection has converged. The JSON holds `r_si` and `c_si` (x nominal), `measured_sha256` (of the bytes that were parsed), the residual of every type, the iterations, the Jacobian's condition number, the active bounds, every start's result and `flags`.
+Every calibration removes `calibration.json` and `calibration.md` from its output folder (`--out`, default `build/wirco`) before it reads its input, and writes both again once the projection has converged. The JSON holds `r_si` and `c_si` (x nominal), `measured_sha256` (of the bytes that were parsed), the residual of every type, the iterations, the Jacobian's condition number, the active bounds, every start's result, `flags` and `spread` (below).
 
 | Flag | Raised when |
 |---|---|
@@ -31,6 +31,33 @@ Every calibration removes `calibration.json` and `calibration.md` from its outpu
 | `range` | a D_si lies outside 0.5 times the type's shortest to 2 times its longest corner period |
 
 The tests are written as "not inside the limit", so a value that is not finite raises the flag. With any flag raised the command still writes both files, names every flagged row with its line and column (and so its unit), and exits 1. No models may be written from such a result. The committed outside CSV relabelled `median_period_ns` raises all three kinds (10 flags) and ends on the upper corner (5, 5). `CalibrateCommand.NsHeaderOverPicosecondValuesRaisesTheRangeFlag` holds its four range flags and its exit status.
+
+## Spread
+
+`--samples FILE --point NAME` adds the spread of (R_si, C_si) to the result. FILE holds the Monte Carlo samples that the measured CSV was made from, and NAME is the point whose medians it holds. Either option alone is an error. Before the sweep, every measured period must equal the median of its type over the samples at that point within 0.1 ppm, or the command fails naming the type and both values, because a samples file of another measurement must never lend it a spread. The measured CSV is written with four decimals, which is at most 0.085 ppm of type I's 592 ps at the inside point, so a period below 500 ps would need a wider match.
+
+```
+# comment lines, only before the header
+sample,seed,type,point,period_ps,step_ps
+0,1000,I,outside,624.025013,2.94699
+```
+
+The header must be exactly this. `sample` is a whole number from 0, `seed` is 1000 plus the sample, `type` is I to IV, `point` is not empty, and `period_ps` and `step_ps` are finite and above zero. A (sample, type, point) may appear once, and every sample at a point must carry all four types. Every error names the line.
+
+The spread is a bootstrap over whole samples. Each of 1000 resamples (seed 130) draws n samples with replacement, n being the count at the point, and keeps the four types of a drawn sample together. It takes every type's median of the drawn samples and projects those from the corner starts, as the calibration does, keeping the least cost. The standard deviation of R_si and C_si over the resamples (n - 1 divisor) is given in scale units and in percent of the calibrated point, with the 2.5 % and 97.5 % percentiles (linear between order statistics). A projection that fails in any resample fails the command. Without samples, `spread` is null and `spread_reason` says that none were given.
+
+Indices are drawn from `std::mt19937_64` by rejecting the top partial block of its output and taking the remainder, and not with `std::uniform_int_distribution`, whose algorithm differs between standard libraries. Every host therefore draws the same resamples.
+
+The bootstrap is centred on the sample median, so it shows the median's noise and not its bias against the nominal-device period (R8). `Bootstrap.SigmaOfAMedianMatchesTheNormalTheory` holds the routine to 1.2533 sigma / sqrt(n) on 100 normal quantiles with sigma 3 ps. It measured a ratio of 1.0092 there, and the test allows 10 %, which still fails a routine that returns the variance (0.38), one off by a factor of 2, or one that scales as 1 / n.
+
+`calib::projection_gains` gives the change of R_si and C_si in percent per 1 % of one type's period, by projecting again with that period times 1.01. With the fits of a cold sweep of the committed inputs, the nominal-device CSVs gave:
+
+| Type | Outside R | Outside C | Inside R | Inside C |
+|---|---|---|---|---|
+| I | -1.989 % | +0.429 % | -1.478 % | +0.450 % |
+| II | -1.350 % | +0.525 % | -0.940 % | +0.539 % |
+| III | -3.471 % | +0.829 % | -2.757 % | +0.925 % |
+| IV | +5.296 % | -0.366 % | +3.958 % | -0.430 % |
 
 ## Nominal-device recovery
 
