@@ -9,7 +9,7 @@
 namespace wirco::calib {
 
 inline constexpr int bootstrap_resamples = 1000;
-inline constexpr std::uint64_t bootstrap_seed = 130;
+inline constexpr std::uint64_t bootstrap_seed = 1;
 inline constexpr double percentile_low = 0.025;
 inline constexpr double percentile_high = 0.975;
 

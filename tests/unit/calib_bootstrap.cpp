@@ -54,7 +54,7 @@ Statistic median_of(const std::vector<double>& values)
 
 // MEDIAN AGAINST THE NORMAL THEORY
 // The median of n normal values has a standard deviation of sqrt(pi / 2) sigma / sqrt(n) = 1.2533 sigma / sqrt(n),
-// 0.37599 ps here. With the committed seed the bootstrap gives 0.37945 ps, a ratio of 1.0092, and seeds 1 to 10
+// 0.37599 ps here. With the committed seed (1) the bootstrap gives 0.38063 ps, a ratio of 1.0123, and seeds 1 to 10
 // gave 0.978 to 1.035, as expected from 1000 resamples (about 2.2 % of sigma). The 10 % band leaves over 4 of
 // those noise sigmas and still fails a routine that returns the variance (ratio 0.38 at sigma 3 ps), one off by a
 // factor of 2 (0.5 or 2), or one that scales with 1 / n in place of 1 / sqrt(n) (ratio 0.1).
@@ -70,8 +70,9 @@ TEST(Bootstrap, SigmaOfAMedianMatchesTheNormalTheory)
     const double expected = 1.2533 * sigma / std::sqrt(count);
     EXPECT_NEAR(spreads[0].sigma / expected, 1.0, 0.10) << "bootstrap sigma " << spreads[0].sigma << " ps";
 
-    // The percentiles lie about 1.96 sigma either side of the sample median. The band measured 0.954 of that
-    // here and 0.979 to 1.059 with seeds 1 to 10, so 15 % still fails a pick of the 10 % and 90 % points (0.65).
+    // The percentiles lie about 1.96 sigma either side of the sample median. The band measured 1.005 of that
+    // with seed 1, and 0.979 to 1.059 with seeds 1 to 10, so 15 % still fails a pick of the 10 % and 90 % points
+    // (0.65).
     EXPECT_LT(spreads[0].low, 600.0);
     EXPECT_GT(spreads[0].high, 600.0);
     EXPECT_NEAR((spreads[0].high - spreads[0].low) / (2 * 1.96 * expected), 1.0, 0.15);
@@ -114,9 +115,12 @@ TEST(Bootstrap, StatisticSeesTheSameDrawsForOneSeed)
 // INDEX DRAW
 // The expected draws come from a separate Python implementation of mt19937_64, written from the
 // standard's recurrence and checked against its 10000th value of the default seed, 9981545732273789042.
+// They were worked out for seed 130, whose sixth raw value falls in the rejected block below.
+constexpr std::uint64_t reference_seed = 130;
+
 TEST(Bootstrap, IndexDrawMatchesTheReferenceImplementation)
 {
-    std::mt19937_64 engine(bootstrap_seed);
+    std::mt19937_64 engine(reference_seed);
     std::vector<std::size_t> drawn;
     for (int index = 0; index < 10; ++index)
         drawn.push_back(draw_index(engine, 100));
@@ -128,7 +132,7 @@ TEST(Bootstrap, IndexDrawMatchesTheReferenceImplementation)
 TEST(Bootstrap, IndexDrawRejectsTheTopPartialBlock)
 {
     const std::size_t count = (std::size_t{1} << 63) + 1;
-    std::mt19937_64 engine(bootstrap_seed);
+    std::mt19937_64 engine(reference_seed);
     std::vector<std::size_t> drawn;
     for (int index = 0; index < 6; ++index)
         drawn.push_back(draw_index(engine, count));

@@ -44,11 +44,11 @@ sample,seed,type,point,period_ps,step_ps
 
 The header must be exactly this. `sample` is a whole number from 0, `seed` is 1000 plus the sample, `type` is I to IV, `point` is not empty, and `period_ps` and `step_ps` are finite and above zero. A (sample, type, point) may appear once, and every sample at a point must carry all four types. Every error names the line.
 
-The spread is a bootstrap over whole samples. Each of 1000 resamples (seed 130) draws n samples with replacement, n being the count at the point, and keeps the four types of a drawn sample together. It takes every type's median of the drawn samples and projects those from the corner starts, as the calibration does, keeping the least cost. The standard deviation of R_si and C_si over the resamples (n - 1 divisor) is given in scale units and in percent of the calibrated point, with the 2.5 % and 97.5 % percentiles (linear between order statistics). A projection that fails in any resample fails the command. Without samples, `spread` is null and `spread_reason` says that none were given.
+The spread is a bootstrap over whole samples. Each of 1000 resamples (seed 1) draws n samples with replacement, n being the count at the point, and keeps the four types of a drawn sample together. It takes every type's median of the drawn samples and projects those from the corner starts, as the calibration does, keeping the least cost. The standard deviation of R_si and C_si over the resamples (n - 1 divisor) is given in scale units and in percent of the calibrated point, with the 2.5 % and 97.5 % percentiles (linear between order statistics). A projection that fails in any resample fails the command. Without samples, `spread` is null and `spread_reason` says that none were given.
 
 Indices are drawn from `std::mt19937_64` by rejecting the top partial block of its output and taking the remainder, and not with `std::uniform_int_distribution`, whose algorithm differs between standard libraries. Every host therefore draws the same resamples.
 
-The bootstrap is centred on the sample median, so it shows the median's noise and not its bias against the nominal-device period (R8). `Bootstrap.SigmaOfAMedianMatchesTheNormalTheory` holds the routine to 1.2533 sigma / sqrt(n) on 100 normal quantiles with sigma 3 ps. It measured a ratio of 1.0092 there, and the test allows 10 %, which still fails a routine that returns the variance (0.38), one off by a factor of 2, or one that scales as 1 / n.
+The bootstrap is centred on the sample median, so it shows the median's noise and not its bias against the nominal-device period (R8). `Bootstrap.SigmaOfAMedianMatchesTheNormalTheory` holds the routine to 1.2533 sigma / sqrt(n) on 100 normal quantiles with sigma 3 ps. It measured a ratio of 1.0123 there with seed 1, and the test allows 10 %, which still fails a routine that returns the variance (0.38), one off by a factor of 2, or one that scales as 1 / n.
 
 `calib::projection_gains` gives the change of R_si and C_si in percent per 1 % of one type's period, by projecting again with that period times 1.01. With the fits of a cold sweep of the committed inputs, the nominal-device CSVs gave:
 
