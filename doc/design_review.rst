@@ -251,5 +251,5 @@ bootstrap and the projection gains, and its prediction of the deterministic erro
      - The bootstrap sigma of a median is held to 1.2533 sigma / sqrt(n) on a fixed set, and one projection gain
        to a hand finite difference. The deterministic error from the nominal-device periods times one plus each
        type's bias is not built yet (``unbuilt:oscillator-study``).
-     - ``Bootstrap.SigmaOfAMedianMatchesTheNormalTheory`` (ratio 1.0092 within 10 %, which fails the variance, a
+     - ``Bootstrap.SigmaOfAMedianMatchesTheNormalTheory`` (ratio 1.0123 within 10 % with seed 1, which fails the variance, a
        factor of 2 and a 1 / n scaling) and ``ProjectionGains.TwoPlanesMatchTheHandFiniteDifference``
