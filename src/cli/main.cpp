@@ -65,9 +65,15 @@ int main(int argc, char** argv)
         ->required()
         ->check(CLI::NonNegativeNumber);
     standin_sample->add_option("--section", section, "model library section (default tt_mm)");
+    auto* replay = app.add_subcommand("standin-replay", "rerun the fixed stand-in samples against the committed ones");
+    std::string standins;
+    replay
+        ->add_option("--standins", standins, "folder of samples.csv (default: tests/cases/standin under the root)")
+        ->check(CLI::ExistingDirectory);
+    replay->add_option("--jobs", workers, "most workers at once (default: the online cores)")
+        ->check(CLI::PositiveNumber);
     auto* recovery = app.add_subcommand(
         "recovery", "calibrate the stand-in of every hidden point and print the recovery error on each axis");
-    std::string standins;
     recovery
         ->add_option("--standins", standins,
                      "folder of hidden_points.toml and NAME.csv per point (default: tests/cases/standin under the root)")
@@ -111,6 +117,8 @@ int main(int argc, char** argv)
             return cli::run_standin(paths, workers);
         if (*standin_sample)
             return cli::run_standin_sample(paths, sample, section);
+        if (*replay)
+            return cli::run_standin_replay(paths, standins, workers);
         if (*recovery)
             return cli::run_recovery(paths, standins, workers);
         if (*worker) {

@@ -6,11 +6,14 @@
 #include <unistd.h>
 
 #include <fmt/format.h>
+#include <fmt/ranges.h>
 #include <nlohmann/json.hpp>
 
 #include "calib/measured.h"
 #include "calib/periods.h"
 #include "calib/points.h"
+#include "calib/replay.h"
+#include "calib/samples.h"
 #include "calib/units.h"
 #include "cli/project.h"
 #include "cli/standin.h"
@@ -94,6 +97,11 @@ std::vector<StandinSample> run_standin_samples(Project& project, const std::vect
     return results;
 }
 
+double written_ps(double period_s)
+{
+    return std::stod(fmt::format("{:.6f}", period_s * 1e12));
+}
+
 std::string samples_csv(const std::vector<std::string>& comments, const std::vector<StandinSample>& samples)
 {
     std::string text;
@@ -103,23 +111,10 @@ std::string samples_csv(const std::vector<std::string>& comments, const std::vec
     for (const StandinSample& sample : samples)
         for (const StandinPeriod& entry : sample.periods)
             text += fmt::format("{},{},{},{},{:.6f},{:.6g}\n", sample.sample, sample.seed,
-                                calib::type_numeral(entry.type), entry.point, entry.period.period_s * 1e12,
+                                calib::type_numeral(entry.type), entry.point, written_ps(entry.period.period_s),
                                 entry.period.step_s * 1e12);
     return text;
 }
-
-namespace {
-
-double median_of(std::vector<double> values)
-{
-    if (values.empty())
-        fail("no value to take the median of");
-    std::sort(values.begin(), values.end());
-    const std::size_t half = values.size() / 2;
-    return values.size() % 2 == 1 ? values[half] : (values[half - 1] + values[half]) / 2;
-}
-
-}  // namespace
 
 // The full stand-in set, committed in tests/cases/standin. Only make standin runs it.
 int run_standin(const Paths& paths, int workers)
@@ -145,16 +140,10 @@ int run_standin(const Paths& paths, int workers)
     write_text(folder / "samples.csv", samples_csv(comments, results));
     fmt::print("wrote {}\n", (folder / "samples.csv").string());
 
+    // The medians come from the file as written, which the reader checks on the way.
+    const calib::SamplesFile written = calib::read_samples(folder / "samples.csv");
     for (const calib::ScalePoint& point : points) {
-        std::map<int, double> medians;
-        for (int type : all_types) {
-            std::vector<double> periods;
-            for (const StandinSample& sample : results)
-                for (const StandinPeriod& entry : sample.periods)
-                    if (entry.type == type && entry.point == point.name)
-                        periods.push_back(entry.period.period_s * 1e12);
-            medians[type] = median_of(periods);
-        }
+        const std::map<int, double> medians = calib::point_medians(written, point.name);
         const std::vector<std::string> median_comments = {
             "Written by `make standin` (wirco standin) and not edited.",
             fmt::format("Median of {} Monte Carlo samples (tt_mm, seeds {} to {}) at the hidden point named {}. "
@@ -181,6 +170,41 @@ int run_standin_sample(const Paths& paths, int sample, const std::string& sectio
                    entry.period.cycles, calib::format_ppm(entry.period.spread_ppm), entry.period.step_s * 1e12);
     for (const StandinPeriod& entry : results.front().periods)
         fmt::print("type{}_{}_period_ps = {:.6f}\n", entry.type, entry.point, entry.period.period_s * 1e12);
+    return 0;
+}
+
+// Reruns the fixed replay samples and compares them with the committed ones, as written (six decimals in ps).
+int run_standin_replay(const Paths& paths, const fs::path& standins, int workers)
+{
+    const fs::path folder = standins.empty() ? paths.root / "tests/cases/standin" : fs::absolute(standins);
+    const fs::path samples_path = folder / "samples.csv";
+    const calib::SamplesFile committed = calib::read_samples(samples_path);
+
+    // Every replay sample must be committed before any run starts
+    std::vector<calib::ReplayPeriod> reference;
+    for (const calib::SampleRow& row : committed.rows)
+        reference.push_back({row.sample, row.type, row.point, row.period_ps});
+    for (int sample : standin_replay_samples)
+        if (std::none_of(committed.rows.begin(), committed.rows.end(),
+                         [sample](const calib::SampleRow& row) { return row.sample == sample; }))
+            fail("{} holds no sample {}, which the replay reruns", samples_path.string(), sample);
+
+    Project project(paths, all_types);
+    const std::vector<int> samples(standin_replay_samples.begin(), standin_replay_samples.end());
+    const std::vector<StandinSample> results = run_standin_samples(project, samples, "tt_mm", "replay", workers);
+
+    std::vector<calib::ReplayPeriod> replayed;
+    for (const StandinSample& sample : results)
+        for (const StandinPeriod& entry : sample.periods)
+            replayed.push_back({sample.sample, entry.type, entry.point, written_ps(entry.period.period_s)});
+    const calib::ReplayDifference worst = calib::worst_replay_difference(reference, replayed);
+
+    fmt::print("replayed {} periods of samples {}; worst: sample {} type {} at {}, committed {:.6f} ps, "
+               "replayed {:.6f} ps\n",
+               replayed.size(), fmt::join(samples, ", "), worst.committed.sample,
+               calib::type_numeral(worst.committed.type), worst.committed.point, worst.committed.period_ps,
+               worst.replayed_ps);
+    fmt::print("replay_pct = {:.6f}\n", worst.difference_pct);
     return 0;
 }
 

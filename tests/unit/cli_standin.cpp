@@ -85,3 +85,46 @@ TEST(StandinCommand, UnknownSectionFailsBeforeAnyRun)
     EXPECT_NE(outcome.output.find("no section nokit"), std::string::npos) << outcome.output;
     EXPECT_FALSE(fs::exists(temporary.path() / "standin/sample/runs"));
 }
+
+// REPLAY
+namespace {
+
+// Sample 0 and sample 14 of a made-up file, every type at both points
+std::string samples_file(const std::vector<int>& samples, const std::string& garble = "")
+{
+    std::string text = "# made up for the replay tests\nsample,seed,type,point,period_ps,step_ps\n";
+    for (int sample : samples)
+        for (const std::string type : {"I", "II", "III", "IV"})
+            for (const std::string point : {"outside", "inside"})
+                text += std::to_string(sample) + "," + std::to_string(1000 + sample) + "," + type + "," + point +
+                        ",600.000000,3\n";
+    return text + garble;
+}
+
+}  // namespace
+
+TEST(StandinReplay, GarbledCommittedRowFailsBeforeAnyRun)
+{
+    TemporaryFolder temporary{"wirco_replay"};
+    temporary.write("standins/samples.csv", samples_file({0, 14, 28, 42, 57, 71, 85, 99}, "99,1099,IV,inside,abc,3\n"));
+    const Outcome outcome = run_wirco("standin-replay --standins " + (temporary.path() / "standins").string() +
+                                          " --out " + temporary.path().string(),
+                                      temporary.path() / "stdout.txt");
+    EXPECT_NE(outcome.status, 0);
+    EXPECT_NE(outcome.output.find("samples.csv: line 67: period_ps"), std::string::npos) << outcome.output;
+    EXPECT_EQ(outcome.output.find("replay_pct ="), std::string::npos) << outcome.output;
+    EXPECT_FALSE(fs::exists(temporary.path() / "standin/replay/runs"));
+}
+
+TEST(StandinReplay, MissingSampleFailsBeforeAnyRun)
+{
+    TemporaryFolder temporary{"wirco_replay"};
+    temporary.write("standins/samples.csv", samples_file({0, 28, 42, 57, 71, 85, 99}));
+    const Outcome outcome = run_wirco("standin-replay --standins " + (temporary.path() / "standins").string() +
+                                          " --out " + temporary.path().string(),
+                                      temporary.path() / "stdout.txt");
+    EXPECT_NE(outcome.status, 0);
+    EXPECT_NE(outcome.output.find("no sample 14"), std::string::npos) << outcome.output;
+    EXPECT_EQ(outcome.output.find("replay_pct ="), std::string::npos) << outcome.output;
+    EXPECT_FALSE(fs::exists(temporary.path() / "standin/replay/runs"));
+}
