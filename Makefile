@@ -6,7 +6,7 @@ MEASURED ?= tests/cases/standin/outside_nominal.csv
 CELLS := sky130_fd_sc_hd__nand2_4 sky130_fd_sc_hd__inv_4
 EXTRACTED := $(patsubst %,build/extracted/%.spice,$(CELLS))
 
-.PHONY: all wirco test sweep surface calibrate standin standin-nominal extract stage-estimate signoff clean
+.PHONY: all wirco test sweep surface calibrate standin study standin-nominal extract stage-estimate signoff clean
 
 all: wirco
 
@@ -36,6 +36,10 @@ calibrate: wirco extract
 # Rewrites tests/cases/standin/samples.csv, outside.csv and inside.csv, which are committed.
 standin: wirco extract
 	$(WIRCO) standin
+
+# Rewrites doc/oscillator_study.md, which is committed, from the committed stand-ins.
+study: wirco extract
+	$(WIRCO) study
 
 # Rewrites tests/cases/standin/*_nominal.csv, which are committed.
 standin-nominal: wirco extract

@@ -72,6 +72,13 @@ int main(int argc, char** argv)
         ->check(CLI::ExistingDirectory);
     replay->add_option("--jobs", workers, "most workers at once (default: the online cores)")
         ->check(CLI::PositiveNumber);
+    auto* study = app.add_subcommand("study", "write the oscillator study from the committed stand-ins");
+    std::string study_output;
+    study->add_option("--standins", standins, "folder of the stand-ins (default: tests/cases/standin under the root)")
+        ->check(CLI::ExistingDirectory);
+    study->add_option("--output", study_output, "the study's file (default: doc/oscillator_study.md under the root)");
+    study->add_option("--jobs", workers, "most workers at once (default: the online cores)")
+        ->check(CLI::PositiveNumber);
     auto* recovery = app.add_subcommand(
         "recovery", "calibrate the stand-in of every hidden point and print the recovery error on each axis");
     recovery
@@ -119,6 +126,8 @@ int main(int argc, char** argv)
             return cli::run_standin_sample(paths, sample, section);
         if (*replay)
             return cli::run_standin_replay(paths, standins, workers);
+        if (*study)
+            return cli::run_study(paths, standins, study_output, workers);
         if (*recovery)
             return cli::run_recovery(paths, standins, workers);
         if (*worker) {

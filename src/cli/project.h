@@ -66,6 +66,8 @@ int run_calibrate(const Paths& paths, const std::filesystem::path& measured,
 int run_standin_nominal(const Paths& paths, int workers);
 int run_standin(const Paths& paths, int workers);
 int run_standin_sample(const Paths& paths, int sample, const std::string& section);
+int run_study(const Paths& paths, const std::filesystem::path& standins, const std::filesystem::path& output,
+              int workers);
 int run_standin_replay(const Paths& paths, const std::filesystem::path& standins, int workers);
 int run_recovery(const Paths& paths, const std::filesystem::path& standins, int workers);
 
