@@ -2,7 +2,9 @@
 BUILD := build/cmake
 WIRCO := $(BUILD)/bin/wirco
 JOBS ?= 2
-MEASURED ?= tests/cases/standin/outside_nominal.csv
+MEASURED ?= tests/cases/standin/outside.csv
+SAMPLES ?= tests/cases/standin/samples.csv
+POINT ?= outside
 CELLS := sky130_fd_sc_hd__nand2_4 sky130_fd_sc_hd__inv_4
 EXTRACTED := $(patsubst %,build/extracted/%.spice,$(CELLS))
 
@@ -31,7 +33,7 @@ surface: wirco extract
 	$(WIRCO) surface
 
 calibrate: wirco extract
-	$(WIRCO) calibrate --measured $(MEASURED)
+	$(WIRCO) calibrate --measured $(MEASURED) $(if $(SAMPLES),--samples $(SAMPLES) --point $(POINT))
 
 # Rewrites tests/cases/standin/samples.csv, outside.csv and inside.csv, which are committed.
 standin: wirco extract

@@ -79,7 +79,9 @@ std::string study_markdown(const std::vector<calib::StudyPoint>& points, const s
     text += "The noise from the gains is a second estimate of the bootstrap's: every type's median noise "
             "(1.2533 sigma / sqrt(n)) times its gain, added in quadrature, which holds when the types' mismatch "
             "draws are independent. The last two columns compare the prediction with the recovery from the "
-            "committed medians, which is what the recovery rows measure.\n\n";
+            "committed medians, which is what the recovery rows measure. Each bias is measured at its own point, so "
+            "the nominal-device period times one plus the bias is the sample median itself, and the two differ only "
+            "by the committed CSV's rounding to four decimals.\n\n";
     text += "| Point | Axis | Hidden | Model part | Bias part | Deterministic error | Noise (1 sigma, bootstrap) | "
             "Noise from the gains | Margin to the bound | Recovered from the committed CSV | Recovered minus "
             "predicted |\n";
