@@ -55,15 +55,21 @@ First review
      - The R axis at the outside point carries about 1.5% of deterministic error and 1% of noise, so a fixed
        seed list misses a 3% bound by chance.
      - serious
-     - An oscillator study measures bias and sigma on the project's runs before the recovery rows are locked.
-     - not built yet (``unbuilt:oscillator-study``)
+     - An oscillator study measures bias and sigma on the project's runs before the recovery rows are locked, and
+       the calibration reports the bootstrap spread of (R_si, C_si). On the 100 committed samples (seeds 1000 to
+       1099, never chosen) the R axis at the outside point has +1.178% of deterministic error (+0.479% model,
+       +0.700% bias) and 0.554% of noise, a margin of 3.3 sigma. The inside R axis has 6.8 sigma and both C axes
+       over 29. The topology of the architecture was kept, because every margin is at least 3 sigma.
+     - ``doc/oscillator_study.md`` (written by ``make study``), ``OscillatorStudy.MarginLimitFromBothSides``,
+       ``OscillatorStudy.CommonBiasOnPlanesIsAllBiasPart`` and ``OscillatorStudy.NoiseIsTheBootstrapSigmaOfTheHiddenValue``
    * - D7
      - An absolute 3% bound on the scale factor lets R = 0.625 pass at a hidden 0.60.
      - moderate
      - The recovery rows bound the relative error on each axis.
-     - ``Recovery.ErrorIsRelativeToTheHiddenValue`` (R = 0.625 at a hidden 0.60 reads 4.1667%) and
-       ``Recovery.FiguresMatchTheHandCalculation``. The rows themselves wait for the stand-ins
-       (``unbuilt:recovery``).
+     - ``Recovery.ErrorIsRelativeToTheHiddenValue`` (R = 0.625 at a hidden 0.60 reads 4.1667%),
+       ``Recovery.FiguresMatchTheHandCalculation`` and the rows ``recovery_outside_c``, ``recovery_outside_r``,
+       ``recovery_inside_c`` and ``recovery_inside_r`` (0.096%, 1.178%, 0.084% and 0.338% on the committed
+       stand-ins).
    * - D8
      - With C 1000 times too large, a stop time set from the nominal period ends before one cycle, and the run
        fails instead of the recovery row.
@@ -96,8 +102,11 @@ First review
    * - D12
      - One batch ``.tran`` step for all eight stand-in oscillators puts type I 4.8% off.
      - moderate
-     - One ``tran`` per oscillator with the engine's step rule. The engine's step is printed with every run.
-     - not built yet (``unbuilt:standin-outside``, ``unbuilt:standin-inside``)
+     - One ``tran`` per oscillator with the engine's step rule, a save of its probe only, and ``destroy all`` and
+       ``delete all`` before the next. The step is recorded with every sample in ``samples.csv``. The deck with the
+       ``tt`` section matches the engine's nominal-device periods at both points within 1e-7.
+     - ``StandinDeck.EachRunHasTheEngineStepAndItsOwnEnable`` and ``StandinCommand.NominalSectionMatchesTheEngine``
+       (every oscillator within 0.01%)
    * - D13
      - The crossing-number test puts Cmin inside and Cmax outside the corners' own quadrilateral.
      - moderate
@@ -112,9 +121,10 @@ First review
      - A build target that regenerates the stand-ins hides a fault planted in the deck builder.
      - moderate
      - No build target regenerates the stand-ins.
-     - The Makefile's one stand-in target, ``standin-nominal``, rewrites only the two nominal-device CSVs, runs
-       only when it is named and is a prerequisite of nothing. The Monte Carlo stand-ins are not made yet
-       (``unbuilt:standin-outside``, ``unbuilt:standin-inside``).
+     - The Monte Carlo stand-ins are committed in ``tests/cases/standin``. ``make standin`` is the only target that
+       writes them (``make standin-nominal`` writes the nominal-device CSVs), each runs only when it is named, and
+       neither is a prerequisite of any other target. The bench ``standin`` reruns eight samples and compares them
+       with the committed periods (row ``standin_replay``) and writes nothing there.
 
 Second review
 -------------
@@ -154,9 +164,8 @@ Later cases
 R1 was found by feeding the corner sweep bad corner specs. R2 to R8 were worked by arithmetic on the landed fits
 and on the plan of the worker pool, the projection, the stand-ins and the faults. R1 and R6 are answered in the
 corner spec reader, which runs before any sweep, R5 in the sweep's own test, R3 and R7 in the measured CSV reader,
-R2 in the projection, and R4 in the calibrate command and the recovery bench. R8 is answered in part by the
-bootstrap and the projection gains, and its prediction of the deterministic error waits for the oscillator study
-(``unbuilt:oscillator-study``).
+R2 in the projection, R4 in the calibrate command and the recovery bench, and R8 in the bootstrap, the projection
+gains and the oscillator study.
 
 .. list-table::
    :header-rows: 1
@@ -249,7 +258,10 @@ bootstrap and the projection gains, and its prediction of the deterministic erro
        variance would print a 16.6 sigma margin instead of 7.1 and pass every listed test.
      - moderate
      - The bootstrap sigma of a median is held to 1.2533 sigma / sqrt(n) on a fixed set, and one projection gain
-       to a hand finite difference. The deterministic error from the nominal-device periods times one plus each
-       type's bias is not built yet (``unbuilt:oscillator-study``).
-     - ``Bootstrap.SigmaOfAMedianMatchesTheNormalTheory`` (ratio 1.0123 within 10 % with seed 1, which fails the variance, a
-       factor of 2 and a 1 / n scaling) and ``ProjectionGains.TwoPlanesMatchTheHandFiniteDifference``
+       to a hand finite difference. The study predicts the deterministic error from the nominal-device periods
+       times one plus each type's measured median bias, in a model and a bias column. On the committed samples
+       the bias part is +0.700% of R at the outside point and -0.288% at the inside point, and the bootstrap noise
+       agrees with a second estimate from the gains and each type's median noise within 10%.
+     - ``Bootstrap.SigmaOfAMedianMatchesTheNormalTheory`` (ratio 1.0123 within 10% with seed 1, which fails the
+       variance, a factor of 2 and a 1 / n scaling), ``ProjectionGains.TwoPlanesMatchTheHandFiniteDifference``,
+       ``OscillatorStudy.CommonBiasOnPlanesIsAllBiasPart`` and ``OscillatorStudy.NoiseFromGainsAddsTheTypesInQuadrature``

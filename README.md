@@ -2,11 +2,11 @@
 
 Wirco calibrates the interconnect corners of sky130 from ring-oscillator periods. Each oscillator type is simulated with ngspice at the five RC corners of the corner spec, and its period is fitted as D = k1 R + k2 C + k3 RC + k4, with R and C as scale factors against the tech LEF's nominal met1 values. The method follows "Calibration of Interconnect Corners Using On-Chip Ring Oscillators", sections II and III.
 
-All four oscillator types of the paper's Table I are built, with the corner sweep, the surface fits and the checks of both against direct runs. Each type runs in a worker process of its own, at most one per core. `wirco calibrate` reads a measured CSV of median periods and projects it onto the four surfaces to find (R_si, C_si). Given the Monte Carlo samples that the medians came from (`--samples FILE --point NAME`), it also reports the bootstrap spread of that point. The Monte Carlo stand-in measurements and the written models come later, and `signoff/pending` lists everything that is not built yet.
+All four oscillator types of the paper's Table I are built, with the corner sweep, the surface fits and the checks of both against direct runs. Each type runs in a worker process of its own, at most one per core. `wirco calibrate` reads a measured CSV of median periods and projects it onto the four surfaces to find (R_si, C_si), with its spread by bootstrap over the Monte Carlo samples behind the medians. The stand-in measurements are 100 committed Monte Carlo samples at two hidden points (doc/standin.md), and the oscillator study (doc/oscillator_study.md) measures their bias, noise and recovery margin. The written models come later, and `signoff/pending` lists everything that is not built yet.
 
 ## Fresh machine
 
-The main job on the committed inputs (the corner sweep, then the calibration of `tests/cases/standin/outside_nominal.csv`, the engine's own nominal-device periods at the outside hidden point, until the Monte Carlo stand-ins exist):
+The main job on the committed inputs (the corner sweep, then the calibration of the Monte Carlo stand-in medians at the outside hidden point, `tests/cases/standin/outside.csv`, with the spread over their samples):
 
 ```
 make calibrate
@@ -18,9 +18,9 @@ The tests:
 make test
 ```
 
-Both build with CMake into `build/cmake`, and both first write the extracted kit cells to `build/extracted/` with `signoff extract`. `PDK_ROOT` must name the kit folder. `wirco sweep`, `wirco surface` and `wirco calibrate` take `--jobs N` (default: the cores this process may use), and every command takes `--out DIR` in place of `build/wirco`. `make calibrate MEASURED=FILE` calibrates another CSV. The command exits 1 when the result raises a flag (doc/calibration.md). CI runs `.ci/run`, which installs the packages, runs `make test` and `make calibrate`, and then the whole sign-off.
+Both build with CMake into `build/cmake`, and both first write the extracted kit cells to `build/extracted/` with `signoff extract`. `PDK_ROOT` must name the kit folder. `wirco sweep`, `wirco surface` and `wirco calibrate` take `--jobs N` (default: the cores this process may use), and every command takes `--out DIR` in place of `build/wirco`. `make calibrate MEASURED=FILE SAMPLES=` calibrates another CSV without a spread, and `SAMPLES=FILE POINT=NAME` give it one. The command exits 1 when the result raises a flag (doc/calibration.md). CI runs `.ci/run`, which installs the packages, runs `make test` and `make calibrate`, and then the whole sign-off.
 
-`make standin-nominal` rewrites the two committed nominal-device CSVs, and no other target does.
+`make standin` reruns the 100 Monte Carlo samples and rewrites `samples.csv`, `outside.csv` and `inside.csv` in `tests/cases/standin` (about half an hour on 7 workers), `make study` rewrites `doc/oscillator_study.md` from them, and `make standin-nominal` rewrites the two nominal-device CSVs. No other target writes any of these files.
 
 ## Tools and packages
 
@@ -46,6 +46,8 @@ The specification's limits are in `signoff/wirco.limits.toml`, a locked copy tha
 |---|---|---|
 | `surface` | `unseen_type1_pct` to `unseen_type4_pct` | runs every type directly at the hidden points and at (C, R) = (0.90, 1.10), (1.10, 0.90) and (1.25, 0.70), and prints the worst error of the fitted surface |
 | `period_type1` to `period_type4` | `engine_error_pct` | reruns the engine's nominal run as a plain ngspice deck and compares the `.meas` period with the engine's |
+| `recovery` | `outside_c_pct`, `outside_r_pct`, `inside_c_pct`, `inside_r_pct` | calibrates each committed stand-in CSV into a folder of its own and prints abs(recovered / hidden - 1) on each axis |
+| `standin` | `replay_pct` | reruns stand-in samples 0, 14, 28, 42, 57, 71, 85 and 99 and prints their worst difference from the committed periods |
 
 An accuracy row (surface, engine period, recovery, direct runs, STA, layer RC) never stands on the pending list, and CI fails if one does (`.ci/pending_accuracy.sh`).
 
@@ -59,6 +61,8 @@ An accuracy row (surface, engine period, recovery, direct runs, STA, layer RC) n
 | `build/wirco/surface_check.csv` | direct runs against the surface at the unseen points |
 | `build/wirco/calibration.json`, `calibration.md` | the calibrated point (R_si, C_si), every type's residual, the solver's iterations and condition number, the flags, the SHA-256 of the measured file, and the spread of the point when samples were given |
 | `build/wirco/benches/period_typeN.sp` | the second-simulation deck of each type |
+| `build/wirco/recovery/NAME/` | the recovery bench's calibration of each hidden point, with its own sweep and cache |
+| `build/wirco/standin/LABEL/` | stand-in decks (`decks/N/`) and their ngspice logs (`runs/N/worker.log`), for `all`, `replay` or `sample` |
 | `build/wirco/runs/N/` | the worker of the Nth type named: its engine deck, ngspice log (`run.log`), output (`worker.log`) and results (`result.json`) |
 | `build/wirco/runs/main/` | the main process's ngspice log, which only reads the version for the cache key |
 | `build/wirco/cache/` | measured periods keyed by the SHA-256 of everything that reaches ngspice |
@@ -68,8 +72,8 @@ An accuracy row (surface, engine period, recovery, direct runs, STA, layer RC) n
 | Folder | Content |
 |---|---|
 | `src/tech` | tech LEF reader |
-| `src/spice` | deck builder, libngspice session, period meter, run cache, worker pool |
-| `src/calib` | corner spec, surface fit, corner-period table, measured CSV, projection and its flags, units |
+| `src/spice` | deck builder, libngspice session, period meter, run cache, worker pool, stand-in decks |
+| `src/calib` | corner spec, surface fit, corner-period table, measured CSV, projection and its flags, samples, bootstrap spread, recovery figures, the study, units |
 | `src/cli` | the `wirco` command and its job groups |
 | `corners` | corner spec and the surface check's unseen points |
 | `decks` | SPICE deck templates, and the cell probe behind the period estimate |
@@ -77,4 +81,4 @@ An accuracy row (surface, engine period, recovery, direct runs, STA, layer RC) n
 | `bench` | the sweep benchmark (`bench/sweep.sh`), which is not run in CI |
 | `signoff` | sign-off configuration, locked limits, pending list |
 | `tests` | GoogleTest units and command tests (`unit`), our own inputs (`cases`), the CI script test (`ci`) |
-| `doc` | engine notes, performance, the project's review table, and probes of review cases |
+| `doc` | engine, calibration and stand-in notes, the oscillator study, performance, the project's review table, and probes of review cases |

@@ -59,6 +59,13 @@ The bootstrap is centred on the sample median, so it shows the median's noise an
 | III | -3.471 % | +0.829 % | -2.757 % | +0.925 % |
 | IV | +5.296 % | -0.366 % | +3.958 % | -0.430 % |
 
+The main job, `make calibrate`, calibrates `tests/cases/standin/outside.csv` with `--samples tests/cases/standin/samples.csv --point outside`. Its spread (run on 2026-12-20 at 00:37 UTC) was 0.00120 on C_si (0.10 %) and 0.00332 on R_si (0.55 %), one sigma over 1000 resamples. The same command on `inside.csv` with `--point inside` gave 0.00102 on C_si (0.10 %) and 0.00373 on R_si (0.39 %).
+
+| Point | C_si | 2.5 % to 97.5 % | R_si | 2.5 % to 97.5 % |
+|---|---|---|---|---|
+| outside | 1.19884 x nominal | 1.19706 to 1.20153 | 0.60707 x nominal | 0.59839 to 0.61217 |
+| inside | 1.03087 x nominal | 1.02843 to 1.03254 | 0.94679 x nominal | 0.94091 to 0.95519 |
+
 ## Nominal-device recovery
 
 `make standin-nominal` writes `tests/cases/standin/outside_nominal.csv` and `inside_nominal.csv` from one engine run per type at each hidden point, with nominal devices. They hold no device noise, so calibrating them shows the model's own error on each axis. The figures below come from `make calibrate` with `MEASURED` set to each file, run on 2026-12-19 at 23:23 UTC on the 8-core host with a warm cache.
@@ -90,4 +97,13 @@ A raised flag does not stop the bench. The point in `calibration.json` is still 
 | `NAME_c_pct` | abs(C_si / C_hidden - 1), in percent |
 | `NAME_r_pct` | abs(R_si / R_hidden - 1), in percent |
 
-Each point also gets a line with the hidden and recovered values, the signed errors and the kinds of flags raised. `RecoveryCommand.NominalStandinsRecoverBothPoints` runs the bench on copies of the nominal-device CSVs named `outside.csv` and `inside.csv`, and printed 0.000354 and 0.478851 for outside (C, R) and 0.004247 and 0.049301 for inside, the errors of the table above. The Monte Carlo stand-ins are not committed yet, so `signoff/wirco.toml` holds the bench without its rows.
+Each point also gets a line with the hidden and recovered values, the signed errors and the kinds of flags raised. `RecoveryCommand.NominalStandinsRecoverBothPoints` runs the bench on copies of the nominal-device CSVs named `outside.csv` and `inside.csv`, and printed 0.000354 and 0.478851 for outside (C, R) and 0.004247 and 0.049301 for inside, the errors of the table above. On the committed Monte Carlo stand-ins (`wirco recovery`, run on 2026-12-20 at 00:37 UTC on the 8-core host, 11.3 s with both cold sweeps) the bench printed:
+
+| Point | Hidden (C, R) | Recovered C_si | Recovered R_si | C figure | R figure | Flags |
+|---|---|---|---|---|---|---|
+| outside | (1.20, 0.60) | 1.198844 x nominal | 0.607070 x nominal | 0.096319 % | 1.178411 % | none |
+| inside | (1.03, 0.95) | 1.030870 x nominal | 0.946792 x nominal | 0.084479 % | 0.337645 % | none |
+
+The rows `recovery_outside_c`, `recovery_outside_r`, `recovery_inside_c` and `recovery_inside_r` bound each figure at 3 %. The oscillator study predicts the same four errors from the nominal-device periods and the measured median biases (doc/oscillator_study.md).
+
+A hand check of the outside R figure: 0.607070 / 0.60 - 1 = 0.011783, or 1.1783 %, which the bench prints as 1.178411 % from the unrounded R_si.
