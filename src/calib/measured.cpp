@@ -8,6 +8,7 @@
 #include <utility>
 
 #include "calib/periods.h"
+#include "calib/table.h"
 #include "common/error.h"
 #include "common/text.h"
 
@@ -32,32 +33,12 @@ struct Header {
     std::string period_name;                // median_period_ps or median_period_ns
 };
 
-std::string_view trim(std::string_view text)
-{
-    const std::size_t first = text.find_first_not_of(" \t");
-    if (first == std::string_view::npos)
-        return {};
-    return text.substr(first, text.find_last_not_of(" \t") - first + 1);
-}
-
-std::vector<std::string_view> split_fields(std::string_view line)
-{
-    std::vector<std::string_view> fields;
-    while (true) {
-        const std::size_t comma = line.find(',');
-        fields.push_back(trim(line.substr(0, comma)));
-        if (comma == std::string_view::npos)
-            return fields;
-        line.remove_prefix(comma + 1);
-    }
-}
-
 // HEADER
 Header parse_header(std::string_view line, const std::string& where)
 {
     Header header;
     std::array<bool, 4> seen{};
-    const std::vector<std::string_view> fields = split_fields(line);
+    const std::vector<std::string_view> fields = split_fields(line, true);
     for (std::size_t index = 0; index < fields.size(); ++index) {
         const std::string_view name = fields[index];
         const auto known = std::find_if(header_names.begin(), header_names.end(),
@@ -117,58 +98,39 @@ MeasuredFile parse_measured(std::string_view text, const std::string& source)
 {
     MeasuredFile file;
     file.source = source;
-    std::optional<Header> header;
     std::array<std::optional<MeasuredPeriod>, 4> by_type;
 
-    for (int line = 1; !text.empty(); ++line) {
-        const std::size_t newline = text.find('\n');
-        std::string_view content = text.substr(0, newline);
-        text.remove_prefix(newline == std::string_view::npos ? text.size() : newline + 1);
-        if (content.ends_with('\r'))
-            content.remove_suffix(1);
-        const std::string where = fmt::format("{}: line {}", source, line);
-        if (trim(content).empty())
-            fail("{}: blank line", where);
+    const CommentedTable table = split_commented_table(text, source);
+    file.comments = table.comments;
+    if (!table.header)
+        fail("{}: no header, expected type,device_corner,median_period_ps,samples", source);
+    const Header header = parse_header(table.header->content, table.header->where);
+    file.period_column = header.period_name;
 
-        // COMMENTS AND HEADER
-        if (content.starts_with('#')) {
-            if (header)
-                fail("{}: '#' line after the header, comments may only stand before it", where);
-            content.remove_prefix(content.starts_with("# ") ? 2 : 1);
-            file.comments.emplace_back(content);
-            continue;
-        }
-        if (!header) {
-            header = parse_header(content, where);
-            file.period_column = header->period_name;
-            continue;
-        }
-
-        // ROW
-        const std::vector<std::string_view> fields = split_fields(content);
+    for (const TableLine& row : table.rows) {
+        const std::string& where = row.where;
+        const int line = row.number;
+        const std::vector<std::string_view> fields = split_fields(row.content, true);
         if (fields.size() != 4)
             fail("{}: {} fields, expected 4", where, fields.size());
 
-        const std::string_view type_text = fields[header->position[type_field]];
+        const std::string_view type_text = fields[header.position[type_field]];
         const std::optional<int> type = parse_type_numeral(type_text);
         if (!type)
             fail("{}: type '{}' is not one of I to IV", where, type_text);
 
         // The engine runs the kit's tt models, so a period taken at a slow or fast device corner would
         // be fitted as an interconnect shift.
-        const std::string_view corner = fields[header->position[corner_field]];
+        const std::string_view corner = fields[header.position[corner_field]];
         if (corner != "tt")
             fail("{}: device_corner '{}' is not tt", where, corner);
 
         std::optional<MeasuredPeriod>& slot = by_type[*type - 1];
         if (slot)
             fail("{}: type {} is given again, first on line {}", where, type_text, slot->line);
-        slot = MeasuredPeriod{*type, line, parse_period(fields[header->position[period_field]], *header, where),
-                              parse_samples(fields[header->position[samples_field]], where)};
+        slot = MeasuredPeriod{*type, line, parse_period(fields[header.position[period_field]], header, where),
+                              parse_samples(fields[header.position[samples_field]], where)};
     }
-    if (!header)
-        fail("{}: no header, expected type,device_corner,median_period_ps,samples", source);
-
     // ALL FOUR TYPES
     for (std::size_t type = 0; type < by_type.size(); ++type) {
         if (!by_type[type])

@@ -9,6 +9,7 @@
 #include <fmt/ranges.h>
 
 #include "calib/periods.h"
+#include "calib/table.h"
 #include "common/error.h"
 #include "common/text.h"
 
@@ -20,18 +21,6 @@ constexpr std::size_t column_count = 6;
 
 // Rows of one point by sample number, one slot per type
 using SampleSlots = std::map<int, std::array<const SampleRow*, 4>>;
-
-std::vector<std::string_view> split_fields(std::string_view line)
-{
-    std::vector<std::string_view> fields;
-    while (true) {
-        const std::size_t comma = line.find(',');
-        fields.push_back(line.substr(0, comma));
-        if (comma == std::string_view::npos)
-            return fields;
-        line.remove_prefix(comma + 1);
-    }
-}
 
 // ROW FIELDS
 int parse_sample(std::string_view text, const std::string& where)
@@ -96,40 +85,22 @@ SamplesFile parse_samples(std::string_view text, const std::string& source)
 {
     SamplesFile file;
     file.source = source;
-    bool header = false;
+    const CommentedTable table = split_commented_table(text, source);
+    file.comments = table.comments;
+    if (!table.header)
+        fail("{}: no header, expected {}", source, samples_header);
+    if (table.header->content != samples_header)
+        fail("{}: header '{}' is not {}", table.header->where, table.header->content, samples_header);
 
-    for (int line = 1; !text.empty(); ++line) {
-        const std::size_t newline = text.find('\n');
-        std::string_view content = text.substr(0, newline);
-        text.remove_prefix(newline == std::string_view::npos ? text.size() : newline + 1);
-        if (content.ends_with('\r'))
-            content.remove_suffix(1);
-        const std::string where = fmt::format("{}: line {}", source, line);
-        if (content.find_first_not_of(" \t") == std::string_view::npos)
-            fail("{}: blank line", where);
-
-        // COMMENTS AND HEADER
-        if (content.starts_with('#')) {
-            if (header)
-                fail("{}: '#' line after the header, comments may only stand before it", where);
-            content.remove_prefix(content.starts_with("# ") ? 2 : 1);
-            file.comments.emplace_back(content);
-            continue;
-        }
-        if (!header) {
-            if (content != samples_header)
-                fail("{}: header '{}' is not {}", where, content, samples_header);
-            header = true;
-            continue;
-        }
-
+    for (const TableLine& line : table.rows) {
+        const std::string& where = line.where;
         // ROW
-        const std::vector<std::string_view> fields = split_fields(content);
+        const std::vector<std::string_view> fields = split_fields(line.content, false);
         if (fields.size() != column_count)
             fail("{}: {} fields, expected {}", where, fields.size(), column_count);
 
         SampleRow row;
-        row.line = line;
+        row.line = line.number;
         row.sample = parse_sample(fields[0], where);
         row.seed = parse_seed(fields[1], row.sample, where);
 
@@ -146,8 +117,6 @@ SamplesFile parse_samples(std::string_view text, const std::string& source)
         row.step_ps = parse_positive(fields[5], "step_ps", where);
         file.rows.push_back(row);
     }
-    if (!header)
-        fail("{}: no header, expected {}", source, samples_header);
     if (file.rows.empty())
         fail("{}: no sample rows after the header", source);
 

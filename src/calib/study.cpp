@@ -2,6 +2,7 @@
 
 #include <cmath>
 
+#include "calib/bootstrap.h"
 #include "calib/periods.h"
 #include "calib/projection.h"
 #include "common/error.h"
@@ -13,20 +14,6 @@ namespace {
 double relative_pct(double value, double reference)
 {
     return (value / reference - 1) * 100;
-}
-
-double standard_deviation(const std::vector<double>& values)
-{
-    if (values.size() < 2)
-        fail("a standard deviation needs at least two values, got {}", values.size());
-    double mean = 0;
-    for (double value : values)
-        mean += value;
-    mean /= static_cast<double>(values.size());
-    double sum = 0;
-    for (double value : values)
-        sum += (value - mean) * (value - mean);
-    return std::sqrt(sum / static_cast<double>(values.size() - 1));
 }
 
 }  // namespace
@@ -59,7 +46,7 @@ StudyPoint study_point(const std::map<int, SurfaceFit>& fits, const std::vector<
         entry.nominal_ps = nominal->second;
         entry.median_ps = median_ps;
         entry.bias_pct = relative_pct(median_ps, nominal->second);
-        entry.sigma_ps = standard_deviation(samples.periods_ps.at(type));
+        entry.sigma_ps = summarize(samples.periods_ps.at(type)).sigma;
         entry.sigma_pct = entry.sigma_ps / median_ps * 100;
         study.types.push_back(entry);
         shifted[type] = nominal->second * (1 + entry.bias_pct / 100);

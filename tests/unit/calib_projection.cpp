@@ -6,6 +6,7 @@
 #include <gtest/gtest.h>
 
 #include "support.h"
+#include "surface_support.h"
 
 #include "calib/fit.h"
 #include "calib/projection.h"
@@ -13,17 +14,9 @@
 namespace wirco::calib {
 namespace {
 
+using wirco::testing::corner_starts;
 using wirco::testing::expect_error;
-
-SurfaceFit surface(double k1, double k2, double k3, double k4)
-{
-    SurfaceFit fit;
-    fit.k1_ps = k1;
-    fit.k2_ps = k2;
-    fit.k3_ps = k3;
-    fit.k4_ps = k4;
-    return fit;
-}
+using wirco::testing::surface;
 
 // Rounded from the corner sweep of types I to IV
 const std::map<int, SurfaceFit> sweep_fits = {
@@ -31,10 +24,6 @@ const std::map<int, SurfaceFit> sweep_fits = {
     {2, surface(97.675, 1956.514, 292.630, 361.007)},
     {3, surface(43.1, 2038.6, 147.8, 377.1)},
     {4, surface(344.1, 5746.4, 2966.9, 289.4)},
-};
-
-const std::vector<ScalePoint> corner_starts = {
-    {"nominal", 1.00, 1.00}, {"Cmax", 1.17, 0.78}, {"Cmin", 0.83, 1.22}, {"RCmax", 0.92, 1.25}, {"RCmin", 1.08, 0.75},
 };
 
 std::map<int, double> periods_at(const std::map<int, SurfaceFit>& fits, double c_scale, double r_scale,

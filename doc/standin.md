@@ -37,4 +37,4 @@ The bench `standin` (`wirco standin-replay`) reruns samples 0, 14, 28, 42, 57, 7
 
 The disabled oscillators stay in the circuit, so every transient evaluates the devices of all eight rings. Sample 0 with the `tt` section took 93.6 s of CPU on one core of this host (the run above), while the engine runs one oscillator's transient in 0.7 s to 1.1 s (`make sweep`). Each ngspice process held 365 MB.
 
-The committed set was made on 2026-12-20 from 00:02 to 00:34 UTC: `wirco standin --jobs 7` took 31.5 min on the 8-core host, which other builds and tests shared for part of the time, with 12042 s of CPU in all (120 s a sample). The architecture's budget is 15 min on 8 cores at about 32 CPU-s a sample, so the set misses it, and `signoff/pending` says so (`unmet:standin-budget`).
+The committed set was made on 2026-12-20 from 00:02 to 00:34 UTC: `wirco standin --jobs 7` took 31.5 min on the 8-core host, which other builds and tests shared for part of the time, with 12042 s of CPU in all (120 s a sample). The architecture's budget is 15 min on 8 cores at about 32 CPU-s a sample, so the set misses it. The locked pending list has no row for a budget, so the miss is recorded here and not in `signoff/pending`.
