@@ -168,6 +168,12 @@ TEST(Bootstrap, PercentileEndsAndMiddle)
     EXPECT_EQ(percentile(values, 1.0), 50.0);
     EXPECT_EQ(percentile(values, 0.5), 30.0);
     EXPECT_NEAR(percentile(values, 0.3), 22.0, 1e-12);
+
+    // Unequal steps, off the order statistics in the first and the last interval: position (n - 1) x fraction
+    const std::vector<double> doubling = {16, 1, 8, 2, 4};
+    EXPECT_NEAR(percentile(doubling, 0.1), 1.4, 1e-12);    // 0.4 of the way from 1 to 2
+    EXPECT_NEAR(percentile(doubling, 0.6), 5.6, 1e-12);    // 0.4 of the way from 4 to 8
+    EXPECT_NEAR(percentile(doubling, 0.975), 15.2, 1e-12);  // 0.9 of the way from 8 to 16
     EXPECT_EQ(percentile({7.0}, percentile_high), 7.0);
     expect_error([] { percentile({}, 0.5); }, {"empty"});
     expect_error([] { percentile({1.0, 2.0}, 1.5); }, {"1.5"});

@@ -18,7 +18,7 @@ The tests:
 make test
 ```
 
-Both build with CMake into `build/cmake`, and both first write the extracted kit cells to `build/extracted/` with `signoff extract`. `PDK_ROOT` must name the kit folder. `wirco sweep`, `wirco surface` and `wirco calibrate` take `--jobs N` (default: the cores this process may use), and every command takes `--out DIR` in place of `build/wirco`. `make calibrate MEASURED=FILE SAMPLES=` calibrates another CSV without a spread, and `SAMPLES=FILE POINT=NAME` give it one. The command exits 1 when the result raises a flag (doc/calibration.md). CI runs `.ci/run`, which installs the packages, runs `make test` and `make calibrate`, and then the whole sign-off.
+Both build with CMake into `build/cmake`, and both first write the extracted kit cells to `build/extracted/` with `signoff extract`. `PDK_ROOT` must name the kit folder. `wirco sweep`, `wirco surface` and `wirco calibrate` take `--jobs N` (default: the cores this process may use), and every command takes `--out DIR` in place of `build/wirco`. `make calibrate MEASURED=FILE SAMPLES=` calibrates another CSV without a spread, and `SAMPLES=FILE POINT=NAME` give it one. The command exits 1 when the result raises a flag (doc/calibration.md). CI runs `.ci/run`, which installs the packages, runs `make test` and `make calibrate`, writes the oscillator study again and compares it with the committed one, and then runs the whole sign-off.
 
 `make standin` reruns the 100 Monte Carlo samples and rewrites `samples.csv`, `outside.csv` and `inside.csv` in `tests/cases/standin` (about half an hour on 7 workers), `make study` rewrites `doc/oscillator_study.md` from them, and `make standin-nominal` rewrites the two nominal-device CSVs. No other target writes any of these files.
 
