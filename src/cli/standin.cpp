@@ -7,7 +7,6 @@
 
 #include <fmt/format.h>
 #include <fmt/ranges.h>
-#include <nlohmann/json.hpp>
 
 #include "calib/measured.h"
 #include "calib/periods.h"
@@ -107,7 +106,7 @@ std::string samples_csv(const std::vector<std::string>& comments, const std::vec
     std::string text;
     for (const std::string& comment : comments)
         text += fmt::format("# {}\n", comment);
-    text += "sample,seed,type,point,period_ps,step_ps\n";
+    text += std::string(calib::samples_header) + "\n";
     for (const StandinSample& sample : samples)
         for (const StandinPeriod& entry : sample.periods)
             text += fmt::format("{},{},{},{},{:.6f},{:.6g}\n", sample.sample, sample.seed,
