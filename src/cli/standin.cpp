@@ -108,7 +108,7 @@ std::string samples_csv(const std::vector<std::string>& comments, const std::vec
         text += fmt::format("# {}\n", comment);
     text += std::string(calib::samples_header) + "\n";
     for (const StandinSample& sample : samples)
-        for (const StandinPeriod& entry : sample.periods)
+        for (const SampledPeriod& entry : sample.periods)
             text += fmt::format("{},{},{},{},{:.6f},{:.6g}\n", sample.sample, sample.seed,
                                 calib::type_numeral(entry.type), entry.point, written_ps(entry.period.period_s),
                                 entry.period.step_s * 1e12);
@@ -163,11 +163,11 @@ int run_standin_sample(const Paths& paths, int sample, const std::string& sectio
 {
     Project project(paths, all_types);
     const auto results = run_standin_samples(project, {sample}, section, "sample", 1);
-    for (const StandinPeriod& entry : results.front().periods)
+    for (const SampledPeriod& entry : results.front().periods)
         fmt::print("type {:<3} {:<8} period {}  {} cycles  spread {}  step {:.6g} ps\n",
                    calib::type_numeral(entry.type), entry.point, calib::format_ps(entry.period.period_s * 1e12),
                    entry.period.cycles, calib::format_ppm(entry.period.spread_ppm), entry.period.step_s * 1e12);
-    for (const StandinPeriod& entry : results.front().periods)
+    for (const SampledPeriod& entry : results.front().periods)
         fmt::print("type{}_{}_period_ps = {:.6f}\n", entry.type, entry.point, entry.period.period_s * 1e12);
     return 0;
 }
@@ -194,7 +194,7 @@ int run_standin_replay(const Paths& paths, const fs::path& standins, int workers
 
     std::vector<calib::ReplayPeriod> replayed;
     for (const StandinSample& sample : results)
-        for (const StandinPeriod& entry : sample.periods)
+        for (const SampledPeriod& entry : sample.periods)
             replayed.push_back({sample.sample, entry.type, entry.point, written_ps(entry.period.period_s)});
     const calib::ReplayDifference worst = calib::worst_replay_difference(reference, replayed);
 

@@ -12,7 +12,7 @@ namespace wirco::cli {
 inline constexpr int standin_sample_count = 100;
 inline constexpr std::array<int, 8> standin_replay_samples = {0, 14, 28, 42, 57, 71, 85, 99};
 
-struct StandinPeriod {
+struct SampledPeriod {
     int type = 0;
     std::string point;
     spice::StandinPeriod period;
@@ -21,7 +21,7 @@ struct StandinPeriod {
 struct StandinSample {
     int sample = 0;
     int seed = 0;
-    std::vector<StandinPeriod> periods;  // type by type, each at every hidden point
+    std::vector<SampledPeriod> periods;  // type by type, each at every hidden point
 };
 
 // Every sample is one batch ngspice deck, run as a job of the worker pool in out/standin/<label>.
