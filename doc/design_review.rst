@@ -45,7 +45,9 @@ First review
      - Alter by flattened name (``r.xosc.rwire1_2``), read every value back before the run, and fail on any
        ngspice line that starts with "Error" or says "no such".
      - ``EngineAlter.MisspeltElementFailsTheRun`` and ``EngineAlter.CmaxByAlterEqualsAFreshDeck`` (the altered
-       run at Cmax against a fresh deck with no alter, within 0.01%).
+       run at Cmax against a fresh deck with no alter, within 0.01%). The planted fault ``rc_exchanged`` alters
+       the resistors by the C scale and the capacitors by the R scale. It raises no flag, since the surfaces are
+       self-consistent, and the recovery rows catch it (``recovery_inside_r`` reads 8.52%).
    * - D5
      - libngspice runs two OpenMP threads, and two workers on two cores ran 60 times slower.
      - serious
@@ -76,8 +78,11 @@ First review
      - moderate
      - The estimate is the Elmore delay of the deck's own element values, and a run goes on until its cycles
        converge, up to a cycle count.
-     - ``Oscillator.EstimateMatchesTheClosedFormElmoreDelay`` and ``EngineCache.FailedRunIsNotCached``. The
-       planted fault is not built yet (``unbuilt:fault-wire-cap-1000``).
+     - ``Oscillator.EstimateMatchesTheClosedFormElmoreDelay``, ``EngineCache.FailedRunIsNotCached`` and the
+       planted fault ``wire_cap_1000`` (every wire capacitor 1000 times its LEF value in the deck builder). In a
+       copy type IV's nominal period is 8.71 us against 9.35 ns, every corner run converges in 8 cycles, and the recovery bench ends at (C, R) =
+       (0.2, 0.2) at both points with a figure of 83.3% on ``recovery_outside_c``, the row that the fault names.
+       The other three faults also end with figures (see D15).
    * - D9
      - A ``_ns`` header with values in ps passes every format rule, and models scaled by 5 are written.
      - moderate
@@ -88,7 +93,9 @@ First review
      - ``CalibrateCommand.NsHeaderOverPicosecondValuesRaisesTheRangeFlag`` (the committed outside CSV relabelled
        ``_ns`` raises the range flag on all four rows and exits 1), ``CalibrationFlags.RangeJustPastHalfAndTwiceTheCornerPeriods``,
        ``CalibrationFlags.ResidualJustPastTwoPercentInEitherSign`` and ``CalibrationFlags.ActiveBoundNamesTheAxisAndTheColumn``.
-       The recovery bench reports a flagged point as a figure (``Recovery.FlaggedResultStillGivesItsPoint``).
+       The recovery bench reports a flagged point as a figure (``Recovery.FlaggedResultStillGivesItsPoint``), and
+       the planted faults ``k3_negated``, ``wire_cap_1000`` and ``dsi_type1`` raise bound and residual flags (the
+       second also four range flags) and still end with failing recovery figures.
    * - D10
      - A SPEF written around the ring names the last net n4, while the cut Verilog has ``ring_in``.
      - moderate
@@ -120,11 +127,16 @@ First review
    * - D15
      - A build target that regenerates the stand-ins hides a fault planted in the deck builder.
      - moderate
-     - No build target regenerates the stand-ins.
+     - No build target regenerates the stand-ins. A planted fault rebuilds only the ``wirco`` binary
+       (``tests/faults/build.sh``) and is caught against the committed stand-ins.
      - The Monte Carlo stand-ins are committed in ``tests/cases/standin``. ``make standin`` is the only target that
        writes them (``make standin-nominal`` writes the nominal-device CSVs), each runs only when it is named, and
        neither is a prerequisite of any other target. The bench ``standin`` reruns eight samples and compares them
-       with the committed periods (row ``standin_replay``) and writes nothing there.
+       with the committed periods (row ``standin_replay``) and writes nothing there. The four faults of the
+       specification are ``[[fault]]`` entries of the sign-off, each failing the recovery row it names:
+       ``rc_exchanged`` (``recovery_inside_r``), ``k3_negated`` (``recovery_outside_r``), ``wire_cap_1000``
+       (``recovery_outside_c``) and ``dsi_type1`` (``recovery_inside_c``). The deck-builder fault moves every
+       engine period and none of the stand-ins, which is the case of this finding.
 
 Second review
 -------------
@@ -199,7 +211,9 @@ gains and the oscillator study.
        within 1e-9, from every start), ``Projection.TargetsFarBelowAndAboveStopOnABoxCorner``,
        ``Projection.WireCapacitanceThousandTimesEndsOnTheLowerCorner`` and
        ``Projection.IterationLimitOfOneFailsACaseThatNeedsMore``. A copy of the solver with the holding removed
-       fails the first three.
+       fails the first three. The planted fault ``k3_negated`` ends at (C, R) = (1.421, 0.2) at the outside point
+       and fails ``recovery_outside_r``, and ``wire_cap_1000`` ends at (0.2, 0.2) and fails
+       ``recovery_outside_c``, each an axis that fails whatever the bound handling.
    * - R3
      - The reader rejected every unparsed line, while the committed CSVs begin with a comment naming the command
        that made them.
