@@ -9,11 +9,13 @@
 #include "calib/samples.h"
 #include "calib/spread.h"
 #include "calib/units.h"
+#include "cli/histograms.h"
 #include "cli/jobs.h"
 #include "cli/project.h"
 #include "cli/sweep.h"
 #include "common/error.h"
 #include "common/text.h"
+#include "report/histogram.h"
 #include "spice/sha256.h"
 
 namespace wirco::cli {
@@ -42,6 +44,23 @@ void print_calibration(const calib::Calibration& calibration)
                calib::format_pct(spread.c_si.sigma_pct), spread.r_si.sigma, calib::format_pct(spread.r_si.sigma_pct));
 }
 
+// One engine run of every type at (C_si, R_si) with nominal devices, as rows beside the corners'
+std::vector<calib::CornerPeriod> calibrated_periods(Project& project, const calib::Projection& best, int workers)
+{
+    const calib::ScalePoint point{std::string(report::calibrated_corner), best.c_scale, best.r_scale};
+    std::vector<JobGroup> groups;
+    for (int type : all_types)
+        groups.push_back({type, {point}});
+
+    std::vector<calib::CornerPeriod> rows;
+    for (const PointRun& entry : run_job_groups(project, groups, workers)) {
+        print_run(entry);
+        rows.push_back({entry.type, entry.point.name, entry.point.c_scale, entry.point.r_scale,
+                        entry.run.period_s * 1e12, entry.run.cycles, entry.run.spread_ppm});
+    }
+    return rows;
+}
+
 }  // namespace
 
 int run_calibrate(const Paths& paths, const fs::path& measured_path, const std::optional<fs::path>& samples_path,
@@ -54,6 +73,7 @@ int run_calibrate(const Paths& paths, const fs::path& measured_path, const std::
     const fs::path markdown_path = paths.out() / "calibration.md";
     fs::remove(json_path);
     fs::remove(markdown_path);
+    fs::remove_all(histograms_folder(paths));
     if (samples_path.has_value() != point.has_value())
         fail("--samples and --point must be given together, and only {} was given",
              samples_path ? "--samples" : "--point");
@@ -87,8 +107,26 @@ int run_calibrate(const Paths& paths, const fs::path& measured_path, const std::
     if (samples)
         calibration.spread = calib::projection_spread(sweep.fits, *samples, starts, calibration.projection.best);
 
+    // HISTOGRAMS
+    std::vector<report::TypeHistogram> histograms;
+    const report::HistogramSource source{calibration.samples_path, calibration.samples_sha256, point.value_or("")};
+    if (samples) {
+        std::vector<calib::CornerPeriod> rows = sweep.rows;
+        for (const calib::CornerPeriod& row : calibrated_periods(project, calibration.projection.best, workers))
+            rows.push_back(row);
+        std::vector<std::string> corners;
+        for (const calib::Corner& corner : sweep.corners)
+            corners.push_back(corner.name);
+        corners.emplace_back(report::calibrated_corner);
+        histograms = report::error_histograms(rows, corners, *samples, all_types);
+        write_histograms(paths, histograms, source, workers);
+        fmt::print("error histograms of {} samples written to {}\n", samples->samples.size(),
+                   histograms_folder(paths).string());
+    }
+
     write_text(json_path, calib::calibration_json(calibration));
-    write_text(markdown_path, calib::calibration_markdown(calibration));
+    write_text(markdown_path,
+               calib::calibration_markdown(calibration) + report::histograms_markdown(histograms, source));
     print_calibration(calibration);
     fmt::print("calibration written to {} in {:.1f} s\n", json_path.string(),
                std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count());
