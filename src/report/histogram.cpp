@@ -47,11 +47,8 @@ const calib::CornerPeriod& corner_period(const std::vector<calib::CornerPeriod>&
     return *found;
 }
 
-std::string sample_count_text(std::size_t samples, const HistogramSource& source)
-{
-    return fmt::format("the {} samples at point {} in `{}` (SHA-256 `{}`)", samples, source.point,
-                       source.samples_path, source.samples_sha256);
-}
+constexpr std::string_view calibrated_text = "The corner named calibrated is the engine's run at (C_si, R_si) with "
+                                              "nominal devices.";
 
 }  // namespace
 
@@ -172,8 +169,9 @@ std::string histogram_csv(const TypeHistogram& histogram, const HistogramSource&
     text += fmt::format("# Bins are {:.2f} % wide with edges at whole multiples of the width, and a bin holds "
                         "low_pct <= error_pct < high_pct.\n",
                         bin_width_pct);
-    text += fmt::format("# Samples: {}.\n", sample_count_text(histogram.samples, source));
-    text += fmt::format("# The corner {} is the engine's run at (C_si, R_si).\n", calibrated_corner);
+    text += fmt::format("# Samples: the {} at point {} in {}, SHA-256 {}.\n", histogram.samples, source.point,
+                        source.samples_path, source.samples_sha256);
+    text += fmt::format("# {}\n", calibrated_text);
     text += std::string(histogram_header) + "\n";
     for (const CornerHistogram& entry : histogram.corners) {
         const calib::CornerPeriod& corner = entry.corner;
@@ -213,11 +211,12 @@ std::string histograms_markdown(const std::vector<TypeHistogram>& histograms, co
     }
 
     text += fmt::format(
-        "Each histogram holds the error of every one of {} against the period of its type simulated with nominal "
-        "devices at a corner, error_pct = (D_corner - D_sample) / D_sample x 100. The corner {} is the engine's run "
-        "at (C_si, R_si). Bins are {:.2f} % wide and hold their lower edge, and one `#` is one sample. The bins are "
-        "also in `histograms/typeN.csv` and drawn in `histograms/typeN.png`.\n",
-        sample_count_text(histograms.front().samples, source), calibrated_corner, bin_width_pct);
+        "Each histogram holds the error of every one of the {} samples at point {} in `{}` (SHA-256 `{}`) against "
+        "the period of its type simulated with nominal devices at a corner, error_pct = (D_corner - D_sample) / "
+        "D_sample x 100. {} Bins are {:.2f} % wide and hold their lower edge, and one `#` is one sample. The bins "
+        "are also in `histograms/typeN.csv` and drawn in `histograms/typeN.png`.\n",
+        histograms.front().samples, source.point, source.samples_path, source.samples_sha256, calibrated_text,
+        bin_width_pct);
     for (const TypeHistogram& histogram : histograms)
         text += fmt::format("\n### Type {}\n\n```\n{}```\n", calib::type_numeral(histogram.type),
                             histogram_text(histogram));

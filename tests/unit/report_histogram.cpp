@@ -212,7 +212,8 @@ TEST(ReportHistogram, CsvHoldsEveryBinOfEveryCornerInOrder)
 
     EXPECT_NE(text.find("# error_pct = (D_corner - D_sample) / D_sample x 100"), std::string::npos) << text;
     EXPECT_NE(text.find("0.25 % wide"), std::string::npos) << text;
-    EXPECT_NE(text.find("the 3 samples at point outside in `samples.csv`"), std::string::npos) << text;
+    EXPECT_NE(text.find("# Samples: the 3 at point outside in samples.csv, SHA-256 abc123."), std::string::npos)
+        << text;
     const std::string table = text.substr(text.find(std::string(histogram_header)));
 
     // Calibrated: (613.53 - 596) / 596 = +2.941 %, (613.53 - 600) / 600 = +2.255 %, (613.53 - 603) / 603 = +1.746 %
