@@ -1,7 +1,10 @@
+#include <algorithm>
 #include <cmath>
 #include <cstdio>
 #include <filesystem>
 #include <map>
+#include <set>
+#include <sstream>
 #include <string>
 #include <vector>
 
@@ -24,6 +27,8 @@ using wirco::testing::TemporaryFolder;
 
 const fs::path outside_nominal = root / "tests/cases/standin/outside_nominal.csv";
 const fs::path inside_nominal = root / "tests/cases/standin/inside_nominal.csv";
+const fs::path outside_standin = root / "tests/cases/standin/outside.csv";
+const fs::path committed_samples = root / "tests/cases/standin/samples.csv";
 
 // The second opinion on the hash is the system's own sha256sum.
 std::string sha256sum(const fs::path& file)
@@ -83,6 +88,52 @@ std::string samples_around(const fs::path& outside, const fs::path& inside)
         }
     }
     return text;
+}
+
+// One row of a histogram CSV
+struct HistogramRow {
+    std::string corner;
+    double c_scale = 0.0;
+    double r_scale = 0.0;
+    double period_ps = 0.0;
+    int count = 0;
+};
+
+std::vector<HistogramRow> histogram_rows(const fs::path& csv)
+{
+    std::vector<HistogramRow> rows;
+    std::stringstream text(read_text(csv));
+    std::string line;
+    while (std::getline(text, line)) {
+        if (line.starts_with('#') || line.starts_with("corner,"))
+            continue;
+        std::vector<std::string> fields;
+        std::stringstream columns(line);
+        std::string field;
+        while (std::getline(columns, field, ','))
+            fields.push_back(field);
+        if (fields.size() != 7)
+            ADD_FAILURE() << csv << ": " << line;
+        else
+            rows.push_back({fields[0], std::stod(fields[1]), std::stod(fields[2]), std::stod(fields[3]),
+                            std::stoi(fields[6])});
+    }
+    return rows;
+}
+
+// Each corner's counts, summed over its bins
+std::map<std::string, int> corner_counts(const std::vector<HistogramRow>& rows)
+{
+    std::map<std::string, int> counts;
+    for (const HistogramRow& row : rows)
+        counts[row.corner] += row.count;
+    return counts;
+}
+
+bool starts_as_png(const fs::path& file)
+{
+    const std::string text = read_text(file);
+    return text.starts_with(std::string("\x89PNG\r\n\x1a\n", 8));
 }
 
 }  // namespace
@@ -195,7 +246,8 @@ TEST(CalibrateCommand, SamplesOfAnotherMeasurementNameTheType)
     EXPECT_FALSE(fs::exists(out.path() / "calibration.json"));
 }
 
-TEST(CalibrateCommand, SamplesGiveTheSpreadInTheResult)
+// One cold sweep serves the spread, the histograms at both sample counts, and the run without samples.
+TEST(CalibrateCommand, SamplesGiveTheSpreadAndTheHistograms)
 {
     TemporaryFolder out{"wirco_calibrate_spread"};
     const fs::path samples = out.write("samples.csv", samples_around(outside_nominal, inside_nominal));
@@ -228,4 +280,58 @@ TEST(CalibrateCommand, SamplesGiveTheSpreadInTheResult)
     const std::string report = read_text(out.path() / "calibration.md");
     EXPECT_NE(report.find("## Spread"), std::string::npos) << report;
     EXPECT_NE(report.find("the 9 samples at point outside"), std::string::npos) << report;
+    for (const auto& [corner, count] : corner_counts(histogram_rows(out.path() / "histograms/type1.csv")))
+        EXPECT_EQ(count, 9) << corner;
+
+    // HISTOGRAMS OF THE COMMITTED SAMPLES
+    const Outcome committed =
+        calibrate(out.path(), outside_standin, " --samples " + committed_samples.string() + " --point outside");
+    ASSERT_EQ(committed.status, 0) << committed.output;
+    const std::set<std::string> corners = {"nominal", "Cmax", "Cmin", "RCmax", "RCmin", "calibrated"};
+    for (int type = 1; type <= 4; ++type) {
+        const fs::path csv = out.path() / fmt::format("histograms/type{}.csv", type);
+        ASSERT_TRUE(fs::exists(csv)) << csv;
+        const std::map<std::string, int> counts = corner_counts(histogram_rows(csv));
+        std::set<std::string> found;
+        for (const auto& [corner, count] : counts) {
+            found.insert(corner);
+            EXPECT_EQ(count, 100) << csv << " " << corner;
+        }
+        EXPECT_EQ(found, corners) << csv;
+
+        const fs::path png = out.path() / fmt::format("histograms/type{}.png", type);
+        ASSERT_TRUE(fs::exists(png)) << png;
+        EXPECT_TRUE(starts_as_png(png)) << png;
+    }
+    const std::string histograms = read_text(out.path() / "calibration.md");
+    EXPECT_NE(histograms.find("## Histograms"), std::string::npos) << histograms;
+    EXPECT_NE(histograms.find("### Type IV"), std::string::npos) << histograms;
+    EXPECT_NE(histograms.find("the 100 samples at point outside"), std::string::npos) << histograms;
+
+    // The calibrated corner is an engine run, so it must land on the surface of the same sweep at (R_si, C_si).
+    // A run at (R, C) exchanged misses type I by 18 %.
+    const auto calibrated = nlohmann::json::parse(read_text(out.path() / "calibration.json"));
+    const double r_si = calibrated.at("r_si").get<double>();
+    const double c_si = calibrated.at("c_si").get<double>();
+    const auto fits = nlohmann::json::parse(read_text(out.path() / "fits.json"));
+    for (const auto& fit : fits.at("types")) {
+        const int type = fit.at("type") == "I" ? 1 : fit.at("type") == "II" ? 2 : fit.at("type") == "III" ? 3 : 4;
+        const double surface_ps = fit.at("k1_ps").get<double>() * r_si + fit.at("k2_ps").get<double>() * c_si +
+                                  fit.at("k3_ps").get<double>() * r_si * c_si + fit.at("k4_ps").get<double>();
+        const fs::path csv = out.path() / fmt::format("histograms/type{}.csv", type);
+        const std::vector<HistogramRow> rows = histogram_rows(csv);
+        const auto row = std::find_if(rows.begin(), rows.end(),
+                                      [](const HistogramRow& entry) { return entry.corner == "calibrated"; });
+        ASSERT_NE(row, rows.end()) << "type " << type;
+        EXPECT_NEAR(row->c_scale, c_si, 5e-7);
+        EXPECT_NEAR(row->r_scale, r_si, 5e-7);
+        EXPECT_NEAR(row->period_ps / surface_ps - 1, 0.0, 0.005) << "type " << type;
+    }
+
+    // WITHOUT SAMPLES
+    // The histograms of the run before must not outlive it.
+    const Outcome without = calibrate(out.path(), outside_nominal);
+    ASSERT_EQ(without.status, 0) << without.output;
+    EXPECT_FALSE(fs::exists(out.path() / "histograms"));
+    EXPECT_NE(read_text(out.path() / "calibration.md").find("there are no error histograms"), std::string::npos);
 }
