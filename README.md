@@ -2,7 +2,7 @@
 
 Wirco calibrates the interconnect corners of sky130 from ring-oscillator periods. Each oscillator type is simulated with ngspice at the five RC corners of the corner spec, and its period is fitted as D = k1 R + k2 C + k3 RC + k4, with R and C as scale factors against the tech LEF's nominal met1 values. The method follows "Calibration of Interconnect Corners Using On-Chip Ring Oscillators", sections II and III.
 
-All four oscillator types of the paper's Table I are built, with the corner sweep, the surface fits and the checks of both against direct runs. Each type runs in a worker process of its own, at most one per core. `wirco calibrate` reads a measured CSV of median periods and projects it onto the four surfaces to find (R_si, C_si), with its spread by bootstrap over the Monte Carlo samples behind the medians. The stand-in measurements are 100 committed Monte Carlo samples at two hidden points (doc/standin.md), and the oscillator study (doc/oscillator_study.md) measures their bias, noise and recovery margin. The written models come later, and `signoff/pending` lists everything that is not built yet.
+All four oscillator types of the paper's Table I are built, with the corner sweep, the surface fits and the checks of both against direct runs. Each type runs in a worker process of its own, at most one per core. `wirco calibrate` reads a measured CSV of median periods and projects it onto the four surfaces to find (R_si, C_si), with its spread by bootstrap over the Monte Carlo samples behind the medians. With those samples it also runs every type at (R_si, C_si) and draws, per type, the histogram of each sample's period error at every corner and at the calibrated one. The stand-in measurements are 100 committed Monte Carlo samples at two hidden points (doc/standin.md), and the oscillator study (doc/oscillator_study.md) measures their bias, noise and recovery margin. The written models come later, and `signoff/pending` lists everything that is not built yet.
 
 ## Fresh machine
 
@@ -31,6 +31,7 @@ Both build with CMake into `build/cmake`, and both first write the extracted kit
 | OpenROAD | the machine's `openroad`, for the tech LEF reference test |
 | sky130A with sky130_fd_sc_hd | `$PDK_ROOT` |
 | Eigen, fmt, toml++, CLI11, nlohmann-json, GoogleTest, OpenSSL | Debian packages, installed by `.ci/run` |
+| gnuplot with the pngcairo terminal | Debian package gnuplot-nox, installed by `.ci/run`. `wirco calibrate` fails without it when samples are given |
 
 ## Sign-off
 
@@ -60,6 +61,7 @@ An accuracy row (surface, engine period, recovery, direct runs, STA, layer RC) n
 | `build/wirco/fits.txt`, `fits.json` | k1 to k4 per type, the residual at every corner and the condition number |
 | `build/wirco/surface_check.csv` | direct runs against the surface at the unseen points |
 | `build/wirco/calibration.json`, `calibration.md` | the calibrated point (R_si, C_si), every type's residual, the solver's iterations and condition number, the flags, the SHA-256 of the measured file, and the spread of the point when samples were given |
+| `build/wirco/histograms/typeN.csv`, `typeN.png` | with samples only, the error of every sample against each corner's period and the calibrated corner's, in bins of 0.25 %, and their plot. The text histograms are in `calibration.md` |
 | `build/wirco/benches/period_typeN.sp` | the second-simulation deck of each type |
 | `build/wirco/recovery/NAME/` | the recovery bench's calibration of each hidden point, with its own sweep and cache |
 | `build/wirco/standin/LABEL/` | stand-in decks (`decks/N/`) and their ngspice logs (`runs/N/worker.log`), for `all`, `replay` or `sample` |
@@ -74,10 +76,12 @@ An accuracy row (surface, engine period, recovery, direct runs, STA, layer RC) n
 | `src/tech` | tech LEF reader |
 | `src/spice` | deck builder, libngspice session, period meter, run cache, worker pool, stand-in decks |
 | `src/calib` | corner spec, surface fit, corner-period table, measured CSV, projection and its flags, samples, bootstrap spread, recovery figures, the study, units |
+| `src/report` | error histograms |
 | `src/cli` | the `wirco` command and its job groups |
 | `corners` | corner spec and the surface check's unseen points |
 | `decks` | SPICE deck templates, and the cell probe behind the period estimate |
 | `sta` | OpenROAD Tcl |
+| `report` | the gnuplot script of the histogram plots |
 | `bench` | the sweep benchmark (`bench/sweep.sh`), which is not run in CI |
 | `signoff` | sign-off configuration, locked limits, pending list |
 | `tests` | GoogleTest units and command tests (`unit`), our own inputs (`cases`), the CI script test (`ci`) |

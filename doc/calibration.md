@@ -22,7 +22,7 @@ The header names the unit (`median_period_ps` or `median_period_ns`), and `_ns` 
 
 ## Result and flags
 
-Every calibration removes `calibration.json` and `calibration.md` from its output folder (`--out`, default `build/wirco`) before it reads its input, and writes both again once the projection has converged. The JSON holds `r_si` and `c_si` (x nominal), `measured_sha256` (of the bytes that were parsed), the residual of every type, the iterations, the Jacobian's condition number, the active bounds, every start's result, `flags` and `spread` (below).
+Every calibration removes `calibration.json`, `calibration.md` and the `histograms` folder from its output folder (`--out`, default `build/wirco`) before it reads its input, and writes both files again once the projection has converged. The JSON holds `r_si` and `c_si` (x nominal), `measured_sha256` (of the bytes that were parsed), the residual of every type, the iterations, the Jacobian's condition number, the active bounds, every start's result, `flags` and `spread` (below).
 
 | Flag | Raised when |
 |---|---|
@@ -65,6 +65,35 @@ The main job, `make calibrate`, calibrates `tests/cases/standin/outside.csv` wit
 |---|---|---|---|---|
 | outside | 1.19884 x nominal | 1.19706 to 1.20153 | 0.60707 x nominal | 0.59839 to 0.61217 |
 | inside | 1.03087 x nominal | 1.02843 to 1.03254 | 0.94679 x nominal | 0.94091 to 0.95519 |
+
+## Histograms
+
+With `--samples FILE --point NAME` the calibration also shows how far each Monte Carlo sample lies from the simulated period at every corner. For each type and corner, the error of one sample is
+
+error_pct = (D_corner - D_sample) / D_sample x 100
+
+with D_corner the period simulated with nominal devices at that corner and D_sample the sample's period. It has the sign of the findings report's period error at every corner, (D at corner - D_si) / D_si, so each corner's histogram is spread around that figure. The corners are the five of the corner spec and the calibrated corner. The calibrated corner's periods come from one engine run of every type at (C_si, R_si) with nominal devices, started after the projection through the same job groups and run cache as the sweep, and not from the surfaces.
+
+Bins are 0.25 % wide with edges at whole multiples of the width, so bin k holds the errors from k x 0.25 % up to but not including (k + 1) x 0.25 %. Each corner's bins run from its lowest occupied bin to its highest, with the empty ones between, so that its counts add up to the sample count. An error that rounding leaves less than 1e-9 % below an edge is counted on the edge. One step in the samples' sixth decimal moves type I's error by 1.7e-7 %, so no sample is moved by that allowance.
+
+| Output | Content |
+|---|---|
+| `histograms/typeN.csv` | comment lines with the definition, the bin width, the samples file and the point, then `corner,c_scale,r_scale,period_ps,low_pct,high_pct,count` with one row per bin, the corners in spec order and `calibrated` last |
+| `histograms/typeN.png` | one panel per corner on a shared error axis, drawn by gnuplot from the CSV with `report/histogram.gp` |
+| `calibration.md` | a section Histograms with a text histogram per type, each corner's period, and one `#` per sample |
+
+gnuplot runs as a child process for each type, at most `--jobs` at once, with its output in `histograms/gnuplot/typeN/worker.log`. The command fails, naming gnuplot and its Debian package gnuplot-nox, when gnuplot is not on PATH, when it ends with an error, or when a PNG is missing or empty. Without samples no histograms are written, and `calibration.md` says so.
+
+The main job's command with `--jobs 3`, run cold into an empty output folder on 2026-12-20 at 04:44 UTC on the 8-core host (19.8 s), ran the calibrated corner at (C_si, R_si) = (1.19884, 0.60707) x nominal. Each period lies on its type's surface within the surface check's error at the outside point.
+
+| Type | Calibrated corner | Surface at (R_si, C_si) | Difference | Occupied bins of the 100 samples |
+|---|---|---|---|---|
+| I | 622.27 ps | 622.25 ps | +0.003 % | -1.75 % to +2.25 % |
+| II | 2980.25 ps | 2978.83 ps | +0.048 % | -2.25 % to +1.25 % |
+| III | 2955.28 ps | 2954.80 ps | +0.016 % | -1.50 % to +2.00 % |
+| IV | 9556.90 ps | 9546.57 ps | +0.108 % | -1.50 % to +1.75 % |
+
+`CalibrateCommand.SamplesGiveTheSpreadAndTheHistograms` runs the same case and holds every type's calibrated period to its surface within 0.5 %. A run with R and C exchanged would miss type I's surface by about 18 %.
 
 ## Nominal-device recovery
 
