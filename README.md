@@ -2,7 +2,7 @@
 
 Wirco calibrates the interconnect corners of sky130 from ring-oscillator periods. Each oscillator type is simulated with ngspice at the five RC corners of the corner spec, and its period is fitted as D = k1 R + k2 C + k3 RC + k4, with R and C as scale factors against the tech LEF's nominal met1 values. The method follows "Calibration of Interconnect Corners Using On-Chip Ring Oscillators", sections II and III.
 
-All four oscillator types of the paper's Table I are built, with the corner sweep, the surface fits and the checks of both against direct runs. Each type runs in a worker process of its own, at most one per core. `wirco calibrate` reads a measured CSV of median periods and projects it onto the four surfaces to find (R_si, C_si), with its spread by bootstrap over the Monte Carlo samples behind the medians. With those samples it also runs every type at (R_si, C_si) and draws, per type, the histogram of each sample's period error at every corner and at the calibrated one. The stand-in measurements are 100 committed Monte Carlo samples at two hidden points (doc/standin.md), and the oscillator study (doc/oscillator_study.md) measures their bias, noise and recovery margin. The written models come later, and `signoff/pending` lists everything that is not built yet.
+All four oscillator types of the paper's Table I are built, with the corner sweep, the surface fits and the checks of both against direct runs. Each type runs in a worker process of its own, at most one per core. `wirco calibrate` reads a measured CSV of median periods and projects it onto the four surfaces to find (R_si, C_si), with its spread by bootstrap over the Monte Carlo samples behind the medians. With those samples it also runs every type at (R_si, C_si) and draws, per type, the histogram of each sample's period error at every corner and at the calibrated one. The stand-in measurements are 100 committed Monte Carlo samples at two hidden points (doc/standin.md), and the oscillator study (doc/oscillator_study.md) measures their bias, noise and recovery margin. The sign-off plants four faults and requires each to fail a recovery row. The written models come later, and `signoff/pending` lists everything that is not built yet.
 
 ## Fresh machine
 
@@ -50,6 +50,15 @@ The specification's limits are in `signoff/wirco.limits.toml`, a locked copy tha
 | `recovery` | `outside_c_pct`, `outside_r_pct`, `inside_c_pct`, `inside_r_pct` | calibrates each committed stand-in CSV into a folder of its own and prints abs(recovered / hidden - 1) on each axis |
 | `standin` | `replay_pct` | reruns stand-in samples 0, 14, 28, 42, 57, 71, 85 and 99 and prints their worst difference from the committed periods |
 
+The sign-off also plants the four faults of the specification, each a patch in `tests/faults/` marked as a deliberate test bug, in a copy of the project. `tests/faults/build.sh` remakes only the `wirco` binary there, so each fault is caught against the committed stand-ins, and each must fail the recovery row that its entry names.
+
+| Fault | Planted in | Row it fails |
+|---|---|---|
+| `rc_exchanged` | the engine, which alters the resistors by the C scale and the capacitors by the R scale | `recovery_inside_r` |
+| `k3_negated` | the surface fit, which returns k3 with its sign reversed | `recovery_outside_r` |
+| `wire_cap_1000` | the deck builder, which writes every wire capacitor at 1000 times its LEF value | `recovery_outside_c` |
+| `dsi_type1` | the measured periods, which reach the projection with type I's D_si for every type | `recovery_inside_c` |
+
 An accuracy row (surface, engine period, recovery, direct runs, STA, layer RC) never stands on the pending list, and CI fails if one does (`.ci/pending_accuracy.sh`).
 
 ## Outputs
@@ -84,5 +93,5 @@ An accuracy row (surface, engine period, recovery, direct runs, STA, layer RC) n
 | `report` | the gnuplot script of the histogram plots |
 | `bench` | the sweep benchmark (`bench/sweep.sh`), which is not run in CI |
 | `signoff` | sign-off configuration, locked limits, pending list |
-| `tests` | GoogleTest units and command tests (`unit`), our own inputs (`cases`), the CI script test (`ci`) |
+| `tests` | GoogleTest units and command tests (`unit`), our own inputs (`cases`), the CI script test (`ci`), the planted faults (`faults`) |
 | `doc` | engine, calibration and stand-in notes, the oscillator study, performance, the project's review table, and probes of review cases |

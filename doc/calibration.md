@@ -136,3 +136,18 @@ Each point also gets a line with the hidden and recovered values, the signed err
 The rows `recovery_outside_c`, `recovery_outside_r`, `recovery_inside_c` and `recovery_inside_r` bound each figure at 3 %. The oscillator study predicts the same four errors from the nominal-device periods and the measured median biases (doc/oscillator_study.md).
 
 A hand check of the outside R figure: 0.607070 / 0.60 - 1 = 0.011783, or 1.1783 %, which the bench prints as 1.178411 % from the unrounded R_si.
+
+## Planted faults
+
+The recovery rows are what catches a wrong model, so the sign-off plants the four faults of the specification in a copy of the project and requires each to fail the row that its entry names. Each fault is a patch in `tests/faults/`, and `tests/faults/build.sh` configures a build tree of its own in the copy and remakes only the `wirco` binary. The copied `build/cmake` cannot be used, because its makefiles name the original tree by absolute path and would compile the original sources. The stand-ins are never remade, so every fault is judged against the committed medians (D15).
+
+Each patch was first applied to a copy of commit a018e9a and run with `tests/faults/build.sh` and `wirco recovery --jobs 2` (2026-12-20, finished at 04:40 UTC on the 8-core host, about 20 s for each cold calibration). Every run ended with a figure, none with an error. The sign-off's own fault runs (`signoff run signoff/wirco.toml --only faults` on commit d011827, the same day) printed 8.521605 %, 66.66667 %, 83.33333 % and 80.58252 % for the four named rows, in the order of the table.
+
+| Fault | Outside (C_si, R_si) | Outside C, R figures | Inside (C_si, R_si) | Inside C, R figures | Flags | Named row |
+|---|---|---|---|---|---|---|
+| `rc_exchanged` | (0.607830, 1.198968) | 49.35 %, 99.83 % | (0.947220, 1.030955) | 8.04 %, 8.52 % | none | `recovery_inside_r` |
+| `k3_negated` | (1.420584, 0.200000) | 18.38 %, 66.67 % | (1.296852, 0.200000) | 25.91 %, 78.95 % | bound, 4 residual | `recovery_outside_r` |
+| `wire_cap_1000` | (0.200000, 0.200000) | 83.33 %, 66.67 % | (0.200000, 0.200000) | 80.58 %, 78.95 % | 2 bound, 4 residual, 4 range | `recovery_outside_c` |
+| `dsi_type1` | (0.200000, 0.200000) | 83.33 %, 66.67 % | (0.200000, 0.200000) | 80.58 %, 78.95 % | 2 bound, 4 residual | `recovery_inside_c` |
+
+With R and C exchanged in the alter, the surfaces are those of the mirrored corners, so the projection lands on the hidden point with its axes swapped and raises no flag at all. Only the recovery rows see it, and least at the inside point, which lies close to C = R. The k3 and wire-capacitance faults end on a bound, so each names an axis that misses whatever the bound handling does (R2). With every wire capacitor 1000 times too large, type IV's nominal period is 8.71 us, and every corner run still converged in 8 cycles because the transient is planned from the deck's own element values (D8).
