@@ -32,6 +32,7 @@ Both build with CMake into `build/cmake`, and both first write the extracted kit
 | sky130A with sky130_fd_sc_hd | `$PDK_ROOT` |
 | Eigen, fmt, toml++, CLI11, nlohmann-json, GoogleTest, OpenSSL | Debian packages, installed by `.ci/run` |
 | gnuplot with the pngcairo terminal | Debian package gnuplot-nox, installed by `.ci/run`. `wirco calibrate` fails without it when samples are given |
+| ccache | Debian package, installed by `.ci/run`. Used when it is on PATH, so that a planted fault's copy compiles only the files its patch touched |
 
 ## Sign-off
 
