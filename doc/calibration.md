@@ -141,7 +141,7 @@ A hand check of the outside R figure: 0.607070 / 0.60 - 1 = 0.011783, or 1.1783 
 
 The recovery rows are what catches a wrong model, so the sign-off plants the four faults of the specification in a copy of the project and requires each to fail the row that its entry names. Each fault is a patch in `tests/faults/`, and `tests/faults/build.sh` configures a build tree of its own in the copy and remakes only the `wirco` binary. The copied `build/cmake` cannot be used, because its makefiles name the original tree by absolute path and would compile the original sources. Where ccache is installed, the build keeps its cache in `build/ccache`, keyed on paths relative to the project root, and the copy carries it along, so the fault's build compiles only the file that its patch touched and links. The stand-ins are never remade, so every fault is judged against the committed medians (D15).
 
-Each patch was first applied to a copy of commit a018e9a and run with `tests/faults/build.sh` and `wirco recovery --jobs 2` (2026-12-20, finished at 04:40 UTC on the 8-core host, about 20 s for each cold calibration). Every run ended with a figure, none with an error. The sign-off's own fault runs (`signoff run signoff/wirco.toml --only faults` on commit d011827, the same day) printed 8.521605 %, 66.66667 %, 83.33333 % and 80.58252 % for the four named rows, in the order of the table.
+Each patch was first applied to a copy of commit a018e9a and run with `tests/faults/build.sh` and `wirco recovery --jobs 2` (2026-12-20, finished at 04:40 UTC on the 8-core host, about 20 s for each cold calibration). Every run ended with a figure, none with an error. The sign-off's own fault runs printed 8.521605 %, 66.66667 %, 83.33333 % and 80.58252 % for the four named rows, in the order of the table (`.ci/run` on a clean clone of commit f4c3711, pinned to 2 cores, 2026-12-20 at 07:05 UTC). There the four faults took 152 s in all. Before the compiler ran with a fixed locale, every object missed the cache in the copies (0 hits of 105 in `ccache -s`), and the faults took 807 s on the same 2 cores. A copy of the project made by hand, with k3_negated applied and built in another locale, took 37 of its 38 objects from the cache and built in 43 s on one core.
 
 | Fault | Outside (C_si, R_si) | Outside C, R figures | Inside (C_si, R_si) | Inside C, R figures | Flags | Named row |
 |---|---|---|---|---|---|---|
