@@ -1,13 +1,11 @@
 #include "cli/histograms.h"
 
-#include <cstdlib>
 #include <optional>
 #include <string>
 #include <string_view>
 #include <system_error>
 
 #include <fmt/format.h>
-#include <unistd.h>
 
 #include "calib/periods.h"
 #include "common/error.h"
@@ -19,27 +17,6 @@ namespace wirco::cli {
 namespace {
 
 namespace fs = std::filesystem;
-
-// The first executable of that name on PATH, as a shell would find it
-std::optional<fs::path> find_on_path(std::string_view program)
-{
-    const char* variable = std::getenv("PATH");
-    if (variable == nullptr)
-        return std::nullopt;
-
-    std::string_view list = variable;
-    for (;;) {
-        const std::size_t colon = list.find(':');
-        const std::string_view folder = list.substr(0, colon);
-        const fs::path candidate = fs::absolute(fs::path(folder.empty() ? "." : std::string(folder)) / program);
-        std::error_code error;
-        if (fs::is_regular_file(candidate, error) && ::access(candidate.c_str(), X_OK) == 0)
-            return candidate;
-        if (colon == std::string_view::npos)
-            return std::nullopt;
-        list.remove_prefix(colon + 1);
-    }
-}
 
 // A gnuplot string in single quotes, where only a doubled quote stands for itself
 std::string gnuplot_string(std::string_view text)
@@ -64,7 +41,7 @@ void write_histograms(const Paths& paths, const std::vector<report::TypeHistogra
 {
     // TOOL AND SCRIPT
     // Checked before any file is written, so that a missing tool never leaves CSVs without their plots.
-    const std::optional<fs::path> gnuplot = find_on_path("gnuplot");
+    const std::optional<fs::path> gnuplot = spice::find_on_path("gnuplot");
     if (!gnuplot)
         fail("gnuplot is not on PATH, and calibrate draws the error histograms with it; install the Debian package {}",
              gnuplot_package);

@@ -1,9 +1,6 @@
 #include <algorithm>
 #include <chrono>
-#include <cstdlib>
-#include <sstream>
-
-#include <unistd.h>
+#include <optional>
 
 #include <fmt/format.h>
 #include <fmt/ranges.h>
@@ -29,18 +26,6 @@ namespace {
 
 const std::vector<int> all_types = {1, 2, 3, 4};
 
-fs::path find_program(const std::string& name)
-{
-    const char* path = std::getenv("PATH");
-    std::stringstream folders(path == nullptr ? "" : path);
-    for (std::string folder; std::getline(folders, folder, ':');) {
-        const fs::path candidate = fs::path(folder.empty() ? "." : folder) / name;
-        if (::access(candidate.c_str(), X_OK) == 0)
-            return fs::absolute(candidate);
-    }
-    fail("{} is not on PATH", name);
-}
-
 std::vector<spice::StandinOscillator> standin_oscillators(const Project& project,
                                                           const std::vector<calib::ScalePoint>& points)
 {
@@ -60,7 +45,9 @@ std::vector<StandinSample> run_standin_samples(Project& project, const std::vect
     const auto points = calib::read_scale_points(paths.root / "tests/cases/standin/hidden_points.toml");
     const auto oscillators = standin_oscillators(project, points);
     const spice::EngineSettings& settings = project.engine().settings();
-    const fs::path ngspice = find_program("ngspice");
+    const std::optional<fs::path> ngspice = spice::find_on_path("ngspice");
+    if (!ngspice)
+        fail("ngspice is not on PATH");
     const fs::path base = paths.out() / "standin" / label;
 
     // DECKS
@@ -74,7 +61,7 @@ std::vector<StandinSample> run_standin_samples(Project& project, const std::vect
         fs::create_directories(deck_folder);
         write_text(deck_folder / "sample.sp", decks.back().text);
         write_text(deck_folder / ".spiceinit", "set num_threads=1\n");
-        jobs.push_back({fmt::format("sample {}", sample), {ngspice.string(), "-b", "sample.sp"},
+        jobs.push_back({fmt::format("sample {}", sample), {ngspice->string(), "-b", "sample.sp"},
                         base / "runs" / std::to_string(sample), deck_folder});
     }
 

@@ -3,6 +3,7 @@
 #include <algorithm>
 #include <cerrno>
 #include <csignal>
+#include <cstdlib>
 #include <cstring>
 #include <string_view>
 #include <system_error>
@@ -297,6 +298,26 @@ int online_cores()
 
     const long online = ::sysconf(_SC_NPROCESSORS_ONLN);
     return online > 0 ? static_cast<int>(online) : 1;
+}
+
+std::optional<fs::path> find_on_path(std::string_view program)
+{
+    const char* variable = std::getenv("PATH");
+    if (variable == nullptr)
+        return std::nullopt;
+
+    std::string_view list = variable;
+    for (;;) {
+        const std::size_t colon = list.find(':');
+        const std::string_view folder = list.substr(0, colon);
+        const fs::path candidate = fs::absolute(fs::path(folder.empty() ? "." : std::string(folder)) / program);
+        std::error_code error;
+        if (fs::is_regular_file(candidate, error) && ::access(candidate.c_str(), X_OK) == 0)
+            return candidate;
+        if (colon == std::string_view::npos)
+            return std::nullopt;
+        list.remove_prefix(colon + 1);
+    }
 }
 
 }  // namespace wirco::spice

@@ -3,7 +3,9 @@
 #include <cstddef>
 #include <filesystem>
 #include <functional>
+#include <optional>
 #include <string>
+#include <string_view>
 #include <vector>
 
 namespace wirco::spice {
@@ -26,5 +28,8 @@ void run_workers(const std::vector<WorkerJob>& jobs, int max_workers,
 
 // The cores this process may run on.
 int online_cores();
+
+// The first executable file of that name in a folder of PATH, as a shell would find it
+std::optional<std::filesystem::path> find_on_path(std::string_view program);
 
 }  // namespace wirco::spice

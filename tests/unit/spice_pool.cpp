@@ -324,5 +324,69 @@ TEST(WorkerPool, OnlineCoresLieWithinTheMachine)
     EXPECT_LE(cores, ::sysconf(_SC_NPROCESSORS_ONLN));
 }
 
+// PROGRAM ON PATH
+// Sets PATH for one test and puts the old value back.
+class PathSetting {
+public:
+    explicit PathSetting(const std::string& value)
+    {
+        if (const char* old = std::getenv("PATH"))
+            old_ = old;
+        ::setenv("PATH", value.c_str(), 1);
+    }
+    ~PathSetting()
+    {
+        if (old_)
+            ::setenv("PATH", old_->c_str(), 1);
+        else
+            ::unsetenv("PATH");
+    }
+    PathSetting(const PathSetting&) = delete;
+    PathSetting& operator=(const PathSetting&) = delete;
+
+private:
+    std::optional<std::string> old_;
+};
+
+TEST(ProgramOnPath, FirstExecutableFileInPathOrderIsTaken)
+{
+    TemporaryFolder temporary{"wirco_path"};
+    const fs::path plain = temporary.write("plain/tool", "#!/bin/sh\n");
+    const fs::path first = temporary.write("first/tool", "#!/bin/sh\n");
+    const fs::path second = temporary.write("second/tool", "#!/bin/sh\n");
+    fs::create_directories(temporary.path() / "folder/tool");
+    fs::permissions(first, fs::perms::owner_exec, fs::perm_options::add);
+    fs::permissions(second, fs::perms::owner_exec, fs::perm_options::add);
+
+    // A file that is not executable and a folder of that name are passed over.
+    const std::string folders = (temporary.path() / "plain").string() + ":" + (temporary.path() / "folder").string();
+    {
+        const PathSetting path(folders + ":" + (temporary.path() / "first").string() + ":" +
+                               (temporary.path() / "second").string());
+        EXPECT_EQ(find_on_path("tool"), first);
+    }
+    {
+        const PathSetting path(folders + ":" + (temporary.path() / "second").string() + ":" +
+                               (temporary.path() / "first").string());
+        EXPECT_EQ(find_on_path("tool"), second);
+    }
+}
+
+TEST(ProgramOnPath, MissingProgramOrPathGivesNothing)
+{
+    TemporaryFolder temporary{"wirco_path"};
+    const fs::path plain = temporary.write("plain/tool", "#!/bin/sh\n");
+    {
+        const PathSetting path((temporary.path() / "plain").string());
+        EXPECT_FALSE(find_on_path("tool").has_value());
+        EXPECT_FALSE(find_on_path("absent_tool").has_value());
+    }
+    {
+        const PathSetting path("");
+        ::unsetenv("PATH");
+        EXPECT_FALSE(find_on_path("tool").has_value());
+    }
+}
+
 }  // namespace
 }  // namespace wirco::spice
