@@ -55,8 +55,7 @@ std::vector<calib::CornerPeriod> calibrated_periods(Project& project, const cali
     std::vector<calib::CornerPeriod> rows;
     for (const PointRun& entry : run_job_groups(project, groups, workers)) {
         print_run(entry);
-        rows.push_back({entry.type, entry.point.name, entry.point.c_scale, entry.point.r_scale,
-                        entry.run.period_s * 1e12, entry.run.cycles, entry.run.spread_ppm});
+        rows.push_back(corner_period(entry));
     }
     return rows;
 }

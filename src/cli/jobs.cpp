@@ -126,6 +126,12 @@ calib::ScalePoint parse_point_argument(const std::string& text)
     return point;
 }
 
+calib::CornerPeriod corner_period(const PointRun& entry)
+{
+    return {entry.type, entry.point.name, entry.point.c_scale, entry.point.r_scale, entry.run.period_s * 1e12,
+            entry.run.cycles, entry.run.spread_ppm};
+}
+
 void print_run(const PointRun& entry)
 {
     const spice::RunResult& run = entry.run;

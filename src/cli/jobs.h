@@ -3,6 +3,7 @@
 #include <string>
 #include <vector>
 
+#include "calib/periods.h"
 #include "calib/points.h"
 #include "cli/project.h"
 #include "spice/engine.h"
@@ -32,5 +33,8 @@ std::string point_argument(const calib::ScalePoint& point);  // name=C,R
 calib::ScalePoint parse_point_argument(const std::string& text);
 
 void print_run(const PointRun& entry);
+
+// The run as a row of the corner-period table, in ps
+calib::CornerPeriod corner_period(const PointRun& entry);
 
 }  // namespace wirco::cli

@@ -65,8 +65,7 @@ Sweep corner_sweep(Project& project, const std::vector<calib::ScalePoint>& extra
             sweep.others.push_back(entry);
             continue;
         }
-        sweep.rows.push_back({entry.type, entry.point.name, entry.point.c_scale, entry.point.r_scale,
-                              entry.run.period_s * 1e12, entry.run.cycles, entry.run.spread_ppm});
+        sweep.rows.push_back(corner_period(entry));
         if (entry.point.name == nominal.name)
             sweep.nominal.emplace(entry.type, entry.run);
     }
