@@ -4,32 +4,11 @@
 
 #include <nlohmann/json.hpp>
 
+#include "calib/calibrated.h"
 #include "common/error.h"
 #include "common/text.h"
 
 namespace wirco::calib {
-
-namespace {
-
-double scale_of(const nlohmann::json& result, const std::string& key, const std::string& source)
-{
-    if (!result.contains(key))
-        fail("{} holds no calibrated point: {} is missing", source, key);
-
-    // The writer turns a value that is not finite into null.
-    const nlohmann::json& value = result.at(key);
-    if (value.is_null())
-        fail("{}: {} is null, which is how a point that is not finite (NaN or inf) is written", source, key);
-    if (!value.is_number())
-        fail("{}: {} is not a number ({})", source, key, value.dump());
-
-    const double scale = value.get<double>();
-    if (!std::isfinite(scale) || !(scale > 0))
-        fail("{}: {} is {}, not a finite positive scale factor", source, key, scale);
-    return scale;
-}
-
-}  // namespace
 
 double recovery_error_pct(double recovered, double hidden)
 {
@@ -58,21 +37,14 @@ Recovery recovery_from_json(const std::string& json_text, const std::string& sou
              source, recorded, expected_sha256);
 
     // POINT
+    const CalibratedPoint point = calibrated_point_from_json(json_text, source);
     Recovery recovery;
     recovery.hidden = hidden;
-    recovery.c_si = scale_of(result, "c_si", source);
-    recovery.r_si = scale_of(result, "r_si", source);
+    recovery.c_si = point.c_si;
+    recovery.r_si = point.r_si;
     recovery.c_error_pct = recovery_error_pct(recovery.c_si, hidden.c_scale);
     recovery.r_error_pct = recovery_error_pct(recovery.r_si, hidden.r_scale);
-
-    // FLAGS
-    if (!result.contains("flags") || !result.at("flags").is_array())
-        fail("{} holds no flags list, so it cannot tell whether flags were raised", source);
-    for (const nlohmann::json& flag : result.at("flags")) {
-        if (!flag.is_object() || !flag.contains("kind") || !flag.at("kind").is_string())
-            fail("{} holds a flag without its kind ({})", source, flag.dump());
-        recovery.flags.push_back(flag.at("kind").get<std::string>());
-    }
+    recovery.flags = point.flags;
     return recovery;
 }
 
