@@ -1,4 +1,5 @@
 #include <chrono>
+#include <ctime>
 #include <filesystem>
 
 #include <fmt/format.h>
@@ -17,6 +18,9 @@
 #include "common/text.h"
 #include "report/histogram.h"
 #include "spice/sha256.h"
+#include "writers/layer_rc.h"
+#include "writers/spef.h"
+#include "writers/verilog.h"
 
 namespace wirco::cli {
 
@@ -60,6 +64,52 @@ std::vector<calib::CornerPeriod> calibrated_periods(Project& project, const cali
     return rows;
 }
 
+std::string utc_now()
+{
+    const std::time_t now = std::time(nullptr);
+    std::tm parts{};
+    gmtime_r(&now, &parts);
+    char text[32];
+    std::strftime(text, sizeof text, "%Y-%m-%d %H:%M:%S UTC", &parts);
+    return text;
+}
+
+// MODELS
+void remove_models(const Paths& paths)
+{
+    fs::remove(paths.out() / "layer_rc.tcl");
+    fs::remove_all(paths.out() / "spef");
+    fs::remove_all(paths.out() / "sta");
+}
+
+void write_models(const Project& project, const calib::Calibration& calibration)
+{
+    const Paths& paths = project.paths();
+    const calib::Projection& best = calibration.projection.best;
+    const std::string measured = fmt::format("Measured periods: {} (SHA-256 {})", calibration.measured_path,
+                                             calibration.measured_sha256);
+
+    const std::vector<std::string> provenance = {"Written by wirco calibrate.",
+                                                 fmt::format("Tech LEF: {}", project.lef().source()), measured};
+    write_text(paths.out() / "layer_rc.tcl", writers::layer_rc_tcl(project.lef(), best.c_scale, best.r_scale,
+                                                                    provenance));
+
+    const writers::SpefHeader header{
+        .date = utc_now(),
+        .version = "1",
+        .comment = fmt::format("Stage wires at C_si {:.6f} and R_si {:.6f} x nominal, each at its own width. {}",
+                               best.c_scale, best.r_scale, measured),
+    };
+    for (int type : project.types()) {
+        const spice::Oscillator& oscillator = project.oscillator(type);
+        write_text(paths.out() / "spef" / (oscillator.name + ".spef"),
+                   writers::spef_text(oscillator, project.library(), best.c_scale, best.r_scale, header));
+        write_text(paths.out() / "sta" / (oscillator.name + ".v"),
+                   writers::cut_verilog(oscillator, project.library()));
+    }
+    fmt::print("layer RC, SPEF and Verilog written to {}\n", paths.out().string());
+}
+
 }  // namespace
 
 int run_calibrate(const Paths& paths, const fs::path& measured_path, const std::optional<fs::path>& samples_path,
@@ -73,6 +123,7 @@ int run_calibrate(const Paths& paths, const fs::path& measured_path, const std::
     fs::remove(json_path);
     fs::remove(markdown_path);
     fs::remove_all(histograms_folder(paths));
+    remove_models(paths);
     if (samples_path.has_value() != point.has_value())
         fail("--samples and --point must be given together, and only {} was given",
              samples_path ? "--samples" : "--point");
@@ -130,8 +181,10 @@ int run_calibrate(const Paths& paths, const fs::path& measured_path, const std::
     fmt::print("calibration written to {} in {:.1f} s\n", json_path.string(),
                std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count());
 
-    if (calibration.flags.empty())
+    if (calibration.flags.empty()) {
+        write_models(project, calibration);
         return 0;
+    }
     for (const calib::Flag& flag : calibration.flags)
         fmt::print(stderr, "wirco: flag {}: {}\n", flag.kind, flag.message);
     fmt::print(stderr, "wirco: {} flags raised, so no models may be written from this calibration\n",

@@ -88,6 +88,13 @@ int main(int argc, char** argv)
     recovery->add_option("--jobs", workers, "most workers at once (default: the online cores)")
         ->check(CLI::PositiveNumber);
 
+    auto* spef_check = app.add_subcommand(
+        "spef-check", "read every written SPEF back in OpenSTA and compare each net's total R and C with the LEF");
+    std::string written;
+    std::string work;
+    spef_check->add_option("--written", written, "the calibration's output folder (default: --out)");
+    spef_check->add_option("--work", work, "the bench's own folder (default: $SIGNOFF_DIR)");
+
     // Started by the main process for one job group; not meant to be run by hand.
     auto* worker = app.add_subcommand("worker", "run one job group")->group("");
     std::string worker_type;
@@ -130,6 +137,8 @@ int main(int argc, char** argv)
             return cli::run_study(paths, standins, study_output, workers);
         if (*recovery)
             return cli::run_recovery(paths, standins, workers);
+        if (*spef_check)
+            return cli::run_spef_check(paths, written, work);
         if (*worker) {
             const auto type = cli::parse_types(worker_type);
             if (type.size() != 1)

@@ -68,14 +68,24 @@ std::vector<int> parse_types(const std::string& list)
     return types;
 }
 
+spice::CellLibrary extracted_cells(const Paths& paths)
+{
+    const auto extracted = paths.root / "build/extracted";
+    return spice::CellLibrary::read(
+        {extracted / "sky130_fd_sc_hd__nand2_4.spice", extracted / "sky130_fd_sc_hd__inv_4.spice"});
+}
+
+std::filesystem::path kit_tt_liberty()
+{
+    return kit_path("sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib");
+}
+
 // PROJECT
 
 Project::Project(Paths paths, const std::vector<int>& types, std::string run_name)
     : paths_(std::move(paths)), types_(types), run_name_(std::move(run_name)), lef_(tech::TechLef::read(paths_.lef))
 {
-    const auto extracted = paths_.root / "build/extracted";
-    library_ = spice::CellLibrary::read({extracted / "sky130_fd_sc_hd__nand2_4.spice",
-                                         extracted / "sky130_fd_sc_hd__inv_4.spice"});
+    library_ = extracted_cells(paths_);
     stage_models_ = spice::StageModels::read(paths_.root / "decks/stage_estimate.toml");
 
     std::filesystem::create_directories(paths_.out() / "netlists");

@@ -29,6 +29,12 @@ struct Paths {
 // Types I to IV, each a case netlist tests/cases/rosc_type<N>.sp.
 std::vector<int> parse_types(const std::string& list);
 
+// The kit cells as signoff extract wrote them under build/extracted
+spice::CellLibrary extracted_cells(const Paths& paths);
+
+// The kit's typical Liberty, in kohm and pF, which the OpenROAD and OpenSTA benches read
+std::filesystem::path kit_tt_liberty();
+
 // Everything a command needs to run oscillators: the LEF, the netlists and the engine.
 class Project {
 public:
@@ -70,5 +76,6 @@ int run_study(const Paths& paths, const std::filesystem::path& standins, const s
               int workers);
 int run_standin_replay(const Paths& paths, const std::filesystem::path& standins, int workers);
 int run_recovery(const Paths& paths, const std::filesystem::path& standins, int workers);
+int run_spef_check(const Paths& paths, const std::filesystem::path& written, const std::filesystem::path& work);
 
 }  // namespace wirco::cli

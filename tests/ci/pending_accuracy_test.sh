@@ -36,6 +36,9 @@ expect 1 '*:spec:sta_*                      not yet\n'
 expect 1 'wirco:spec:recovery_outside_r     tool: the bench crashed\n'
 expect 1 'miss:surface_unseen_type2         a listed miss\n'
 expect 1 'wirco:spec:layer_rc_openroad      0.2% off\n'
+expect 1 'wirco:spec:spef_nets              type III written at minimum width\n'
+expect 1 'wirco:spec:spef_*                 not yet\n'
+expect 1 '*:spec:spef_nets                  not yet\n'
 
 # INPUTS THAT CANNOT BE READ
 expect 2 'wirco:spec\n'

@@ -1,0 +1,143 @@
+#include <algorithm>
+#include <cstdlib>
+#include <filesystem>
+#include <map>
+#include <string>
+#include <vector>
+
+#include <fmt/format.h>
+
+#include "calib/calibrated.h"
+#include "calib/periods.h"
+#include "cli/project.h"
+#include "common/error.h"
+#include "common/text.h"
+#include "readback/net_check.h"
+#include "readback/spef_reader.h"
+#include "readback/sta_report.h"
+#include "spice/pool.h"
+#include "writers/cut.h"
+
+namespace wirco::cli {
+
+namespace fs = std::filesystem;
+
+namespace {
+
+constexpr double net_limit = 0.001;  // 0.1 % on every net
+const std::vector<int> all_types = {1, 2, 3, 4};
+
+fs::path work_folder(const fs::path& given)
+{
+    if (!given.empty())
+        return fs::absolute(given);
+    const char* folder = std::getenv("SIGNOFF_DIR");
+    if (folder == nullptr || *folder == '\0')
+        fail("the bench needs --work or SIGNOFF_DIR for its own folder");
+    return fs::absolute(folder);
+}
+
+fs::path existing(const fs::path& path, const char* what)
+{
+    if (!fs::is_regular_file(path))
+        fail("{} is missing, so the {} cannot be read back", path.string(), what);
+    return path;
+}
+
+// One OpenSTA run in its own folder, whose output is returned.
+std::string run_sta(const fs::path& sta, const fs::path& folder, const std::map<std::string, std::string>& inputs,
+                    const fs::path& script)
+{
+    for (const auto& [name, value] : inputs)
+        ::setenv(name.c_str(), value.c_str(), 1);
+    spice::run_workers({{fmt::format("OpenSTA in {}", folder.string()),
+                         {sta.string(), "-no_init", "-no_splash", "-exit", script.string()},
+                         folder}},
+                       1);
+    return read_text(folder / "worker.log");
+}
+
+}  // namespace
+
+int run_spef_check(const Paths& paths, const fs::path& written_given, const fs::path& work_given)
+{
+    const fs::path written = written_given.empty() ? paths.out() : fs::absolute(written_given);
+    const fs::path work = work_folder(work_given);
+
+    // INPUTS
+    const calib::CalibratedPoint point = calib::read_calibrated_point(written / "calibration.json");
+    if (!point.flags.empty())
+        fail("{} raised {} flags, so no models were written from it", (written / "calibration.json").string(),
+             point.flags.size());
+    const auto sta = spice::find_on_path("sta");
+    if (!sta)
+        fail("sta (OpenSTA) is not on PATH");
+    const tech::TechLef lef = tech::TechLef::read(paths.lef);
+    const spice::CellLibrary library = extracted_cells(paths);
+    fmt::print("calibrated point C_si {:.6f} R_si {:.6f} x nominal, from {}\n", point.c_si, point.r_si,
+               (written / "calibration.json").string());
+
+    std::vector<readback::WrittenNet> written_nets;
+    std::vector<readback::ExpectedNet> expected_nets;
+    for (int type : all_types) {
+        const spice::Oscillator oscillator = spice::Oscillator::read(paths.case_netlist(type), lef);
+        const writers::CutRing ring = writers::cut_ring(oscillator, library);
+
+        // EXPECTED
+        for (const writers::CutNet& net : ring.nets) {
+            const tech::WireRc rc = lef.wire(net.wire.layer, net.wire.width_um);
+            expected_nets.push_back({ring.module, net.name, rc.ohm_per_um * net.wire.length_um * point.r_si,
+                                     rc.ff_per_um * net.wire.length_um * point.c_si});
+        }
+
+        // SPEF AND OPENSTA
+        const fs::path spef_path = existing(written / "spef" / (ring.module + ".spef"), "SPEF");
+        const fs::path verilog_path = existing(written / "sta" / (ring.module + ".v"), "cut Verilog");
+        const readback::SpefFile spef = readback::parse_spef(read_text(spef_path), spef_path.string());
+        if (spef.design != ring.module)
+            fail("{} describes design {}, not {}", spef_path.string(), spef.design, ring.module);
+
+        const fs::path folder = work / ring.module;
+        const std::string output = run_sta(*sta, folder,
+                                           {{"WIRCO_LIBERTY", kit_tt_liberty().string()},
+                                            {"WIRCO_VERILOG", verilog_path.string()},
+                                            {"WIRCO_TOP", ring.module},
+                                            {"WIRCO_SPEF", spef_path.string()}},
+                                           paths.root / "sta/spef_nets.tcl");
+        const std::map<std::string, double> wire_ff =
+            readback::parse_net_report(output, (folder / "worker.log").string());
+
+        for (const readback::SpefNet& net : spef.nets) {
+            const auto reported = wire_ff.find(net.name);
+            if (reported == wire_ff.end())
+                fail("{}: OpenSTA reports no net {} of {}", (folder / "worker.log").string(), net.name,
+                     spef_path.string());
+            written_nets.push_back(
+                {ring.module, net.name, net.res_sum_ohm, reported->second, net.declared_ff, net.cap_sum_ff});
+        }
+        for (const auto& [name, ff] : wire_ff) {
+            const bool in_spef = std::ranges::any_of(spef.nets, [&](const auto& net) { return net.name == name; });
+            if (!in_spef && ff != 0.0)
+                fail("{}: OpenSTA gives net {} of {} a wire capacitance of {} fF, and the SPEF has no such net",
+                     (folder / "worker.log").string(), name, ring.module, ff);
+        }
+    }
+
+    // FIGURES
+    const readback::NetComparison worst = readback::compare_nets(written_nets, expected_nets, net_limit);
+    fmt::print("{:<11} {:<9} {:>14} {:>14} {:>9} {:>14} {:>14} {:>9} {:>14} {:>9}\n", "design", "net", "R ohm",
+               "expected ohm", "R error", "C fF (sta)", "expected fF", "C error", "*D_NET fF", "vs *CAP");
+    for (const readback::WrittenNet& net : written_nets) {
+        const auto& expected = *std::ranges::find_if(
+            expected_nets, [&](const auto& entry) { return entry.design == net.design && entry.net == net.net; });
+        fmt::print("{:<11} {:<9} {:>14.6f} {:>14.6f} {:>8.5f}% {:>14.6f} {:>14.6f} {:>8.5f}% {:>14.6f} {:>8.5f}%\n",
+                   net.design, net.net, net.ohm, expected.ohm, (net.ohm / expected.ohm - 1) * 100, net.ff, expected.ff,
+                   (net.ff / expected.ff - 1) * 100, net.declared_ff, (net.declared_ff / net.cap_sum_ff - 1) * 100);
+    }
+    fmt::print("worst net {} of {}, {} off by {:.6f} % (limit {} %)\n", worst.net, worst.design, worst.quantity,
+               worst.relative_error * 100, net_limit * 100);
+    fmt::print("worst_pct = {:.6f}\n", worst.relative_error * 100);
+    return 0;
+}
+
+}  // namespace wirco::cli

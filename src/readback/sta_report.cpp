@@ -1,0 +1,121 @@
+#include "readback/sta_report.h"
+
+#include <charconv>
+#include <cmath>
+#include <optional>
+#include <regex>
+#include <sstream>
+
+#include <fmt/format.h>
+
+#include "common/error.h"
+
+namespace wirco::readback {
+
+namespace {
+
+std::optional<double> number_of(const std::string& text)
+{
+    double value = 0.0;
+    const char* end = text.data() + text.size();
+    const auto [stop, status] = std::from_chars(text.data(), end, value);
+    if (text.empty() || status != std::errc() || stop != end || !std::isfinite(value))
+        return std::nullopt;
+    return value;
+}
+
+double ff_per(const std::string& unit)
+{
+    if (unit == "fF")
+        return 1.0;
+    if (unit == "pF")
+        return 1e3;
+    fail("OpenSTA prints capacitance in {}, which is not read", unit);
+}
+
+}  // namespace
+
+std::map<std::string, double> parse_net_report(std::string_view output, std::string_view source)
+{
+    static const std::regex number_range{R"([0-9.eE+-]+(-[0-9.eE+-]+)?)"};
+    static const std::regex count_line{R"( Number of (drivers|loads|pins): [0-9]+)"};
+    static const std::regex pin_line{
+        R"( \S+ (input|output|bidirect|tristate|internal)( port| \(\S+\)( [0-9.eE+-]+(-[0-9.eE+-]+)?)?))"};
+
+    std::optional<double> scale;
+    std::optional<std::string> net;
+    std::optional<double> wire_ff;
+    bool named = false;
+    std::map<std::string, double> result;
+
+    std::istringstream stream{std::string(output)};
+    int number = 0;
+    for (std::string line; std::getline(stream, line);) {
+        ++number;
+        const std::string where = fmt::format("{}:{}", source, number);
+        if (line.starts_with("Warning") || line.starts_with("Error") || line.find("[WARNING") == 0 ||
+            line.find("[ERROR") == 0)
+            fail("{}: OpenSTA reports: {}", where, line);
+        const auto garbled = [&] { fail("{}: line not understood: {}", where, line); };
+
+        // OUTSIDE A NET
+        if (!net) {
+            if (line.starts_with("units ") && !scale) {
+                scale = ff_per(line.substr(6));
+            } else if (line.starts_with("begin report_net ") && scale) {
+                net = line.substr(17);
+                wire_ff.reset();
+                named = false;
+                if (result.contains(*net))
+                    fail("{}: net {} is reported twice", where, *net);
+            } else if (!line.empty()) {
+                garbled();
+            }
+            continue;
+        }
+
+        // REPORT OF ONE NET
+        if (line == "end report_net " + *net) {
+            if (!named || !wire_ff)
+                fail("{}: the report of net {} gives no {}", where, *net, named ? "wire capacitance" : "net name");
+            result[*net] = *wire_ff;
+            net.reset();
+            continue;
+        }
+        const auto value_after = [&](std::string_view label) -> std::optional<std::string> {
+            if (!line.starts_with(label))
+                return std::nullopt;
+            return line.substr(label.size());
+        };
+        if (line.empty() || line == "Driver pins" || line == "Load pins" || std::regex_match(line, count_line) ||
+            std::regex_match(line, pin_line)) {
+            continue;
+        }
+        if (line == "Net " + *net && !named) {
+            named = true;
+        } else if (const auto pin = value_after(" Pin capacitance: ")) {
+            if (!std::regex_match(*pin, number_range))
+                garbled();
+        } else if (const auto total = value_after(" Total capacitance: ")) {
+            if (!std::regex_match(*total, number_range))
+                garbled();
+        } else if (const auto wire = value_after(" Wire capacitance: ")) {
+            const auto value = number_of(*wire);
+            if (!value || wire_ff)
+                garbled();
+            wire_ff = *value * *scale;
+        } else {
+            garbled();
+        }
+    }
+
+    if (!scale)
+        fail("{}: OpenSTA's output gives no capacitance unit", source);
+    if (net)
+        fail("{}: the report of net {} has no end", source, *net);
+    if (result.empty())
+        fail("{}: OpenSTA reported no net", source);
+    return result;
+}
+
+}  // namespace wirco::readback
