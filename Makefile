@@ -51,7 +51,7 @@ standin-nominal: wirco extract
 stage-estimate: extract
 	decks/stage_probe.sh
 
-signoff: sweep
+signoff: calibrate
 	signoff run signoff/wirco.toml
 
 clean:

@@ -10,12 +10,12 @@ name=${3:-wirco}
 [ -r "$limits" ] || { echo "pending_accuracy: cannot read $limits" >&2; exit 2; }
 
 # ACCURACY ROWS
-prefixes="surface_unseen engine_period recovery direct sta layer_rc"
+prefixes="surface_unseen engine_period recovery direct sta layer_rc spef"
 rows=$(sed -n -E 's/^name *= *"([a-z0-9_]+)".*/\1/p' "$limits")
 for prefix in $prefixes; do
   rows="$rows ${prefix}_type1 ${prefix}_type2 ${prefix}_type3 ${prefix}_type4"
 done
-rows="$rows recovery_outside_c recovery_outside_r recovery_inside_c recovery_inside_r layer_rc_openroad"
+rows="$rows recovery_outside_c recovery_outside_r recovery_inside_c recovery_inside_r layer_rc_openroad spef_nets"
 accuracy=""
 for row in $rows; do
   for prefix in $prefixes; do
@@ -47,7 +47,7 @@ while IFS= read -r line || [ -n "$line" ]; do
       status=1
     fi
   done
-  if [[ "$key" =~ ^[^[:space:]]*:(spec:)?(surface_unseen|engine_period|recovery|direct|sta|layer_rc)_ ]]; then
+  if [[ "$key" =~ ^[^[:space:]]*:(spec:)?(surface_unseen|engine_period|recovery|direct|sta|layer_rc|spef)_ ]]; then
     echo "pending_accuracy: $pending:$number names an accuracy row: $line" >&2
     status=1
   fi

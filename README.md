@@ -2,7 +2,7 @@
 
 Wirco calibrates the interconnect corners of sky130 from ring-oscillator periods. Each oscillator type is simulated with ngspice at the five RC corners of the corner spec, and its period is fitted as D = k1 R + k2 C + k3 RC + k4, with R and C as scale factors against the tech LEF's nominal met1 values. The method follows "Calibration of Interconnect Corners Using On-Chip Ring Oscillators", sections II and III.
 
-All four oscillator types of the paper's Table I are built, with the corner sweep, the surface fits and the checks of both against direct runs. Each type runs in a worker process of its own, at most one per core. `wirco calibrate` reads a measured CSV of median periods and projects it onto the four surfaces to find (R_si, C_si), with its spread by bootstrap over the Monte Carlo samples behind the medians. With those samples it also runs every type at (R_si, C_si) and draws, per type, the histogram of each sample's period error at every corner and at the calibrated one. The stand-in measurements are 100 committed Monte Carlo samples at two hidden points (doc/standin.md), and the oscillator study (doc/oscillator_study.md) measures their bias, noise and recovery margin. The sign-off plants four faults and requires each to fail a recovery row. The written models come later, and `signoff/pending` lists everything that is not built yet.
+All four oscillator types of the paper's Table I are built, with the corner sweep, the surface fits and the checks of both against direct runs. Each type runs in a worker process of its own, at most one per core. `wirco calibrate` reads a measured CSV of median periods and projects it onto the four surfaces to find (R_si, C_si), with its spread by bootstrap over the Monte Carlo samples behind the medians. With those samples it also runs every type at (R_si, C_si) and draws, per type, the histogram of each sample's period error at every corner and at the calibrated one. The stand-in measurements are 100 committed Monte Carlo samples at two hidden points (doc/standin.md), and the oscillator study (doc/oscillator_study.md) measures their bias, noise and recovery margin. When no flag is raised, it writes the calibrated models: the layer RC for OpenROAD, and a SPEF and a cut Verilog netlist of every oscillator for OpenSTA. Two benches read them back with the tools that consume them. The sign-off plants four faults and requires each to fail a recovery row. The direct runs, the OpenSTA ring path and the findings report come later, and `signoff/pending` lists everything that is not built yet.
 
 ## Fresh machine
 
@@ -28,7 +28,8 @@ Both build with CMake into `build/cmake`, and both first write the extracted kit
 |---|---|
 | `signoff` | the machine's sign-off command (see below) |
 | libngspice 45 and `sharedspice.h` | the machine's ngspice build under `/usr/local` (Debian's libngspice0 is version 44 and is not used) |
-| OpenROAD | the machine's `openroad`, for the tech LEF reference test |
+| OpenROAD | the machine's `openroad`, for the tech LEF reference test and the `layer_rc` bench |
+| OpenSTA | the machine's `sta`, for the `spef` bench |
 | sky130A with sky130_fd_sc_hd | `$PDK_ROOT` |
 | Eigen, fmt, toml++, CLI11, nlohmann-json, GoogleTest, OpenSSL | Debian packages, installed by `.ci/run` |
 | gnuplot with the pngcairo terminal | Debian package gnuplot-nox, installed by `.ci/run`. `wirco calibrate` fails without it when samples are given |
@@ -50,6 +51,8 @@ The specification's limits are in `signoff/wirco.limits.toml`, a locked copy tha
 | `period_type1` to `period_type4` | `engine_error_pct` | reruns the engine's nominal run as a plain ngspice deck and compares the `.meas` period with the engine's |
 | `recovery` | `outside_c_pct`, `outside_r_pct`, `inside_c_pct`, `inside_r_pct` | calibrates each committed stand-in CSV into a folder of its own and prints abs(recovered / hidden - 1) on each axis |
 | `standin` | `replay_pct` | reruns stand-in samples 0, 14, 28, 42, 57, 71, 85 and 99 and prints their worst difference from the committed periods |
+| `layer_rc` | `worst_pct` | sources the written `layer_rc.tcl` in OpenROAD after the tech LEF and the tt Liberty, and compares every routing layer's R and C at full precision with the LEF reader's minimum-width values times (R_si, C_si) |
+| `spef` | `worst_pct` | reads every written SPEF with its cut Verilog in OpenSTA, and compares each net's total R (from its `*RES`) and total C (from `report_net`) with length times the LEF reader's per-um value at that wire's own width times (R_si, C_si). The `*D_NET` total is held to the sum of the net's `*CAP` |
 
 The sign-off also plants the four faults of the specification, each a patch in `tests/faults/` marked as a deliberate test bug, in a copy of the project. `tests/faults/build.sh` remakes only the `wirco` binary there, so each fault is caught against the committed stand-ins, and each must fail the recovery row that its entry names.
 
@@ -60,7 +63,7 @@ The sign-off also plants the four faults of the specification, each a patch in `
 | `wire_cap_1000` | the deck builder, which writes every wire capacitor at 1000 times its LEF value | `recovery_outside_c` |
 | `dsi_type1` | the measured periods, which reach the projection with type I's D_si for every type | `recovery_inside_c` |
 
-An accuracy row (surface, engine period, recovery, direct runs, STA, layer RC) never stands on the pending list, and CI fails if one does (`.ci/pending_accuracy.sh`).
+An accuracy row (surface, engine period, recovery, direct runs, STA, layer RC, SPEF nets) never stands on the pending list, and CI fails if one does (`.ci/pending_accuracy.sh`).
 
 ## Outputs
 
@@ -71,6 +74,9 @@ An accuracy row (surface, engine period, recovery, direct runs, STA, layer RC) n
 | `build/wirco/fits.txt`, `fits.json` | k1 to k4 per type, the residual at every corner and the condition number |
 | `build/wirco/surface_check.csv` | direct runs against the surface at the unseen points |
 | `build/wirco/calibration.json`, `calibration.md` | the calibrated point (R_si, C_si), every type's residual, the solver's iterations and condition number, the flags, the SHA-256 of the measured file, and the spread of the point when samples were given |
+| `build/wirco/layer_rc.tcl` | written only when no flag is raised: `set_layer_rc` for every routing layer of the tech LEF at its minimum width, in kohm/um and pF/um, scaled by (R_si, C_si). Source it after a Liberty in kohm and pF |
+| `build/wirco/spef/rosc_typeN.spef` | written only when no flag is raised: SPEF of the oscillator cut at the NAND's B pin, one `*D_NET` per stage wire with its five pi sections at (R_si, C_si), each wire at its own width, the last one as `ring_out` |
+| `build/wirco/sta/rosc_typeN.v` | written only when no flag is raised: the cut oscillator with the kit cell names, ports `en`, `ring_in` and `ring_out` |
 | `build/wirco/histograms/typeN.csv`, `typeN.png` | with samples only, the error of every sample against each corner's period and the calibrated corner's, in bins of 0.25 %, and their plot. The text histograms are in `calibration.md` |
 | `build/wirco/benches/period_typeN.sp` | the second-simulation deck of each type |
 | `build/wirco/recovery/NAME/` | the recovery bench's calibration of each hidden point, with its own sweep and cache |
