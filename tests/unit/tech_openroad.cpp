@@ -2,28 +2,24 @@
 
 #include <algorithm>
 #include <array>
-#include <charconv>
-#include <cmath>
 #include <cstdio>
 #include <cstdlib>
 #include <filesystem>
 #include <functional>
 #include <initializer_list>
 #include <limits>
-#include <optional>
-#include <sstream>
 #include <string>
 #include <string_view>
 #include <vector>
 
 #include <fmt/format.h>
-#include <fmt/ranges.h>
 #include <gtest/gtest.h>
 
 #include "support.h"
 
 #include "common/error.h"
 #include "tech/lef.h"
+#include "tech/openroad_report.h"
 
 namespace {
 
@@ -33,9 +29,9 @@ using wirco::testing::expect_error;
 using wirco::tech::LayerRc;
 using wirco::tech::TechLef;
 using wirco::tech::compare_layer_rc;
+using wirco::tech::parse_layer_rc_report;
 
 constexpr double layer_rc_limit = 0.001;   // D2, 0.1% on every routing layer
-constexpr double per_kilo = 1000.0;        // kohm to ohm, pF to fF
 
 const std::filesystem::path source_dir{WIRCO_SOURCE_DIR};
 
@@ -56,154 +52,6 @@ std::filesystem::path kit_tech_lef()
 std::filesystem::path kit_tt_liberty()
 {
     return pdk_root() / "sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib";
-}
-
-// OPENROAD OUTPUT
-struct TableRow {
-    std::string layer;
-    std::string resistance;    // as printed, kohm/um
-    std::string capacitance;   // as printed, pF/um
-};
-
-struct FullRow {
-    std::string layer;
-    double resistance;    // kohm/um
-    double capacitance;   // pF/um
-};
-
-std::vector<std::string> words(std::string_view line)
-{
-    std::vector<std::string> result;
-    std::istringstream stream{std::string(line)};
-    for (std::string word; stream >> word;) {
-        result.push_back(word);
-    }
-    return result;
-}
-
-std::optional<double> to_number(std::string_view text)
-{
-    double value = 0.0;
-    const char* end = text.data() + text.size();
-    auto [stop, status] = std::from_chars(text.data(), end, value);
-    if (text.empty() || status != std::errc() || stop != end || !std::isfinite(value)) {
-        return std::nullopt;
-    }
-    return value;
-}
-
-// Reads everything sta/layer_rc_lef.tcl prints, fails on any line it does not know, and returns
-// the full-precision values in ohm/um and fF/um after holding them to the three-digit table.
-std::vector<LayerRc> parse_layer_rc_output(std::string_view output)
-{
-    enum class Section { outside, wire, via, done };
-    Section section = Section::outside;
-    bool in_report = false;
-    std::optional<std::string> wire_units;
-    std::optional<std::array<std::string, 3>> units;
-    std::optional<int> routing_layers;
-    std::vector<TableRow> table;
-    std::vector<FullRow> full;
-
-    std::istringstream stream{std::string(output)};
-    int number = 0;
-    for (std::string line; std::getline(stream, line);) {
-        ++number;
-        const auto unparsed = [&] { wirco::fail("OpenROAD output line {} is not understood: {}", number, line); };
-        const std::vector<std::string> fields = words(line);
-
-        if (line.starts_with("[INFO ")) {
-            continue;
-        }
-        if (line == "begin report_layer_rc" && section == Section::outside && !in_report) {
-            in_report = true;
-            continue;
-        }
-        if (line == "end report_layer_rc" && in_report) {
-            in_report = false;
-            section = Section::done;
-            continue;
-        }
-
-        if (in_report) {
-            // Separators, blank lines, column headers and unit rows of report_layer_rc.
-            if (fields.empty() || line.find_first_not_of('-') == std::string::npos) {
-                continue;
-            }
-            const std::string joined = fmt::format("{}", fmt::join(fields, " "));
-            if (joined == "Layer | Unit Resistance | Unit Capacitance") {
-                section = Section::wire;
-            } else if (joined == "Layer | Via Resistance") {
-                section = Section::via;
-            } else if (section == Section::wire && fields.size() == 4 && fields[0] == "|" &&
-                       fields[2] == "|" && fields[1].starts_with("(") && !wire_units) {
-                wire_units = fields[1] + " " + fields[3];
-            } else if (section == Section::via && fields.size() == 2 && fields[0] == "|" &&
-                       fields[1].starts_with("(")) {
-                continue;
-            } else if (section == Section::wire && fields.size() == 5 && fields[1] == "|" &&
-                       fields[3] == "|" && to_number(fields[2]) && to_number(fields[4])) {
-                table.push_back({fields[0], fields[2], fields[4]});
-            } else if (section == Section::via && fields.size() == 3 && fields[1] == "|" &&
-                       to_number(fields[2])) {
-                continue;
-            } else {
-                unparsed();
-            }
-            continue;
-        }
-
-        if (fields.size() == 4 && fields[0] == "units" && !units) {
-            units = std::array<std::string, 3>{fields[1], fields[2], fields[3]};
-        } else if (fields.size() == 2 && fields[0] == "routing_layers" && !routing_layers) {
-            const auto count = to_number(fields[1]);
-            if (!count || *count < 1 || *count != std::floor(*count)) {
-                unparsed();
-            }
-            routing_layers = static_cast<int>(*count);
-        } else if (fields.size() == 4 && fields[0] == "layer_rc" && to_number(fields[2]) &&
-                   to_number(fields[3])) {
-            full.push_back({fields[1], *to_number(fields[2]), *to_number(fields[3])});
-        } else {
-            unparsed();
-        }
-    }
-
-    if (section != Section::done || !units || !routing_layers || !wire_units) {
-        wirco::fail("OpenROAD output is incomplete (report, units or layer count missing)");
-    }
-    const auto& [resistance_unit, capacitance_unit, distance_unit] = *units;
-    if (resistance_unit != "kohm" || capacitance_unit != "pF" || distance_unit != "um") {
-        wirco::fail("OpenROAD units are {} {} {}, not kohm pF um", resistance_unit, capacitance_unit,
-                    distance_unit);
-    }
-    const std::string expected_units = fmt::format("({0}/{2}) ({1}/{2})", resistance_unit,
-                                                   capacitance_unit, distance_unit);
-    if (*wire_units != expected_units) {
-        wirco::fail("report_layer_rc prints {} where {} was expected", *wire_units, expected_units);
-    }
-    if (static_cast<int>(full.size()) != *routing_layers || table.size() != full.size()) {
-        wirco::fail("OpenROAD has {} routing layers, {} full-precision rows and {} table rows",
-                    *routing_layers, full.size(), table.size());
-    }
-
-    std::vector<LayerRc> result;
-    for (std::size_t i = 0; i < full.size(); ++i) {
-        const FullRow& row = full[i];
-        const TableRow& printed = table[i];
-        if (row.layer != printed.layer) {
-            wirco::fail("row {} is layer {} at full precision and {} in report_layer_rc", i + 1, row.layer,
-                        printed.layer);
-        }
-        const std::string resistance = fmt::format("{:.2e}", row.resistance);
-        const std::string capacitance = fmt::format("{:.2e}", row.capacitance);
-        if (resistance != printed.resistance || capacitance != printed.capacitance) {
-            wirco::fail("layer {}: full precision rounds to {} and {}, report_layer_rc prints {} and {}",
-                        row.layer, resistance, capacitance, printed.resistance, printed.capacitance);
-        }
-        result.push_back({row.layer, row.resistance * per_kilo, row.capacitance * per_kilo});
-    }
-    return result;
 }
 
 std::string shell_quoted(const std::string& text)
@@ -235,7 +83,7 @@ std::vector<LayerRc> openroad_layer_rc(const std::filesystem::path& lef,
     if (status == -1 || !WIFEXITED(status) || WEXITSTATUS(status) != 0) {
         wirco::fail("openroad ended with status {} on {}:\n{}", status, lef.string(), output);
     }
-    return parse_layer_rc_output(output);
+    return parse_layer_rc_report(output, "openroad on " + lef.string());
 }
 
 std::vector<LayerRc> reader_layer_rc(const TechLef& lef)
@@ -280,6 +128,8 @@ TEST(TechOpenroad, MissingLefFails)
 }
 
 // OUTPUT PARSER
+constexpr std::string_view case_log = "case.log";
+
 constexpr std::string_view good_output = R"([INFO ODB-0227] LEF file: case.lef, created 4 layers
 begin report_layer_rc
    Layer   | Unit Resistance | Unit Capacitance 
@@ -313,7 +163,7 @@ std::string replaced(std::string_view text, std::string_view from, std::string_v
 
 TEST(TechOpenroad, OutputParserReadsEveryLayer)
 {
-    const auto rows = parse_layer_rc_output(good_output);
+    const auto rows = parse_layer_rc_report(good_output, case_log);
     ASSERT_EQ(rows.size(), 2u);
     EXPECT_EQ(rows[0].layer, "m1");
     EXPECT_NEAR(rows[0].ohm_per_um, 0.4, 1e-8);
@@ -326,25 +176,38 @@ TEST(TechOpenroad, OutputParserReadsEveryLayer)
 TEST(TechOpenroad, OutputParserFailsOnBadOutput)
 {
     const std::string last_row = "layer_rc m2 0.00012499999968440534 8.8000000129452016e-05\n";
-    expect_error([&] { parse_layer_rc_output(std::string(good_output) + "something else\n"); },
+    expect_error([&] { parse_layer_rc_report(std::string(good_output) + "something else\n", case_log); },
                  {"line 20 is not understood"});
-    expect_error([&] { parse_layer_rc_output(replaced(good_output, last_row, "")); },
+    expect_error([&] { parse_layer_rc_report(replaced(good_output, last_row, ""), case_log); },
                  {"2 routing layers, 1 full-precision rows and 2 table rows"});
-    expect_error([&] { parse_layer_rc_output(replaced(good_output, "0.00012499999968440534", "0.0001249x")); },
+    expect_error([&] { parse_layer_rc_report(replaced(good_output, "0.00012499999968440534", "0.0001249x"), case_log); },
                  {"line 19 is not understood"});
-    expect_error([&] { parse_layer_rc_output(replaced(good_output, "1.25e-04 |", "1.26e-04 |")); },
+    expect_error([&] { parse_layer_rc_report(replaced(good_output, "1.25e-04 |", "1.26e-04 |"), case_log); },
                  {"layer m2", "report_layer_rc prints 1.26e-04"});
-    expect_error([&] { parse_layer_rc_output(replaced(good_output, "layer_rc m2", "layer_rc m3")); },
+    expect_error([&] { parse_layer_rc_report(replaced(good_output, "layer_rc m2", "layer_rc m3"), case_log); },
                  {"layer m3 at full precision and m2"});
-    expect_error([&] { parse_layer_rc_output(replaced(good_output, "units kohm pF um", "units ohm pF um")); },
+    expect_error([&] { parse_layer_rc_report(replaced(good_output, "units kohm pF um", "units ohm pF um"), case_log); },
                  {"not kohm pF um"});
-    expect_error([&] { parse_layer_rc_output(replaced(good_output, "(kohm/um)", "(ohm/um)")); },
+    expect_error([&] { parse_layer_rc_report(replaced(good_output, "(kohm/um)", "(ohm/um)"), case_log); },
                  {"report_layer_rc prints (ohm/um) (pF/um)"});
-    expect_error([&] { parse_layer_rc_output(replaced(good_output, "[INFO ODB-0227]", "[WARNING ODB-0227]")); },
-                 {"line 1 is not understood"});
-    expect_error([&] { parse_layer_rc_output(replaced(good_output, "end report_layer_rc\n", "")); },
+    expect_error([&] { parse_layer_rc_report(replaced(good_output, "[INFO ODB-0227]", "[WARNING ODB-0227]"), case_log); },
+                 {"line 1 is a warning or an error", "[WARNING ODB-0227]"});
+    expect_error([&] { parse_layer_rc_report(replaced(good_output, "end report_layer_rc\n", ""), case_log); },
                  {"not understood"});
-    expect_error([&] { parse_layer_rc_output(""); }, {"incomplete"});
+    expect_error([&] { parse_layer_rc_report("", case_log); }, {"incomplete"});
+}
+
+TEST(TechOpenroad, OutputParserFailsOnWarningOrError)
+{
+    const std::string warning = "[WARNING EST-0001] layer met1 has no resistance.\n";
+    expect_error([&] { parse_layer_rc_report(warning + std::string(good_output), case_log); },
+                 {"case.log", "line 1 is a warning or an error", warning.substr(0, warning.size() - 1)});
+    expect_error([&] { parse_layer_rc_report(replaced(good_output, "units kohm", "[ERROR EST-0202] layer m9 not found.\nunits kohm"), case_log); },
+                 {"line 16 is a warning or an error", "[ERROR EST-0202]"});
+    expect_error([&] { parse_layer_rc_report(std::string(good_output) + "Error: layer_rc.tcl, 3 EST-0202\n", case_log); },
+                 {"line 20 is a warning or an error", "Error: layer_rc.tcl"});
+    expect_error([&] { parse_layer_rc_report(replaced(good_output, "        v1 |", "Warning: no vias\n        v1 |"), case_log); },
+                 {"line 13 is a warning or an error", "Warning: no vias"});
 }
 
 // COMPARISON LIMIT
