@@ -1,5 +1,6 @@
 #include "tech/openroad_report.h"
 
+#include <algorithm>
 #include <array>
 #include <charconv>
 #include <cmath>
@@ -181,6 +182,53 @@ std::vector<LayerRc> parse_layer_rc_report(std::string_view output, std::string_
         result.push_back({row.layer, row.resistance * per_kilo, row.capacitance * per_kilo});
     }
     return result;
+}
+
+// WRITTEN LAYER RC
+std::vector<LayerRc> parse_layer_rc_script(std::string_view text, std::string_view source)
+{
+    std::vector<LayerRc> result;
+    std::istringstream stream{std::string(text)};
+    int number = 0;
+    for (std::string line; std::getline(stream, line);) {
+        ++number;
+        const std::vector<std::string> fields = words(line);
+        if (fields.empty() || fields.front().starts_with("#")) {
+            continue;
+        }
+        if (fields.size() != 7 || fields[0] != "set_layer_rc" || fields[1] != "-layer" ||
+            fields[3] != "-resistance" || fields[5] != "-capacitance") {
+            fail("{}: line {} is not a comment nor set_layer_rc -layer NAME -resistance VALUE -capacitance VALUE: {}",
+                 source, number, line);
+        }
+        const auto resistance = to_number(fields[4]);
+        const auto capacitance = to_number(fields[6]);
+        if (!resistance || !(*resistance > 0.0) || !capacitance || !(*capacitance > 0.0)) {
+            fail("{}: line {}: layer {} needs a finite positive resistance and capacitance: {}", source, number,
+                 fields[2], line);
+        }
+        result.push_back({fields[2], *resistance * per_kilo, *capacitance * per_kilo});
+    }
+    return result;
+}
+
+// LAYER SET
+void require_layers(const std::vector<LayerRc>& set, const std::vector<std::string>& layers, std::string_view what)
+{
+    for (const LayerRc& entry : set) {
+        if (std::ranges::find(layers, entry.layer) == layers.end()) {
+            fail("{}: layer {} is not a routing layer of the tech LEF ({})", what, entry.layer,
+                 fmt::join(layers, " "));
+        }
+        if (std::ranges::count(set, entry.layer, &LayerRc::layer) != 1) {
+            fail("{}: layer {} is given more than once", what, entry.layer);
+        }
+    }
+    for (const std::string& layer : layers) {
+        if (std::ranges::find(set, layer, &LayerRc::layer) == set.end()) {
+            fail("{}: routing layer {} of the tech LEF is missing", what, layer);
+        }
+    }
 }
 
 }  // namespace wirco::tech

@@ -1,5 +1,6 @@
 #pragma once
 
+#include <string>
 #include <string_view>
 #include <vector>
 
@@ -12,5 +13,16 @@ namespace wirco::tech {
 // in ohm/um and fF/um, after holding them to the three-digit report_layer_rc table. A warning or error line
 // of OpenROAD fails with its own message, and so does any other line that is not known. Messages name source.
 std::vector<LayerRc> parse_layer_rc_report(std::string_view output, std::string_view source);
+
+// WRITTEN LAYER RC
+// The set_layer_rc lines of a written layer_rc.tcl, converted from kohm/um and pF/um to ohm/um and fF/um.
+// Only comment lines, blank lines and lines of the form
+//   set_layer_rc -layer NAME -resistance VALUE -capacitance VALUE
+// are accepted, each value finite and positive.
+std::vector<LayerRc> parse_layer_rc_script(std::string_view text, std::string_view source);
+
+// LAYER SET
+// Fails, naming the layer and what, unless the set holds every one of the layers exactly once and no other.
+void require_layers(const std::vector<LayerRc>& set, const std::vector<std::string>& layers, std::string_view what);
 
 }  // namespace wirco::tech

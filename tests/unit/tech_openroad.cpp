@@ -30,6 +30,7 @@ using wirco::tech::LayerRc;
 using wirco::tech::TechLef;
 using wirco::tech::compare_layer_rc;
 using wirco::tech::parse_layer_rc_report;
+using wirco::tech::require_layers;
 
 constexpr double layer_rc_limit = 0.001;   // D2, 0.1% on every routing layer
 
@@ -208,6 +209,62 @@ TEST(TechOpenroad, OutputParserFailsOnWarningOrError)
                  {"line 20 is a warning or an error", "Error: layer_rc.tcl"});
     expect_error([&] { parse_layer_rc_report(replaced(good_output, "        v1 |", "Warning: no vias\n        v1 |"), case_log); },
                  {"line 13 is a warning or an error", "Warning: no vias"});
+}
+
+// LAYER SET
+TEST(TechOpenroad, ReportMissingOrExtraLayerFailsNamingIt)
+{
+    const std::string one_layer = replaced(
+        replaced(replaced(good_output, "        m2 |        1.25e-04 |         8.80e-05\n", ""),
+                 "layer_rc m2 0.00012499999968440534 8.8000000129452016e-05\n", ""),
+        "routing_layers 2", "routing_layers 1");
+    const auto rows = parse_layer_rc_report(one_layer, case_log);
+    ASSERT_EQ(rows.size(), 1u);
+    expect_error([&] { require_layers(rows, {"m1", "m2"}, "OpenROAD in case.log"); },
+                 {"OpenROAD in case.log", "routing layer m2 of the tech LEF is missing"});
+
+    const auto both = parse_layer_rc_report(good_output, case_log);
+    expect_error([&] { require_layers(both, {"m1"}, "OpenROAD in case.log"); },
+                 {"OpenROAD in case.log", "layer m2 is not a routing layer"});
+    auto doubled = both;
+    doubled.push_back(both.front());
+    expect_error([&] { require_layers(doubled, {"m1", "m2"}, "case.log"); }, {"layer m1 is given more than once"});
+    EXPECT_EQ(error_of([&] { require_layers(both, {"m2", "m1"}, "case.log"); }), "");
+}
+
+// WRITTEN LAYER RC
+constexpr std::string_view good_script = R"(# layer RC at C_si 1.2 R_si 0.6 x nominal
+# units kohm/um and pF/um
+set_layer_rc -layer m1 -resistance 5.3574e-04 -capacitance 1.01688e-04
+
+set_layer_rc -layer m2 -resistance 5.3571428571428569e-04 -capacitance 9.3467906400000002e-05
+)";
+
+TEST(TechOpenroad, ScriptParserReadsEveryLayer)
+{
+    const auto rows = wirco::tech::parse_layer_rc_script(good_script, "layer_rc.tcl");
+    ASSERT_EQ(rows.size(), 2u);
+    EXPECT_EQ(rows[0].layer, "m1");
+    EXPECT_NEAR(rows[0].ohm_per_um, 0.53574, 1e-12);
+    EXPECT_NEAR(rows[0].ff_per_um, 0.101688, 1e-12);
+    EXPECT_EQ(rows[1].layer, "m2");
+    EXPECT_NEAR(rows[1].ohm_per_um, 0.53571428571428569, 1e-12);
+    EXPECT_NEAR(rows[1].ff_per_um, 0.093467906400000002, 1e-12);
+}
+
+TEST(TechOpenroad, ScriptParserFailsOnOtherLines)
+{
+    const auto parse = [](const std::string& text) { wirco::tech::parse_layer_rc_script(text, "layer_rc.tcl"); };
+    expect_error([&] { parse(replaced(good_script, "-resistance 5.3574e-04 ", "")); },
+                 {"layer_rc.tcl", "line 3 is not a comment nor set_layer_rc"});
+    expect_error([&] { parse(replaced(good_script, "-capacitance 1.01688e-04", "-capacitance 1.01688e-04 -corner tt")); },
+                 {"line 3 is not a comment"});
+    expect_error([&] { parse(replaced(good_script, "5.3574e-04", "-5.3574e-04")); },
+                 {"line 3: layer m1 needs a finite positive"});
+    expect_error([&] { parse(replaced(good_script, "9.3467906400000002e-05", "nan")); },
+                 {"line 5: layer m2 needs a finite positive"});
+    expect_error([&] { parse(std::string(good_script) + "set_layer_rc -via via1 -resistance 1e-3\n"); },
+                 {"line 6 is not a comment"});
 }
 
 // COMPARISON LIMIT
