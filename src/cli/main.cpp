@@ -103,6 +103,12 @@ int main(int argc, char** argv)
     period->add_option("--type", period_type, "oscillator type")->required();
     period->add_option("--log", log, "the deck's run log (default: $SIGNOFF_DIR/run.log)");
 
+    auto* layer_rc = app.add_subcommand("layer-rc-check", "read the written layer RC back with OpenROAD");
+    std::string written;
+    std::string work;
+    layer_rc->add_option("--written", written, "the calibration's output folder (default: --out)");
+    layer_rc->add_option("--work", work, "folder to run OpenROAD in (default: $SIGNOFF_DIR)");
+
     CLI11_PARSE(app, argc, argv);
 
     try {
@@ -149,6 +155,8 @@ int main(int argc, char** argv)
             }
             return cli::run_period_check(paths, type.front(), log);
         }
+        if (*layer_rc)
+            return cli::run_layer_rc_check(paths, written, work);
     } catch (const std::exception& error) {
         fmt::print(stderr, "wirco: {}\n", error.what());
         return 1;

@@ -70,5 +70,6 @@ int run_study(const Paths& paths, const std::filesystem::path& standins, const s
               int workers);
 int run_standin_replay(const Paths& paths, const std::filesystem::path& standins, int workers);
 int run_recovery(const Paths& paths, const std::filesystem::path& standins, int workers);
+int run_layer_rc_check(const Paths& paths, const std::filesystem::path& written, const std::filesystem::path& work);
 
 }  // namespace wirco::cli

@@ -1,0 +1,153 @@
+#include <cstdio>
+#include <cstdlib>
+#include <filesystem>
+#include <optional>
+#include <string>
+#include <vector>
+
+#include <fmt/format.h>
+#include <fmt/ranges.h>
+
+#include "calib/calibrated.h"
+#include "cli/project.h"
+#include "common/error.h"
+#include "common/text.h"
+#include "spice/pool.h"
+#include "tech/lef.h"
+#include "tech/openroad_report.h"
+
+namespace wirco::cli {
+
+namespace fs = std::filesystem;
+
+namespace {
+
+constexpr double layer_rc_limit = 0.001;  // 0.1 % on every routing layer and quantity
+constexpr double per_kilo = 1000.0;       // ohm to kohm, fF to pF
+
+fs::path tt_liberty()
+{
+    const char* root = std::getenv("PDK_ROOT");
+    if (root == nullptr || *root == '\0')
+        fail("PDK_ROOT is not set, so the kit's tt Liberty cannot be found");
+    return fs::path(root) / "sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib";
+}
+
+fs::path work_folder(const fs::path& work)
+{
+    if (!work.empty())
+        return fs::absolute(work).lexically_normal();
+    const char* folder = std::getenv("SIGNOFF_DIR");
+    if (folder == nullptr || *folder == '\0')
+        fail("layer-rc-check needs --work or SIGNOFF_DIR to run OpenROAD in");
+    return fs::absolute(folder).lexically_normal();
+}
+
+bool lies_within(const fs::path& path, const fs::path& folder)
+{
+    const fs::path relative = fs::weakly_canonical(path).lexically_relative(fs::weakly_canonical(folder));
+    return !relative.empty() && *relative.begin() != "..";
+}
+
+void set_variable(const char* name, const fs::path& value)
+{
+    if (::setenv(name, value.c_str(), 1) != 0)
+        fail("cannot set {} for OpenROAD", name);
+}
+
+std::vector<tech::LayerRc> scaled_layer_rc(const tech::TechLef& lef, const calib::CalibratedPoint& point)
+{
+    std::vector<tech::LayerRc> result;
+    for (const tech::RoutingLayer& layer : lef.routing_layers()) {
+        const tech::WireRc wire = lef.wire_at_min_width(layer.name);
+        result.push_back({layer.name, wire.ohm_per_um * point.r_si, wire.ff_per_um * point.c_si});
+    }
+    return result;
+}
+
+const tech::LayerRc& layer_of(const std::vector<tech::LayerRc>& set, const std::string& name)
+{
+    for (const tech::LayerRc& entry : set)
+        if (entry.layer == name)
+            return entry;
+    fail("layer {} is missing", name);
+}
+
+}  // namespace
+
+int run_layer_rc_check(const Paths& paths, const fs::path& written, const fs::path& work)
+{
+    // WRITTEN FILES
+    const fs::path written_folder = written.empty() ? paths.out() : fs::absolute(written).lexically_normal();
+    const fs::path run_folder = work_folder(work) / "layer_rc_check";
+    // The pool empties the run folder before OpenROAD starts, so neither folder may hold the other.
+    if (lies_within(run_folder, written_folder) || lies_within(written_folder, run_folder))
+        fail("the run folder {} and the written folder {} overlap, and layer-rc-check only reads the written one",
+             run_folder.string(), written_folder.string());
+
+    const fs::path json_path = written_folder / "calibration.json";
+    const calib::CalibratedPoint point = calib::read_calibrated_point(json_path);
+    if (!point.flags.empty())
+        fail("{} raised flags ({}), and a flagged calibration writes no models, so it has no layer RC to check",
+             json_path.string(), fmt::join(point.flags, ", "));
+
+    const fs::path script = written_folder / "layer_rc.tcl";
+    if (!fs::is_regular_file(script))
+        fail("{} is missing; calibrate writes it beside calibration.json", script.string());
+
+    const tech::TechLef lef = tech::TechLef::read(paths.lef);
+    std::vector<std::string> layers;
+    for (const tech::RoutingLayer& layer : lef.routing_layers())
+        layers.push_back(layer.name);
+    // A layer left out of the file keeps its LEF value in OpenROAD, which the comparison cannot tell from a
+    // scale of 1, so the file's own layers are checked first.
+    tech::require_layers(tech::parse_layer_rc_script(read_text(script), script.string()), layers, script.string());
+
+    // OPENROAD
+    const std::optional<fs::path> openroad = spice::find_on_path("openroad");
+    if (!openroad)
+        fail("openroad is not on PATH, and layer-rc-check reads the written layer RC back with it");
+    const fs::path tcl = paths.root / "sta/layer_rc_written.tcl";
+    if (!fs::is_regular_file(tcl))
+        fail("the OpenROAD script {} is missing", tcl.string());
+
+    set_variable("WIRCO_TECH_LEF", paths.lef);
+    set_variable("WIRCO_LIBERTY", tt_liberty());
+    set_variable("WIRCO_LAYER_RC", fs::absolute(script));
+    const spice::WorkerJob job{"openroad layer RC",
+                               {openroad->string(), "-no_init", "-no_splash", "-exit", tcl.string()},
+                               run_folder,
+                               run_folder};
+    const fs::path log = run_folder / "worker.log";
+    fmt::print("reading {} back with OpenROAD in {}\n", script.string(), run_folder.string());
+    std::fflush(stdout);
+    try {
+        spice::run_workers({job}, 1);
+    } catch (const Error& error) {
+        fail("OpenROAD could not read {} back ({}); its output is in {}", script.string(), error.what(),
+             log.string());
+    }
+
+    // COMPARISON
+    const std::vector<tech::LayerRc> report = tech::parse_layer_rc_report(read_text(log), log.string());
+    tech::require_layers(report, layers, "OpenROAD's report in " + log.string());
+    const std::vector<tech::LayerRc> expected = scaled_layer_rc(lef, point);
+    const tech::LayerRcComparison worst = tech::compare_layer_rc(report, expected, layer_rc_limit);
+
+    // FIGURES
+    fmt::print("layer RC at C_si {:.6f} R_si {:.6f} x nominal, OpenROAD against the LEF reader of {}\n", point.c_si,
+               point.r_si, paths.lef.string());
+    for (const std::string& name : layers) {
+        const tech::LayerRc& read_back = layer_of(report, name);
+        const tech::LayerRc& scaled = layer_of(expected, name);
+        fmt::print("{:<6} R {:.8e} kohm/um, expected {:.8e} kohm/um   C {:.8e} pF/um, expected {:.8e} pF/um\n",
+                   name, read_back.ohm_per_um / per_kilo, scaled.ohm_per_um / per_kilo, read_back.ff_per_um / per_kilo,
+                   scaled.ff_per_um / per_kilo);
+    }
+    fmt::print("worst: layer {} {}, {:.6f} % off, {} the {:.1f} % limit\n", worst.layer, worst.quantity,
+               worst.relative_error * 100, worst.passed ? "within" : "over", layer_rc_limit * 100);
+    fmt::print("worst_pct = {:.6f}\n", worst.relative_error * 100);
+    return 0;
+}
+
+}  // namespace wirco::cli
