@@ -2,9 +2,9 @@ Design review
 =============
 
 The plan was reviewed once before design work started (findings D1 to D15), and a second reading of the plan
-and the specification later gave two more cases (S1 and S2). The later cases R1 to R7 came from the landed
-sweep and the plans of the next parts. Every finding below was accepted. The table gives
-the failing case in short, the change that answers it and what now covers it. Where the part is not built,
+and the specification later gave two more cases (S1 and S2). The later cases R1 to R8 came from the landed
+sweep and the plans of the next parts, and R13 from the plan of the written models. Every finding below was
+accepted. The table gives the failing case in short, the change that answers it and what now covers it. Where the part is not built,
 the row says so and names the pending row that stands for it.
 
 First review
@@ -36,8 +36,14 @@ First review
    * - D3
      - No check loads the layer-RC file into OpenROAD, so a unit error in it passes.
      - serious
-     - The written file is sourced in OpenROAD after the tt Liberty and compared with the LEF.
-     - not built yet (``unbuilt:layer-rc-writer``, ``unbuilt:layer-rc-openroad``)
+     - The written file is sourced in OpenROAD after the tt Liberty and compared with the LEF. Its first comment
+       says that a Liberty in kohm and pF must be read first.
+     - Row ``layer_rc_openroad`` of the ``layer_rc`` bench, which reads OpenROAD's values at full precision through
+       ``sta/layer_rc_written.tcl``. ``LayerRcWriter.Met1AtTheOutsidePointMatchesTheHandValues`` holds the met1 line
+       to 5.3574e-4 kohm/um and 1.01688e-4 pF/um at (1.20, 0.60), ``LayerRcCommand.MetalOneInOhmsIsSeen`` gives a
+       file with met1 in ohm/um a figure far over the limit, and ``LayerRcCommand.MissingLayerLineFails`` and
+       ``TechOpenroad.ReportMissingOrExtraLayerFailsNamingIt`` fail a layer missing from the file or from OpenROAD's
+       report. The direct runs that take their values from the report are not built yet (``unbuilt:direct-runs``).
    * - D4
      - An alter inside a subcircuit by its local name prints an error and returns 0, so every corner runs at
        nominal.
@@ -88,24 +94,31 @@ First review
      - moderate
      - The calibration writes its result with flags (an active bound, a residual above 2%, a D_si outside 0.5 to
        2 times its type's corner periods), names the row and the column with its unit, and exits non-zero when
-       one is raised. No model writer exists yet, so "writes no models" is the exit status that the writers must
-       obey (``unbuilt:layer-rc-writer``, ``unbuilt:spef-writer``).
+       one is raised. It writes the layer RC, the SPEF and the cut Verilog only when no flag is raised, and removes
+       those of an earlier run before it reads anything.
      - ``CalibrateCommand.NsHeaderOverPicosecondValuesRaisesTheRangeFlag`` (the committed outside CSV relabelled
        ``_ns`` raises the range flag on all four rows and exits 1), ``CalibrationFlags.RangeJustPastHalfAndTwiceTheCornerPeriods``,
        ``CalibrationFlags.ResidualJustPastTwoPercentInEitherSign`` and ``CalibrationFlags.ActiveBoundNamesTheAxisAndTheColumn``.
        The recovery bench reports a flagged point as a figure (``Recovery.FlaggedResultStillGivesItsPoint``), and
        the planted faults ``k3_negated``, ``wire_cap_1000`` and ``dsi_type1`` raise bound and residual flags (the
-       second also four range flags) and still end with failing recovery figures.
+       second also four range flags) and still end with failing recovery figures. ``WrittenModels.WrittenReadBackAndRemovedOnAFlag``
+       calibrates the outside CSV relabelled ``_ns`` into the folder of a good run and finds no model file left,
+       and ``CalibrateCommand.FailedReadLeavesNoOlderModel`` does the same for a read that fails.
    * - D10
      - A SPEF written around the ring names the last net n4, while the cut Verilog has ``ring_in``.
      - moderate
      - The SPEF is written against the cut netlist, with the last wire as ``ring_out``.
-     - not built yet (``unbuilt:spef-writer``)
+     - ``SpefWriter.UnitsPortsAndTheLastNetAsRingOut`` and ``VerilogWriter.RingCutAtTheNandInput``.
+       ``WrittenModels.WrittenReadBackAndRemovedOnAFlag`` has OpenSTA read every written SPEF and Verilog with no
+       warning, then renames type IV's last net to n4 at the B pin and requires the ``spef`` bench to fail on
+       OpenSTA's warning 1650.
    * - D11
      - ``set_layer_rc`` holds one value per layer, so type III played back from the file runs a 0.14 um wire.
      - moderate
-     - Type III is played back from the reader's 0.28 um values.
-     - not built yet (``unbuilt:direct-runs``)
+     - Type III is played back from the reader's 0.28 um values. The first comment of the layer-RC file says that
+       it carries minimum-width values scaled by the one point measured on met1.
+     - ``LayerRcWriter.FirstCommentNamesMinimumWidthAndTheLibertyUnits``. The playback is not built yet
+       (``unbuilt:direct-runs``).
    * - D12
      - One batch ``.tran`` step for all eight stand-in oscillators puts type I 4.8% off.
      - moderate
@@ -168,7 +181,9 @@ and tables there). Both held.
      - moderate
      - Compare every SPEF net's total R and C with length times the LEF value at that wire's width times
        (R_si, C_si), within 0.1%.
-     - not built yet. The rule stands in ``unbuilt:spef-writer``.
+     - Row ``spef_nets`` of the ``spef`` bench. ``SpefWriter.TypeThreeNetsAtTheirOwnWidth`` holds type III's nets to
+       267.84 ohm and 106.02 fF at (1.20, 0.60), and ``NetComparison.TypeThreeAtMinimumWidthFails`` builds a type III
+       SPEF at 0.14 um and finds R 100% off.
 
 Later cases
 -----------
@@ -177,7 +192,9 @@ R1 was found by feeding the corner sweep bad corner specs. R2 to R8 were worked 
 and on the plan of the worker pool, the projection, the stand-ins and the faults. R1 and R6 are answered in the
 corner spec reader, which runs before any sweep, R5 in the sweep's own test, R3 and R7 in the measured CSV reader,
 R2 in the projection, R4 in the calibrate command and the recovery bench, and R8 in the bootstrap, the projection
-gains and the oscillator study.
+gains and the oscillator study. R13 came from a reading of the plan of the written models and is answered in the
+script that keeps accuracy rows off the pending list. R9 to R12 belong to the direct runs, the OpenSTA ring path
+and the findings report, which are not built yet.
 
 .. list-table::
    :header-rows: 1
@@ -279,3 +296,10 @@ gains and the oscillator study.
      - ``Bootstrap.SigmaOfAMedianMatchesTheNormalTheory`` (ratio 1.0123 within 10% with seed 1, which fails the
        variance, a factor of 2 and a 1 / n scaling), ``ProjectionGains.TwoPlanesMatchTheHandFiniteDifference``,
        ``OscillatorStudy.CommonBiasOnPlanesIsAllBiasPart`` and ``OscillatorStudy.NoiseFromGainsAddsTheTypesInQuadrature``
+   * - R13
+     - Row ``spef_nets`` is not among the accuracy rows of ``.ci/pending_accuracy.sh``, so a pending line
+       ``wirco:spec:spef_nets`` lets the minimum-width type III SPEF of S2 end the sign-off OPEN with exit 0.
+     - moderate
+     - ``spef_nets`` and ``layer_rc_openroad`` are accuracy rows in the architecture and in the script.
+     - ``tests/ci/pending_accuracy_test.sh``, whose cases ``wirco:spec:spef_nets``, ``wirco:spec:spef_*`` and
+       ``*:spec:spef_nets`` must fail, as ``wirco:spec:layer_rc_openroad`` does.

@@ -88,10 +88,11 @@ int main(int argc, char** argv)
     recovery->add_option("--jobs", workers, "most workers at once (default: the online cores)")
         ->check(CLI::PositiveNumber);
 
-    auto* spef_check = app.add_subcommand(
-        "spef-check", "read every written SPEF back in OpenSTA and compare each net's total R and C with the LEF");
+    // BENCHES OF THE WRITTEN MODELS
     std::string written;
     std::string work;
+    auto* spef_check = app.add_subcommand(
+        "spef-check", "read every written SPEF back in OpenSTA and compare each net's total R and C with the LEF");
     spef_check->add_option("--written", written, "the calibration's output folder (default: --out)");
     spef_check->add_option("--work", work, "the bench's own folder (default: $SIGNOFF_DIR)");
 
@@ -109,6 +110,10 @@ int main(int argc, char** argv)
     std::string log;
     period->add_option("--type", period_type, "oscillator type")->required();
     period->add_option("--log", log, "the deck's run log (default: $SIGNOFF_DIR/run.log)");
+
+    auto* layer_rc = app.add_subcommand("layer-rc-check", "read the written layer RC back with OpenROAD");
+    layer_rc->add_option("--written", written, "the calibration's output folder (default: --out)");
+    layer_rc->add_option("--work", work, "folder to run OpenROAD in (default: $SIGNOFF_DIR)");
 
     CLI11_PARSE(app, argc, argv);
 
@@ -158,6 +163,8 @@ int main(int argc, char** argv)
             }
             return cli::run_period_check(paths, type.front(), log);
         }
+        if (*layer_rc)
+            return cli::run_layer_rc_check(paths, written, work);
     } catch (const std::exception& error) {
         fmt::print(stderr, "wirco: {}\n", error.what());
         return 1;

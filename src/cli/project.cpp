@@ -75,6 +75,28 @@ spice::CellLibrary extracted_cells(const Paths& paths)
         {extracted / "sky130_fd_sc_hd__nand2_4.spice", extracted / "sky130_fd_sc_hd__inv_4.spice"});
 }
 
+std::filesystem::path bench_folder(const std::filesystem::path& given, const std::filesystem::path& written)
+{
+    std::filesystem::path folder = given;
+    if (folder.empty()) {
+        const char* variable = std::getenv("SIGNOFF_DIR");
+        if (variable == nullptr || *variable == '\0')
+            fail("the bench needs --work or SIGNOFF_DIR for a folder of its own");
+        folder = variable;
+    }
+    folder = std::filesystem::absolute(folder).lexically_normal();
+
+    const auto lies_within = [](const std::filesystem::path& path, const std::filesystem::path& outer) {
+        const auto relative =
+            std::filesystem::weakly_canonical(path).lexically_relative(std::filesystem::weakly_canonical(outer));
+        return !relative.empty() && *relative.begin() != "..";
+    };
+    if (lies_within(folder, written) || lies_within(written, folder))
+        fail("the bench's folder {} and the written folder {} overlap, and the bench only reads the written one",
+             folder.string(), written.string());
+    return folder;
+}
+
 std::filesystem::path kit_tt_liberty()
 {
     return kit_path("sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib");

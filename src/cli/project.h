@@ -32,6 +32,10 @@ std::vector<int> parse_types(const std::string& list);
 // The kit cells as signoff extract wrote them under build/extracted
 spice::CellLibrary extracted_cells(const Paths& paths);
 
+// A bench's own folder: the one given, else $SIGNOFF_DIR. It may neither hold nor lie within the folder of
+// written models that the bench reads, because its runs empty their folders first.
+std::filesystem::path bench_folder(const std::filesystem::path& given, const std::filesystem::path& written);
+
 // The kit's typical Liberty, in kohm and pF, which the OpenROAD and OpenSTA benches read
 std::filesystem::path kit_tt_liberty();
 
@@ -76,6 +80,7 @@ int run_study(const Paths& paths, const std::filesystem::path& standins, const s
               int workers);
 int run_standin_replay(const Paths& paths, const std::filesystem::path& standins, int workers);
 int run_recovery(const Paths& paths, const std::filesystem::path& standins, int workers);
+int run_layer_rc_check(const Paths& paths, const std::filesystem::path& written, const std::filesystem::path& work);
 int run_spef_check(const Paths& paths, const std::filesystem::path& written, const std::filesystem::path& work);
 
 }  // namespace wirco::cli

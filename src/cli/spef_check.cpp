@@ -1,4 +1,5 @@
 #include <algorithm>
+#include <cstdio>
 #include <cstdlib>
 #include <filesystem>
 #include <map>
@@ -27,16 +28,6 @@ namespace {
 constexpr double net_limit = 0.001;  // 0.1 % on every net
 const std::vector<int> all_types = {1, 2, 3, 4};
 
-fs::path work_folder(const fs::path& given)
-{
-    if (!given.empty())
-        return fs::absolute(given);
-    const char* folder = std::getenv("SIGNOFF_DIR");
-    if (folder == nullptr || *folder == '\0')
-        fail("the bench needs --work or SIGNOFF_DIR for its own folder");
-    return fs::absolute(folder);
-}
-
 fs::path existing(const fs::path& path, const char* what)
 {
     if (!fs::is_regular_file(path))
@@ -50,6 +41,7 @@ std::string run_sta(const fs::path& sta, const fs::path& folder, const std::map<
 {
     for (const auto& [name, value] : inputs)
         ::setenv(name.c_str(), value.c_str(), 1);
+    std::fflush(stdout);
     spice::run_workers({{fmt::format("OpenSTA in {}", folder.string()),
                          {sta.string(), "-no_init", "-no_splash", "-exit", script.string()},
                          folder}},
@@ -62,7 +54,7 @@ std::string run_sta(const fs::path& sta, const fs::path& folder, const std::map<
 int run_spef_check(const Paths& paths, const fs::path& written_given, const fs::path& work_given)
 {
     const fs::path written = written_given.empty() ? paths.out() : fs::absolute(written_given);
-    const fs::path work = work_folder(work_given);
+    const fs::path work = bench_folder(work_given, written);
 
     // INPUTS
     const calib::CalibratedPoint point = calib::read_calibrated_point(written / "calibration.json");
