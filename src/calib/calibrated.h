@@ -11,6 +11,7 @@ struct CalibratedPoint {
     double c_si = 0.0;               // x nominal
     double r_si = 0.0;               // x nominal
     std::vector<std::string> flags;  // kind of every flag the calibration raised
+    std::string measured_sha256;     // empty when the result records none
 };
 
 // Fails, naming source, on text that is not a calibration result, a scale that is missing, null, not a number

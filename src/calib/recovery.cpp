@@ -2,8 +2,6 @@
 
 #include <cmath>
 
-#include <nlohmann/json.hpp>
-
 #include "calib/calibrated.h"
 #include "common/error.h"
 #include "common/text.h"
@@ -18,26 +16,16 @@ double recovery_error_pct(double recovered, double hidden)
 Recovery recovery_from_json(const std::string& json_text, const std::string& source,
                             const std::string& expected_sha256, const ScalePoint& hidden)
 {
-    nlohmann::json result;
-    try {
-        result = nlohmann::json::parse(json_text);
-    } catch (const nlohmann::json::parse_error& error) {
-        fail("{} is not valid JSON ({})", source, error.what());
-    }
-    if (!result.is_object())
-        fail("{} is not a calibration result (a JSON object)", source);
-
     // INPUT HASH
-    if (!result.contains("measured_sha256") || !result.at("measured_sha256").is_string())
+    const CalibratedPoint point = calibrated_point_from_json(json_text, source);
+    if (point.measured_sha256.empty())
         fail("{} records no measured_sha256, so its input cannot be told apart from another", source);
-    const std::string recorded = result.at("measured_sha256").get<std::string>();
-    if (recorded != expected_sha256)
+    if (point.measured_sha256 != expected_sha256)
         fail("{} is the result of another input: it records measured_sha256 {}, while the measured file now hashes "
              "to {}",
-             source, recorded, expected_sha256);
+             source, point.measured_sha256, expected_sha256);
 
     // POINT
-    const CalibratedPoint point = calibrated_point_from_json(json_text, source);
     Recovery recovery;
     recovery.hidden = hidden;
     recovery.c_si = point.c_si;

@@ -1,6 +1,7 @@
 #include "common/text.h"
 
 #include <atomic>
+#include <charconv>
 #include <cmath>
 #include <fstream>
 #include <sstream>
@@ -54,6 +55,25 @@ std::string replace_all(std::string text, std::string_view from, std::string_vie
     for (std::size_t at = text.find(from); at != std::string::npos; at = text.find(from, at + to.size()))
         text.replace(at, from.size(), to);
     return text;
+}
+
+std::vector<std::string> words_of(std::string_view line)
+{
+    std::istringstream stream{std::string(line)};
+    std::vector<std::string> words;
+    for (std::string word; stream >> word;)
+        words.push_back(word);
+    return words;
+}
+
+std::optional<double> finite_number(std::string_view text)
+{
+    double value = 0.0;
+    const char* end = text.data() + text.size();
+    const auto [stop, status] = std::from_chars(text.data(), end, value);
+    if (text.empty() || status != std::errc() || stop != end || !std::isfinite(value))
+        return std::nullopt;
+    return value;
 }
 
 double parse_number(const std::string& text, const std::string& where)

@@ -1,8 +1,10 @@
 #pragma once
 
 #include <filesystem>
+#include <optional>
 #include <string>
 #include <string_view>
+#include <vector>
 
 namespace wirco {
 
@@ -14,6 +16,12 @@ void write_text(const std::filesystem::path& path, std::string_view text);
 
 std::string replace_all(std::string text, std::string_view from, std::string_view to);
 std::string lower(std::string text);
+
+// The words of a line, split at white space
+std::vector<std::string> words_of(std::string_view line);
+
+// The whole text as one finite number, or nothing
+std::optional<double> finite_number(std::string_view text);
 
 // The whole text as one finite number, or an error that names where it came from.
 double parse_number(const std::string& text, const std::string& where);

@@ -1,6 +1,5 @@
 #include "readback/spef_reader.h"
 
-#include <charconv>
 #include <cmath>
 #include <map>
 #include <optional>
@@ -11,29 +10,13 @@
 #include <fmt/format.h>
 
 #include "common/error.h"
+#include "common/text.h"
 
 namespace wirco::readback {
 
 namespace {
 
-std::vector<std::string> words_of(const std::string& line)
-{
-    std::istringstream stream(line);
-    std::vector<std::string> words;
-    for (std::string word; stream >> word;)
-        words.push_back(word);
-    return words;
-}
 
-std::optional<double> number_of(const std::string& text)
-{
-    double value = 0.0;
-    const char* end = text.data() + text.size();
-    const auto [stop, status] = std::from_chars(text.data(), end, value);
-    if (text.empty() || status != std::errc() || stop != end || !std::isfinite(value))
-        return std::nullopt;
-    return value;
-}
 
 enum class Section { header, ports, conn, cap, res, between };
 
@@ -111,7 +94,7 @@ SpefFile parse_spef(std::string_view text, std::string_view source_name)
         const std::string& key = words[0];
         const auto garbled = [&] { fail("{}: line not understood: {}", where, line); };
         const auto value_at = [&](std::size_t index) {
-            const auto value = number_of(words.at(index));
+            const auto value = finite_number(words.at(index));
             if (!value)
                 fail("{}: '{}' is not a number", where, words.at(index));
             return *value;

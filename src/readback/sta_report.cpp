@@ -1,6 +1,5 @@
 #include "readback/sta_report.h"
 
-#include <charconv>
 #include <cmath>
 #include <optional>
 #include <regex>
@@ -9,20 +8,12 @@
 #include <fmt/format.h>
 
 #include "common/error.h"
+#include "common/text.h"
 
 namespace wirco::readback {
 
 namespace {
 
-std::optional<double> number_of(const std::string& text)
-{
-    double value = 0.0;
-    const char* end = text.data() + text.size();
-    const auto [stop, status] = std::from_chars(text.data(), end, value);
-    if (text.empty() || status != std::errc() || stop != end || !std::isfinite(value))
-        return std::nullopt;
-    return value;
-}
 
 double ff_per(const std::string& unit)
 {
@@ -100,7 +91,7 @@ std::map<std::string, double> parse_net_report(std::string_view output, std::str
             if (!std::regex_match(*total, number_range))
                 garbled();
         } else if (const auto wire = value_after(" Wire capacitance: ")) {
-            const auto value = number_of(*wire);
+            const auto value = finite_number(*wire);
             if (!value || wire_ff)
                 garbled();
             wire_ff = *value * *scale;

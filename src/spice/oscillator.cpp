@@ -15,14 +15,6 @@ namespace wirco::spice {
 
 namespace {
 
-std::vector<std::string> split(const std::string& line)
-{
-    std::istringstream stream(line);
-    std::vector<std::string> words;
-    for (std::string word; stream >> word;)
-        words.push_back(word);
-    return words;
-}
 
 StageWire read_wire(const std::vector<std::string>& words, const std::string& where, const tech::TechLef& lef)
 {
@@ -100,7 +92,7 @@ CellLibrary CellLibrary::read(const std::vector<std::filesystem::path>& files)
         std::istringstream text(read_text(file));
         bool found = false;
         for (std::string line; std::getline(text, line);) {
-            const auto words = split(line);
+            const auto words = words_of(line);
             if (words.size() < 2 || lower(words[0]) != ".subckt")
                 continue;
             library.ports[words[1]] = std::vector<std::string>(words.begin() + 2, words.end());
@@ -127,7 +119,7 @@ Oscillator Oscillator::read(const std::filesystem::path& case_netlist, const tec
     for (std::string line; std::getline(text, line);) {
         ++number;
         const std::string where = fmt::format("{}:{}", case_netlist.string(), number);
-        const auto words = split(line);
+        const auto words = words_of(line);
         if (words.empty() || words[0][0] == '*')
             continue;
         const std::string keyword = lower(words[0]);

@@ -2,7 +2,6 @@
 
 #include <algorithm>
 #include <array>
-#include <charconv>
 #include <cmath>
 #include <cstddef>
 #include <optional>
@@ -12,6 +11,7 @@
 #include <fmt/ranges.h>
 
 #include "common/error.h"
+#include "common/text.h"
 
 namespace wirco::tech {
 namespace {
@@ -30,26 +30,7 @@ struct FullRow {
     double capacitance;   // pF/um
 };
 
-std::vector<std::string> words(std::string_view line)
-{
-    std::vector<std::string> result;
-    std::istringstream stream{std::string(line)};
-    for (std::string word; stream >> word;) {
-        result.push_back(word);
-    }
-    return result;
-}
 
-std::optional<double> to_number(std::string_view text)
-{
-    double value = 0.0;
-    const char* end = text.data() + text.size();
-    auto [stop, status] = std::from_chars(text.data(), end, value);
-    if (text.empty() || status != std::errc() || stop != end || !std::isfinite(value)) {
-        return std::nullopt;
-    }
-    return value;
-}
 
 // OpenROAD goes on after most warnings and some errors, so a value printed after one is not trusted.
 bool is_warning_or_error(std::string_view line)
@@ -84,7 +65,7 @@ std::vector<LayerRc> parse_layer_rc_report(std::string_view output, std::string_
         const auto unparsed = [&] {
             fail("{}: OpenROAD output line {} is not understood: {}", source, number, line);
         };
-        const std::vector<std::string> fields = words(line);
+        const std::vector<std::string> fields = words_of(line);
 
         if (is_warning_or_error(line)) {
             fail("{}: OpenROAD output line {} is a warning or an error, so no value of the run is trusted: {}",
@@ -120,10 +101,10 @@ std::vector<LayerRc> parse_layer_rc_report(std::string_view output, std::string_
                        fields[1].starts_with("(")) {
                 continue;
             } else if (section == Section::wire && fields.size() == 5 && fields[1] == "|" &&
-                       fields[3] == "|" && to_number(fields[2]) && to_number(fields[4])) {
+                       fields[3] == "|" && finite_number(fields[2]) && finite_number(fields[4])) {
                 table.push_back({fields[0], fields[2], fields[4]});
             } else if (section == Section::via && fields.size() == 3 && fields[1] == "|" &&
-                       to_number(fields[2])) {
+                       finite_number(fields[2])) {
                 continue;
             } else {
                 unparsed();
@@ -134,14 +115,14 @@ std::vector<LayerRc> parse_layer_rc_report(std::string_view output, std::string_
         if (fields.size() == 4 && fields[0] == "units" && !units) {
             units = std::array<std::string, 3>{fields[1], fields[2], fields[3]};
         } else if (fields.size() == 2 && fields[0] == "routing_layers" && !routing_layers) {
-            const auto count = to_number(fields[1]);
+            const auto count = finite_number(fields[1]);
             if (!count || *count < 1 || *count != std::floor(*count)) {
                 unparsed();
             }
             routing_layers = static_cast<int>(*count);
-        } else if (fields.size() == 4 && fields[0] == "layer_rc" && to_number(fields[2]) &&
-                   to_number(fields[3])) {
-            full.push_back({fields[1], *to_number(fields[2]), *to_number(fields[3])});
+        } else if (fields.size() == 4 && fields[0] == "layer_rc" && finite_number(fields[2]) &&
+                   finite_number(fields[3])) {
+            full.push_back({fields[1], *finite_number(fields[2]), *finite_number(fields[3])});
         } else {
             unparsed();
         }
@@ -192,7 +173,7 @@ std::vector<LayerRc> parse_layer_rc_script(std::string_view text, std::string_vi
     int number = 0;
     for (std::string line; std::getline(stream, line);) {
         ++number;
-        const std::vector<std::string> fields = words(line);
+        const std::vector<std::string> fields = words_of(line);
         if (fields.empty() || fields.front().starts_with("#")) {
             continue;
         }
@@ -201,8 +182,8 @@ std::vector<LayerRc> parse_layer_rc_script(std::string_view text, std::string_vi
             fail("{}: line {} is not a comment nor set_layer_rc -layer NAME -resistance VALUE -capacitance VALUE: {}",
                  source, number, line);
         }
-        const auto resistance = to_number(fields[4]);
-        const auto capacitance = to_number(fields[6]);
+        const auto resistance = finite_number(fields[4]);
+        const auto capacitance = finite_number(fields[6]);
         if (!resistance || !(*resistance > 0.0) || !capacitance || !(*capacitance > 0.0)) {
             fail("{}: line {}: layer {} needs a finite positive resistance and capacitance: {}", source, number,
                  fields[2], line);
