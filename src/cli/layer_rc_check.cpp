@@ -116,7 +116,7 @@ int run_layer_rc_check(const Paths& paths, const fs::path& written, const fs::pa
                    name, read_back.ohm_per_um / per_kilo, scaled.ohm_per_um / per_kilo, read_back.ff_per_um / per_kilo,
                    scaled.ff_per_um / per_kilo);
     }
-    fmt::print("worst: layer {} {}, {:.6f} % off, {} the {:.1f} % limit\n", worst.layer, worst.quantity,
+    fmt::print("worst: layer {} {}, {:.3e} % off, {} the {:.1f} % limit\n", worst.layer, worst.quantity,
                worst.relative_error * 100, worst.passed ? "within" : "over", layer_rc_limit * 100);
     fmt::print("worst_pct = {:.6f}\n", worst.relative_error * 100);
     return 0;

@@ -126,7 +126,7 @@ int run_spef_check(const Paths& paths, const fs::path& written_given, const fs::
                    net.design, net.net, net.ohm, expected.ohm, (net.ohm / expected.ohm - 1) * 100, net.ff, expected.ff,
                    (net.ff / expected.ff - 1) * 100, net.declared_ff, (net.declared_ff / net.cap_sum_ff - 1) * 100);
     }
-    fmt::print("worst net {} of {}, {} off by {:.6f} % (limit {} %)\n", worst.net, worst.design, worst.quantity,
+    fmt::print("worst net {} of {}, {} off by {:.3e} % (limit {} %)\n", worst.net, worst.design, worst.quantity,
                worst.relative_error * 100, net_limit * 100);
     fmt::print("worst_pct = {:.6f}\n", worst.relative_error * 100);
     return 0;

@@ -30,7 +30,41 @@ Every calibration removes `calibration.json`, `calibration.md` and the `histogra
 | `residual` | a type's surface misses its D_si by more than 2 % |
 | `range` | a D_si lies outside 0.5 times the type's shortest to 2 times its longest corner period |
 
-The tests are written as "not inside the limit", so a value that is not finite raises the flag. With any flag raised the command still writes both files, names every flagged row with its line and column (and so its unit), and exits 1. No models may be written from such a result. The committed outside CSV relabelled `median_period_ns` raises all three kinds (10 flags) and ends on the upper corner (5, 5). `CalibrateCommand.NsHeaderOverPicosecondValuesRaisesTheRangeFlag` holds its four range flags and its exit status.
+The tests are written as "not inside the limit", so a value that is not finite raises the flag. With any flag raised the command still writes both files, names every flagged row with its line and column (and so its unit), and exits 1, and it writes no model (D9). The committed outside CSV relabelled `median_period_ns` raises all three kinds (10 flags) and ends on the upper corner (5, 5). `CalibrateCommand.NsHeaderOverPicosecondValuesRaisesTheRangeFlag` holds its four range flags and its exit status.
+
+## Written models
+
+With no flag raised, `calibrate` writes the models of the calibrated point into its output folder. Before it reads its input it removes `layer_rc.tcl` and the `spef` and `sta` folders, so a flagged run, or one that ends in an error, leaves no model of an earlier run behind. Every value is the tech LEF reader's per-um value times (R_si, C_si).
+
+| File | Read by | Content |
+|---|---|---|
+| `layer_rc.tcl` | OpenROAD | `set_layer_rc` for li1 and met1 to met5 at each layer's minimum width, in kohm/um and pF/um, at 17 significant digits |
+| `spef/rosc_typeN.spef` | OpenSTA `read_spef` | IEEE 1481 SPEF in OHM and FF, one `*D_NET` per stage wire with the five pi sections that the engine simulates, at the wire's own width |
+| `sta/rosc_typeN.v` | OpenSTA `read_verilog` | the oscillator cut at the NAND's B pin, with ports `en`, `ring_in` and `ring_out` and the kit cell names |
+
+`set_layer_rc` holds one value a layer, so the layer RC file carries minimum-width values, and every layer takes the factors of the one point measured on met1 (D11). Its first comment says so, and that a Liberty in kohm and pF must be read before the file is sourced, because OpenROAD takes the values in the units of the first Liberty (D3).
+
+The cut puts the NAND's B pin on port `ring_in` and lets the last stage wire run from the fifth stage's output to port `ring_out`, so the SPEF's last net is `ring_out` and its other nets take the names of their drivers' nodes in the case netlist (`y1` to `y4`) (D10). The enable is the first port of the case netlist's subcircuit and the supplies are the last two, as the engine's deck connects them. Each net's `*CAP` holds C/10 at both ends and C/5 at the four inner nodes, and its `*RES` five sections of R/5, so a type III wire at (1.20, 0.60) totals 267.86 ohm and 106.02 fF.
+
+## Read-back benches
+
+Two benches of the sign-off read the main job's models back with the tools that consume them. Each works in its own `SIGNOFF_DIR` and never writes under the output folder, and each fails, with no figure, on a missing file, a flagged `calibration.json`, a tool that is not on PATH, a tool's warning or error, or a line of the tool's output that it cannot parse.
+
+| Bench | Row | Figure |
+|---|---|---|
+| `wirco layer-rc-check` | `layer_rc_openroad` | `worst_pct`: OpenROAD reads the tech LEF and the tt Liberty, sources `layer_rc.tcl` (`sta/layer_rc_written.tcl`) and prints each routing layer's R and C at full precision. The figure is the worst layer and quantity of abs(OpenROAD / (LEF reader x scale) - 1), in percent. The file itself must hold one `set_layer_rc` line for each routing layer, because a layer left out keeps its LEF value in OpenROAD |
+| `wirco spef-check` | `spef_nets` | `worst_pct`: OpenSTA reads the tt Liberty, each type's cut Verilog and its SPEF (`sta/spef_nets.tcl`) and reports every net at ten digits. Each stage wire's total C is OpenSTA's wire capacitance, and its total R the sum of its `*RES`, which must run as one chain from the driver to the far end, with the header's units applied. Both are held to length x the LEF reader's per-um value at the wire's own width x (R_si, C_si), and the `*D_NET` total, which OpenSTA does not read, to the sum of the net's `*CAP`. The figure is the worst of the three over every net of every type, in percent |
+
+`report_net` prints two digits unless told otherwise, which reads type I's 0.010159 pF as 0.01 pF, so the bench asks for ten. OpenSTA keeps capacitance in single precision, and its wire capacitances differ from the SPEF's by up to about 1e-7.
+
+In `.ci/run` on a clean clone of commit 002f46e, pinned to 2 cores (2026-12-20, 10:19 to 10:37 UTC), the main job calibrated the Monte Carlo stand-in medians at the outside point to C_si 1.198844 and R_si 0.607070 x nominal and wrote the models, and the sign-off read them back:
+
+| Row | Figure | Worst |
+|---|---|---|
+| `layer_rc_openroad` | 0.000000 % | li1 R, the first layer at the rounding of a double. OpenROAD gave met1 5.42027200e-04 kohm/um and 1.01593623e-04 pF/um, as written |
+| `spef_nets` | 0.000013 % | net `y1` of type II, C. OpenSTA read 101.593636 fF against 101.593623 fF |
+
+The bench now prints the worst error at three significant digits, and on the same point's models on the 8-core host it printed li1 R 2.220e-14 %. The main job's met1 line was `set_layer_rc -layer met1 -resistance 0.00054202719953378646 -capacitance 0.00010159362328250695`. A hand check from the LEF's met1 at 0.14 um (RPERSQ 0.125, CPERSQDIST 25.7784e-6 pF/um2, EDGECAPACITANCE 40.567e-6 pF/um): 0.125 / 0.14 x 0.607070 = 0.542027 ohm/um, and (25.7784e-6 x 0.14 + 2 x 40.567e-6) x 1.198844 = 1.01594e-4 pF/um. Each type IV net totals 1626.08 ohm and 304.781 fF, against 0.892857 x 3000 x 0.607070 = 1626.08 ohm and 0.084743 x 3000 x 1.198844 = 304.78 fF by hand.
 
 ## Spread
 
