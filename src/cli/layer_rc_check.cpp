@@ -6,13 +6,11 @@
 #include <vector>
 
 #include <fmt/format.h>
-#include <fmt/ranges.h>
 
 #include "calib/calibrated.h"
 #include "cli/project.h"
 #include "common/error.h"
 #include "common/text.h"
-#include "spice/pool.h"
 #include "tech/lef.h"
 #include "tech/openroad_report.h"
 
@@ -24,12 +22,6 @@ namespace {
 
 constexpr double layer_rc_limit = 0.001;  // 0.1 % on every routing layer and quantity
 constexpr double per_kilo = 1000.0;       // ohm to kohm, fF to pF
-
-void set_variable(const char* name, const fs::path& value)
-{
-    if (::setenv(name, value.c_str(), 1) != 0)
-        fail("cannot set {} for OpenROAD", name);
-}
 
 std::vector<tech::LayerRc> scaled_layer_rc(const tech::TechLef& lef, const calib::CalibratedPoint& point)
 {
@@ -57,11 +49,7 @@ int run_layer_rc_check(const Paths& paths, const fs::path& written, const fs::pa
     const fs::path written_folder = written.empty() ? paths.out() : fs::absolute(written).lexically_normal();
     const fs::path run_folder = bench_folder(work, written_folder) / "layer_rc_check";
 
-    const fs::path json_path = written_folder / "calibration.json";
-    const calib::CalibratedPoint point = calib::read_calibrated_point(json_path);
-    if (!point.flags.empty())
-        fail("{} raised flags ({}), and a flagged calibration writes no models, so it has no layer RC to check",
-             json_path.string(), fmt::join(point.flags, ", "));
+    const calib::CalibratedPoint point = written_point(written_folder);
 
     const fs::path script = written_folder / "layer_rc.tcl";
     if (!fs::is_regular_file(script))
@@ -76,32 +64,15 @@ int run_layer_rc_check(const Paths& paths, const fs::path& written, const fs::pa
     tech::require_layers(tech::parse_layer_rc_script(read_text(script), script.string()), layers, script.string());
 
     // OPENROAD
-    const std::optional<fs::path> openroad = spice::find_on_path("openroad");
-    if (!openroad)
-        fail("openroad is not on PATH, and layer-rc-check reads the written layer RC back with it");
-    const fs::path tcl = paths.root / "sta/layer_rc_written.tcl";
-    if (!fs::is_regular_file(tcl))
-        fail("the OpenROAD script {} is missing", tcl.string());
-
-    set_variable("WIRCO_TECH_LEF", paths.lef);
-    set_variable("WIRCO_LIBERTY", kit_tt_liberty());
-    set_variable("WIRCO_LAYER_RC", fs::absolute(script));
-    const spice::WorkerJob job{"openroad layer RC",
-                               {openroad->string(), "-no_init", "-no_splash", "-exit", tcl.string()},
-                               run_folder,
-                               run_folder};
-    const fs::path log = run_folder / "worker.log";
     fmt::print("reading {} back with OpenROAD in {}\n", script.string(), run_folder.string());
-    std::fflush(stdout);
-    try {
-        spice::run_workers({job}, 1);
-    } catch (const Error& error) {
-        fail("OpenROAD could not read {} back ({}); its output is in {}", script.string(), error.what(),
-             log.string());
-    }
+    const std::string output = run_tcl_tool("openroad", paths.root / "sta/layer_rc_written.tcl", run_folder,
+                                            {{"WIRCO_TECH_LEF", paths.lef.string()},
+                                             {"WIRCO_LIBERTY", kit_tt_liberty().string()},
+                                             {"WIRCO_LAYER_RC", fs::absolute(script).string()}});
 
     // COMPARISON
-    const std::vector<tech::LayerRc> report = tech::parse_layer_rc_report(read_text(log), log.string());
+    const fs::path log = run_folder / "worker.log";
+    const std::vector<tech::LayerRc> report = tech::parse_layer_rc_report(output, log.string());
     tech::require_layers(report, layers, "OpenROAD's report in " + log.string());
     const std::vector<tech::LayerRc> expected = scaled_layer_rc(lef, point);
     const tech::LayerRcComparison worst = tech::compare_layer_rc(report, expected, layer_rc_limit);

@@ -1,14 +1,17 @@
 #include "cli/project.h"
 
 #include <algorithm>
+#include <cstdio>
 #include <cstdlib>
 #include <sstream>
 
 #include <fmt/format.h>
+#include <fmt/ranges.h>
 
 #include "calib/periods.h"
 #include "common/error.h"
 #include "common/text.h"
+#include "spice/pool.h"
 
 namespace wirco::cli {
 
@@ -95,6 +98,42 @@ std::filesystem::path bench_folder(const std::filesystem::path& given, const std
         fail("the bench's folder {} and the written folder {} overlap, and the bench only reads the written one",
              folder.string(), written.string());
     return folder;
+}
+
+calib::CalibratedPoint written_point(const std::filesystem::path& written)
+{
+    const std::filesystem::path json_path = written / "calibration.json";
+    const calib::CalibratedPoint point = calib::read_calibrated_point(json_path);
+    if (!point.flags.empty())
+        fail("{} raised flags ({}), and a flagged calibration writes no models, so there are none to read back",
+             json_path.string(), fmt::join(point.flags, ", "));
+    return point;
+}
+
+std::string run_tcl_tool(const std::string& program, const std::filesystem::path& script,
+                         const std::filesystem::path& folder, const std::map<std::string, std::string>& variables)
+{
+    const std::optional<std::filesystem::path> tool = spice::find_on_path(program);
+    if (!tool)
+        fail("{} is not on PATH, and the bench reads the written models back with it", program);
+    if (!std::filesystem::is_regular_file(script))
+        fail("the {} script {} is missing", program, script.string());
+    for (const auto& [name, value] : variables)
+        if (::setenv(name.c_str(), value.c_str(), 1) != 0)
+            fail("cannot set {} for {}", name, program);
+
+    const std::filesystem::path log = folder / "worker.log";
+    std::fflush(stdout);
+    try {
+        spice::run_workers({{fmt::format("{} {}", program, script.filename().string()),
+                             {tool->string(), "-no_init", "-no_splash", "-exit", script.string()},
+                             folder,
+                             folder}},
+                           1);
+    } catch (const Error& error) {
+        fail("{} failed on {} ({}); its output is in {}", program, script.string(), error.what(), log.string());
+    }
+    return read_text(log);
 }
 
 std::filesystem::path kit_tt_liberty()

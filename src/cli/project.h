@@ -1,11 +1,13 @@
 #pragma once
 
 #include <filesystem>
+#include <map>
 #include <memory>
 #include <optional>
 #include <string>
 #include <vector>
 
+#include "calib/calibrated.h"
 #include "calib/corners.h"
 #include "spice/engine.h"
 #include "spice/oscillator.h"
@@ -35,6 +37,15 @@ spice::CellLibrary extracted_cells(const Paths& paths);
 // A bench's own folder: the one given, else $SIGNOFF_DIR. It may neither hold nor lie within the folder of
 // written models that the bench reads, because its runs empty their folders first.
 std::filesystem::path bench_folder(const std::filesystem::path& given, const std::filesystem::path& written);
+
+// The point of the written folder's calibration.json, which must raise no flag, because a flagged calibration
+// writes no models.
+calib::CalibratedPoint written_point(const std::filesystem::path& written);
+
+// Runs program (openroad or sta) on a Tcl script in folder, which it empties first, with the variables set,
+// and returns what the tool printed. A tool missing from PATH or ending non-zero fails, naming its log.
+std::string run_tcl_tool(const std::string& program, const std::filesystem::path& script,
+                         const std::filesystem::path& folder, const std::map<std::string, std::string>& variables);
 
 // The kit's typical Liberty, in kohm and pF, which the OpenROAD and OpenSTA benches read
 std::filesystem::path kit_tt_liberty();

@@ -1,6 +1,4 @@
 #include <algorithm>
-#include <cstdio>
-#include <cstdlib>
 #include <filesystem>
 #include <map>
 #include <string>
@@ -8,15 +6,12 @@
 
 #include <fmt/format.h>
 
-#include "calib/calibrated.h"
-#include "calib/periods.h"
 #include "cli/project.h"
 #include "common/error.h"
 #include "common/text.h"
 #include "readback/net_check.h"
 #include "readback/spef_reader.h"
 #include "readback/sta_report.h"
-#include "spice/pool.h"
 #include "writers/cut.h"
 
 namespace wirco::cli {
@@ -35,20 +30,6 @@ fs::path existing(const fs::path& path, const char* what)
     return path;
 }
 
-// One OpenSTA run in its own folder, whose output is returned.
-std::string run_sta(const fs::path& sta, const fs::path& folder, const std::map<std::string, std::string>& inputs,
-                    const fs::path& script)
-{
-    for (const auto& [name, value] : inputs)
-        ::setenv(name.c_str(), value.c_str(), 1);
-    std::fflush(stdout);
-    spice::run_workers({{fmt::format("OpenSTA in {}", folder.string()),
-                         {sta.string(), "-no_init", "-no_splash", "-exit", script.string()},
-                         folder}},
-                       1);
-    return read_text(folder / "worker.log");
-}
-
 }  // namespace
 
 int run_spef_check(const Paths& paths, const fs::path& written_given, const fs::path& work_given)
@@ -57,13 +38,7 @@ int run_spef_check(const Paths& paths, const fs::path& written_given, const fs::
     const fs::path work = bench_folder(work_given, written);
 
     // INPUTS
-    const calib::CalibratedPoint point = calib::read_calibrated_point(written / "calibration.json");
-    if (!point.flags.empty())
-        fail("{} raised {} flags, so no models were written from it", (written / "calibration.json").string(),
-             point.flags.size());
-    const auto sta = spice::find_on_path("sta");
-    if (!sta)
-        fail("sta (OpenSTA) is not on PATH");
+    const calib::CalibratedPoint point = written_point(written);
     const tech::TechLef lef = tech::TechLef::read(paths.lef);
     const spice::CellLibrary library = extracted_cells(paths);
     fmt::print("calibrated point C_si {:.6f} R_si {:.6f} x nominal, from {}\n", point.c_si, point.r_si,
@@ -90,12 +65,11 @@ int run_spef_check(const Paths& paths, const fs::path& written_given, const fs::
             fail("{} describes design {}, not {}", spef_path.string(), spef.design, ring.module);
 
         const fs::path folder = work / ring.module;
-        const std::string output = run_sta(*sta, folder,
-                                           {{"WIRCO_LIBERTY", kit_tt_liberty().string()},
-                                            {"WIRCO_VERILOG", verilog_path.string()},
-                                            {"WIRCO_TOP", ring.module},
-                                            {"WIRCO_SPEF", spef_path.string()}},
-                                           paths.root / "sta/spef_nets.tcl");
+        const std::string output = run_tcl_tool("sta", paths.root / "sta/spef_nets.tcl", folder,
+                                                {{"WIRCO_LIBERTY", kit_tt_liberty().string()},
+                                                 {"WIRCO_VERILOG", verilog_path.string()},
+                                                 {"WIRCO_TOP", ring.module},
+                                                 {"WIRCO_SPEF", spef_path.string()}});
         const std::map<std::string, double> wire_ff =
             readback::parse_net_report(output, (folder / "worker.log").string());
 

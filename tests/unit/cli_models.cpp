@@ -117,7 +117,7 @@ TEST(WrittenModels, WrittenReadBackAndRemovedOnAFlag)
     wirco::write_text(flagged / "calibration.json", json);
     const Outcome raised = spef_check(flagged, folder.path() / "flagged_work");
     EXPECT_NE(raised.status, 0);
-    EXPECT_NE(raised.output.find("raised 1 flags"), std::string::npos) << raised.output;
+    EXPECT_NE(raised.output.find("raised flags (bound)"), std::string::npos) << raised.output;
     fs::remove(flagged / "calibration.json");
     const Outcome no_result = spef_check(flagged, folder.path() / "flagged_work");
     EXPECT_NE(no_result.status, 0);
