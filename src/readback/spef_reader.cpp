@@ -16,8 +16,6 @@ namespace wirco::readback {
 
 namespace {
 
-
-
 enum class Section { header, ports, conn, cap, res, between };
 
 // The chain's resistance, or an error when the resistors branch, loop, leave a piece or miss an end.

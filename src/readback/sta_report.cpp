@@ -14,7 +14,6 @@ namespace wirco::readback {
 
 namespace {
 
-
 double ff_per(const std::string& unit)
 {
     if (unit == "fF")

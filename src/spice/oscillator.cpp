@@ -15,7 +15,6 @@ namespace wirco::spice {
 
 namespace {
 
-
 StageWire read_wire(const std::vector<std::string>& words, const std::string& where, const tech::TechLef& lef)
 {
     // xwireN from to ground wirco_wire layer=L length_um=X width_x=Y

@@ -30,8 +30,6 @@ struct FullRow {
     double capacitance;   // pF/um
 };
 
-
-
 // OpenROAD goes on after most warnings and some errors, so a value printed after one is not trusted.
 bool is_warning_or_error(std::string_view line)
 {
