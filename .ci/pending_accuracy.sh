@@ -1,30 +1,77 @@
 #!/usr/bin/env bash
-# Fails when a row of the pending list covers an accuracy row, which must never be pending.
-# Usage: pending_accuracy.sh PENDING LIMITS [NAME]
+# Usage: pending_accuracy.sh PENDING OMITTED CONFIG [CONFIG...]
 set -u
-pending=${1:?pending list}
-limits=${2:?limits file}
-name=${3:-wirco}
+if [ $# -lt 3 ]; then
+  echo "usage: pending_accuracy.sh PENDING OMITTED CONFIG [CONFIG...]" >&2
+  exit 2
+fi
+pending=$1
+omitted=$2
+shift 2
+configs=("$@")
+name=wirco
+types="1 2 3 4"
 
-[ -r "$pending" ] || { echo "pending_accuracy: cannot read $pending" >&2; exit 2; }
-[ -r "$limits" ] || { echo "pending_accuracy: cannot read $limits" >&2; exit 2; }
+for file in "$pending" "$omitted" "${configs[@]}"; do
+  if [ ! -f "$file" ] || [ ! -r "$file" ]; then
+    echo "pending_accuracy: cannot read $file" >&2
+    exit 2
+  fi
+done
+
+# A garbled input ends the run with 2 even when a row also fails with 1.
+status=0
+fail() { [ "$status" -eq 0 ] && status=1; echo "pending_accuracy: $*" >&2; }
+garbled() { status=2; echo "pending_accuracy: $*" >&2; }
+
+# CONFIGURATION ROWS
+# Only names under [[spec]] count: a bench or cell that happens to be called direct_type1 is no row.
+rows=$(awk '
+  /^[[:space:]]*\[/ { spec = ($0 ~ /^[[:space:]]*\[\[[[:space:]]*spec[[:space:]]*\]\]/); next }
+  spec && /^[[:space:]]*name[[:space:]]*=[[:space:]]*"[^"]*"/ {
+    sub(/^[^"]*"/, ""); sub(/".*/, ""); print
+  }' "${configs[@]}")
+has_row() { grep -qxF -- "$1" <<< "$rows"; }
 
 # ACCURACY ROWS
 prefixes="surface_unseen engine_period recovery direct sta layer_rc spef"
-rows=$(sed -n -E 's/^name *= *"([a-z0-9_]+)".*/\1/p' "$limits")
+candidates="$rows"
 for prefix in $prefixes; do
-  rows="$rows ${prefix}_type1 ${prefix}_type2 ${prefix}_type3 ${prefix}_type4"
+  for type in $types; do
+    candidates="$candidates ${prefix}_type$type"
+  done
 done
-rows="$rows recovery_outside_c recovery_outside_r recovery_inside_c recovery_inside_r layer_rc_openroad spef_nets"
+candidates="$candidates recovery_outside_c recovery_outside_r recovery_inside_c recovery_inside_r layer_rc_openroad spef_nets"
 accuracy=""
-for row in $rows; do
+for row in $candidates; do
   for prefix in $prefixes; do
     case "$row" in "${prefix}_"*) accuracy="$accuracy $row" ;; esac
   done
 done
 
+# OMITTED TYPES
+declare -A listed=()
+number=0
+while IFS= read -r line || [ -n "$line" ]; do
+  number=$((number + 1))
+  trimmed=${line#"${line%%[![:space:]]*}"}
+  [ -z "$trimmed" ] && continue
+  [[ "$trimmed" == "#"* ]] && continue
+  key=${trimmed%%[[:space:]]*}
+  reason=${trimmed#"$key"}
+  if [[ ! "$key" =~ ^spef-type[1-4]$ ]]; then
+    garbled "$omitted:$number is not a key spef-type1 .. spef-type4: $line"
+  elif [ -z "${reason//[[:space:]]/}" ]; then
+    garbled "$omitted:$number gives $key without a reason: $line"
+  elif [ -n "${listed[$key]:-}" ]; then
+    garbled "$omitted:$number lists $key again after line ${listed[$key]}: $line"
+  else
+    listed[$key]=$number
+  fi
+done < "$omitted"
+
 # PENDING ROWS
-status=0
+declare -A pending_omitted=()
 number=0
 while IFS= read -r line || [ -n "$line" ]; do
   number=$((number + 1))
@@ -32,8 +79,7 @@ while IFS= read -r line || [ -n "$line" ]; do
   key=${line%%[[:space:]]*}
   reason=${line#"$key"}
   if [ -z "${reason//[[:space:]]/}" ] || [[ "$key" != *:* ]]; then
-    echo "pending_accuracy: $pending:$number is not a key with a reason: $line" >&2
-    status=2
+    garbled "$pending:$number is not a key with a reason: $line"
     continue
   fi
 
@@ -43,13 +89,35 @@ while IFS= read -r line || [ -n "$line" ]; do
   for row in $accuracy; do
     # shellcheck disable=SC2053
     if [[ "$name:spec:$row" == $pattern ]]; then
-      echo "pending_accuracy: $pending:$number covers the accuracy row $row: $line" >&2
-      status=1
+      fail "$pending:$number covers the accuracy row $row: $line"
     fi
   done
   if [[ "$key" =~ ^[^[:space:]]*:(spec:)?(surface_unseen|engine_period|recovery|direct|sta|layer_rc|spef)_ ]]; then
-    echo "pending_accuracy: $pending:$number names an accuracy row: $line" >&2
-    status=1
+    fail "$pending:$number names an accuracy row: $line"
+  fi
+
+  if [[ "$key" == omitted:spef-* ]]; then
+    type_key=${key#omitted:}
+    if [ -z "${listed[$type_key]:-}" ]; then
+      fail "$pending:$number omits $type_key, which is not on $omitted: $line"
+    else
+      pending_omitted[$type_key]=$number
+    fi
   fi
 done < "$pending"
-exit $status
+
+# DIRECT AND STA ROWS
+for type in $types; do
+  has_row "direct_type$type" || fail "row direct_type$type is missing from ${configs[*]}"
+done
+for type in $types; do
+  [ -n "${listed[spef-type$type]:-}" ] && continue
+  has_row "sta_type$type" || fail "row sta_type$type is missing from ${configs[*]}, and spef-type$type is not on $omitted"
+done
+for type in $types; do
+  [ -z "${listed[spef-type$type]:-}" ] && continue
+  [ -n "${pending_omitted[spef-type$type]:-}" ] && continue
+  fail "$omitted:${listed[spef-type$type]} lists spef-type$type, but $pending has no row omitted:spef-type$type"
+done
+
+exit "$status"

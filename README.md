@@ -65,6 +65,8 @@ The sign-off also plants the four faults of the specification, each a patch in `
 
 An accuracy row (surface, engine period, recovery, direct runs, STA, layer RC, SPEF nets) never stands on the pending list, and CI fails if one does (`.ci/pending_accuracy.sh`).
 
+Every type has a `direct_typeN` row. A type whose OpenSTA ring path misses `sta_typeN` can be left out of the written SPEF and Verilog by listing `spef-typeN` with its measured error in `signoff/omitted_types`; it then stands on the pending list as `omitted:spef-typeN`, and only then may its `sta_typeN` row be absent. The same script holds the list, the pending rows and the configuration to one another.
+
 ## Outputs
 
 | Path | Content |
