@@ -74,8 +74,8 @@ std::vector<StandinSample> run_standin_samples(Project& project, const std::vect
     for (std::size_t index = 0; index < samples.size(); ++index) {
         const fs::path log = jobs[index].folder / "worker.log";
         StandinSample result{samples[index], spice::standin_seed_base + samples[index], {}};
-        const auto periods = spice::read_standin_log(read_text(log), log.string(), decks[index].runs,
-                                                     settings.meter);
+        const auto periods = spice::read_batch_periods(read_text(log), log.string(), decks[index].runs,
+                                                      settings.meter);
         for (std::size_t run = 0; run < periods.size(); ++run)
             result.periods.push_back({oscillators[run].type, oscillators[run].point, periods[run]});
         results.push_back(std::move(result));

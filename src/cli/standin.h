@@ -15,7 +15,7 @@ inline constexpr std::array<int, 8> standin_replay_samples = {0, 14, 28, 42, 57,
 struct SampledPeriod {
     int type = 0;
     std::string point;
-    spice::StandinPeriod period;
+    spice::BatchPeriod period;
 };
 
 struct StandinSample {
