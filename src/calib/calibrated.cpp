@@ -43,6 +43,8 @@ CalibratedPoint calibrated_point_from_json(const std::string& json_text, const s
         fail("{} is not a calibration result (a JSON object)", source);
 
     CalibratedPoint point;
+    if (result.contains("measured") && result.at("measured").is_string())
+        point.measured = result.at("measured").get<std::string>();
     if (result.contains("measured_sha256") && result.at("measured_sha256").is_string())
         point.measured_sha256 = result.at("measured_sha256").get<std::string>();
     point.c_si = scale_of(result, "c_si", source);

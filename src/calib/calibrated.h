@@ -11,6 +11,7 @@ struct CalibratedPoint {
     double c_si = 0.0;               // x nominal
     double r_si = 0.0;               // x nominal
     std::vector<std::string> flags;  // kind of every flag the calibration raised
+    std::string measured;            // the measured CSV as the calibration was given it, empty when not recorded
     std::string measured_sha256;     // empty when the result records none
 };
 

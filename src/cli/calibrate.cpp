@@ -1,5 +1,4 @@
 #include <chrono>
-#include <ctime>
 #include <filesystem>
 
 #include <fmt/format.h>
@@ -19,6 +18,7 @@
 #include "report/histogram.h"
 #include "spice/sha256.h"
 #include "writers/layer_rc.h"
+#include "writers/omitted.h"
 #include "writers/spef.h"
 #include "writers/verilog.h"
 
@@ -64,16 +64,6 @@ std::vector<calib::CornerPeriod> calibrated_periods(Project& project, const cali
     return rows;
 }
 
-std::string utc_now()
-{
-    const std::time_t now = std::time(nullptr);
-    std::tm parts{};
-    gmtime_r(&now, &parts);
-    char text[32];
-    std::strftime(text, sizeof text, "%Y-%m-%d %H:%M:%S UTC", &parts);
-    return text;
-}
-
 // MODELS
 void remove_models(const Paths& paths)
 {
@@ -82,7 +72,8 @@ void remove_models(const Paths& paths)
     fs::remove_all(paths.out() / "sta");
 }
 
-void write_models(const Project& project, const calib::Calibration& calibration)
+void write_models(const Project& project, const calib::Calibration& calibration,
+                  const std::vector<writers::OmittedType>& omitted)
 {
     const Paths& paths = project.paths();
     const calib::Projection& best = calibration.projection.best;
@@ -102,6 +93,11 @@ void write_models(const Project& project, const calib::Calibration& calibration)
     };
     for (int type : project.types()) {
         const spice::Oscillator& oscillator = project.oscillator(type);
+        if (const writers::OmittedType* entry = writers::find_omitted(omitted, type)) {
+            fmt::print("type {} left out of the SPEF and Verilog by {}: {}\n", calib::type_numeral(type),
+                       paths.omitted_types().string(), entry->reason);
+            continue;
+        }
         write_text(paths.out() / "spef" / (oscillator.name + ".spef"),
                    writers::spef_text(oscillator, project.library(), best.c_scale, best.r_scale, header));
         write_text(paths.out() / "sta" / (oscillator.name + ".v"),
@@ -128,6 +124,7 @@ int run_calibrate(const Paths& paths, const fs::path& measured_path, const std::
         fail("--samples and --point must be given together, and only {} was given",
              samples_path ? "--samples" : "--point");
 
+    const std::vector<writers::OmittedType> omitted = writers::read_omitted_types(paths.omitted_types());
     calib::Calibration calibration;
     const std::string text = read_text(measured_path);
     calibration.measured_path = measured_path.string();
@@ -182,7 +179,7 @@ int run_calibrate(const Paths& paths, const fs::path& measured_path, const std::
                std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count());
 
     if (calibration.flags.empty()) {
-        write_models(project, calibration);
+        write_models(project, calibration, omitted);
         return 0;
     }
     for (const calib::Flag& flag : calibration.flags)

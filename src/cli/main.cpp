@@ -96,6 +96,21 @@ int main(int argc, char** argv)
     spef_check->add_option("--written", written, "the calibration's output folder (default: --out)");
     spef_check->add_option("--work", work, "the bench's own folder (default: $SIGNOFF_DIR)");
 
+    auto* direct = app.add_subcommand(
+        "direct-check", "play the written layer RC back in plain ngspice decks against the measured medians");
+    direct->add_option("--written", written, "the calibration's output folder (default: --out)");
+    direct->add_option("--work", work, "the bench's own folder (default: $SIGNOFF_DIR)");
+    direct->add_option("--types", types, "oscillator types, comma separated");
+    direct->add_option("--jobs", workers, "most workers at once (default: the online cores)")
+        ->check(CLI::PositiveNumber);
+    auto* sta = app.add_subcommand(
+        "sta-check", "time each written SPEF's ring path in OpenSTA against half the engine's period");
+    sta->add_option("--written", written, "the calibration's output folder (default: --out)");
+    sta->add_option("--work", work, "the bench's own folder (default: $SIGNOFF_DIR)");
+    sta->add_option("--types", types, "oscillator types, comma separated");
+    sta->add_option("--jobs", workers, "most workers at once (default: the online cores)")
+        ->check(CLI::PositiveNumber);
+
     // Started by the main process for one job group; not meant to be run by hand.
     auto* worker = app.add_subcommand("worker", "run one job group")->group("");
     std::string worker_type;
@@ -144,6 +159,10 @@ int main(int argc, char** argv)
             return cli::run_recovery(paths, standins, workers);
         if (*spef_check)
             return cli::run_spef_check(paths, written, work);
+        if (*direct)
+            return cli::run_direct_check(paths, written, work, cli::parse_types(types), workers);
+        if (*sta)
+            return cli::run_sta_check(paths, written, work, cli::parse_types(types), workers);
         if (*worker) {
             const auto type = cli::parse_types(worker_type);
             if (type.size() != 1)

@@ -3,6 +3,7 @@
 #include <algorithm>
 #include <cstdio>
 #include <cstdlib>
+#include <ctime>
 #include <sstream>
 
 #include <fmt/format.h>
@@ -134,6 +135,16 @@ std::string run_tcl_tool(const std::string& program, const std::filesystem::path
         fail("{} failed on {} ({}); its output is in {}", program, script.string(), error.what(), log.string());
     }
     return read_text(log);
+}
+
+std::string utc_now()
+{
+    const std::time_t now = std::time(nullptr);
+    std::tm parts{};
+    gmtime_r(&now, &parts);
+    char text[32];
+    std::strftime(text, sizeof text, "%Y-%m-%d %H:%M:%S UTC", &parts);
+    return text;
 }
 
 std::filesystem::path kit_tt_liberty()

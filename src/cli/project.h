@@ -25,6 +25,7 @@ struct Paths {
     const std::filesystem::path& out() const { return out_folder; }
     std::filesystem::path netlist(int type) const;
     std::filesystem::path case_netlist(int type) const;
+    std::filesystem::path omitted_types() const { return root / "signoff/omitted_types"; }
     void fill_defaults();
 };
 
@@ -46,6 +47,9 @@ calib::CalibratedPoint written_point(const std::filesystem::path& written);
 // and returns what the tool printed. A tool missing from PATH or ending non-zero fails, naming its log.
 std::string run_tcl_tool(const std::string& program, const std::filesystem::path& script,
                          const std::filesystem::path& folder, const std::map<std::string, std::string>& variables);
+
+// The time now, for a SPEF's *DATE
+std::string utc_now();
 
 // The kit's typical Liberty, in kohm and pF, which the OpenROAD and OpenSTA benches read
 std::filesystem::path kit_tt_liberty();
@@ -93,5 +97,9 @@ int run_standin_replay(const Paths& paths, const std::filesystem::path& standins
 int run_recovery(const Paths& paths, const std::filesystem::path& standins, int workers);
 int run_layer_rc_check(const Paths& paths, const std::filesystem::path& written, const std::filesystem::path& work);
 int run_spef_check(const Paths& paths, const std::filesystem::path& written, const std::filesystem::path& work);
+int run_direct_check(const Paths& paths, const std::filesystem::path& written, const std::filesystem::path& work,
+                     const std::vector<int>& types, int workers);
+int run_sta_check(const Paths& paths, const std::filesystem::path& written, const std::filesystem::path& work,
+                  const std::vector<int>& types, int workers);
 
 }  // namespace wirco::cli

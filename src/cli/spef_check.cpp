@@ -13,6 +13,7 @@
 #include "readback/spef_reader.h"
 #include "readback/sta_report.h"
 #include "writers/cut.h"
+#include "writers/omitted.h"
 
 namespace wirco::cli {
 
@@ -44,11 +45,24 @@ int run_spef_check(const Paths& paths, const fs::path& written_given, const fs::
     fmt::print("calibrated point C_si {:.6f} R_si {:.6f} x nominal, from {}\n", point.c_si, point.r_si,
                (written / "calibration.json").string());
 
+    const std::vector<writers::OmittedType> omitted = writers::read_omitted_types(paths.omitted_types());
+
     std::vector<readback::WrittenNet> written_nets;
     std::vector<readback::ExpectedNet> expected_nets;
     for (int type : all_types) {
         const spice::Oscillator oscillator = spice::Oscillator::read(paths.case_netlist(type), lef);
         const writers::CutRing ring = writers::cut_ring(oscillator, library);
+
+        // OMITTED TYPES
+        if (const writers::OmittedType* entry = writers::find_omitted(omitted, type)) {
+            const fs::path omitted_spef = written / "spef" / (ring.module + ".spef");
+            for (const fs::path& path : {omitted_spef, written / "sta" / (ring.module + ".v")})
+                if (fs::exists(path))
+                    fail("{} is written, though {} leaves {} out", path.string(), paths.omitted_types().string(),
+                         ring.module);
+            fmt::print("{} is left out of the written models: {}\n", ring.module, entry->reason);
+            continue;
+        }
 
         // EXPECTED
         for (const writers::CutNet& net : ring.nets) {

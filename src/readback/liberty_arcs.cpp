@@ -489,6 +489,36 @@ std::vector<ArcTable> liberty_arc_tables(std::string_view liberty, const std::st
     return tables;
 }
 
+PinCapacitance liberty_pin_capacitance(std::string_view liberty, const std::string& source, const std::string& cell,
+                                       const std::string& pin)
+{
+    const Statement library = Parser(liberty, source, cell).library();
+    const std::vector<const Statement*> cells = find_all(library, Statement::Kind::group, "cell");
+    if (cells.empty())
+        fail("{}: no cell {}", source, cell);
+    if (cells.size() > 1)
+        fail("{}:{}: cell {} is given twice, first on line {}", source, cells[1]->line, cell, cells[0]->line);
+
+    std::vector<const Statement*> pins;
+    for (const Statement* group : find_all(*cells.front(), Statement::Kind::group, "pin"))
+        if (names(*group, pin))
+            pins.push_back(group);
+    if (pins.size() != 1)
+        fail("{}:{}: cell {} has {} pins named {}, not one", source, cells.front()->line, cell, pins.size(), pin);
+
+    const auto value_of = [&](const char* name) {
+        const Statement* attribute = simple_attribute(*pins.front(), name, source);
+        if (attribute == nullptr)
+            fail("{}:{}: pin {} of cell {} has no {}", source, pins.front()->line, pin, cell, name);
+        const std::optional<double> value = finite_number(attribute->values.front());
+        if (!value || *value <= 0)
+            fail("{}:{}: {} of pin {} of cell {} is '{}', not a positive number", source, attribute->line, name, pin,
+                 cell, attribute->values.front());
+        return *value;
+    };
+    return {value_of("rise_capacitance"), value_of("fall_capacitance")};
+}
+
 LibertyUnits liberty_units(std::string_view liberty, const std::string& source)
 {
     const Statement library = Parser(liberty, source, std::nullopt).library();

@@ -33,6 +33,14 @@ struct LibertyUnits {
 std::vector<ArcTable> liberty_arc_tables(std::string_view liberty, const std::string& source, const std::string& cell,
                                          const std::string& from_pin, const std::string& to_pin);
 
+// rise_capacitance and fall_capacitance of an input pin, in the library's capacitance unit
+struct PinCapacitance {
+    double rise = 0.0;
+    double fall = 0.0;
+};
+PinCapacitance liberty_pin_capacitance(std::string_view liberty, const std::string& source, const std::string& cell,
+                                       const std::string& pin);
+
 // time_unit and capacitive_load_unit of the library group
 LibertyUnits liberty_units(std::string_view liberty, const std::string& source);
 

@@ -166,6 +166,26 @@ std::vector<double> Oscillator::element_values(double r_scale, double c_scale) c
     return values;
 }
 
+Oscillator Oscillator::with_wire_rc(const std::vector<tech::WireRc>& per_wire) const
+{
+    if (per_wire.size() != wires.size())
+        fail("{}: {} stage wires take {} per-um values", source.string(), wires.size(), per_wire.size());
+
+    Oscillator copy = *this;
+    copy.elements.clear();
+    for (std::size_t index = 0; index < copy.wires.size(); ++index) {
+        StageWire& wire = copy.wires[index];
+        const tech::WireRc& rc = per_wire[index];
+        if (!std::isfinite(rc.ohm_per_um) || !std::isfinite(rc.ff_per_um) || rc.ohm_per_um <= 0 || rc.ff_per_um <= 0)
+            fail("{}: stage wire {} needs a finite positive R and C per um, got {} ohm/um and {} fF/um",
+                 source.string(), wire.stage, rc.ohm_per_um, rc.ff_per_um);
+        wire.total_ohm = rc.ohm_per_um * wire.length_um;
+        wire.total_farad = rc.ff_per_um * wire.length_um * 1e-15;
+        expand_wire(wire, copy.elements);
+    }
+    return copy;
+}
+
 std::string Oscillator::subcircuit(const std::string& subcircuit_name, const CellLibrary& library, double r_scale,
                                    double c_scale) const
 {

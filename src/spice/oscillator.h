@@ -70,6 +70,9 @@ struct Oscillator {
     std::string subcircuit(const std::string& subcircuit_name, const CellLibrary& cells, double r_scale,
                            double c_scale) const;
     std::vector<double> element_values(double r_scale, double c_scale) const;
+
+    // A copy whose stage wires take these per-um values, one for each wire in stage order, as their nominal ones
+    Oscillator with_wire_rc(const std::vector<tech::WireRc>& per_wire) const;
 };
 
 // Effective drive, self load and pin capacitance per cell, from decks/stage_estimate.toml.

@@ -81,10 +81,7 @@ Session::Session(const std::filesystem::path& log_path)
 
     ngSpice_Init(send_char, send_stat, controlled_exit, send_data, send_init_data, background_running, this);
 
-    // The same settings that signoff's own benches write into .spiceinit. num_threads goes
-    // first because libngspice otherwise runs two OpenMP threads per session.
-    for (const char* setting : {"set num_threads=1", "set ng_nomodcheck", "set ngbehavior=hsa",
-                                "set norefvalue", "set numdgt=10"})
+    for (const char* setting : session_settings)
         command(setting);
 
     capture_ = true;

@@ -1,5 +1,6 @@
 #pragma once
 
+#include <array>
 #include <condition_variable>
 #include <filesystem>
 #include <fstream>
@@ -9,6 +10,12 @@
 #include <vector>
 
 namespace wirco::spice {
+
+// Sent before any deck is loaded, and written into the .spiceinit of every batch deck. num_threads comes first,
+// because libngspice otherwise runs two OpenMP threads per session.
+inline constexpr std::array<const char*, 5> session_settings = {"set num_threads=1", "set ng_nomodcheck",
+                                                                "set ngbehavior=hsa", "set norefvalue",
+                                                                "set numdgt=10"};
 
 // One libngspice session. The library keeps global state, so a process holds one session at most.
 class Session {

@@ -439,6 +439,49 @@ TEST(LibertyUnits, KitLibraryUnits)
     EXPECT_EQ(units.capacitance, "1pf");   // capacitive_load_unit(1.0000000000, "pf");
 }
 
+// PIN CAPACITANCE
+TEST(LibertyPins, KitNandRingPin)
+{
+    // nand2_4 pin B, read from the kit Liberty: rise_capacitance 0.0092720000, fall_capacitance 0.0083880000
+    const std::string path = kit_file(kit_liberty).string();
+    const PinCapacitance pin = liberty_pin_capacitance(read_text(path), path, "sky130_fd_sc_hd__nand2_4", "B");
+    EXPECT_DOUBLE_EQ(pin.rise, 0.009272);
+    EXPECT_DOUBLE_EQ(pin.fall, 0.008388);
+}
+
+TEST(LibertyPins, RiseAndFallAreNotSwapped)
+{
+    const std::string text = "library (\"hand_lib\") {\n"
+                             "    cell (\"cell_a\") {\n"
+                             "        pin (\"B\") {\n"
+                             "            fall_capacitance : 0.002;\n"
+                             "            rise_capacitance : 0.003;\n"
+                             "        }\n"
+                             "    }\n"
+                             "    cell (\"cell_b\") {\n"
+                             "        pin (\"B\") {\n"
+                             "            rise_capacitance : 0.005;\n"
+                             "            fall_capacitance : 0.004;\n"
+                             "        }\n"
+                             "    }\n"
+                             "}\n";
+    const PinCapacitance a = liberty_pin_capacitance(text, "hand.lib", "cell_a", "B");
+    EXPECT_DOUBLE_EQ(a.rise, 0.003);
+    EXPECT_DOUBLE_EQ(a.fall, 0.002);
+    const PinCapacitance b = liberty_pin_capacitance(text, "hand.lib", "cell_b", "B");
+    EXPECT_DOUBLE_EQ(b.rise, 0.005);
+    EXPECT_DOUBLE_EQ(b.fall, 0.004);
+
+    expect_error([&] { liberty_pin_capacitance(text, "hand.lib", "cell_a", "A"); }, {"hand.lib:2", "0 pins named A"});
+    expect_error([&] { liberty_pin_capacitance(with(text, "rise_capacitance : 0.003;", ""), "hand.lib", "cell_a", "B"); },
+                 {"hand.lib:3", "no rise_capacitance"});
+    expect_error([&] { liberty_pin_capacitance(with(text, "0.004", "0.0x4"), "hand.lib", "cell_b", "B"); },
+                 {"hand.lib:11", "fall_capacitance", "0.0x4"});
+    expect_error([&] { liberty_pin_capacitance(with(text, "0.002", "0"), "hand.lib", "cell_a", "B"); },
+                 {"hand.lib:4", "not a positive number"});
+    expect_error([&] { liberty_pin_capacitance(text, "hand.lib", "nokit_cell", "B"); }, {"no cell nokit_cell"});
+}
+
 TEST(LibertyArcs, KitLibraryMissesFailNamingTheFile)
 {
     const std::string path = kit_file(kit_liberty).string();
