@@ -3,7 +3,7 @@ Design review
 
 The plan was reviewed once before design work started (findings D1 to D15), and a second reading of the plan
 and the specification later gave two more cases (S1 and S2). The later cases R1 to R8 came from the landed
-sweep and the plans of the next parts, and R13 from the plan of the written models. Every finding below was
+sweep and the plans of the next parts, and R9, R10 and R13 from the plan of the written models. Every finding below was
 accepted. The table gives the failing case in short, the change that answers it and what now covers it. Where the part is not built,
 the row says so and names the pending row that stands for it.
 
@@ -25,8 +25,9 @@ First review
      - serious
      - Every ngspice run uses nand2_4 and inv_4 as extracted by ``signoff extract``. The netlist writer copies
        them into every oscillator netlist, so signoff's benches run the same cells.
-     - ``Oscillator.NetlistHoldsSubcircuitThenCells``. The OpenSTA comparison is not built yet
-       (``unbuilt:opensta-ring-path``).
+     - ``Oscillator.NetlistHoldsSubcircuitThenCells``, and rows ``sta_type1`` to ``sta_type4`` of the ``sta``
+       bench, whose engine reference runs the extracted cells. On the main job's models the ring paths read 2.48%,
+       5.21%, 4.77% and 6.56% below the half-period for types I to IV, against a 10% bound.
    * - D2
      - A reader that counts EDGECAPACITANCE once puts met1 C 48% low, and every other row still passes.
      - serious
@@ -43,7 +44,8 @@ First review
        to 5.3574e-4 kohm/um and 1.01688e-4 pF/um at (1.20, 0.60), ``LayerRcCommand.MetalOneInOhmsIsSeen`` gives a
        file with met1 in ohm/um a figure far over the limit, and ``LayerRcCommand.MissingLayerLineFails`` and
        ``TechOpenroad.ReportMissingOrExtraLayerFailsNamingIt`` fail a layer missing from the file or from OpenROAD's
-       report. The direct runs that take their values from the report are not built yet (``unbuilt:direct-runs``).
+       report. The ``direct`` bench takes its wire values from the same full-precision report, and
+       ``DirectCheck.TypeOneAgainstAHandWrittenDeck`` holds its type I period to a hand-written deck within 0.01%.
    * - D4
      - An alter inside a subcircuit by its local name prints an error and returns 0, so every corner runs at
        nominal.
@@ -117,8 +119,10 @@ First review
      - moderate
      - Type III is played back from the reader's 0.28 um values. The first comment of the layer-RC file says that
        it carries minimum-width values scaled by the one point measured on met1.
-     - ``LayerRcWriter.FirstCommentNamesMinimumWidthAndTheLibertyUnits``. The playback is not built yet
-       (``unbuilt:direct-runs``).
+     - ``LayerRcWriter.FirstCommentNamesMinimumWidthAndTheLibertyUnits``, and the ``direct`` bench, whose type III
+       line names the LEF reader at 0.28 um times (R_si, C_si) as its source (0.2710136 ohm/um and 0.105920223 fF/um
+       on the main job's models, against 0.5420272 and 0.101593623 at 0.14 um). ``PlayedWires.PerUmValuesSetEveryElement``
+       and ``DirectDeck.ValuesWrittenInAndNoAlter`` hold type III's elements to the 0.28 um values.
    * - D12
      - One batch ``.tran`` step for all eight stand-in oscillators puts type I 4.8% off.
      - moderate
@@ -192,9 +196,9 @@ R1 was found by feeding the corner sweep bad corner specs. R2 to R8 were worked 
 and on the plan of the worker pool, the projection, the stand-ins and the faults. R1 and R6 are answered in the
 corner spec reader, which runs before any sweep, R5 in the sweep's own test, R3 and R7 in the measured CSV reader,
 R2 in the projection, R4 in the calibrate command and the recovery bench, and R8 in the bootstrap, the projection
-gains and the oscillator study. R13 came from a reading of the plan of the written models and is answered in the
-script that keeps accuracy rows off the pending list. R9 to R12 belong to the direct runs, the OpenSTA ring path
-and the findings report, which are not built yet.
+gains and the oscillator study. R9, R10 and R13 came from a reading of the plan of the written models. R13 is answered in the
+script that keeps accuracy rows off the pending list, R9 in that script and the omitted list, and R10 in the
+``sta`` bench's tests. R11 and R12 belong to the findings report, which is not built yet.
 
 .. list-table::
    :header-rows: 1
@@ -296,6 +300,32 @@ and the findings report, which are not built yet.
      - ``Bootstrap.SigmaOfAMedianMatchesTheNormalTheory`` (ratio 1.0123 within 10% with seed 1, which fails the
        variance, a factor of 2 and a 1 / n scaling), ``ProjectionGains.TwoPlanesMatchTheHandFiniteDifference``,
        ``OscillatorStudy.CommonBiasOnPlanesIsAllBiasPart`` and ``OscillatorStudy.NoiseFromGainsAddsTheTypesInQuadrature``
+   * - R9
+     - A type whose direct or STA figure missed would be omitted with its rows taken out of the configuration, and
+       the pending check passed that, so the gate was gone for good. A direct miss removed the SPEF, which the
+       direct run never reads, while the played-back layer RC still shipped.
+     - serious
+     - A direct row is never omitted. Only an STA miss leaves a type out of the written SPEF and Verilog, through
+       one list, ``signoff/omitted_types``, that ``calibrate``, the ``spef`` bench and the ``sta`` bench read. The
+       ``sta`` bench still times that type from a SPEF in its own folder. ``.ci/pending_accuracy.sh`` fails on a
+       missing ``direct_typeN`` row, on a missing ``sta_typeN`` row of a type the list does not name, and on a
+       listed type without its ``omitted:spef-typeN`` pending row. The Tcl names ``dmp_ceff_elmore``.
+     - ``tests/ci/pending_accuracy_test.sh`` (a missing direct row and a missing sta row of an unlisted type fail, a
+       missing sta row of a listed type passes), ``OmittedTypeCommands.CalibrateAndBothOpenStaBenchesReadTheOneList``
+       (with type II listed, calibrate writes no type II SPEF or Verilog, the ``spef`` bench passes there and fails
+       on the committed list, a type II SPEF put back fails it, and the ``sta`` bench times type II from its own
+       SPEF), ``OmittedTypes.GarbledListFails`` and ``OmittedTypeCommands.GarbledListStopsCalibrateBeforeTheSweep``
+   * - R10
+     - A test that swaps the rise and fall traversals cannot fail, because the ring path is their mean. Feeding
+       ``ring_out``'s rising slew to ``ring_in``'s falling edge moves the ring path by +0.65% to +0.85%, inside
+       10%, and nothing sees it.
+     - moderate
+     - Type I's two traversals at fixed ``ring_in`` slews are held to a committed run, and a test copy of the Tcl
+       with the slews crossed must move the ring path.
+     - ``StaRingPath.FixedSlewsOfTypeOneHoldToTheCommittedRun`` (297.53 ps and 309.44 ps at 59.28 ps and 29.88 ps,
+       within 0.1%) and ``StaRingPath.CrossedSlewsMoveTheRingPath``, which applies ``tests/sta/crossed_slews.patch``
+       to a copy and saw type I's settled ring path move by +0.73%. The slew iteration is tested in
+       ``tests/sta/slew_iteration_test.tcl`` (settled in one pass, at pass 20, and not settled, which fails).
    * - R13
      - Row ``spef_nets`` is not among the accuracy rows of ``.ci/pending_accuracy.sh``, so a pending line
        ``wirco:spec:spef_nets`` lets the minimum-width type III SPEF of S2 end the sign-off OPEN with exit 0.

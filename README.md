@@ -2,7 +2,7 @@
 
 Wirco calibrates the interconnect corners of sky130 from ring-oscillator periods. Each oscillator type is simulated with ngspice at the five RC corners of the corner spec, and its period is fitted as D = k1 R + k2 C + k3 RC + k4, with R and C as scale factors against the tech LEF's nominal met1 values. The method follows "Calibration of Interconnect Corners Using On-Chip Ring Oscillators", sections II and III.
 
-All four oscillator types of the paper's Table I are built, with the corner sweep, the surface fits and the checks of both against direct runs. Each type runs in a worker process of its own, at most one per core. `wirco calibrate` reads a measured CSV of median periods and projects it onto the four surfaces to find (R_si, C_si), with its spread by bootstrap over the Monte Carlo samples behind the medians. With those samples it also runs every type at (R_si, C_si) and draws, per type, the histogram of each sample's period error at every corner and at the calibrated one. The stand-in measurements are 100 committed Monte Carlo samples at two hidden points (doc/standin.md), and the oscillator study (doc/oscillator_study.md) measures their bias, noise and recovery margin. When no flag is raised, it writes the calibrated models: the layer RC for OpenROAD, and a SPEF and a cut Verilog netlist of every oscillator for OpenSTA. Two benches read them back with the tools that consume them. The sign-off plants four faults and requires each to fail a recovery row. The direct runs, the OpenSTA ring path and the findings report come later, and `signoff/pending` lists everything that is not built yet.
+All four oscillator types of the paper's Table I are built, with the corner sweep, the surface fits and the checks of both against direct runs. Each type runs in a worker process of its own, at most one per core. `wirco calibrate` reads a measured CSV of median periods and projects it onto the four surfaces to find (R_si, C_si), with its spread by bootstrap over the Monte Carlo samples behind the medians. With those samples it also runs every type at (R_si, C_si) and draws, per type, the histogram of each sample's period error at every corner and at the calibrated one. The stand-in measurements are 100 committed Monte Carlo samples at two hidden points (doc/standin.md), and the oscillator study (doc/oscillator_study.md) measures their bias, noise and recovery margin. When no flag is raised, it writes the calibrated models: the layer RC for OpenROAD, and a SPEF and a cut Verilog netlist of every oscillator for OpenSTA. Two benches read them back with the tools that consume them, a third plays the layer RC back in plain ngspice decks against the measured medians, and a fourth times each SPEF's ring path in OpenSTA against the engine's half-period. The sign-off plants four faults and requires each to fail a recovery row. The findings report comes later, and `signoff/pending` lists everything that is not built yet.
 
 ## Fresh machine
 
@@ -28,8 +28,8 @@ Both build with CMake into `build/cmake`, and both first write the extracted kit
 |---|---|
 | `signoff` | the machine's sign-off command (see below) |
 | libngspice 45 and `sharedspice.h` | the machine's ngspice build under `/usr/local` (Debian's libngspice0 is version 44 and is not used) |
-| OpenROAD | the machine's `openroad`, for the tech LEF reference test and the `layer_rc` bench |
-| OpenSTA | the machine's `sta`, for the `spef` bench |
+| OpenROAD | the machine's `openroad`, for the tech LEF reference test and the `layer_rc` and `direct` benches |
+| OpenSTA | the machine's `sta`, for the `spef` and `sta` benches and the slew-iteration test |
 | sky130A with sky130_fd_sc_hd | `$PDK_ROOT` |
 | Eigen, fmt, toml++, CLI11, nlohmann-json, GoogleTest, OpenSSL | Debian packages, installed by `.ci/run` |
 | gnuplot with the pngcairo terminal | Debian package gnuplot-nox, installed by `.ci/run`. `wirco calibrate` fails without it when samples are given |
@@ -53,6 +53,8 @@ The specification's limits are in `signoff/wirco.limits.toml`, a locked copy tha
 | `standin` | `replay_pct` | reruns stand-in samples 0, 14, 28, 42, 57, 71, 85 and 99 and prints their worst difference from the committed periods |
 | `layer_rc` | `worst_pct` | sources the written `layer_rc.tcl` in OpenROAD after the tech LEF and the tt Liberty, and compares every routing layer's R and C at full precision with the LEF reader's minimum-width values times (R_si, C_si) |
 | `spef` | `worst_pct` | reads every written SPEF with its cut Verilog in OpenSTA, and compares each net's total R (from its `*RES`) and total C (from `report_net`) with length times the LEF reader's per-um value at that wire's own width times (R_si, C_si). The `*D_NET` total is held to the sum of the net's `*CAP` |
+| `direct` | `type1_pct` to `type4_pct` | sources `layer_rc.tcl` in OpenROAD, rebuilds every stage wire from the met1 R and C that OpenROAD then holds (type III's 0.28 um wire from the LEF reader times (R_si, C_si), because `set_layer_rc` holds minimum-width values), runs each type as a plain batch deck (`decks/direct.sp`) and prints abs(D_direct / D_si - 1) against the measured CSV that the main job calibrated |
+| `sta` | `type1_pct` to `type4_pct` | runs the engine at (C_si, R_si) with nominal devices, times each type's written SPEF and Verilog in OpenSTA (`sta/sta_ring.tcl`, `dmp_ceff_elmore`, enable held at 1, `ring_out` loaded with the NAND B pin's rise and fall capacitance, `ring_in` slews iterated to those at `ring_out`), and prints abs(ring path / half-period - 1), with every stage arc's slew and load beside its Liberty table's index range |
 
 The sign-off also plants the four faults of the specification, each a patch in `tests/faults/` marked as a deliberate test bug, in a copy of the project. `tests/faults/build.sh` remakes only the `wirco` binary there, so each fault is caught against the committed stand-ins, and each must fail the recovery row that its entry names.
 
@@ -65,7 +67,7 @@ The sign-off also plants the four faults of the specification, each a patch in `
 
 An accuracy row (surface, engine period, recovery, direct runs, STA, layer RC, SPEF nets) never stands on the pending list, and CI fails if one does (`.ci/pending_accuracy.sh`).
 
-Every type has a `direct_typeN` row. A type whose OpenSTA ring path misses `sta_typeN` can be left out of the written SPEF and Verilog by listing `spef-typeN` with its measured error in `signoff/omitted_types`; it then stands on the pending list as `omitted:spef-typeN`, and only then may its `sta_typeN` row be absent. The same script holds the list, the pending rows and the configuration to one another.
+Every type has a `direct_typeN` row, which is never left out. A type whose OpenSTA ring path misses `sta_typeN` is left out of the written SPEF and Verilog by listing `spef-typeN` with its measured error in `signoff/omitted_types`, which `wirco calibrate` and the `spef` and `sta` benches read. It then stands on the pending list as `omitted:spef-typeN`, and only then may its `sta_typeN` row be absent. The `sta` bench still times such a type, from a SPEF that it writes into its own folder. The same script holds the list, the pending rows and the configuration to one another. The list is empty.
 
 ## Outputs
 
@@ -94,13 +96,15 @@ Every type has a `direct_typeN` row. A type whose OpenSTA ring path misses `sta_
 | `src/tech` | tech LEF reader |
 | `src/spice` | deck builder, libngspice session, period meter, run cache, worker pool, stand-in decks |
 | `src/calib` | corner spec, surface fit, corner-period table, measured CSV, projection and its flags, samples, bootstrap spread, recovery figures, the study, units |
+| `src/writers` | layer RC, SPEF, cut Verilog, the omitted list |
+| `src/readback` | readers of the written SPEF and of OpenSTA's reports, the Liberty tables of a stage arc |
 | `src/report` | error histograms |
 | `src/cli` | the `wirco` command and its job groups |
 | `corners` | corner spec and the surface check's unseen points |
 | `decks` | SPICE deck templates, and the cell probe behind the period estimate |
-| `sta` | OpenROAD Tcl |
+| `sta` | OpenROAD and OpenSTA Tcl |
 | `report` | the gnuplot script of the histogram plots |
 | `bench` | the sweep benchmark (`bench/sweep.sh`), which is not run in CI |
-| `signoff` | sign-off configuration, locked limits, pending list |
-| `tests` | GoogleTest units and command tests (`unit`), our own inputs (`cases`), the CI script test (`ci`), the planted faults (`faults`) |
+| `signoff` | sign-off configuration, locked limits, pending list, omitted list |
+| `tests` | GoogleTest units and command tests (`unit`), our own inputs (`cases`), the CI script test (`ci`), the slew-iteration test and the crossed-slew patch (`sta`), the planted faults (`faults`) |
 | `doc` | engine, calibration and stand-in notes, the oscillator study, performance, the project's review table, and probes of review cases |

@@ -66,6 +66,29 @@ In `.ci/run` on a clean clone of commit 002f46e, pinned to 2 cores (2026-12-20, 
 
 The bench now prints the worst error at three significant digits, and on the same point's models on the 8-core host it printed li1 R 2.220e-14 %. The main job's met1 line was `set_layer_rc -layer met1 -resistance 0.00054202719953378646 -capacitance 0.00010159362328250695`. A hand check from the LEF's met1 at 0.14 um (RPERSQ 0.125, CPERSQDIST 25.7784e-6 pF/um2, EDGECAPACITANCE 40.567e-6 pF/um): 0.125 / 0.14 x 0.607070 = 0.542027 ohm/um, and (25.7784e-6 x 0.14 + 2 x 40.567e-6) x 1.198844 = 1.01594e-4 pF/um. Each type IV net totals 1626.08 ohm and 304.781 fF, against 0.892857 x 3000 x 0.607070 = 1626.08 ohm and 0.084743 x 3000 x 1.198844 = 304.78 fF by hand.
 
+## Direct runs and the OpenSTA ring path
+
+Two more benches hold the written models to the transistors. Both read the main job's `calibration.json`, work in their own `SIGNOFF_DIR`, run ngspice there with one thread a run, and fail with no figure on a missing or flagged input, a tool that is not on PATH or a tool's warning or error.
+
+The `direct` bench (`wirco direct-check`) plays the layer RC back. OpenROAD reads the tech LEF and the tt Liberty, sources `layer_rc.tcl` and prints every routing layer's R and C at full precision (`sta/layer_rc_written.tcl`), because `report_layer_rc` prints three digits (D3). Every minimum-width stage wire takes the R and C that OpenROAD then holds for its layer. Type III's 0.28 um wire takes the LEF reader's 0.28 um values times (R_si, C_si) instead, because `set_layer_rc` holds minimum-width values only, and the bench says so on that type's line (D11). Each type is written as a plain batch deck (`decks/direct.sp`) with the extracted cells, `.lib` section `tt`, `.temp 25`, the five pi sections of every wire with their values written in and no `alter`. Its `.spiceinit` holds the engine session's settings. The step follows the engine's rule for the deck's own element values, ten rising crossings are measured by `.meas`, and the engine's meter picks the window from them (three start-up cycles, five that agree within 50 ppm). The figure is abs(D_direct / D_si - 1) in percent, with D_si the type's median in the measured CSV that `calibration.json` names, whose SHA-256 must still match.
+
+The `sta` bench (`wirco sta-check`) runs the engine at (C_si, R_si) with nominal devices, in its own folder and cache, and takes half of each type's period as the reference. OpenSTA then reads the tt Liberty, the type's cut Verilog and its SPEF (`sta/sta_ring.tcl`). The Tcl names `dmp_ceff_elmore`, holds the enable at 1 with `set_case_analysis`, and loads `ring_out` with the rise and fall capacitance of the NAND's B pin as the bench reads them from the Liberty. The rising and falling slews at `ring_in` start at zero and are set to those found at `ring_out` until neither moves by 0.01 ps or more, in at most 20 passes, else the bench fails. The ring path is the mean of the rising and falling traversals from `ring_in` to `ring_out`, and the figure is abs(ring path / half-period - 1) in percent. For every stage arc and edge the bench prints the input slew and the effective load of OpenSTA's `report_dcalc` beside the first and last index of the arc's Liberty tables, and names any lookup that lies outside them as extrapolated.
+
+A type whose ring path misses its `sta_typeN` row is left out of the written SPEF and Verilog by a row `spef-typeN` in `signoff/omitted_types`, which `calibrate`, the `spef` bench and the `sta` bench all read. The `sta` bench then times it from a SPEF and Verilog that it writes into its own folder, and prints its figure. A direct row is never left out. The list is empty.
+
+The two benches on the main job's models (`signoff sim signoff/wirco.toml direct` and `... sta` on the 8-core host, 2026-12-20 at 11:53 UTC, 3.4 s and 5.4 s) printed:
+
+| Type | Direct period | D_si | `direct_typeN` | Half-period | Rising traversal | Falling traversal | Ring path | `sta_typeN` |
+|---|---|---|---|---|---|---|---|---|
+| I | 622.274 ps | 622.749 ps | 0.076 % | 311.137 ps | 297.461 ps | 309.367 ps | 303.414 ps | 2.482 % |
+| II | 2980.246 ps | 2980.845 ps | 0.020 % | 1490.123 ps | 1395.553 ps | 1429.520 ps | 1412.537 ps | 5.207 % |
+| III | 2955.280 ps | 2952.159 ps | 0.106 % | 1477.640 ps | 1392.480 ps | 1421.727 ps | 1407.103 ps | 4.774 % |
+| IV | 9556.898 ps | 9545.448 ps | 0.120 % | 4778.449 ps | 4390.753 ps | 4538.756 ps | 4464.755 ps | 6.565 % |
+
+Every ring path lies below the half-period, as in review. The settled `ring_in` slews were 59.284 ps rising and 29.877 ps falling for type I, 308.033 and 183.772 ps for type II, 313.848 and 179.532 ps for type III, and 966.185 and 697.548 ps for type IV, after 2, 2, 2 and 3 passes. The load at `ring_out` is 9.272 fF rising and 8.388 fF falling. All 80 lookups lay inside their tables (slew 10 to 1500 ps, load 0.5 to 530.1 fF for nand2_4 and 0.5 to 563.059 fF for inv_4), so no arc was extrapolated. The nearest to an end were type IV's x2 rising input slew of 1011.243 ps and type I's falling `ring_in` slew of 29.877 ps.
+
+Each direct period equals twice the `sta` bench's half-period, the engine's run at the same point, within 0.001 %, since only the source of the wire values differs. `DirectCheck.TypeOneAgainstAHandWrittenDeck` runs the bench on a hand-written calibration at (1.20, 0.60) with a hand-written met1 line, and a second deck written by hand from the LEF's met1 terms (`tests/cases/direct/type1_hand.sp`) at the same step and over the same five periods must agree within 0.01 %. `StaRingPath.FixedSlewsOfTypeOneHoldToTheCommittedRun` times type I's SPEF at (1.20, 0.60) with `ring_in` slews fixed at 59.28 ps and 29.88 ps and holds both traversals within 0.1 % to a committed run (`tests/cases/sta/type1_fixed_slews.txt`, 297.53 ps and 309.44 ps) and to the review's 297.46 ps and 309.37 ps. `StaRingPath.CrossedSlewsMoveTheRingPath` applies `tests/sta/crossed_slews.patch`, a deliberate test bug that gives each edge at `ring_in` the other edge's slew, to a copy of the Tcl. It moved type I's settled ring path from 303.41 ps to 305.62 ps (+0.73 %), and the test requires more than 0.1 % (R10).
+
 ## Spread
 
 `--samples FILE --point NAME` adds the spread of (R_si, C_si) to the result. FILE holds the Monte Carlo samples that the measured CSV was made from, and NAME is the point whose medians it holds. Either option alone is an error. Before the sweep, every measured period must equal the median of its type over the samples at that point within 0.1 ppm, or the command fails naming the type and both values, because a samples file of another measurement must never lend it a spread. The measured CSV is written with four decimals, which is at most 0.085 ppm of type I's 592 ps at the inside point, so a period below 500 ps would need a wider match.
