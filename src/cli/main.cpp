@@ -91,25 +91,24 @@ int main(int argc, char** argv)
     // BENCHES OF THE WRITTEN MODELS
     std::string written;
     std::string work;
+    const auto bench_options = [&](CLI::App* bench) {
+        bench->add_option("--written", written, "the calibration's output folder (default: --out)");
+        bench->add_option("--work", work, "the bench's own folder (default: $SIGNOFF_DIR)");
+    };
     auto* spef_check = app.add_subcommand(
         "spef-check", "read every written SPEF back in OpenSTA and compare each net's total R and C with the LEF");
-    spef_check->add_option("--written", written, "the calibration's output folder (default: --out)");
-    spef_check->add_option("--work", work, "the bench's own folder (default: $SIGNOFF_DIR)");
+    bench_options(spef_check);
 
     auto* direct = app.add_subcommand(
         "direct-check", "play the written layer RC back in plain ngspice decks against the measured medians");
-    direct->add_option("--written", written, "the calibration's output folder (default: --out)");
-    direct->add_option("--work", work, "the bench's own folder (default: $SIGNOFF_DIR)");
-    direct->add_option("--types", types, "oscillator types, comma separated");
-    direct->add_option("--jobs", workers, "most workers at once (default: the online cores)")
-        ->check(CLI::PositiveNumber);
     auto* sta = app.add_subcommand(
         "sta-check", "time each written SPEF's ring path in OpenSTA against half the engine's period");
-    sta->add_option("--written", written, "the calibration's output folder (default: --out)");
-    sta->add_option("--work", work, "the bench's own folder (default: $SIGNOFF_DIR)");
-    sta->add_option("--types", types, "oscillator types, comma separated");
-    sta->add_option("--jobs", workers, "most workers at once (default: the online cores)")
-        ->check(CLI::PositiveNumber);
+    for (CLI::App* bench : {direct, sta}) {
+        bench_options(bench);
+        bench->add_option("--types", types, "oscillator types, comma separated");
+        bench->add_option("--jobs", workers, "most workers at once (default: the online cores)")
+            ->check(CLI::PositiveNumber);
+    }
 
     // Started by the main process for one job group; not meant to be run by hand.
     auto* worker = app.add_subcommand("worker", "run one job group")->group("");
@@ -127,8 +126,7 @@ int main(int argc, char** argv)
     period->add_option("--log", log, "the deck's run log (default: $SIGNOFF_DIR/run.log)");
 
     auto* layer_rc = app.add_subcommand("layer-rc-check", "read the written layer RC back with OpenROAD");
-    layer_rc->add_option("--written", written, "the calibration's output folder (default: --out)");
-    layer_rc->add_option("--work", work, "folder to run OpenROAD in (default: $SIGNOFF_DIR)");
+    bench_options(layer_rc);
 
     CLI11_PARSE(app, argc, argv);
 

@@ -287,6 +287,28 @@ bool names(const Statement& group, const std::string& name)
     return std::find(group.values.begin(), group.values.end(), name) != group.values.end();
 }
 
+// The one pin group of that name in the one cell group of that name
+const Statement& one_pin(const Statement& library, const std::string& source, const std::string& cell,
+                         const std::string& pin)
+{
+    const std::vector<const Statement*> cells = find_all(library, Statement::Kind::group, "cell");
+    if (cells.empty())
+        fail("{}: no cell {}", source, cell);
+    if (cells.size() > 1)
+        fail("{}:{}: cell {} is given twice, first on line {}", source, cells[1]->line, cell, cells[0]->line);
+
+    std::vector<const Statement*> pins;
+    for (const Statement* group : find_all(*cells.front(), Statement::Kind::group, "pin"))
+        if (names(*group, pin))
+            pins.push_back(group);
+    if (pins.empty())
+        fail("{}:{}: cell {} has no pin {}", source, cells.front()->line, cell, pin);
+    if (pins.size() > 1)
+        fail("{}:{}: pin {} of cell {} is given twice, first on line {}", source, pins[1]->line, pin, cell,
+             pins[0]->line);
+    return *pins.front();
+}
+
 // INDEX
 TableAxis axis_of(const Statement& index, const std::string& variable, const std::string& table,
                   const std::string& source)
@@ -439,24 +461,9 @@ std::vector<ArcTable> liberty_arc_tables(std::string_view liberty, const std::st
     const Statement library = Parser(liberty, source, cell).library();
 
     // CELL, PIN AND TIMING GROUP
-    const std::vector<const Statement*> cells = find_all(library, Statement::Kind::group, "cell");
-    if (cells.empty())
-        fail("{}: no cell {}", source, cell);
-    if (cells.size() > 1)
-        fail("{}:{}: cell {} is given twice, first on line {}", source, cells[1]->line, cell, cells[0]->line);
-
-    std::vector<const Statement*> pins;
-    for (const Statement* pin : find_all(*cells.front(), Statement::Kind::group, "pin"))
-        if (names(*pin, to_pin))
-            pins.push_back(pin);
-    if (pins.empty())
-        fail("{}:{}: cell {} has no pin {}", source, cells.front()->line, cell, to_pin);
-    if (pins.size() > 1)
-        fail("{}:{}: pin {} of cell {} is given twice, first on line {}", source, pins[1]->line, to_pin, cell,
-             pins[0]->line);
-
+    const Statement& pin = one_pin(library, source, cell, to_pin);
     std::vector<const Statement*> timings;
-    for (const Statement* timing : find_all(*pins.front(), Statement::Kind::group, "timing")) {
+    for (const Statement* timing : find_all(pin, Statement::Kind::group, "timing")) {
         const Statement* related = simple_attribute(*timing, "related_pin", source);
         const Statement* type = simple_attribute(*timing, "timing_type", source);
         if (related == nullptr)
@@ -468,7 +475,7 @@ std::vector<ArcTable> liberty_arc_tables(std::string_view liberty, const std::st
     }
     if (timings.empty())
         fail("{}:{}: pin {} of cell {} has no combinational timing group with related_pin {}", source,
-             pins.front()->line, to_pin, cell, from_pin);
+             pin.line, to_pin, cell, from_pin);
     if (timings.size() > 1)
         fail("{}:{}: pin {} of cell {} has a second combinational timing group with related_pin {}, the first on "
              "line {}",
@@ -493,23 +500,12 @@ PinCapacitance liberty_pin_capacitance(std::string_view liberty, const std::stri
                                        const std::string& pin)
 {
     const Statement library = Parser(liberty, source, cell).library();
-    const std::vector<const Statement*> cells = find_all(library, Statement::Kind::group, "cell");
-    if (cells.empty())
-        fail("{}: no cell {}", source, cell);
-    if (cells.size() > 1)
-        fail("{}:{}: cell {} is given twice, first on line {}", source, cells[1]->line, cell, cells[0]->line);
-
-    std::vector<const Statement*> pins;
-    for (const Statement* group : find_all(*cells.front(), Statement::Kind::group, "pin"))
-        if (names(*group, pin))
-            pins.push_back(group);
-    if (pins.size() != 1)
-        fail("{}:{}: cell {} has {} pins named {}, not one", source, cells.front()->line, cell, pins.size(), pin);
+    const Statement& group = one_pin(library, source, cell, pin);
 
     const auto value_of = [&](const char* name) {
-        const Statement* attribute = simple_attribute(*pins.front(), name, source);
+        const Statement* attribute = simple_attribute(group, name, source);
         if (attribute == nullptr)
-            fail("{}:{}: pin {} of cell {} has no {}", source, pins.front()->line, pin, cell, name);
+            fail("{}:{}: pin {} of cell {} has no {}", source, group.line, pin, cell, name);
         const std::optional<double> value = finite_number(attribute->values.front());
         if (!value || *value <= 0)
             fail("{}:{}: {} of pin {} of cell {} is '{}', not a positive number", source, attribute->line, name, pin,

@@ -472,7 +472,7 @@ TEST(LibertyPins, RiseAndFallAreNotSwapped)
     EXPECT_DOUBLE_EQ(b.rise, 0.005);
     EXPECT_DOUBLE_EQ(b.fall, 0.004);
 
-    expect_error([&] { liberty_pin_capacitance(text, "hand.lib", "cell_a", "A"); }, {"hand.lib:2", "0 pins named A"});
+    expect_error([&] { liberty_pin_capacitance(text, "hand.lib", "cell_a", "A"); }, {"hand.lib:2", "has no pin A"});
     expect_error([&] { liberty_pin_capacitance(with(text, "rise_capacitance : 0.003;", ""), "hand.lib", "cell_a", "B"); },
                  {"hand.lib:3", "no rise_capacitance"});
     expect_error([&] { liberty_pin_capacitance(with(text, "0.004", "0.0x4"), "hand.lib", "cell_b", "B"); },

@@ -6,6 +6,7 @@
 
 #include <gtest/gtest.h>
 
+#include "spice_kit.h"
 #include "support.h"
 
 #include "common/text.h"
@@ -16,27 +17,13 @@
 using namespace wirco;
 using namespace wirco::spice;
 using wirco::testing::expect_error;
-using wirco::testing::kit_file;
 using wirco::testing::TemporaryFolder;
 
 namespace {
 
 const std::filesystem::path root = WIRCO_SOURCE_DIR;
 
-struct Kit {
-    tech::TechLef lef = tech::TechLef::read(kit_file("sky130A/libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef"));
-    CellLibrary library = CellLibrary::read({root / "build/extracted/sky130_fd_sc_hd__nand2_4.spice",
-                                             root / "build/extracted/sky130_fd_sc_hd__inv_4.spice"});
-    StageModels models = StageModels::read(root / "decks/stage_estimate.toml");
-    EngineSettings settings;
-
-    Kit() { settings.models = kit_file("sky130A/libs.tech/combined/sky130.lib.spice"); }
-
-    Oscillator oscillator(int type) const
-    {
-        return Oscillator::read(root / "tests/cases" / ("rosc_type" + std::to_string(type) + ".sp"), lef);
-    }
-};
+using Kit = wirco::testing::SpiceKit;
 
 double element_value(const std::string& deck, const std::string& element)
 {

@@ -4,6 +4,7 @@
 
 #include <gtest/gtest.h>
 
+#include "spice_kit.h"
 #include "support.h"
 
 #include "spice/standin.h"
@@ -11,22 +12,14 @@
 using namespace wirco;
 using namespace wirco::spice;
 using wirco::testing::expect_error;
-using wirco::testing::kit_file;
 
 namespace {
 
 const std::filesystem::path root = WIRCO_SOURCE_DIR;
 
-struct Kit {
-    tech::TechLef lef = tech::TechLef::read(kit_file("sky130A/libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef"));
-    CellLibrary library = CellLibrary::read({root / "build/extracted/sky130_fd_sc_hd__nand2_4.spice",
-                                             root / "build/extracted/sky130_fd_sc_hd__inv_4.spice"});
-    StageModels models = StageModels::read(root / "decks/stage_estimate.toml");
-    Oscillator type1 = Oscillator::read(root / "tests/cases/rosc_type1.sp", lef);
-    Oscillator type4 = Oscillator::read(root / "tests/cases/rosc_type4.sp", lef);
-    EngineSettings settings;
-
-    Kit() { settings.models = kit_file("sky130A/libs.tech/combined/sky130.lib.spice"); }
+struct Kit : wirco::testing::SpiceKit {
+    Oscillator type1 = oscillator(1);
+    Oscillator type4 = oscillator(4);
 
     StandinDeck deck(int sample, const std::string& section = "tt_mm") const
     {
