@@ -95,46 +95,19 @@ int print_stage_arcs(const std::string& module, const std::vector<StageArc>& arc
             fail("{}:{}: the report_dcalc of {} holds no table lookup", log.string(), printed.first_line,
                  printed.from_pin);
 
-        // Each edge's delay and slew lookups share one input slew and load, so they print on one line when their
-        // tables share the index range too.
-        for (const bool input_rising : {true, false}) {
-            std::vector<const readback::DcalcLookup*> edge;
-            for (const readback::DcalcLookup& lookup : lookups)
-                if (lookup.input_rising == input_rising)
-                    edge.push_back(&lookup);
-            std::vector<std::vector<const readback::DcalcLookup*>> lines;
-            for (const readback::DcalcLookup* lookup : edge) {
-                const readback::ArcTable& table = readback::table_of(tables, *lookup);
-                const auto same = [&](const readback::DcalcLookup* other) {
-                    const readback::ArcTable& other_table = readback::table_of(tables, *other);
-                    return other->input_slew == lookup->input_slew && other->load == lookup->load &&
-                           other_table.slew.first == table.slew.first && other_table.slew.last == table.slew.last &&
-                           other_table.load.first == table.load.first && other_table.load.last == table.load.last;
-                };
-                if (!lines.empty() && same(lines.back().front()))
-                    lines.back().push_back(lookup);
-                else
-                    lines.push_back({lookup});
-            }
-
-            for (const auto& line : lines) {
-                const readback::DcalcLookup& lookup = *line.front();
-                const readback::ArcTable& table = readback::table_of(tables, lookup);
-                std::string names;
-                for (const readback::DcalcLookup* entry : line)
-                    names += (names.empty() ? "" : ", ") + readback::table_of(tables, *entry).name;
-                const readback::AxisVerdict slew = readback::axis_verdict(lookup.input_slew, table.slew);
-                const readback::AxisVerdict load = readback::axis_verdict(lookup.load, table.load);
-                if (slew != readback::AxisVerdict::inside || load != readback::AxisVerdict::inside)
-                    extrapolated += static_cast<int>(line.size());
-                looked_up += static_cast<int>(line.size());
-                fmt::print("{:<11} {:<3} {} {} -> {} {}  slew {:8.3f} ps in {:.3f} to {:.3f} ({}), load {:7.3f} fF in "
-                           "{:.3f} to {:.3f} ({}), {}\n",
-                           module, arc.instance, lookup.from_pin, lookup.input_rising ? "^" : "v", lookup.to_pin,
-                           lookup.output_rising ? "^" : "v", lookup.input_slew * 1e3, table.slew.first * 1e3,
-                           table.slew.last * 1e3, verdict_text(slew), lookup.load * 1e3, table.load.first * 1e3,
-                           table.load.last * 1e3, verdict_text(load), names);
-            }
+        for (const readback::DcalcLookup& lookup : lookups) {
+            const readback::ArcTable& table = readback::table_of(tables, lookup);
+            const readback::AxisVerdict slew = readback::axis_verdict(lookup.input_slew, table.slew);
+            const readback::AxisVerdict load = readback::axis_verdict(lookup.load, table.load);
+            if (slew != readback::AxisVerdict::inside || load != readback::AxisVerdict::inside)
+                ++extrapolated;
+            ++looked_up;
+            fmt::print("{:<11} {:<3} {} {} -> {} {} {:<16} slew {:8.3f} ps in {:.3f} to {:.3f} ({}), load {:7.3f} fF "
+                       "in {:.3f} to {:.3f} ({})\n",
+                       module, arc.instance, lookup.from_pin, lookup.input_rising ? "^" : "v", lookup.to_pin,
+                       lookup.output_rising ? "^" : "v", table.name, lookup.input_slew * 1e3, table.slew.first * 1e3,
+                       table.slew.last * 1e3, verdict_text(slew), lookup.load * 1e3, table.load.first * 1e3,
+                       table.load.last * 1e3, verdict_text(load));
         }
     }
     return extrapolated;
@@ -224,6 +197,8 @@ int run_sta_check(const Paths& paths, const fs::path& written_given, const fs::p
                           {"WIRCO_RING_IN_SLEWS_PS", ""}});
         const fs::path log = sta_folder / "worker.log";
         const readback::RingReport report = readback::parse_ring_report(output, log.string());
+        if (report.slew_passes == 0)
+            fail("{}: the ring_in slews were fixed and not iterated to those at ring_out", log.string());
         if (report.delay_calculator != "dmp_ceff_elmore")
             fail("{}: OpenSTA used delay calculator {}, not dmp_ceff_elmore", log.string(), report.delay_calculator);
 
