@@ -1,4 +1,5 @@
 #include <cmath>
+#include <cstdio>
 #include <cstdlib>
 #include <filesystem>
 #include <regex>
@@ -99,6 +100,8 @@ TEST(DirectCheck, TypeOneAgainstAHandWrittenDeck)
     const int last = static_cast<int>(cycles) + 1;
     const double hand_ps = (crossing(log, last) - crossing(log, last - 5)) / 5 * 1e12;
     ASSERT_FALSE(std::isnan(hand_ps)) << log;
+    std::printf("type I at (1.20, 0.60): direct bench %.4f ps, hand-written deck %.4f ps, %+.5f %%\n", direct_ps,
+                hand_ps, (direct_ps / hand_ps - 1) * 100);
     EXPECT_NEAR(direct_ps / hand_ps, 1.0, 1e-4) << "direct " << direct_ps << " ps, hand " << hand_ps << " ps";
 
     // Type I's median in the measured CSV is 622.749 ps.
