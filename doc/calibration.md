@@ -76,7 +76,7 @@ The `sta` bench (`wirco sta-check`) runs the engine at (C_si, R_si) with nominal
 
 A type whose ring path misses its `sta_typeN` row is left out of the written SPEF and Verilog by a row `spef-typeN` in `signoff/omitted_types`, which `calibrate`, the `spef` bench and the `sta` bench all read. The `sta` bench then times it from a SPEF and Verilog that it writes into its own folder, and prints its figure. A direct row is never left out. The list is empty.
 
-The two benches on the main job's models (`signoff sim signoff/wirco.toml direct` and `... sta` on the 8-core host, 2026-12-20 at 11:53 UTC, 3.4 s and 5.4 s) printed:
+In `.ci/run` on a clean clone of commit 67144d1, pinned to 2 cores (2026-12-20, 11:55 to 12:14 UTC), the two benches printed the figures below on the main job's models, the same as `signoff sim signoff/wirco.toml direct` and `... sta` had printed on the 8-core host (3.4 s and 5.4 s there).
 
 | Type | Direct period | D_si | `direct_typeN` | Half-period | Rising traversal | Falling traversal | Ring path | `sta_typeN` |
 |---|---|---|---|---|---|---|---|---|
