@@ -70,10 +70,11 @@ std::string verdict_text(readback::AxisVerdict verdict)
 }
 
 // Every lookup of every stage arc, printed beside the index range of the table it read. Adds the lookups to
-// looked_up and returns how many lie outside their table.
+// looked_up and returns how many lie outside their table. tables_of keeps the tables read so far.
 int print_stage_arcs(const std::string& module, const std::vector<StageArc>& arcs,
                      const readback::RingReport& report, const std::string& liberty, const fs::path& liberty_path,
-                     const fs::path& log, int& looked_up)
+                     const fs::path& log, std::map<std::string, std::vector<readback::ArcTable>>& tables_of,
+                     int& looked_up)
 {
     if (report.arcs.size() != arcs.size())
         fail("{}: OpenSTA reports {} stage arcs of {}, and the ring has {}", log.string(), report.arcs.size(), module,
@@ -87,8 +88,12 @@ int print_stage_arcs(const std::string& module, const std::vector<StageArc>& arc
             fail("{}:{}: report_dcalc of {} to {}, where {}/{} was expected", log.string(), printed.first_line,
                  printed.from_pin, printed.to_pin, arc.instance, arc.from_pin);
 
-        const std::vector<readback::ArcTable> tables =
-            readback::liberty_arc_tables(liberty, liberty_path.string(), arc.cell, arc.from_pin, arc.to_pin);
+        // Four stages share one cell, so each arc's tables are read from the 12.8 MB Liberty once.
+        const std::string key = arc.cell + " " + arc.from_pin + " " + arc.to_pin;
+        if (!tables_of.contains(key))
+            tables_of[key] =
+                readback::liberty_arc_tables(liberty, liberty_path.string(), arc.cell, arc.from_pin, arc.to_pin);
+        const std::vector<readback::ArcTable>& tables = tables_of.at(key);
         const std::string where = fmt::format("{} (line {} on)", log.string(), printed.first_line);
         const std::vector<readback::DcalcLookup> lookups = readback::parse_dcalc_report(printed.text, where);
         if (lookups.empty())
@@ -153,6 +158,7 @@ int run_sta_check(const Paths& paths, const fs::path& written_given, const fs::p
     std::vector<double> errors_pct;
     int extrapolated = 0;
     int looked_up = 0;
+    std::map<std::string, std::vector<readback::ArcTable>> tables_of;
     for (int type : types) {
         const spice::Oscillator& oscillator = project.oscillator(type);
         const writers::CutRing ring = writers::cut_ring(oscillator, project.library());
@@ -203,7 +209,7 @@ int run_sta_check(const Paths& paths, const fs::path& written_given, const fs::p
             fail("{}: OpenSTA used delay calculator {}, not dmp_ceff_elmore", log.string(), report.delay_calculator);
 
         // FIGURES OF THE TYPE
-        extrapolated += print_stage_arcs(ring.module, arcs, report, liberty, liberty_path, log, looked_up);
+        extrapolated += print_stage_arcs(ring.module, arcs, report, liberty, liberty_path, log, tables_of, looked_up);
         const double error_pct = readback::ring_path_error_pct(report.ring_path_ps(), period_ps.at(type));
         errors_pct.push_back(error_pct);
         fmt::print("{} ring_out load rise {:.4f} fF fall {:.4f} fF; ring_in slew rise {:.3f} ps fall {:.3f} ps after "

@@ -19,6 +19,7 @@ namespace fs = std::filesystem;
 using wirco::read_text;
 using wirco::replace_all;
 using wirco::testing::Outcome;
+using wirco::testing::printed_number;
 using wirco::testing::root;
 using wirco::testing::run_wirco;
 using wirco::testing::TemporaryFolder;
@@ -46,19 +47,10 @@ Outcome direct_check(const fs::path& written, const fs::path& work, const std::s
                      work / "stdout.txt");
 }
 
-double printed(const std::string& output, const std::string& pattern)
-{
-    const std::regex line{pattern, std::regex::multiline};
-    std::smatch match;
-    if (!std::regex_search(output, match, line))
-        return NAN;
-    return std::stod(match[1]);
-}
-
 // The crossings of the hand deck's log, by measure name
 double crossing(const std::string& log, int rise)
 {
-    return printed(log, "^rise" + std::to_string(rise) + R"(\s*=\s*([-+0-9.eE]+))");
+    return printed_number(log, "^rise" + std::to_string(rise) + R"(\s*=\s*([-+0-9.eE]+))");
 }
 
 }  // namespace
@@ -75,10 +67,10 @@ TEST(DirectCheck, TypeOneAgainstAHandWrittenDeck)
                                 "from OpenROAD"),
               std::string::npos)
         << bench.output;
-    const double direct_ps = printed(bench.output, R"(^type I +direct ([0-9.]+) ps)");
-    const double cycles = printed(bench.output, R"(^type I +direct [0-9.]+ ps \(([0-9]+) cycles)");
-    const double step_ps = printed(bench.output, R"(step ([0-9.]+) ps\))");
-    const double figure = printed(bench.output, R"(^type1_pct = ([0-9.]+)$)");
+    const double direct_ps = printed_number(bench.output, R"(^type I +direct ([0-9.]+) ps)");
+    const double cycles = printed_number(bench.output, R"(^type I +direct [0-9.]+ ps \(([0-9]+) cycles)");
+    const double step_ps = printed_number(bench.output, R"(step ([0-9.]+) ps\))");
+    const double figure = printed_number(bench.output, R"(^type1_pct = ([0-9.]+)$)");
     ASSERT_FALSE(std::isnan(direct_ps) || std::isnan(cycles) || std::isnan(step_ps) || std::isnan(figure))
         << bench.output;
 

@@ -5,7 +5,6 @@
 #include <string>
 
 #include <gtest/gtest.h>
-#include <sys/wait.h>
 
 #include "cli_support.h"
 #include "support.h"
@@ -15,7 +14,6 @@ namespace {
 
 namespace fs = std::filesystem;
 using wirco::read_text;
-using wirco::testing::binary;
 using wirco::testing::Outcome;
 using wirco::testing::root;
 using wirco::testing::TemporaryFolder;
@@ -37,17 +35,12 @@ fs::path linked_root(const TemporaryFolder& folder, const std::string& name, con
 Outcome run_in(const fs::path& project, const std::string& arguments, const fs::path& output)
 {
     fs::create_directories(output.parent_path());
-    const std::string command =
-        binary.string() + " --root " + project.string() + " " + arguments + " > " + output.string() + " 2>&1";
-    const int raw = std::system(command.c_str());
-    return {WIFEXITED(raw) ? WEXITSTATUS(raw) : -1, read_text(output)};
+    return wirco::testing::run_wirco(arguments, output, project);
 }
 
 double figure(const std::string& output, const std::string& name)
 {
-    const std::regex line{"^" + name + R"( = ([0-9.]+)$)", std::regex::multiline};
-    std::smatch match;
-    return std::regex_search(output, match, line) ? std::stod(match[1]) : NAN;
+    return wirco::testing::printed_number(output, "^" + name + R"( = ([0-9.]+)$)");
 }
 
 }  // namespace

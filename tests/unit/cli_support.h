@@ -1,8 +1,10 @@
 #pragma once
 
+#include <cmath>
 #include <cstdlib>
 #include <filesystem>
 #include <fstream>
+#include <regex>
 #include <sstream>
 #include <string>
 
@@ -18,9 +20,11 @@ struct Outcome {
     std::string output;
 };
 
-inline Outcome run_wirco(const std::string& arguments, const std::filesystem::path& output)
+// Runs wirco on the project at project_root, this one unless given.
+inline Outcome run_wirco(const std::string& arguments, const std::filesystem::path& output,
+                         const std::filesystem::path& project_root = root)
 {
-    const std::string command = binary.string() + " --root " + root.string() + " " + arguments + " > " +
+    const std::string command = binary.string() + " --root " + project_root.string() + " " + arguments + " > " +
                                 output.string() + " 2>&1";
     const int raw = std::system(command.c_str());
     Outcome outcome;
@@ -30,6 +34,16 @@ inline Outcome run_wirco(const std::string& arguments, const std::filesystem::pa
     text << stream.rdbuf();
     outcome.output = text.str();
     return outcome;
+}
+
+// The number in the first match group of the first line that pattern matches, NaN when none does
+inline double printed_number(const std::string& output, const std::string& pattern)
+{
+    const std::regex line{pattern, std::regex::multiline};
+    std::smatch match;
+    if (!std::regex_search(output, match, line))
+        return NAN;
+    return std::stod(match[1]);
 }
 
 }  // namespace wirco::testing
