@@ -5,10 +5,11 @@ JOBS ?= 2
 MEASURED ?= tests/cases/standin/outside.csv
 SAMPLES ?= tests/cases/standin/samples.csv
 POINT ?= outside
+FINDINGS_SAMPLE ?= doc/findings_sample.md
 CELLS := sky130_fd_sc_hd__nand2_4 sky130_fd_sc_hd__inv_4
 EXTRACTED := $(patsubst %,build/extracted/%.spice,$(CELLS))
 
-.PHONY: all wirco test sweep surface calibrate standin study standin-nominal extract stage-estimate signoff clean
+.PHONY: all wirco test sweep surface calibrate findings-sample standin study standin-nominal extract stage-estimate signoff clean
 
 all: wirco
 
@@ -33,7 +34,13 @@ surface: wirco extract
 	$(WIRCO) surface
 
 calibrate: wirco extract
-	$(WIRCO) calibrate --measured $(MEASURED) $(if $(SAMPLES),--samples $(SAMPLES) --point $(POINT))
+	$(WIRCO) calibrate --measured $(MEASURED) $(if $(SAMPLES),--samples $(SAMPLES) --point $(POINT)) \
+	  $(if $(SCRIBE_C),--scribe-c $(SCRIBE_C)) $(if $(SCRIBE_R),--scribe-r $(SCRIBE_R))
+
+# Rewrites doc/findings_sample.md, which is committed, from the main job's findings on the default inputs.
+findings-sample: calibrate
+	{ echo 'Written by `make findings-sample` from the findings.md of the main job (`make calibrate`), and not edited.'; \
+	  echo; cat build/wirco/findings.md; } > $(FINDINGS_SAMPLE)
 
 # Rewrites tests/cases/standin/samples.csv, outside.csv and inside.csv, which are committed.
 standin: wirco extract

@@ -3,7 +3,7 @@ Design review
 
 The plan was reviewed once before design work started (findings D1 to D15), and a second reading of the plan
 and the specification later gave two more cases (S1 and S2). The later cases R1 to R8 came from the landed
-sweep and the plans of the next parts, and R9, R10 and R13 from the plan of the written models. Every finding below was
+sweep and the plans of the next parts, and R9 to R13 from the plan of the written models and the findings report. Every finding below was
 accepted. The table gives the failing case in short, the change that answers it and what now covers it. Where the part is not built,
 the row says so and names the pending row that stands for it.
 
@@ -134,13 +134,22 @@ First review
    * - D13
      - The crossing-number test puts Cmin inside and Cmax outside the corners' own quadrilateral.
      - moderate
-     - A three-way hull verdict with tests at every vertex and edge.
-     - not built yet (``unbuilt:findings-report``)
+     - A three-way hull verdict (inside, on the boundary within 0.001, outside) with tests at every vertex and edge.
+     - ``ReportHull.VerticesAndMidpointsAreOnTheBoundary``, ``ReportHull.OffsetsFromEachMidpointFollowTheBand``
+       (0.0005 inside and outside each edge on the boundary, 0.0015 inside and outside), and the hand distances of
+       ``ReportHull.CalibratedPointIsOutsideBeyondTheShortEdge`` (0.180250 at (1.20, 0.60)) and
+       ``ReportHull.StandInPointIsInsideNearTheLongEdge`` (0.043768 at (1.03, 0.95)).
+       ``FindingsCommand.MainJobThenCmaxFromItsOwnPeriodsThenFlagged`` calibrates Cmax's own nominal-device periods,
+       which land 0.00017 outside the edge from RCmin to Cmax, and requires "on the boundary".
    * - D14
      - ``--scribe C,R`` reads the paper's (R, C) pair the wrong way round.
      - moderate
      - Named options ``--scribe-c`` and ``--scribe-r``, echoed with units.
-     - not built yet (``unbuilt:scribe-line``)
+     - ``ReportScribe.DistanceOffsetsAndNearestCorner`` (the paper's pair given as ``--scribe-c 1.15 --scribe-r
+       0.90`` lies 0.304138 from (1.20, 0.60), with Cmax nearest), ``ReportScribe.OneOptionAloneFails``,
+       ``ReportScribe.ValueThatIsNotAFinitePositiveNumberFailsNamingItsOption`` and
+       ``FindingsCommand.ScribeOptionsFailNamingTheOption`` (also a value given twice), each failing before the sweep
+       with the option named.
    * - D15
      - A build target that regenerates the stand-ins hides a fault planted in the deck builder.
      - moderate
@@ -178,7 +187,10 @@ and tables there). Both held.
      - moderate
      - Report type IV's own signed error as the 3 mm margin, give slopes only between neighbouring lengths, and
        state which sign is optimistic.
-     - not built yet. The rule stands in ``unbuilt:long-wire-margin``.
+     - ``ReportLongWireMargin.SlopesRunBetweenNeighbouringLengthsAtTheLeastWidth`` (no slope through type III and
+       none from I to IV) and ``FindingsCommand.MainJobThenCmaxFromItsOwnPeriodsThenFlagged``, which holds the
+       main job's nominal margin and both slopes to its own arithmetic on ``corner_periods.csv`` and the measured
+       CSV. ``doc/findings_sample.md`` gives type IV's own -2.10% at nominal.
    * - S2
      - A SPEF writer that used minimum-width values for type III doubles R and lowers C by 4%, and OpenSTA's ring
        path moves by only +0.34% (1407.6 ps against 1412.4 ps), well inside the 10% STA bound.
@@ -198,7 +210,7 @@ corner spec reader, which runs before any sweep, R5 in the sweep's own test, R3 
 R2 in the projection, R4 in the calibrate command and the recovery bench, and R8 in the bootstrap, the projection
 gains and the oscillator study. R9, R10 and R13 came from a reading of the plan of the written models. R13 is answered in the
 script that keeps accuracy rows off the pending list, R9 in that script and the omitted list, and R10 in the
-``sta`` bench's tests. R11 and R12 belong to the findings report, which is not built yet.
+``sta`` bench's tests. R11 and R12 are answered in the findings report.
 
 .. list-table::
    :header-rows: 1
@@ -326,6 +338,24 @@ script that keeps accuracy rows off the pending list, R9 in that script and the 
        within 0.1%) and ``StaRingPath.CrossedSlewsMoveTheRingPath``, which applies ``tests/sta/crossed_slews.patch``
        to a copy and saw type I's settled ring path move by +0.73%. The slew iteration is tested in
        ``tests/sta/slew_iteration_test.tcl`` (settled in one pass, at pass 20, and not settled, which fails).
+   * - R11
+     - Long-wire slopes tested for sign only. Lengths in units of 100 um give -0.372 and +0.354 instead of -3.72 and
+       +3.54 %/mm, and dividing by the longer length gives -3.35 and +2.36, with every sign right.
+     - serious
+     - Both slopes at one corner are held to a hand value within 0.1%, and the sign of each margin is tested.
+     - ``ReportLongWireMargin.SlopesRunBetweenNeighbouringLengthsAtTheLeastWidth`` (-5.82%, -9.17% and -2.10% give
+       -3.7222 and +3.535 %/mm), ``ReportLongWireMargin.OptimisticSignFollowsTheRole`` and
+       ``ReportLongWireMargin.FindingsJsonMarksOptimisticMargins``
+   * - R12
+     - Negative errors read as optimistic at every corner name Cmin, type III at -23.06%, as the worst, though a min
+       corner serves hold checks. RCmax at -16.11% for type III goes unnamed.
+     - serious
+     - A max corner is optimistic when negative and a min corner when positive, nominal has no role, and the
+       verdict picks the worst within each role.
+     - ``ReportOptimistic.MaxRolePicksTheMostNegativeInBothOrders``,
+       ``ReportOptimistic.MinRolePicksTheMostPositiveInBothOrders`` (Cmin type III at -23.06% is never picked),
+       ``ReportOptimistic.NominalIsNeverPicked`` and ``ReportOptimistic.VerdictNamesThePickedCornersAndTypes``. The
+       main job's report names RCmax, type III at -16.11%, and no min corner.
    * - R13
      - Row ``spef_nets`` is not among the accuracy rows of ``.ci/pending_accuracy.sh``, so a pending line
        ``wirco:spec:spef_nets`` lets the minimum-width type III SPEF of S2 end the sign-off OPEN with exit 0.

@@ -1,3 +1,4 @@
+#include <algorithm>
 #include <chrono>
 #include <filesystem>
 
@@ -15,6 +16,7 @@
 #include "cli/sweep.h"
 #include "common/error.h"
 #include "common/text.h"
+#include "report/findings.h"
 #include "report/histogram.h"
 #include "spice/sha256.h"
 #include "writers/layer_rc.h"
@@ -106,10 +108,43 @@ void write_models(const Project& project, const calib::Calibration& calibration,
     fmt::print("layer RC, SPEF and Verilog written to {}\n", paths.out().string());
 }
 
+// FINDINGS
+// The stage wire of every type and the layer's nominal values at each width, from the netlists and the tech LEF
+report::FindingsSetup findings_setup(const Project& project, const std::optional<report::ScribePair>& scribe)
+{
+    report::FindingsSetup setup;
+    setup.scribe = scribe;
+    for (int type : project.types()) {
+        const spice::Oscillator& oscillator = project.oscillator(type);
+        const spice::StageWire& first = oscillator.wires.front();
+        for (const spice::StageWire& wire : oscillator.wires) {
+            if (wire.layer != first.layer || wire.length_um != first.length_um || wire.width_um != first.width_um)
+                fail("{}: stage {} differs from stage {} in layer, length or width, so the findings cannot name "
+                     "one wire for type {}",
+                     oscillator.source.string(), wire.stage, first.stage, calib::type_numeral(type));
+        }
+        if (!setup.layer.empty() && setup.layer != first.layer)
+            fail("{}: type {} runs on {}, while the other types run on {}", oscillator.source.string(),
+                 calib::type_numeral(type), first.layer, setup.layer);
+        setup.layer = first.layer;
+        setup.wires.push_back({type, first.length_um, first.width_um});
+
+        const bool known = std::any_of(setup.widths.begin(), setup.widths.end(),
+                                       [&](const report::WidthRc& width) { return width.width_um == first.width_um; });
+        if (!known) {
+            const tech::WireRc rc = project.lef().wire(first.layer, first.width_um);
+            setup.widths.push_back({first.width_um, rc.ohm_per_um, rc.ff_per_um});
+        }
+    }
+    const tech::WireRc minimum = project.lef().wire_at_min_width(setup.layer);
+    setup.minimum_width = {project.lef().layer(setup.layer).min_width_um, minimum.ohm_per_um, minimum.ff_per_um};
+    return setup;
+}
+
 }  // namespace
 
 int run_calibrate(const Paths& paths, const fs::path& measured_path, const std::optional<fs::path>& samples_path,
-                  const std::optional<std::string>& point, int workers)
+                  const std::optional<std::string>& point, const ScribeOptions& scribe_options, int workers)
 {
     const auto start = std::chrono::steady_clock::now();
 
@@ -118,11 +153,14 @@ int run_calibrate(const Paths& paths, const fs::path& measured_path, const std::
     const fs::path markdown_path = paths.out() / "calibration.md";
     fs::remove(json_path);
     fs::remove(markdown_path);
+    fs::remove(paths.out() / "findings.md");
+    fs::remove(paths.out() / "findings.json");
     fs::remove_all(histograms_folder(paths));
     remove_models(paths);
     if (samples_path.has_value() != point.has_value())
         fail("--samples and --point must be given together, and only {} was given",
              samples_path ? "--samples" : "--point");
+    const std::optional<report::ScribePair> scribe = report::scribe_pair(scribe_options.c_text, scribe_options.r_text);
 
     const std::vector<writers::OmittedType> omitted = writers::read_omitted_types(paths.omitted_types());
     calib::Calibration calibration;
@@ -174,8 +212,9 @@ int run_calibrate(const Paths& paths, const fs::path& measured_path, const std::
     write_text(json_path, calib::calibration_json(calibration));
     write_text(markdown_path,
                calib::calibration_markdown(calibration) + report::histograms_markdown(histograms, source));
+    report::write_findings(paths.out(), findings_setup(project, scribe));
     print_calibration(calibration);
-    fmt::print("calibration written to {} in {:.1f} s\n", json_path.string(),
+    fmt::print("calibration and findings written to {} in {:.1f} s\n", paths.out().string(),
                std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count());
 
     if (calibration.flags.empty()) {

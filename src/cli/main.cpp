@@ -50,6 +50,12 @@ int main(int argc, char** argv)
     auto* point_option = calibrate->add_option("--point", samples_point, "the samples' point that the CSV holds");
     calibrate->add_option("--jobs", workers, "most workers at once (default: the online cores)")
         ->check(CLI::PositiveNumber);
+    std::string scribe_c;
+    std::string scribe_r;
+    auto* scribe_c_option = calibrate->add_option("--scribe-c", scribe_c, "C of the scribe-line patterns, x nominal");
+    auto* scribe_r_option = calibrate->add_option("--scribe-r", scribe_r, "R of the scribe-line patterns, x nominal");
+    for (CLI::Option* option : {scribe_c_option, scribe_r_option})
+        option->multi_option_policy(CLI::MultiOptionPolicy::Throw);
     auto* standin_nominal =
         app.add_subcommand("standin-nominal", "write the nominal-device CSVs at the hidden points");
     standin_nominal->add_option("--jobs", workers, "most workers at once (default: the online cores)")
@@ -142,6 +148,8 @@ int main(int argc, char** argv)
             return cli::run_calibrate(paths, measured,
                                       *samples_option ? std::optional<std::filesystem::path>(samples) : std::nullopt,
                                       *point_option ? std::optional<std::string>(samples_point) : std::nullopt,
+                                      {*scribe_c_option ? std::optional<std::string>(scribe_c) : std::nullopt,
+                                       *scribe_r_option ? std::optional<std::string>(scribe_r) : std::nullopt},
                                       workers);
         if (*standin_nominal)
             return cli::run_standin_nominal(paths, workers);

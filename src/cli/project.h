@@ -85,9 +85,15 @@ int run_netlists(const Paths& paths, const std::vector<int>& types);
 int run_sweep(const Paths& paths, const std::vector<int>& types, int workers);
 int run_surface(const Paths& paths, const std::vector<int>& types, int workers);
 int run_period_check(const Paths& paths, int type, const std::filesystem::path& log);
+// --scribe-c and --scribe-r as given, each absent when not given
+struct ScribeOptions {
+    std::optional<std::string> c_text;
+    std::optional<std::string> r_text;
+};
+
 int run_calibrate(const Paths& paths, const std::filesystem::path& measured,
                   const std::optional<std::filesystem::path>& samples, const std::optional<std::string>& point,
-                  int workers);
+                  const ScribeOptions& scribe, int workers);
 int run_standin_nominal(const Paths& paths, int workers);
 int run_standin(const Paths& paths, int workers);
 int run_standin_sample(const Paths& paths, int sample, const std::string& section);

@@ -65,7 +65,7 @@ int run_recovery(const Paths& paths, const fs::path& standins, int workers)
         point_paths.out_folder = out_folder(point);
         fmt::print("recovery {}: calibrating {} into {}\n", point.name, measured_path(point).string(),
                    point_paths.out().string());
-        run_calibrate(point_paths, measured_path(point), std::nullopt, std::nullopt, workers);
+        run_calibrate(point_paths, measured_path(point), std::nullopt, std::nullopt, {}, workers);
     }
 
     // RESULTS

@@ -2,7 +2,7 @@
 
 Wirco calibrates the interconnect corners of sky130 from ring-oscillator periods. Each oscillator type is simulated with ngspice at the five RC corners of the corner spec, and its period is fitted as D = k1 R + k2 C + k3 RC + k4, with R and C as scale factors against the tech LEF's nominal met1 values. The method follows "Calibration of Interconnect Corners Using On-Chip Ring Oscillators", sections II and III.
 
-All four oscillator types of the paper's Table I are built, with the corner sweep, the surface fits and the checks of both against direct runs. Each type runs in a worker process of its own, at most one per core. `wirco calibrate` reads a measured CSV of median periods and projects it onto the four surfaces to find (R_si, C_si), with its spread by bootstrap over the Monte Carlo samples behind the medians. With those samples it also runs every type at (R_si, C_si) and draws, per type, the histogram of each sample's period error at every corner and at the calibrated one. The stand-in measurements are 100 committed Monte Carlo samples at two hidden points (doc/standin.md), and the oscillator study (doc/oscillator_study.md) measures their bias, noise and recovery margin. When no flag is raised, it writes the calibrated models: the layer RC for OpenROAD, and a SPEF and a cut Verilog netlist of every oscillator for OpenSTA. Two benches read them back with the tools that consume them, a third plays the layer RC back in plain ngspice decks against the measured medians, and a fourth times each SPEF's ring path in OpenSTA against the engine's half-period. The sign-off plants four faults and requires each to fail a recovery row. The findings report comes later, and `signoff/pending` lists everything that is not built yet.
+All four oscillator types of the paper's Table I are built, with the corner sweep, the surface fits and the checks of both against direct runs. Each type runs in a worker process of its own, at most one per core. `wirco calibrate` reads a measured CSV of median periods and projects it onto the four surfaces to find (R_si, C_si), with its spread by bootstrap over the Monte Carlo samples behind the medians. With those samples it also runs every type at (R_si, C_si) and draws, per type, the histogram of each sample's period error at every corner and at the calibrated one. The stand-in measurements are 100 committed Monte Carlo samples at two hidden points (doc/standin.md), and the oscillator study (doc/oscillator_study.md) measures their bias, noise and recovery margin. When no flag is raised, it writes the calibrated models: the layer RC for OpenROAD, and a SPEF and a cut Verilog netlist of every oscillator for OpenSTA. Every calibration also writes a findings report for the designer (doc/findings.md): the nearest corner, whether silicon lies inside the corners' span, every corner's period error with the optimistic ones marked, the long-wire margin, and the distance of a scribe-line pair when one is given. Two benches read them back with the tools that consume them, a third plays the layer RC back in plain ngspice decks against the measured medians, and a fourth times each SPEF's ring path in OpenSTA against the engine's half-period. The sign-off plants four faults and requires each to fail a recovery row. `signoff/pending` lists everything that is not built yet.
 
 ## Fresh machine
 
@@ -18,7 +18,9 @@ The tests:
 make test
 ```
 
-Both build with CMake into `build/cmake`, and both first write the extracted kit cells to `build/extracted/` with `signoff extract`. `PDK_ROOT` must name the kit folder. `wirco sweep`, `wirco surface` and `wirco calibrate` take `--jobs N` (default: the cores this process may use), and every command takes `--out DIR` in place of `build/wirco`. `make calibrate MEASURED=FILE SAMPLES=` calibrates another CSV without a spread, and `SAMPLES=FILE POINT=NAME` give it one. The command exits 1 when the result raises a flag (doc/calibration.md). CI runs `.ci/run`, which installs the packages, runs `make test` and `make calibrate`, writes the oscillator study again and compares it with the committed one, and then runs the whole sign-off.
+Both build with CMake into `build/cmake`, and both first write the extracted kit cells to `build/extracted/` with `signoff extract`. `PDK_ROOT` must name the kit folder. `wirco sweep`, `wirco surface` and `wirco calibrate` take `--jobs N` (default: the cores this process may use), and every command takes `--out DIR` in place of `build/wirco`. `make calibrate MEASURED=FILE SAMPLES=` calibrates another CSV without a spread, and `SAMPLES=FILE POINT=NAME` give it one. `SCRIBE_C=C SCRIBE_R=R` pass a scribe-line pair to the findings as `--scribe-c` and `--scribe-r`, both in x nominal. The command exits 1 when the result raises a flag (doc/calibration.md). CI runs `.ci/run`, which installs the packages, runs `make test` and `make calibrate`, writes the oscillator study and the sample findings report again and compares each with the committed one, and then runs the whole sign-off.
+
+`make findings-sample` rewrites `doc/findings_sample.md` from the main job's `findings.md`.
 
 `make standin` reruns the 100 Monte Carlo samples and rewrites `samples.csv`, `outside.csv` and `inside.csv` in `tests/cases/standin` (about half an hour on 7 workers), `make study` rewrites `doc/oscillator_study.md` from them, and `make standin-nominal` rewrites the two nominal-device CSVs. No other target writes any of these files.
 
@@ -78,6 +80,7 @@ Every type has a `direct_typeN` row, which is never left out. A type whose OpenS
 | `build/wirco/fits.txt`, `fits.json` | k1 to k4 per type, the residual at every corner and the condition number |
 | `build/wirco/surface_check.csv` | direct runs against the surface at the unseen points |
 | `build/wirco/calibration.json`, `calibration.md` | the calibrated point (R_si, C_si), every type's residual, the solver's iterations and condition number, the flags, the SHA-256 of the measured file, and the spread of the point when samples were given |
+| `build/wirco/findings.md`, `findings.json` | written by every calibration, after `calibration.json`, from that file, `corner_periods.csv` and `fits.json`. With a flag raised, the flags stand at the top and no verdict is given |
 | `build/wirco/layer_rc.tcl` | written only when no flag is raised: `set_layer_rc` for every routing layer of the tech LEF at its minimum width, in kohm/um and pF/um, scaled by (R_si, C_si). Source it after a Liberty in kohm and pF |
 | `build/wirco/spef/rosc_typeN.spef` | written only when no flag is raised: SPEF of the oscillator cut at the NAND's B pin, one `*D_NET` per stage wire with its five pi sections at (R_si, C_si), each wire at its own width, the last one as `ring_out` |
 | `build/wirco/sta/rosc_typeN.v` | written only when no flag is raised: the cut oscillator with the kit cell names, ports `en`, `ring_in` and `ring_out` |
@@ -98,7 +101,7 @@ Every type has a `direct_typeN` row, which is never left out. A type whose OpenS
 | `src/calib` | corner spec, surface fit, corner-period table, measured CSV, projection and its flags, samples, bootstrap spread, recovery figures, the study, units |
 | `src/writers` | layer RC, SPEF, cut Verilog, the omitted list |
 | `src/readback` | readers of the written SPEF and of OpenSTA's reports, the Liberty tables of a stage arc |
-| `src/report` | error histograms |
+| `src/report` | findings report, the corners' hull, error histograms |
 | `src/cli` | the `wirco` command and its job groups |
 | `corners` | corner spec and the surface check's unseen points |
 | `decks` | SPICE deck templates, and the cell probe behind the period estimate |
@@ -107,4 +110,4 @@ Every type has a `direct_typeN` row, which is never left out. A type whose OpenS
 | `bench` | the sweep benchmark (`bench/sweep.sh`), which is not run in CI |
 | `signoff` | sign-off configuration, locked limits, pending list, omitted list |
 | `tests` | GoogleTest units and command tests (`unit`), our own inputs (`cases`), the CI script test (`ci`), the slew-iteration test and the crossed-slew patch (`sta`), the planted faults (`faults`) |
-| `doc` | engine, calibration and stand-in notes, the oscillator study, performance, the project's review table, and probes of review cases |
+| `doc` | engine, calibration, findings and stand-in notes, the oscillator study, the sample findings report, performance, the project's review table, and probes of review cases |

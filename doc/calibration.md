@@ -22,7 +22,7 @@ The header names the unit (`median_period_ps` or `median_period_ns`), and `_ns` 
 
 ## Result and flags
 
-Every calibration removes `calibration.json`, `calibration.md` and the `histograms` folder from its output folder (`--out`, default `build/wirco`) before it reads its input, and writes both files again once the projection has converged. The JSON holds `r_si` and `c_si` (x nominal), `measured_sha256` (of the bytes that were parsed), the residual of every type, the iterations, the Jacobian's condition number, the active bounds, every start's result, `flags` and `spread` (below).
+Every calibration removes `calibration.json`, `calibration.md`, `findings.md`, `findings.json` and the `histograms` folder from its output folder (`--out`, default `build/wirco`) before it reads its input, and writes both files again once the projection has converged. The JSON holds `r_si` and `c_si` (x nominal), `measured_sha256` (of the bytes that were parsed), the residual of every type, the iterations, the Jacobian's condition number, the active bounds, every start's result, `flags` and `spread` (below).
 
 | Flag | Raised when |
 |---|---|
