@@ -101,7 +101,7 @@ Every type has a `direct_typeN` row, which is never left out. A type whose OpenS
 | `src/calib` | corner spec, surface fit, corner-period table, measured CSV, projection and its flags, samples, bootstrap spread, recovery figures, the study, units |
 | `src/writers` | layer RC, SPEF, cut Verilog, the omitted list |
 | `src/readback` | readers of the written SPEF and of OpenSTA's reports, the Liberty tables of a stage arc |
-| `src/report` | findings report, the corners' hull, error histograms |
+| `src/report` | findings report, its readers of the calibration's result files, the corners' hull, error histograms |
 | `src/cli` | the `wirco` command and its job groups |
 | `corners` | corner spec and the surface check's unseen points |
 | `decks` | SPICE deck templates, and the cell probe behind the period estimate |
