@@ -85,6 +85,7 @@ int run_netlists(const Paths& paths, const std::vector<int>& types);
 int run_sweep(const Paths& paths, const std::vector<int>& types, int workers);
 int run_surface(const Paths& paths, const std::vector<int>& types, int workers);
 int run_period_check(const Paths& paths, int type, const std::filesystem::path& log);
+
 // --scribe-c and --scribe-r as given, each absent when not given
 struct ScribeOptions {
     std::optional<std::string> c_text;

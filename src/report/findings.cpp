@@ -80,11 +80,11 @@ std::string optimistic_sign(CornerRole role)
     return "none";
 }
 
-std::string optimism_word(const CornerError& error)
+std::string optimism_word(CornerRole role, bool is_optimistic)
 {
-    if (error.role == CornerRole::none)
+    if (role == CornerRole::none)
         return "no role";
-    return optimistic(error) ? "optimistic" : "safe";
+    return is_optimistic ? "optimistic" : "safe";
 }
 
 const OscillatorWire& wire_of(const std::vector<OscillatorWire>& wires, int type)
@@ -235,14 +235,9 @@ std::string nearest_markdown(const Findings& findings)
 
     const HullVerdict& hull = *findings.hull;
     text += "\n## Inside or outside the corners\n\n";
-    text += fmt::format("The corners span a hull with vertices {} (counter-clockwise in (C, R)). The point lies **{}**, "
-                        "{} from the hull's boundary, nearest to the edge from {} to {}",
-                        names_joined([&] {
-                            std::vector<std::string> names;
-                            for (const calib::ScalePoint& corner : corner_hull(findings.corners))
-                                names.push_back(corner.name);
-                            return names;
-                        }()),
+    text += fmt::format("The corners span a hull with vertices {} (counter-clockwise in (C, R)). The point lies "
+                        "**{}**, {} from the hull's boundary, nearest to the edge from {} to {}",
+                        names_joined(hull.vertices),
                         place_name(hull.place), format_distance(hull.distance), hull.nearest_edge.from,
                         hull.nearest_edge.to);
     text += hull.nearest_vertex.empty() ? ".\n" : fmt::format(" at its corner {}.\n", hull.nearest_vertex);
@@ -306,9 +301,8 @@ std::string margins_markdown(const Findings& findings)
     text += "\n";
 
     for (const LongWireMargin& margin : margins) {
-        const CornerError as_error{margin.type, margin.corner, margin.role, 0.0, 0.0, margin.margin_pct};
         text += fmt::format("| {} | {} | {} | {} |", margin.corner, role_name(margin.role),
-                            format_signed_pct(margin.margin_pct), optimism_word(as_error));
+                            format_signed_pct(margin.margin_pct), optimism_word(margin.role, margin.optimistic));
         for (const LengthSlope& slope : margin.slopes)
             text += fmt::format(" {} |", format_slope(slope.slope_pct_per_mm));
         text += "\n";
@@ -522,10 +516,10 @@ std::vector<LongWireMargin> long_wire_margins(const std::vector<CornerError>& er
     }
     const OscillatorWire& longest = chain.back();
 
-    const auto error_at = [&errors](int type, const std::string& corner) {
+    const auto error_at = [&errors](int type, const std::string& corner) -> const CornerError& {
         for (const CornerError& error : errors) {
             if (error.type == type && error.corner == corner)
-                return error.error_pct;
+                return error;
         }
         fail("no period error of type {} at corner {} for the long-wire margin", type_numeral(type), corner);
     };
@@ -535,12 +529,14 @@ std::vector<LongWireMargin> long_wire_margins(const std::vector<CornerError>& er
     for (const CornerError& error : errors) {
         if (!seen.insert(error.corner).second)
             continue;
-        LongWireMargin margin{error.corner, error.role, longest.type, longest.length_um,
-                              error_at(longest.type, error.corner), {}};
+        const CornerError& own = error_at(longest.type, error.corner);
+        LongWireMargin margin{error.corner, error.role, longest.type, longest.length_um, own.error_pct,
+                              optimistic(own), {}};
         for (std::size_t index = 1; index < chain.size(); ++index) {
             const OscillatorWire& from = chain[index - 1];
             const OscillatorWire& to = chain[index];
-            const double rise = error_at(to.type, error.corner) - error_at(from.type, error.corner);
+            const double rise =
+                error_at(to.type, error.corner).error_pct - error_at(from.type, error.corner).error_pct;
             margin.slopes.push_back(
                 {from.type, to.type, from.length_um, to.length_um, rise / ((to.length_um - from.length_um) / 1000.0)});
         }
@@ -702,13 +698,12 @@ std::string findings_json(const Findings& findings)
                               {"from_um", slope.from_um},
                               {"to_um", slope.to_um},
                               {"slope_pct_per_mm", slope.slope_pct_per_mm}});
-        const CornerError as_error{margin.type, margin.corner, margin.role, 0.0, 0.0, margin.margin_pct};
         margins.push_back({{"corner", margin.corner},
                            {"role", role_name(margin.role)},
                            {"type", type_numeral(margin.type)},
                            {"length_um", margin.length_um},
                            {"margin_pct", margin.margin_pct},
-                           {"optimistic", optimistic(as_error)},
+                           {"optimistic", margin.optimistic},
                            {"optimistic_sign", optimistic_sign(margin.role)},
                            {"slopes", slopes}});
     }
@@ -760,7 +755,8 @@ Findings write_findings(const std::filesystem::path& folder, const FindingsSetup
     const std::vector<calib::CornerPeriod> periods = calib::read_corner_periods(periods_path);
     const auto fits = fits_from_json(read_text(fits_path), fits_path.string());
 
-    const Findings findings = make_findings(calibration, periods, fits, setup, periods_path.string(), fits_path.string());
+    const Findings findings =
+        make_findings(calibration, periods, fits, setup, periods_path.string(), fits_path.string());
     write_text(folder / "findings.md", findings_markdown(findings));
     write_text(folder / "findings.json", findings_json(findings));
     return findings;

@@ -83,6 +83,7 @@ struct LongWireMargin {
     int type = 0;  // the longest wire at the oscillators' least width
     double length_um = 0.0;
     double margin_pct = 0.0;  // that type's own signed period error
+    bool optimistic = false;  // by the corner's role, as its period error
     std::vector<LengthSlope> slopes;  // between neighbouring lengths at that width only
 };
 

@@ -117,6 +117,8 @@ HullVerdict place_in_hull(const std::vector<ScalePoint>& corners, double c_scale
     const std::vector<ScalePoint> hull = corner_hull(corners);
 
     HullVerdict verdict;
+    for (const ScalePoint& corner : hull)
+        verdict.vertices.push_back(corner.name);
     bool inside = true;
     double least = INFINITY;
     for (std::size_t index = 0; index < hull.size(); ++index) {

@@ -29,6 +29,7 @@ struct HullVerdict {
     double distance = 0.0;       // to the hull's boundary, never negative, x nominal
     HullEdge nearest_edge;       // the first in hull order at the least distance
     std::string nearest_vertex;  // the corner where the nearest boundary point lies, empty on an edge's inner part
+    std::vector<std::string> vertices;  // the hull's corners, counter-clockwise
 };
 
 // Counter-clockwise from the corner of least C (least R among equals), with corners on an edge or inside dropped.

@@ -164,7 +164,8 @@ std::vector<std::pair<int, calib::SurfaceFit>> fits_from_json(const std::string&
         fit.condition_number = positive_field(entry, "condition_number", where);
         for (const json& residual : array_field(entry, "residuals", where)) {
             const std::string inner = fmt::format("{}, residuals[{}]", where, fit.residuals.size());
-            fit.residuals.push_back({string_field(residual, "corner", inner), positive_field(residual, "r_scale", inner),
+            fit.residuals.push_back({string_field(residual, "corner", inner),
+                                     positive_field(residual, "r_scale", inner),
                                      positive_field(residual, "c_scale", inner),
                                      positive_field(residual, "simulated_ps", inner),
                                      number_field(residual, "fitted_ps", inner),
