@@ -1,7 +1,8 @@
 # Build, tests and the main job. The stand-ins and the lock are never remade here.
 BUILD := build/cmake
 WIRCO := $(BUILD)/bin/wirco
-JOBS ?= 2
+# The cores this process may use, as nproc counts them
+JOBS ?= $(shell nproc)
 MEASURED ?= tests/cases/standin/outside.csv
 SAMPLES ?= tests/cases/standin/samples.csv
 POINT ?= outside
@@ -9,14 +10,21 @@ FINDINGS_SAMPLE ?= doc/findings_sample.md
 CELLS := sky130_fd_sc_hd__nand2_4 sky130_fd_sc_hd__inv_4
 EXTRACTED := $(patsubst %,build/extracted/%.spice,$(CELLS))
 
-.PHONY: all wirco test sweep surface calibrate findings-sample standin study standin-nominal extract stage-estimate signoff clean
+.PHONY: all deps wirco tests test sweep surface calibrate findings-sample standin study standin-nominal extract stage-estimate signoff clean
 
 all: wirco
 
-$(BUILD)/Makefile: CMakeLists.txt
+# The Debian packages, from the one list that .ci/run installs too
+deps:
+	.ci/deps.sh
+
+$(BUILD)/Makefile: CMakeLists.txt | deps
 	cmake -S . -B $(BUILD) -DCMAKE_BUILD_TYPE=RelWithDebInfo
 
-wirco: $(BUILD)/Makefile
+wirco: deps $(BUILD)/Makefile
+	cmake --build $(BUILD) --target wirco -j $(JOBS)
+
+tests: deps $(BUILD)/Makefile
 	cmake --build $(BUILD) -j $(JOBS)
 
 extract: $(EXTRACTED)
@@ -24,17 +32,17 @@ extract: $(EXTRACTED)
 $(EXTRACTED):
 	signoff extract signoff/wirco.toml $(CELLS)
 
-test: wirco extract
+test: tests extract
 	cd $(BUILD) && ctest --output-on-failure -j $(JOBS)
 
 sweep: wirco extract
-	$(WIRCO) sweep
+	$(WIRCO) sweep --jobs $(JOBS)
 
 surface: wirco extract
-	$(WIRCO) surface
+	$(WIRCO) surface --jobs $(JOBS)
 
 calibrate: wirco extract
-	$(WIRCO) calibrate --measured $(MEASURED) $(if $(SAMPLES),--samples $(SAMPLES) --point $(POINT)) \
+	$(WIRCO) calibrate --jobs $(JOBS) --measured $(MEASURED) $(if $(SAMPLES),--samples $(SAMPLES) --point $(POINT)) \
 	  $(if $(SCRIBE_C),--scribe-c $(SCRIBE_C)) $(if $(SCRIBE_R),--scribe-r $(SCRIBE_R))
 
 # Rewrites doc/findings_sample.md, which is committed, from the main job's findings on the default inputs.
@@ -44,15 +52,15 @@ findings-sample: calibrate
 
 # Rewrites tests/cases/standin/samples.csv, outside.csv and inside.csv, which are committed.
 standin: wirco extract
-	$(WIRCO) standin
+	$(WIRCO) standin --jobs $(JOBS)
 
 # Rewrites doc/oscillator_study.md, which is committed, from the committed stand-ins.
 study: wirco extract
-	$(WIRCO) study
+	$(WIRCO) study --jobs $(JOBS)
 
 # Rewrites tests/cases/standin/*_nominal.csv, which are committed.
 standin-nominal: wirco extract
-	$(WIRCO) standin-nominal
+	$(WIRCO) standin-nominal --jobs $(JOBS)
 
 # Rewrites decks/stage_estimate.toml, which is committed.
 stage-estimate: extract

@@ -3,7 +3,8 @@ Design review
 
 The plan was reviewed once before design work started (findings D1 to D15), and a second reading of the plan
 and the specification later gave two more cases (S1 and S2). The later cases R1 to R8 came from the landed
-sweep and the plans of the next parts, and R9 to R13 from the plan of the written models and the findings report. Every finding below was
+sweep and the plans of the next parts, R9 to R13 from the plan of the written models and the findings report, and R14
+and R15 from the plan of the repair of provenance. Every finding below was
 accepted. The table gives the failing case in short, the change that answers it and what now covers it. Where the part is not built,
 the row says so and names the pending row that stands for it.
 
@@ -210,7 +211,8 @@ corner spec reader, which runs before any sweep, R5 in the sweep's own test, R3 
 R2 in the projection, R4 in the calibrate command and the recovery bench, and R8 in the bootstrap, the projection
 gains and the oscillator study. R9, R10 and R13 came from a reading of the plan of the written models. R13 is answered in the
 script that keeps accuracy rows off the pending list, R9 in that script and the omitted list, and R10 in the
-``sta`` bench's tests. R11 and R12 are answered in the findings report.
+``sta`` bench's tests. R11 and R12 are answered in the findings report. R14 and R15 are answered in the inputs
+that every result records.
 
 .. list-table::
    :header-rows: 1
@@ -363,3 +365,22 @@ script that keeps accuracy rows off the pending list, R9 in that script and the 
      - ``spef_nets`` and ``layer_rc_openroad`` are accuracy rows in the architecture and in the script.
      - ``tests/ci/pending_accuracy_test.sh``, whose cases ``wirco:spec:spef_nets``, ``wirco:spec:spef_*`` and
        ``*:spec:spef_nets`` must fail, as ``wirco:spec:layer_rc_openroad`` does.
+   * - R14
+     - Provenance written as absolute paths makes the committed sample findings report differ on every clone at
+       another path, so its CI comparison fails on every landing, or the block is skipped and never checked.
+     - serious
+     - Project files are named relative to the root and kit files as ``$PDK_ROOT/...``, with the SHA-256 carrying
+       identity, and the main job run from two clone paths gives the same bytes.
+     - ``Provenance.SameBytesFromTwoClonePathsAndAfterBadInputs`` (the main job from this clone and from a clone of
+       links at another path, ``calibration.json``, ``calibration.md``, ``findings.md`` and ``findings.json`` the
+       same bytes, neither path written), and the diff of the sample findings report in ``.ci/run``
+   * - R15
+     - The tt section of the kit's combined library only includes other files. A kit update that edits
+       ``parameters_fet_tt.spice`` changes every period while the recorded library path and hash stay the same.
+     - moderate
+     - The result records every file that the section includes, with its hash, from the list the engine already
+       builds for its cache key.
+     - ``SectionFiles.EditedIncludeOfACopiedKitSectionChangesItsHashOnly`` (one edited line of a copied
+       ``parameters_fet_tt.spice`` changes its hash and no other), and
+       ``Provenance.SameBytesFromTwoClonePathsAndAfterBadInputs``, which finds the kit file's ``sha256sum`` in
+       ``calibration.json`` and ``layer_rc.tcl``

@@ -122,6 +122,16 @@ void check_sample_medians(const MeasuredFile& measured, const SamplesFile& sampl
              type_numeral(row.type), measured.source, row.line, row.period_ps, at_point.samples.size(), point,
              samples.source, median_ps, difference * 1e6, median_match * 1e6);
     }
+
+    // The counts are compared after every median, so that samples of another measurement are named as such.
+    for (const MeasuredPeriod& row : measured.rows) {
+        const std::size_t count = at_point.periods_ps.at(row.type).size();
+        if (static_cast<std::size_t>(row.samples) == count)
+            continue;
+        fail("type {}: {} line {} gives samples {}, but {} holds {} samples of type {} at point {}",
+             type_numeral(row.type), measured.source, row.line, row.samples, samples.source, count,
+             type_numeral(row.type), point);
+    }
 }
 
 std::vector<Flag> calibration_flags(const MeasuredFile& measured, const Projection& point,
@@ -216,14 +226,34 @@ std::string calibration_json(const Calibration& calibration)
     result["spread"] = calibration.spread ? spread_json(calibration) : nlohmann::json(nullptr);
     if (!calibration.spread)
         result["spread_reason"] = no_spread_reason;
+    result["inputs"] = provenance_json(calibration.provenance);
     return result.dump(2) + "\n";
 }
 
 std::string calibration_markdown(const Calibration& calibration)
 {
     const Projection& best = calibration.projection.best;
-    std::string text = "# Calibration\n\n";
-    text += fmt::format("The measured periods were read from `{}` (column `{}`, SHA-256 `{}`).\n",
+    const auto flagged = [&](std::string_view kind, int type) {
+        return std::any_of(calibration.flags.begin(), calibration.flags.end(),
+                           [&](const Flag& flag) { return flag.kind == kind && flag.type == type; });
+    };
+    const auto bound_mark = [&](std::string_view axis) {
+        const bool on_bound = std::any_of(best.active_bounds.begin(), best.active_bounds.end(),
+                                          [&](const ActiveBound& bound) { return bound.axis == axis; });
+        return on_bound && flagged("bound", 0) ? " (flagged: bound)" : "";
+    };
+
+    // FLAGS
+    std::string text = "# Calibration\n\n## Flags\n\n";
+    if (calibration.flags.empty())
+        text += "None was raised.\n";
+    for (const Flag& flag : calibration.flags)
+        text += fmt::format("- {}: {}\n", flag.kind, flag.message);
+    if (!calibration.flags.empty())
+        text += "\nNo models may be written from this calibration, and each flagged value is marked below.\n";
+
+    // RESULT
+    text += fmt::format("\nThe measured periods were read from `{}` (column `{}`, SHA-256 `{}`).\n",
                         calibration.measured_path, calibration.measured.period_column, calibration.measured_sha256);
     if (!calibration.measured.comments.empty()) {
         text += "Its comment lines:\n\n";
@@ -232,7 +262,8 @@ std::string calibration_markdown(const Calibration& calibration)
     }
 
     text += "\n## Calibrated point\n\n| Axis | Scale factor |\n|---|---|\n";
-    text += fmt::format("| C_si | {} |\n| R_si | {} |\n\n", format_scale(best.c_scale), format_scale(best.r_scale));
+    text += fmt::format("| C_si | {}{} |\n| R_si | {}{} |\n\n", format_scale(best.c_scale), bound_mark("c_si"),
+                        format_scale(best.r_scale), bound_mark("r_si"));
     text += fmt::format("The least cost ({:.3e}, sum of squared relative residuals) came from the start at {}, after {} "
                         "iterations. The Jacobian's condition number there is {:.1f}.",
                         best.cost, best.start, best.iterations, best.condition_number);
@@ -246,10 +277,12 @@ std::string calibration_markdown(const Calibration& calibration)
 
     text += "\n| Type | Line | Measured | Surface | Residual | Residual |\n|---|---|---|---|---|---|\n";
     for (const TypeResidual& residual : best.residuals)
-        text += fmt::format("| {} | {} | {} | {} | {} | {} |\n", type_numeral(residual.type),
+        text += fmt::format("| {} | {} | {}{} | {} | {} | {}{} |\n", type_numeral(residual.type),
                             calibration.measured.row(residual.type).line, format_ps(residual.measured_ps),
+                            flagged("range", residual.type) ? " (flagged: range)" : "",
                             format_ps(residual.surface_ps), format_ps(residual.residual_ps),
-                            format_pct(residual.residual_pct));
+                            format_pct(residual.residual_pct),
+                            flagged("residual", residual.type) ? " (flagged: residual)" : "");
 
     text += "\n## Starts\n\n| Start | C_si | R_si | Cost | Iterations |\n|---|---|---|---|---|\n";
     for (const Projection& start : calibration.projection.starts)
@@ -257,12 +290,7 @@ std::string calibration_markdown(const Calibration& calibration)
                             format_scale(start.r_scale), start.cost, start.iterations);
 
     text += spread_markdown(calibration);
-
-    text += "\n## Flags\n\n";
-    if (calibration.flags.empty())
-        text += "None was raised.\n";
-    for (const Flag& flag : calibration.flags)
-        text += fmt::format("- {}: {}\n", flag.kind, flag.message);
+    text += provenance_markdown(calibration.provenance);
     return text;
 }
 

@@ -10,6 +10,7 @@
 #include "calib/measured.h"
 #include "calib/periods.h"
 #include "calib/projection.h"
+#include "calib/provenance.h"
 #include "calib/samples.h"
 #include "calib/spread.h"
 
@@ -32,7 +33,7 @@ inline constexpr double range_high = 2.0;  // times the type's longest corner pe
 inline constexpr double median_match = 1e-7;  // relative
 
 struct Calibration {
-    std::string measured_path;
+    std::string measured_path;  // as the provenance names it
     std::string measured_sha256;
     MeasuredFile measured;
     ProjectionRun projection;
@@ -41,6 +42,7 @@ struct Calibration {
     std::string samples_path;  // empty when no samples were given
     std::string samples_sha256;
     std::optional<ProjectionSpread> spread;
+    Provenance provenance;
 };
 
 std::vector<Flag> calibration_flags(const MeasuredFile& measured, const Projection& point,
@@ -51,6 +53,7 @@ std::map<int, double> measured_periods(const MeasuredFile& measured);
 
 // Fails, naming the type and both values, when a measured period is not the median of that type's samples
 // at the point, because a spread from samples that did not make the measured file would be taken as its own.
+// Then fails when a row's samples column differs from the number of that type's samples at the point.
 void check_sample_medians(const MeasuredFile& measured, const SamplesFile& samples, std::string_view point);
 
 std::string calibration_json(const Calibration& calibration);

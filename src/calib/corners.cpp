@@ -9,6 +9,7 @@
 #include <Eigen/Dense>
 #include <toml++/toml.hpp>
 
+#include "calib/projection.h"
 #include "common/error.h"
 
 namespace wirco::calib {
@@ -60,6 +61,12 @@ double read_scale(const toml::table& table, std::string_view key, const std::str
     double scale = node->value<double>().value();
     if (!std::isfinite(scale) || scale <= 0.0)
         fail("{}: '{}' must be positive and finite, got {}", where, key, scale);
+
+    // The projection never leaves this box, so a corner outside it is taken as a slip (11.7 typed for 1.17).
+    const ProjectionSettings box;
+    if (scale < box.lower || scale > box.upper)
+        fail("{}: '{}' is {}, outside the projection's box of {} to {} x nominal", where, key, scale, box.lower,
+             box.upper);
     return scale;
 }
 

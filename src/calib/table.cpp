@@ -29,6 +29,10 @@ std::vector<std::string_view> split_fields(std::string_view line, bool trim)
 
 CommentedTable split_commented_table(std::string_view text, const std::string& source)
 {
+    // Spreadsheet tools often write one, and it would otherwise stick to the first column's name.
+    if (text.starts_with("\xEF\xBB\xBF"))
+        fail("{}: line 1: starts with a UTF-8 byte-order mark, which must be removed", source);
+
     CommentedTable table;
     for (int number = 1; !text.empty(); ++number) {
         const std::size_t newline = text.find('\n');

@@ -20,7 +20,7 @@ struct CommentedTable {
 };
 
 // The lines of a CSV whose '#' comment lines may stand only before the header. A blank line and a
-// comment after the header fail, naming the line. The result points into text.
+// comment after the header fail, naming the line, and so does a UTF-8 byte-order mark. The result points into text.
 CommentedTable split_commented_table(std::string_view text, const std::string& source);
 
 // The fields between commas, each stripped of blanks and tabs when trim is set

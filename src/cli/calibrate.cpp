@@ -11,6 +11,7 @@
 #include "calib/spread.h"
 #include "calib/units.h"
 #include "cli/histograms.h"
+#include "cli/inputs.h"
 #include "cli/jobs.h"
 #include "cli/project.h"
 #include "cli/sweep.h"
@@ -67,32 +68,23 @@ std::vector<calib::CornerPeriod> calibrated_periods(Project& project, const cali
 }
 
 // MODELS
-void remove_models(const Paths& paths)
-{
-    fs::remove(paths.out() / "layer_rc.tcl");
-    fs::remove_all(paths.out() / "spef");
-    fs::remove_all(paths.out() / "sta");
-}
-
 void write_models(const Project& project, const calib::Calibration& calibration,
                   const std::vector<writers::OmittedType>& omitted)
 {
     const Paths& paths = project.paths();
     const calib::Projection& best = calibration.projection.best;
-    const std::string measured = fmt::format("Measured periods: {} (SHA-256 {})", calibration.measured_path,
-                                             calibration.measured_sha256);
 
-    const std::vector<std::string> provenance = {"Written by wirco calibrate.",
-                                                 fmt::format("Tech LEF: {}", project.lef().source()), measured};
+    std::vector<std::string> provenance = {"Written by wirco calibrate."};
+    for (const std::string& line : calib::provenance_lines(calibration.provenance))
+        provenance.push_back(line);
     write_text(paths.out() / "layer_rc.tcl", writers::layer_rc_tcl(project.lef(), best.c_scale, best.r_scale,
                                                                     provenance));
 
-    const writers::SpefHeader header{
-        .date = utc_now(),
-        .version = "1",
-        .comment = fmt::format("Stage wires at C_si {:.6f} and R_si {:.6f} x nominal, each at its own width. {}",
-                               best.c_scale, best.r_scale, measured),
-    };
+    writers::SpefHeader header{.date = utc_now(), .version = "1", .comments = {}};
+    header.comments.push_back(fmt::format("Stage wires at C_si {:.6f} and R_si {:.6f} x nominal, each at its own width.",
+                                          best.c_scale, best.r_scale));
+    for (const std::string& line : calib::provenance_lines(calibration.provenance))
+        header.comments.push_back(line);
     for (int type : project.types()) {
         const spice::Oscillator& oscillator = project.oscillator(type);
         if (const writers::OmittedType* entry = writers::find_omitted(omitted, type)) {
@@ -110,10 +102,12 @@ void write_models(const Project& project, const calib::Calibration& calibration,
 
 // FINDINGS
 // The stage wire of every type and the layer's nominal values at each width, from the netlists and the tech LEF
-report::FindingsSetup findings_setup(const Project& project, const std::optional<report::ScribePair>& scribe)
+report::FindingsSetup findings_setup(const Project& project, const std::optional<report::ScribePair>& scribe,
+                                     const calib::Provenance& provenance)
 {
     report::FindingsSetup setup;
     setup.scribe = scribe;
+    setup.provenance = provenance;
     for (int type : project.types()) {
         const spice::Oscillator& oscillator = project.oscillator(type);
         const spice::StageWire& first = oscillator.wires.front();
@@ -143,6 +137,15 @@ report::FindingsSetup findings_setup(const Project& project, const std::optional
 
 }  // namespace
 
+void remove_calibration(const Paths& paths)
+{
+    for (const char* file : {"calibration.json", "calibration.md", "findings.md", "findings.json", "layer_rc.tcl"})
+        fs::remove(paths.out() / file);
+    fs::remove_all(histograms_folder(paths));
+    fs::remove_all(paths.out() / "spef");
+    fs::remove_all(paths.out() / "sta");
+}
+
 int run_calibrate(const Paths& paths, const fs::path& measured_path, const std::optional<fs::path>& samples_path,
                   const std::optional<std::string>& point, const ScribeOptions& scribe_options, int workers)
 {
@@ -151,12 +154,7 @@ int run_calibrate(const Paths& paths, const fs::path& measured_path, const std::
     // An older result must never be read as this one's.
     const fs::path json_path = paths.out() / "calibration.json";
     const fs::path markdown_path = paths.out() / "calibration.md";
-    fs::remove(json_path);
-    fs::remove(markdown_path);
-    fs::remove(paths.out() / "findings.md");
-    fs::remove(paths.out() / "findings.json");
-    fs::remove_all(histograms_folder(paths));
-    remove_models(paths);
+    remove_calibration(paths);
     if (samples_path.has_value() != point.has_value())
         fail("--samples and --point must be given together, and only {} was given",
              samples_path ? "--samples" : "--point");
@@ -165,7 +163,7 @@ int run_calibrate(const Paths& paths, const fs::path& measured_path, const std::
     const std::vector<writers::OmittedType> omitted = writers::read_omitted_types(paths.omitted_types());
     calib::Calibration calibration;
     const std::string text = read_text(measured_path);
-    calibration.measured_path = measured_path.string();
+    calibration.measured_path = input_name(measured_path, paths.root);
     calibration.measured_sha256 = spice::sha256_hex(text);
     calibration.measured = calib::parse_measured(text, measured_path.string());
 
@@ -174,7 +172,7 @@ int run_calibrate(const Paths& paths, const fs::path& measured_path, const std::
     std::optional<calib::PointSamples> samples;
     if (samples_path) {
         const std::string samples_text = read_text(*samples_path);
-        calibration.samples_path = samples_path->string();
+        calibration.samples_path = input_name(*samples_path, paths.root);
         calibration.samples_sha256 = spice::sha256_hex(samples_text);
         const calib::SamplesFile file = calib::parse_samples(samples_text, samples_path->string());
         calib::check_sample_medians(calibration.measured, file, *point);
@@ -184,8 +182,15 @@ int run_calibrate(const Paths& paths, const fs::path& measured_path, const std::
     Project project(paths, all_types);
     const Sweep sweep = corner_sweep(project, {}, workers);
     write_sweep(project, sweep);
+    calibration.provenance = run_provenance(project);
+    calibration.provenance.files.push_back({"measured periods", calibration.measured_path, calibration.measured_sha256});
+    if (samples)
+        calibration.provenance.files.push_back(
+            {"Monte Carlo samples", calibration.samples_path, calibration.samples_sha256});
 
     // PROJECTION AND SPREAD
+    // Errors above name the measured file as given, and the flags, which go into the result, as its provenance does.
+    calibration.measured.source = calibration.measured_path;
     const std::vector<calib::ScalePoint> starts = corner_points(sweep.corners);
     calibration.projection = calib::project(sweep.fits, calib::measured_periods(calibration.measured), starts);
     calibration.flags = calib::calibration_flags(calibration.measured, calibration.projection.best, sweep.rows);
@@ -212,7 +217,7 @@ int run_calibrate(const Paths& paths, const fs::path& measured_path, const std::
     write_text(json_path, calib::calibration_json(calibration));
     write_text(markdown_path,
                calib::calibration_markdown(calibration) + report::histograms_markdown(histograms, source));
-    report::write_findings(paths.out(), findings_setup(project, scribe));
+    report::write_findings(paths.out(), findings_setup(project, scribe, calibration.provenance));
     print_calibration(calibration);
     fmt::print("calibration and findings written to {} in {:.1f} s\n", paths.out().string(),
                std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count());

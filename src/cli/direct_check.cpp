@@ -75,8 +75,8 @@ calib::MeasuredFile calibrated_measurement(const Paths& paths, const calib::Cali
 int run_direct_check(const Paths& paths, const fs::path& written_given, const fs::path& work_given,
                      const std::vector<int>& types, int workers)
 {
-    const fs::path written = written_given.empty() ? paths.out() : fs::absolute(written_given).lexically_normal();
-    const fs::path work = bench_folder(work_given, written);
+    const fs::path written = written_given.empty() ? paths.out() : written_given;
+    const fs::path work = bench_folder(paths, work_given, written);
 
     // INPUTS
     const fs::path json_path = written / "calibration.json";
@@ -134,7 +134,8 @@ int run_direct_check(const Paths& paths, const fs::path& written_given, const fs
         jobs.push_back({fmt::format("direct run of type {}", calib::type_numeral(type)),
                         {ngspice->string(), "-b", "direct.sp"},
                         work / oscillator.name / "run",
-                        deck_folder});
+                        deck_folder,
+                        {work / oscillator.name / "run/worker.log"}});
     }
 
     fmt::print("running {} direct decks, at most {} at once\n", jobs.size(), workers);

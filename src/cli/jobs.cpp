@@ -3,6 +3,7 @@
 #include <algorithm>
 #include <cstdio>
 #include <optional>
+#include <utility>
 
 #include <fmt/format.h>
 #include <nlohmann/json.hpp>
@@ -11,6 +12,7 @@
 #include "calib/units.h"
 #include "common/error.h"
 #include "common/text.h"
+#include "spice/engine.h"
 #include "spice/pool.h"
 
 namespace wirco::cli {
@@ -169,8 +171,10 @@ std::vector<PointRun> run_job_groups(Project& project, const std::vector<JobGrou
         }
         if (new_entries[index].empty())
             continue;
-        jobs.push_back({"type " + calib::type_numeral(group.type), worker_command(paths, group, index),
-                        worker_folder(paths, index)});
+        const fs::path folder = worker_folder(paths, index);
+        spice::WorkerJob job{"type " + calib::type_numeral(group.type), worker_command(paths, group, index), folder};
+        job.error_logs = {folder / spice::run_log_name};
+        jobs.push_back(std::move(job));
         job_groups.push_back(index);
     }
 

@@ -46,8 +46,8 @@ const tech::LayerRc& layer_of(const std::vector<tech::LayerRc>& set, const std::
 int run_layer_rc_check(const Paths& paths, const fs::path& written, const fs::path& work)
 {
     // WRITTEN FILES
-    const fs::path written_folder = written.empty() ? paths.out() : fs::absolute(written).lexically_normal();
-    const fs::path run_folder = bench_folder(work, written_folder) / "layer_rc_check";
+    const fs::path written_folder = written.empty() ? paths.out() : written;
+    const fs::path run_folder = bench_folder(paths, work, written_folder) / "layer_rc_check";
 
     const calib::CalibratedPoint point = written_point(written_folder);
 

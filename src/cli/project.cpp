@@ -26,7 +26,44 @@ std::filesystem::path kit_path(const char* relative)
     return std::filesystem::path(root) / relative;
 }
 
+// Without the trailing separator that lexically_normal leaves on "dir/."
+std::filesystem::path normal(const std::filesystem::path& path)
+{
+    std::filesystem::path result = path.lexically_normal();
+    if (!result.has_filename() && result != result.root_path())
+        result = result.parent_path();
+    return result;
+}
+
 }  // namespace
+
+std::filesystem::path project_root(const std::optional<std::string>& given, const std::filesystem::path& current)
+{
+    if (given) {
+        if (given->empty())
+            fail("--root is given an empty path");
+        const std::filesystem::path root = normal(std::filesystem::absolute(*given));
+        if (!std::filesystem::is_directory(root))
+            fail("--root {} is not a folder", root.string());
+        if (!std::filesystem::is_regular_file(root / root_marker))
+            fail("--root {} holds no {}, so it is not a project root", root.string(), root_marker);
+        return root;
+    }
+
+    const std::filesystem::path start = normal(std::filesystem::absolute(current));
+    for (std::filesystem::path folder = start;; folder = folder.parent_path()) {
+        if (std::filesystem::is_regular_file(folder / root_marker))
+            return folder;
+        if (folder == folder.parent_path())
+            break;
+    }
+    fail("no folder at or above {} holds {}, so --root must name the project root", start.string(), root_marker);
+}
+
+std::filesystem::path Paths::resolve(const std::filesystem::path& given) const
+{
+    return normal(given.is_relative() ? root / given : given);
+}
 
 std::filesystem::path Paths::netlist(int type) const
 {
@@ -41,45 +78,66 @@ std::filesystem::path Paths::case_netlist(int type) const
 void Paths::fill_defaults()
 {
     // Absolute paths, so that a worker started with them builds the very same deck.
-    root = std::filesystem::absolute(root).lexically_normal();
+    if (root.empty() || root.is_relative())
+        fail("the project root must be found before the defaults are filled");
     if (lef.empty())
         lef = kit_path("sky130A/libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef");
     if (models.empty())
         models = kit_path("sky130A/libs.tech/combined/sky130.lib.spice");
     if (out_folder.empty())
-        out_folder = root / "build/wirco";
-    lef = std::filesystem::absolute(lef).lexically_normal();
-    models = std::filesystem::absolute(models).lexically_normal();
-    if (corners.is_relative())
-        corners = root / corners;
-    out_folder = std::filesystem::absolute(out_folder).lexically_normal();
+        out_folder = "build/wirco";
+    lef = resolve(lef);
+    models = resolve(models);
+    corners = resolve(corners);
+    out_folder = resolve(out_folder);
+
+    if (!std::filesystem::is_regular_file(lef))
+        fail("--lef {} is not a file", lef.string());
+    if (!std::filesystem::is_regular_file(models))
+        fail("--models {} is not a file", models.string());
+    if (std::filesystem::exists(out_folder) && !std::filesystem::is_directory(out_folder))
+        fail("--out {} is a file, and it must name a folder", out_folder.string());
 }
 
-std::vector<int> parse_types(const std::string& list)
+std::vector<int> parse_types(const std::string& list, const std::string& option)
 {
+    if (list.empty())
+        fail("{} names no oscillator type", option);
+
+    // getline drops a trailing empty item, so the items are cut by hand.
     std::vector<int> types;
-    std::stringstream stream(list);
-    for (std::string item; std::getline(stream, item, ',');) {
+    std::size_t begin = 0;
+    for (int position = 1;; ++position) {
+        const std::size_t comma = list.find(',', begin);
+        const std::string item = list.substr(begin, comma == std::string::npos ? std::string::npos : comma - begin);
+        if (item.empty())
+            fail("{} '{}': item {} is empty, and types are given as I,II,III,IV", option, list, position);
         const auto type = calib::parse_type_numeral(item);
         if (!type)
-            fail("'{}' is not an oscillator type (I to IV)", item);
+            fail("{} '{}': '{}' is not an oscillator type (I to IV)", option, list, item);
         if (std::find(types.begin(), types.end(), *type) != types.end())
-            fail("oscillator type {} is named twice", item);
+            fail("{} '{}': oscillator type {} is named twice", option, list, item);
         types.push_back(*type);
+        if (comma == std::string::npos)
+            break;
+        begin = comma + 1;
     }
-    if (types.empty())
-        fail("no oscillator type is named");
     return types;
+}
+
+std::vector<std::filesystem::path> extracted_cell_files(const Paths& paths)
+{
+    const auto extracted = paths.root / "build/extracted";
+    return {extracted / "sky130_fd_sc_hd__nand2_4.spice", extracted / "sky130_fd_sc_hd__inv_4.spice"};
 }
 
 spice::CellLibrary extracted_cells(const Paths& paths)
 {
-    const auto extracted = paths.root / "build/extracted";
-    return spice::CellLibrary::read(
-        {extracted / "sky130_fd_sc_hd__nand2_4.spice", extracted / "sky130_fd_sc_hd__inv_4.spice"});
+    return spice::CellLibrary::read(extracted_cell_files(paths));
 }
 
-std::filesystem::path bench_folder(const std::filesystem::path& given, const std::filesystem::path& written)
+std::filesystem::path bench_folder(const Paths& paths, const std::filesystem::path& given,
+                                   const std::filesystem::path& written)
 {
     std::filesystem::path folder = given;
     if (folder.empty()) {
@@ -88,7 +146,7 @@ std::filesystem::path bench_folder(const std::filesystem::path& given, const std
             fail("the bench needs --work or SIGNOFF_DIR for a folder of its own");
         folder = variable;
     }
-    folder = std::filesystem::absolute(folder).lexically_normal();
+    folder = paths.resolve(folder);
 
     const auto lies_within = [](const std::filesystem::path& path, const std::filesystem::path& outer) {
         const auto relative =

@@ -15,8 +15,16 @@
 
 namespace wirco::cli {
 
+// A project root holds this file, and wirco finds the root by looking for it.
+inline constexpr const char* root_marker = "decks/engine.sp";
+
+// The root given (relative to the current folder), else the nearest folder at or above current that holds the
+// marker. Fails when the given folder holds no marker or when no folder does.
+std::filesystem::path project_root(const std::optional<std::string>& given, const std::filesystem::path& current);
+
+// Every relative path option is taken relative to the project root, whatever the current folder.
 struct Paths {
-    std::filesystem::path root = ".";
+    std::filesystem::path root;
     std::filesystem::path lef;     // default: the kit's nominal tech LEF
     std::filesystem::path models;  // default: the kit's combined sky130.lib.spice
     std::filesystem::path corners = "corners/sky130hd_met1.toml";
@@ -26,18 +34,22 @@ struct Paths {
     std::filesystem::path netlist(int type) const;
     std::filesystem::path case_netlist(int type) const;
     std::filesystem::path omitted_types() const { return root / "signoff/omitted_types"; }
+    std::filesystem::path resolve(const std::filesystem::path& given) const;
+    // Fills the defaults and fails on a LEF or model library that is not a file, or an output folder that is one
     void fill_defaults();
 };
 
-// Types I to IV, each a case netlist tests/cases/rosc_type<N>.sp.
-std::vector<int> parse_types(const std::string& list);
+// Types I to IV, each a case netlist tests/cases/rosc_type<N>.sp. option names the list in messages.
+std::vector<int> parse_types(const std::string& list, const std::string& option);
 
 // The kit cells as signoff extract wrote them under build/extracted
+std::vector<std::filesystem::path> extracted_cell_files(const Paths& paths);
 spice::CellLibrary extracted_cells(const Paths& paths);
 
-// A bench's own folder: the one given, else $SIGNOFF_DIR. It may neither hold nor lie within the folder of
+// A bench's own folder: the one given, else $SIGNOFF_DIR taken relative to the root. It may neither hold nor lie within the folder of
 // written models that the bench reads, because its runs empty their folders first.
-std::filesystem::path bench_folder(const std::filesystem::path& given, const std::filesystem::path& written);
+std::filesystem::path bench_folder(const Paths& paths, const std::filesystem::path& given,
+                                   const std::filesystem::path& written);
 
 // The point of the written folder's calibration.json, which must raise no flag, because a flagged calibration
 // writes no models.
@@ -85,6 +97,10 @@ int run_netlists(const Paths& paths, const std::vector<int>& types);
 int run_sweep(const Paths& paths, const std::vector<int>& types, int workers);
 int run_surface(const Paths& paths, const std::vector<int>& types, int workers);
 int run_period_check(const Paths& paths, int type, const std::filesystem::path& log);
+
+// Removes a calibration and everything written from it (models, findings, histograms), so that an output
+// folder never holds the results of two runs
+void remove_calibration(const Paths& paths);
 
 // --scribe-c and --scribe-r as given, each absent when not given
 struct ScribeOptions {

@@ -48,7 +48,7 @@ void print_recovery(const calib::Recovery& recovery)
 
 int run_recovery(const Paths& paths, const fs::path& standins, int workers)
 {
-    const fs::path folder = standins.empty() ? paths.root / "tests/cases/standin" : fs::absolute(standins);
+    const fs::path folder = standins.empty() ? paths.root / "tests/cases/standin" : standins;
     const fs::path points_file = folder / "hidden_points.toml";
     const std::vector<calib::ScalePoint> points = calib::read_scale_points(points_file);
     for (const calib::ScalePoint& point : points)

@@ -35,8 +35,8 @@ fs::path existing(const fs::path& path, const char* what)
 
 int run_spef_check(const Paths& paths, const fs::path& written_given, const fs::path& work_given)
 {
-    const fs::path written = written_given.empty() ? paths.out() : fs::absolute(written_given);
-    const fs::path work = bench_folder(work_given, written);
+    const fs::path written = written_given.empty() ? paths.out() : written_given;
+    const fs::path work = bench_folder(paths, work_given, written);
 
     // INPUTS
     const calib::CalibratedPoint point = written_point(written);

@@ -123,8 +123,8 @@ int print_stage_arcs(const std::string& module, const std::vector<StageArc>& arc
 int run_sta_check(const Paths& paths, const fs::path& written_given, const fs::path& work_given,
                   const std::vector<int>& types, int workers)
 {
-    const fs::path written = written_given.empty() ? paths.out() : fs::absolute(written_given).lexically_normal();
-    const fs::path work = bench_folder(work_given, written);
+    const fs::path written = written_given.empty() ? paths.out() : written_given;
+    const fs::path work = bench_folder(paths, work_given, written);
 
     // INPUTS
     const calib::CalibratedPoint point = written_point(written);
@@ -175,7 +175,7 @@ int run_sta_check(const Paths& paths, const fs::path& written_given, const fs::p
             verilog = folder / "scratch" / (ring.module + ".v");
             const writers::SpefHeader header{
                 utc_now(), "1",
-                fmt::format("Scratch copy for the sta bench at C_si {:.6f} and R_si {:.6f}", point.c_si, point.r_si)};
+                {fmt::format("Scratch copy for the sta bench at C_si {:.6f} and R_si {:.6f}", point.c_si, point.r_si)}};
             write_text(spef, writers::spef_text(oscillator, project.library(), point.c_si, point.r_si, header));
             write_text(verilog, writers::cut_verilog(oscillator, project.library()));
         }

@@ -61,8 +61,9 @@ std::vector<StandinSample> run_standin_samples(Project& project, const std::vect
         fs::create_directories(deck_folder);
         write_text(deck_folder / "sample.sp", decks.back().text);
         write_text(deck_folder / ".spiceinit", "set num_threads=1\n");
-        jobs.push_back({fmt::format("sample {}", sample), {ngspice->string(), "-b", "sample.sp"},
-                        base / "runs" / std::to_string(sample), deck_folder});
+        const fs::path run_folder = base / "runs" / std::to_string(sample);
+        jobs.push_back({fmt::format("sample {}", sample), {ngspice->string(), "-b", "sample.sp"}, run_folder,
+                        deck_folder, {run_folder / "worker.log"}});
     }
 
     fmt::print("running {} stand-in samples ({}), at most {} at once\n", samples.size(), section, workers);
@@ -162,7 +163,7 @@ int run_standin_sample(const Paths& paths, int sample, const std::string& sectio
 // Reruns the fixed replay samples and compares them with the committed ones, as written (six decimals in ps).
 int run_standin_replay(const Paths& paths, const fs::path& standins, int workers)
 {
-    const fs::path folder = standins.empty() ? paths.root / "tests/cases/standin" : fs::absolute(standins);
+    const fs::path folder = standins.empty() ? paths.root / "tests/cases/standin" : standins;
     const fs::path samples_path = folder / "samples.csv";
     const calib::SamplesFile committed = calib::read_samples(samples_path);
 

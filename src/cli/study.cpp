@@ -109,8 +109,8 @@ std::string study_markdown(const std::vector<calib::StudyPoint>& points, const s
 
 int run_study(const Paths& paths, const fs::path& standins, const fs::path& output, int workers)
 {
-    const fs::path folder = standins.empty() ? paths.root / "tests/cases/standin" : fs::absolute(standins);
-    const fs::path written = output.empty() ? paths.root / "doc/oscillator_study.md" : fs::absolute(output);
+    const fs::path folder = standins.empty() ? paths.root / "tests/cases/standin" : standins;
+    const fs::path written = output.empty() ? paths.root / "doc/oscillator_study.md" : output;
     const auto points = calib::read_scale_points(folder / "hidden_points.toml");
     const std::string samples_text = read_text(folder / "samples.csv");
     const calib::SamplesFile samples = calib::parse_samples(samples_text, (folder / "samples.csv").string());

@@ -131,6 +131,9 @@ void write_sweep(const Project& project, const Sweep& sweep)
 int run_sweep(const Paths& paths, const std::vector<int>& types, int workers)
 {
     const auto start = Clock::now();
+
+    // The fits are rewritten, so a calibration from the older ones goes first, whatever its inputs.
+    remove_calibration(paths);
     Project project(paths, types);
     write_sweep(project, corner_sweep(project, {}, workers));
     fmt::print("corner sweep of {} types in {:.1f} s, written to {}\n", types.size(),

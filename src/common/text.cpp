@@ -78,15 +78,12 @@ std::optional<double> finite_number(std::string_view text)
 
 double parse_number(const std::string& text, const std::string& where)
 {
-    std::size_t used = 0;
-    double value = 0;
-    try {
-        value = std::stod(text, &used);
-    } catch (const std::exception&) {
-        used = 0;
-    }
-    if (used != text.size() || !std::isfinite(value))
-        fail("{}: '{}' is not a number", where, text);
+    // std::stod is not used, because it reads hexadecimal floats (0x1.37p+9) and skips leading blanks.
+    double value = 0.0;
+    const char* end = text.data() + text.size();
+    const auto [stop, status] = std::from_chars(text.data(), end, value, std::chars_format::general);
+    if (text.empty() || status != std::errc() || stop != end || !std::isfinite(value))
+        fail("{}: '{}' is not a finite decimal number", where, text);
     return value;
 }
 

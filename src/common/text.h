@@ -23,7 +23,7 @@ std::vector<std::string> words_of(std::string_view line);
 // The whole text as one finite number, or nothing
 std::optional<double> finite_number(std::string_view text);
 
-// The whole text as one finite number, or an error that names where it came from.
+// The whole text as one finite decimal number, or an error that names where it came from.
 double parse_number(const std::string& text, const std::string& where);
 
 }  // namespace wirco

@@ -616,13 +616,14 @@ std::string findings_markdown(const Findings& findings)
     text += layer_markdown(findings, judged);
 
     text += "\n## Verdict\n\n";
-    if (!judged) {
+    if (judged) {
+        for (std::size_t index = 0; index < findings.verdict.size(); ++index)
+            text += (index == 0 ? "" : " ") + findings.verdict[index];
+        text += "\n";
+    } else {
         text += "None, because the calibration raised flags.\n";
-        return text;
     }
-    for (std::size_t index = 0; index < findings.verdict.size(); ++index)
-        text += (index == 0 ? "" : " ") + findings.verdict[index];
-    text += "\n";
+    text += calib::provenance_markdown(findings.setup.provenance);
     return text;
 }
 
@@ -678,6 +679,7 @@ std::string findings_json(const Findings& findings)
     result["scribe"] = nullptr;
     result["layer_rc"] = nullptr;
     result["verdict"] = nullptr;
+    result["inputs"] = calib::provenance_json(findings.setup.provenance);
     if (!judged)
         return result.dump(2) + "\n";
 

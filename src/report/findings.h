@@ -8,6 +8,7 @@
 
 #include "calib/fit.h"
 #include "calib/periods.h"
+#include "calib/provenance.h"
 #include "calib/points.h"
 #include "report/hull.h"
 #include "report/results.h"
@@ -45,6 +46,7 @@ struct FindingsSetup {
     WidthRc minimum_width;              // the one value set_layer_rc carries
     std::vector<WidthRc> widths;        // every oscillator width
     std::optional<ScribePair> scribe;
+    calib::Provenance provenance;
 };
 
 // FINDINGS

@@ -55,7 +55,7 @@ Engine::~Engine() = default;
 Session& Engine::session()
 {
     if (!session_)
-        session_ = std::make_unique<Session>(settings_.run_folder / "run.log");
+        session_ = std::make_unique<Session>(settings_.run_folder / run_log_name);
     return *session_;
 }
 
@@ -63,6 +63,9 @@ std::string Engine::deck_for(const Oscillator& oscillator, const std::filesystem
 {
     std::string text = read_text(settings_.deck_template);
     text = replace_all(text, "@CELL@", oscillator.name);
+    text = replace_all(text, "@SECTION@", settings_.section);
+    text = replace_all(text, "@SUPPLY@", fmt::format("{:g}", settings_.supply_v));
+    text = replace_all(text, "@TEMP@", fmt::format("{:g}", settings_.temperature_c));
     text = replace_all(text, "@MODELS@\n", library_section(settings_.models, settings_.section));
     text = replace_all(text, "@NETLIST@", std::filesystem::absolute(netlist).string());
     if (text.find('@') != std::string::npos)

@@ -13,6 +13,9 @@
 
 namespace wirco::spice {
 
+// The engine's ngspice session log, in its run folder
+inline constexpr const char* run_log_name = "run.log";
+
 struct EngineSettings {
     MeterSettings meter{0.9, 3, 5, 50.0, 40};
     int steps_per_period = 200;  // the maximum step is the period estimate over this
@@ -20,6 +23,8 @@ struct EngineSettings {
     std::filesystem::path deck_template;
     std::filesystem::path models;  // the kit's combined sky130.lib.spice
     std::string section = "tt";
+    double supply_v = 1.8;
+    double temperature_c = 25.0;
     std::filesystem::path run_folder;
     std::filesystem::path cache_folder;
 };

@@ -73,4 +73,9 @@ std::string library_section(const std::filesystem::path& library, const std::str
     return text;
 }
 
+std::vector<IncludedFile> section_files(const std::filesystem::path& library, const std::string& section)
+{
+    return included_files_in_text(library_section(library, section), std::filesystem::absolute(library).parent_path());
+}
+
 }  // namespace wirco::spice

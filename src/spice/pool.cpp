@@ -5,6 +5,7 @@
 #include <csignal>
 #include <cstdlib>
 #include <cstring>
+#include <fstream>
 #include <string_view>
 #include <system_error>
 
@@ -13,7 +14,10 @@
 #include <sys/wait.h>
 #include <unistd.h>
 
+#include <fmt/ranges.h>
+
 #include "common/error.h"
+#include "spice/session.h"
 
 extern char** environ;
 
@@ -24,6 +28,7 @@ namespace {
 namespace fs = std::filesystem;
 
 constexpr std::string_view thread_setting = "OMP_NUM_THREADS=";
+constexpr const char* worker_log = "worker.log";
 
 struct Running {
     pid_t pid;
@@ -34,6 +39,7 @@ struct Running {
 struct Failure {
     std::size_t job;
     std::string ending;
+    bool ran = false;  // the program ended badly, rather than failing to start or to be waited for
 };
 
 // Owns a descriptor until it goes out of scope.
@@ -151,7 +157,7 @@ pid_t start_worker(const WorkerJob& job, int input, const std::vector<char*>& en
 
     std::vector<std::string> argument_texts = job.command;
     const std::vector<char*> arguments = pointers_to(argument_texts);
-    const std::string log_path = (job.folder / "worker.log").string();
+    const std::string log_path = (job.folder / worker_log).string();
 
     Descriptor log_file(::open(log_path.c_str(), O_CREAT | O_TRUNC | O_WRONLY | O_CLOEXEC, 0644));
     if (log_file.get() < 0) {
@@ -187,6 +193,59 @@ pid_t start_worker(const WorkerJob& job, int input, const std::vector<char*>& en
         start_error = fmt::format("could not start {}{}: {}", job.command.front(),
                                   job.directory.empty() ? "" : " in " + job.directory.string(), error_text(exec_error));
     return pid;
+}
+
+// LOG QUOTES
+struct LogSearch {
+    std::string state;  // why no line was found, empty when the log was read
+    std::string first_error;
+    std::string last;
+};
+
+LogSearch search_log(const fs::path& path)
+{
+    LogSearch search;
+    std::error_code error;
+    const fs::file_status status = fs::status(path, error);
+    if (status.type() == fs::file_type::not_found) {
+        search.state = "is missing";
+        return search;
+    }
+    std::ifstream stream(path);
+    if (error || fs::is_directory(status) || !stream) {
+        search.state = "cannot be read";
+        return search;
+    }
+
+    for (std::string line; std::getline(stream, line);) {
+        while (!line.empty() && (line.back() == '\r' || line.back() == ' ' || line.back() == '\t'))
+            line.pop_back();
+        if (line.empty())
+            continue;
+        if (search.first_error.empty() && names_error(line))
+            search.first_error = line;
+        search.last = line;
+    }
+    return search;
+}
+
+std::string quote_from_logs(const WorkerJob& job)
+{
+    std::vector<std::string> reasons;
+    for (const fs::path& log : job.error_logs) {
+        const LogSearch search = search_log(log);
+        if (!search.first_error.empty())
+            return fmt::format(", first error in {}: \"{}\"", log.string(), search.first_error);
+        const std::string state = search.state.empty() ? "holds no error line" : search.state;
+        reasons.push_back(fmt::format("{} {}", log.string(), state));
+    }
+
+    const fs::path own = job.folder / worker_log;
+    const LogSearch search = search_log(own);
+    if (!search.last.empty())
+        return fmt::format(", last line of {}: \"{}\"", own.string(), search.last);
+    reasons.push_back(fmt::format("{} {}", own.string(), search.state.empty() ? "is empty" : search.state));
+    return fmt::format(", and no log line can be quoted ({})", fmt::join(reasons, ", "));
 }
 
 }  // namespace
@@ -260,7 +319,7 @@ void run_workers(const std::vector<WorkerJob>& jobs, int max_workers, const std:
         if (!found->start_error.empty())
             failures.push_back({found->job, found->start_error});
         else if (!WIFEXITED(status) || WEXITSTATUS(status) != 0)
-            failures.push_back({found->job, ending_of(status)});
+            failures.push_back({found->job, ending_of(status), true});
         stopped = stopped || !failures.empty();
         running.erase(found);
     }
@@ -278,8 +337,8 @@ void run_workers(const std::vector<WorkerJob>& jobs, int max_workers, const std:
     std::string message;
     for (const Failure& failure : failures) {
         const WorkerJob& job = jobs[failure.job];
-        message += fmt::format("{}worker job {} (folder {}) {}", message.empty() ? "" : "; ", job.name,
-                               job.folder.string(), failure.ending);
+        message += fmt::format("{}worker job {} (folder {}) {}{}", message.empty() ? "" : "; ", job.name,
+                               job.folder.string(), failure.ending, failure.ran ? quote_from_logs(job) : "");
     }
     if (!stray.empty())
         message += fmt::format("{}worker pool {}", message.empty() ? "" : "; ", stray);

@@ -61,12 +61,12 @@ std::string strip_stream(const char* text)
     return line;
 }
 
+}  // namespace
+
 bool names_error(const std::string& line)
 {
     return line.rfind("Error", 0) == 0 || line.find("no such") != std::string::npos;
 }
-
-}  // namespace
 
 Session::Session(const std::filesystem::path& log_path)
 {
@@ -110,8 +110,11 @@ void Session::on_text(const char* text)
     std::lock_guard lock(text_mutex_);
     if (log_)
         log_ << line << '\n';
-    if (names_error(line))
+    // Flushed at once, so that a worker killed after an error still leaves the line for its failure message
+    if (names_error(line)) {
         errors_.push_back(line);
+        log_.flush();
+    }
     if (capture_)
         captured_.push_back(line);
 }

@@ -17,6 +17,9 @@ inline constexpr std::array<const char*, 5> session_settings = {"set num_threads
                                                                 "set ngbehavior=hsa", "set norefvalue",
                                                                 "set numdgt=10"};
 
+// A line in which ngspice reports a failed command
+bool names_error(const std::string& line);
+
 // One libngspice session. The library keeps global state, so a process holds one session at most.
 class Session {
 public:

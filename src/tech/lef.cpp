@@ -140,6 +140,10 @@ public:
                 if (!is_keyword(what, "LIBRARY")) {
                     fail("{}:{}: END {} closes nothing", source_, what.line, what.text);
                 }
+                if (!at_end()) {
+                    const Token& after = take();
+                    fail("{}:{}: {} after END LIBRARY", source_, after.line, after.text);
+                }
                 break;
             } else if (is_keyword(token, "BEGINEXT")) {
                 skip_to(token, "ENDEXT", Close::keyword);

@@ -36,11 +36,13 @@ std::string spef_text(const spice::Oscillator& oscillator, const spice::CellLibr
     text += "*DESIGN_FLOW \"PIN_CAP NONE\" \"NAME_SCOPE LOCAL\"\n";
     text += "*DIVIDER /\n*DELIMITER :\n*BUS_DELIMITER [ ]\n";
     text += "*T_UNIT 1 PS\n*C_UNIT 1 FF\n*R_UNIT 1 OHM\n*L_UNIT 1 HENRY\n\n";
-    if (!header.comment.empty()) {
-        if (header.comment.find('\n') != std::string::npos)
-            fail("SPEF comment '{}' holds a line break", header.comment);
-        text += "// " + header.comment + "\n\n";
+    for (const std::string& comment : header.comments) {
+        if (comment.find('\n') != std::string::npos)
+            fail("SPEF comment '{}' holds a line break", comment);
+        text += "// " + comment + "\n";
     }
+    if (!header.comments.empty())
+        text += "\n";
 
     // PORTS
     text += fmt::format("*PORTS\n{} I\n{} I\n{} O\n", enable_port, ring_in_port, ring_out_port);

@@ -1,6 +1,7 @@
 #pragma once
 
 #include <string>
+#include <vector>
 
 #include "spice/oscillator.h"
 
@@ -9,7 +10,7 @@ namespace wirco::writers {
 struct SpefHeader {
     std::string date;     // *DATE
     std::string version;  // *VERSION
-    std::string comment;  // one line after the header, on where the values came from
+    std::vector<std::string> comments;  // lines after the header, on where the values came from
 };
 
 // IEEE 1481 SPEF of the cut oscillator, in OHM and FF, with every stage wire's pi sections at

@@ -31,9 +31,9 @@ std::vector<CornerPeriod> corner_periods()
     return rows;
 }
 
-MeasuredFile measured(const std::map<int, double>& periods_ps)
+MeasuredFile measured(const std::map<int, double>& periods_ps, int samples = 100)
 {
-    return parse_measured(measured_csv({"made for a test"}, periods_ps, 100), "test.csv");
+    return parse_measured(measured_csv({"made for a test"}, periods_ps, samples), "test.csv");
 }
 
 Projection point_with(const std::map<int, double>& residual_pct)
@@ -245,7 +245,7 @@ const std::map<int, double> outside_periods = {{1, 622.4317}, {2, 2979.6348}, {3
 
 TEST(SampleMedians, MeasuredPeriodsWithinOneTenMillionthPass)
 {
-    const MeasuredFile file = measured(outside_periods);
+    const MeasuredFile file = measured(outside_periods, 3);
     std::map<int, double> medians = outside_periods;
     medians[1] *= 1 + 0.9e-7;
     medians[4] *= 1 - 0.9e-7;
@@ -254,7 +254,7 @@ TEST(SampleMedians, MeasuredPeriodsWithinOneTenMillionthPass)
 
 TEST(SampleMedians, MedianJustPastTheMatchNamesTheTypeAndBothValues)
 {
-    const MeasuredFile file = measured(outside_periods);
+    const MeasuredFile file = measured(outside_periods, 3);
     for (const double shift : {1.1e-7, -1.1e-7}) {
         std::map<int, double> medians = outside_periods;
         medians[3] *= 1 + shift;
@@ -268,8 +268,39 @@ TEST(SampleMedians, MedianJustPastTheMatchNamesTheTypeAndBothValues)
 TEST(SampleMedians, AbsentPointFails)
 {
     const SamplesFile samples = parse_samples(samples_with_medians(outside_periods), "samples.csv");
-    expect_error([&] { check_sample_medians(measured(outside_periods), samples, "inside"); },
+    expect_error([&] { check_sample_medians(measured(outside_periods, 3), samples, "inside"); },
                  {"samples.csv", "'inside'"});
+}
+
+TEST(SampleMedians, SamplesColumnOneOffTheCountFails)
+{
+    const SamplesFile samples = parse_samples(samples_with_medians(outside_periods), "samples.csv");
+    for (const int column : {2, 4}) {
+        SCOPED_TRACE(column);
+        expect_error([&] { check_sample_medians(measured(outside_periods, column), samples, "outside"); },
+                     {fmt::format("type I: test.csv line 3 gives samples {}, but samples.csv holds 3 samples of type "
+                                  "I at point outside",
+                                  column)});
+    }
+}
+
+// A median that does not match is named before a count that does not.
+TEST(SampleMedians, MedianIsCheckedBeforeTheCount)
+{
+    std::map<int, double> medians = outside_periods;
+    medians[4] *= 1.001;
+    const SamplesFile samples = parse_samples(samples_with_medians(medians), "samples.csv");
+    expect_error([&] { check_sample_medians(measured(outside_periods, 100), samples, "outside"); },
+                 {"type IV: test.csv line 6 gives 9538.7711 ps", "median of the 3 samples"});
+}
+
+TEST(SampleMedians, CountOfTheLaterTypeIsNamed)
+{
+    MeasuredFile file = measured(outside_periods, 3);
+    file.rows[2].samples = 4;
+    const SamplesFile samples = parse_samples(samples_with_medians(outside_periods), "samples.csv");
+    expect_error([&] { check_sample_medians(file, samples, "outside"); },
+                 {"type III: test.csv line 5 gives samples 4", "holds 3 samples of type III"});
 }
 
 // STAND-IN FILES

@@ -13,6 +13,7 @@
 
 #include "calib/corners.h"
 #include "calib/fit.h"
+#include "calib/projection.h"
 #include "common/error.h"
 
 namespace wirco::calib {
@@ -188,6 +189,61 @@ TEST(CalibCorners, FirstFaultInOrderIsNamed)
     EXPECT_GT(leverage_of(nominal, "nominal"), leverage_limit);
     const auto nominal_path = folder.write("nominal.toml", spec_text(nominal));
     expect_error([&] { read_corner_spec(nominal_path); }, {"must sit at (1, 1)"});
+}
+
+// PROJECTION BOX
+
+// The box's four corners, with nominal inside
+const ProjectionSettings box;
+const std::vector<Corner> box_corners = {{"nominal", 1.0, 1.0, "x"},
+                                         {"Cmax", box.upper, box.lower, "x"},
+                                         {"Cmin", box.lower, box.upper, "x"},
+                                         {"RCmax", box.lower, box.lower, "x"},
+                                         {"RCmin", box.upper, box.upper, "x"}};
+
+std::string box_text()
+{
+    return fmt::format("outside the projection's box of {} to {} x nominal", box.lower, box.upper);
+}
+
+TEST(CalibCorners, ScaleTypedTenTimesTooLargeFails)
+{
+    const TemporaryFolder folder;
+    const auto path = folder.write("slip.toml", spec_text(moved(committed, "Cmax", 11.7, 0.78)));
+    expect_error([&] { read_corner_spec(path); }, {"slip.toml: corner 'Cmax': 'c_scale' is 11.7", box_text()});
+}
+
+TEST(CalibCorners, ScaleJustPastTheBoxFailsOnEitherKey)
+{
+    const TemporaryFolder folder;
+    struct Case {
+        std::string corner;
+        double c_scale;
+        double r_scale;
+        std::string named;
+    };
+    for (const Case& item : {Case{"Cmin", 0.1999, box.upper, "'c_scale' is 0.1999"},
+                             Case{"Cmax", 5.0001, box.lower, "'c_scale' is 5.0001"},
+                             Case{"Cmax", box.upper, 0.1999, "'r_scale' is 0.1999"},
+                             Case{"Cmin", box.lower, 5.0001, "'r_scale' is 5.0001"}}) {
+        SCOPED_TRACE(item.named);
+        const auto path = folder.write("past.toml", spec_text(moved(box_corners, item.corner, item.c_scale,
+                                                                    item.r_scale)));
+        expect_error([&] { read_corner_spec(path); },
+                     {"past.toml: corner '" + item.corner + "': " + item.named, box_text()});
+    }
+}
+
+TEST(CalibCorners, ScaleOnTheBoxEdgeIsRead)
+{
+    const TemporaryFolder folder;
+    const auto path = folder.write("edge.toml", spec_text(box_corners));
+    const std::vector<Corner> corners = read_corner_spec(path);
+    ASSERT_EQ(corners.size(), 5u);
+    EXPECT_EQ(corners[1].c_scale, 5.0);
+    EXPECT_EQ(corners[1].r_scale, 0.2);
+    EXPECT_EQ(corners[2].c_scale, 0.2);
+    EXPECT_EQ(corners[2].r_scale, 5.0);
 }
 
 // LEVERAGE

@@ -94,10 +94,10 @@ const std::string other_corners =
 TEST_F(CalibFiles, CornerSpecSmallestScaleReads)
 {
     const fs::path path =
-        write("small.toml", nominal_corner + cmax_corner("c_scale = 1e-9\nr_scale = 2\n") + other_corners);
+        write("small.toml", nominal_corner + cmax_corner("c_scale = 0.2\nr_scale = 2\n") + other_corners);
     const std::vector<Corner> corners = read_corner_spec(path);
     ASSERT_EQ(corners.size(), 5u);
-    EXPECT_EQ(corners[1].c_scale, 1e-9);
+    EXPECT_EQ(corners[1].c_scale, 0.2);
     EXPECT_EQ(corners[1].r_scale, 2.0);
 }
 

@@ -9,6 +9,7 @@
 
 #include "calib/measured.h"
 #include "common/error.h"
+#include "common/text.h"
 
 namespace wirco::calib {
 namespace {
@@ -112,6 +113,14 @@ TEST(CalibMeasured, CommentAfterHeaderIsRejected)
 
 // HEADER
 
+TEST(CalibMeasured, ByteOrderMarkIsRejected)
+{
+    expect_parse_error("\xEF\xBB\xBF" + with_type_two("II,tt,2707.5,100"),
+                       {"lab.csv: line 1: starts with a UTF-8 byte-order mark"});
+    expect_parse_error("\xEF\xBB\xBF# ring bench\n" + with_type_two("II,tt,2707.5,100"),
+                       {"lab.csv: line 1: starts with a UTF-8 byte-order mark"});
+}
+
 TEST(CalibMeasured, EmptyFileIsRejected)
 {
     expect_parse_error("", {"lab.csv", "no header"});
@@ -212,6 +221,12 @@ TEST(CalibMeasured, GarbledPeriodIsRejected)
     expect_parse_error(with_type_two("II,tt,58x.5,100"), {"lab.csv", "line 3", "58x.5"});
 }
 
+TEST(CalibMeasured, HexadecimalPeriodIsRejected)
+{
+    expect_parse_error(with_type_two("II,tt,0x1.37p+9,100"),
+                       {"lab.csv: line 3: median_period_ps: '0x1.37p+9' is not a finite decimal number"});
+}
+
 TEST(CalibMeasured, ZeroPeriodIsRejected)
 {
     expect_parse_error(with_type_two("II,tt,0,100"), {"lab.csv", "line 3", "'0'"});
@@ -250,6 +265,32 @@ TEST(CalibMeasured, SamplesAreDigitsOnly)
         SCOPED_TRACE(samples);
         expect_parse_error(with_type_two(fmt::format("II,tt,2707.5,{}", samples)),
                            {"lab.csv", "line 3", fmt::format("samples '{}'", samples)});
+    }
+}
+
+// NUMBERS
+
+TEST(ParseNumber, DecimalFormsAreRead)
+{
+    EXPECT_DOUBLE_EQ(parse_number("6.227e-10", "run.log:12"), 6.227e-10);
+    EXPECT_DOUBLE_EQ(parse_number("5.86492e+02", "run.log:12"), 586.492);
+    EXPECT_DOUBLE_EQ(parse_number("-0.5", "run.log:12"), -0.5);
+    EXPECT_DOUBLE_EQ(parse_number("100", "run.log:12"), 100.0);
+}
+
+TEST(ParseNumber, HexadecimalFloatIsRejected)
+{
+    expect_error([] { parse_number("0x1.37p+9", "run.log:12"); },
+                 {"run.log:12: '0x1.37p+9' is not a finite decimal number"});
+    expect_error([] { parse_number("0x26e", "run.log:12"); }, {"run.log:12: '0x26e'"});
+}
+
+TEST(ParseNumber, BlanksSignsAndGarbleAreRejected)
+{
+    for (const std::string text : {" 622.4", "622.4 ", "\t622.4", "+622.4", "", "622.4ps", "1e400", "inf", "-inf",
+                                   "nan", "infinity"}) {
+        SCOPED_TRACE(text);
+        expect_error([&] { parse_number(text, "run.log:12"); }, {fmt::format("run.log:12: '{}'", text)});
     }
 }
 

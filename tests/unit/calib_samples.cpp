@@ -132,6 +132,14 @@ TEST(CalibSamples, EmptyFileHasNoHeader)
     expect_parse_error("# only a note\n", {"samples.csv", "no header"});
 }
 
+TEST(CalibSamples, ByteOrderMarkIsRejected)
+{
+    const std::string header_first =
+        replace_all(good_file, "# Written by `make standin` (wirco standin) and not edited.\n", "");
+    for (const std::string& text : {good_file, header_first})
+        expect_parse_error("\xEF\xBB\xBF" + text, {"samples.csv: line 1: starts with a UTF-8 byte-order mark"});
+}
+
 TEST(CalibSamples, MissingHeaderNamesLineOne)
 {
     expect_parse_error(replace_all(good_file, "# Written by `make standin` (wirco standin) and not edited.\n"

@@ -251,9 +251,9 @@ TEST(CalibrateCommand, SamplesGiveTheSpreadAndTheHistograms)
 {
     TemporaryFolder out{"wirco_calibrate_spread"};
     const fs::path samples = out.write("samples.csv", samples_around(outside_nominal, inside_nominal));
+    const fs::path nine = out.write("outside_nine.csv", wirco::replace_all(read_text(outside_nominal), ",1\n", ",9\n"));
 
-    const Outcome outcome =
-        calibrate(out.path(), outside_nominal, " --samples " + samples.string() + " --point outside");
+    const Outcome outcome = calibrate(out.path(), nine, " --samples " + samples.string() + " --point outside");
     ASSERT_EQ(outcome.status, 0) << outcome.output;
     EXPECT_NE(outcome.output.find("spread over 9 samples at point outside"), std::string::npos) << outcome.output;
 

@@ -255,7 +255,7 @@ TEST(NetComparison, TypeThreeAtMinimumWidthFails)
     const auto narrow = folder.write("rosc_type3.sp", replace_all(case_text, "width_x=2", "width_x=1"));
     const auto oscillator = spice::Oscillator::read(narrow, lef);
     const SpefFile spef =
-        parse_spef(writers::spef_text(oscillator, cells, 1.20, 0.60, {"test", "1", "minimum width"}), "narrow.spef");
+        parse_spef(writers::spef_text(oscillator, cells, 1.20, 0.60, {"test", "1", {"minimum width"}}), "narrow.spef");
 
     std::vector<WrittenNet> written;
     std::vector<ExpectedNet> expected;

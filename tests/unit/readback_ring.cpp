@@ -146,7 +146,7 @@ struct TypeOneModels {
         const spice::CellLibrary cells = spice::CellLibrary::read(
             {root / "build/extracted/sky130_fd_sc_hd__nand2_4.spice", root / "build/extracted/sky130_fd_sc_hd__inv_4.spice"});
         const spice::Oscillator type1 = spice::Oscillator::read(root / "tests/cases/rosc_type1.sp", lef);
-        const writers::SpefHeader header{"2026-01-01 00:00:00 UTC", "1", "type I at C 1.20 and R 0.60 for a test"};
+        const writers::SpefHeader header{"2026-01-01 00:00:00 UTC", "1", {"type I at C 1.20 and R 0.60 for a test"}};
         spef = folder.write("rosc_type1.spef", writers::spef_text(type1, cells, 1.20, 0.60, header));
         verilog = folder.write("rosc_type1.v", writers::cut_verilog(type1, cells));
     }

@@ -7,6 +7,7 @@
 #include <string>
 #include <vector>
 
+#include <fmt/format.h>
 #include <gtest/gtest.h>
 #include <unistd.h>
 
@@ -242,6 +243,119 @@ TEST(WorkerPool, ExitStatus127OfAStartedProgramIsItsOwn)
     const std::string message = wirco::testing::error_of([&] { run_workers(jobs, 1); });
     EXPECT_NE(message.find("exited with status 127"), std::string::npos) << message;
     EXPECT_EQ(message.find("could not start"), std::string::npos) << message;
+}
+
+// QUOTED LOG LINES
+WorkerJob logged_job(const std::string& name, const fs::path& folder, const std::string& script)
+{
+    WorkerJob job = shell_job(name, folder, script);
+    job.error_logs = {folder / "run.log"};
+    return job;
+}
+
+TEST(WorkerPool, FirstErrorLineOfTheRunLogIsQuoted)
+{
+    TemporaryFolder temporary{"wirco_pool"};
+    const std::string script = "printf 'Note: Warning: Error-free deck\\nError: unknown subckt x1\\n"
+                               "Error: later\\n' > \"$1/run.log\"; echo 'wirco: deck failed' >&2; exit 1";
+    const WorkerJob job = logged_job("type1", temporary.path() / "type1", script);
+
+    const std::string message = wirco::testing::error_of([&] { run_workers({job}, 1); });
+    const std::string expected = fmt::format("worker job type1 (folder {}) exited with status 1, first error in {}: "
+                                             "\"Error: unknown subckt x1\"",
+                                             job.folder.string(), (job.folder / "run.log").string());
+    EXPECT_NE(message.find(expected), std::string::npos) << message;
+    EXPECT_EQ(message.find("later"), std::string::npos) << message;
+    EXPECT_EQ(message.find("deck failed"), std::string::npos) << message;
+}
+
+TEST(WorkerPool, NoSuchLineCountsAsAnError)
+{
+    TemporaryFolder temporary{"wirco_pool"};
+    const WorkerJob job = logged_job("type1", temporary.path() / "type1",
+                                     "echo 'source: no such file deck.sp' > \"$1/run.log\"; exit 2");
+    expect_error([&] { run_workers({job}, 1); },
+                 {"status 2, first error in " + (job.folder / "run.log").string(), "\"source: no such file deck.sp\""});
+}
+
+TEST(WorkerPool, RunLogWithoutErrorLineQuotesTheWorkerLog)
+{
+    TemporaryFolder temporary{"wirco_pool"};
+    const std::string script = "printf 'Note: Error-free\\nCircuit: ring\\n' > \"$1/run.log\"; "
+                               "echo 'wirco: first' >&2; echo 'wirco: could not load the deck' >&2; echo; exit 1";
+    const WorkerJob job = logged_job("type1", temporary.path() / "type1", script);
+
+    const std::string worker_log = (job.folder / "worker.log").string();
+    expect_error([&] { run_workers({job}, 1); },
+                 {"status 1, last line of " + worker_log + ": \"wirco: could not load the deck\""});
+}
+
+TEST(WorkerPool, MissingRunLogQuotesTheWorkerLog)
+{
+    TemporaryFolder temporary{"wirco_pool"};
+    const WorkerJob job = logged_job("type1", temporary.path() / "type1", "echo 'wirco: no deck' >&2; exit 1");
+    expect_error([&] { run_workers({job}, 1); },
+                 {"last line of " + (job.folder / "worker.log").string() + ": \"wirco: no deck\""});
+}
+
+TEST(WorkerPool, LogsWithoutALineAreNamed)
+{
+    TemporaryFolder temporary{"wirco_pool"};
+    const WorkerJob silent = logged_job("type1", temporary.path() / "type1", "exit 1");
+    expect_error([&] { run_workers({silent}, 1); },
+                 {"status 1, and no log line can be quoted", (silent.folder / "run.log").string() + " is missing",
+                  (silent.folder / "worker.log").string() + " is empty"});
+
+    const WorkerJob removed = logged_job("type1", temporary.path() / "type1",
+                                         ": > \"$1/run.log\"; rm \"$1/worker.log\"; exit 1");
+    expect_error([&] { run_workers({removed}, 1); },
+                 {(removed.folder / "run.log").string() + " holds no error line",
+                  (removed.folder / "worker.log").string() + " is missing"});
+
+    const WorkerJob folder_as_log = logged_job("type1", temporary.path() / "type1", "mkdir \"$1/run.log\"; exit 1");
+    expect_error([&] { run_workers({folder_as_log}, 1); },
+                 {(folder_as_log.folder / "run.log").string() + " cannot be read"});
+}
+
+TEST(WorkerPool, JobWithoutErrorLogsQuotesItsWorkerLog)
+{
+    TemporaryFolder temporary{"wirco_pool"};
+    const auto jobs =
+        shell_jobs(temporary.path(), 1, "echo 'Error: only here' > \"$1/run.log\"; echo done; kill -KILL $$");
+    expect_error([&] { run_workers(jobs, 1); },
+                 {"SIGKILL", "last line of " + (jobs[0].folder / "worker.log").string() + ": \"done\""});
+}
+
+TEST(WorkerPool, EveryFailedJobQuotesItsOwnLine)
+{
+    TemporaryFolder temporary{"wirco_pool"};
+    const std::string script = "echo \"Error: from $(basename \"$1\")\" > \"$1/run.log\"; exit 1";
+    const std::vector<WorkerJob> jobs = {logged_job("type1", temporary.path() / "type1", "sleep 0.2; " + script),
+                                         logged_job("type2", temporary.path() / "type2", script)};
+
+    const std::string message = wirco::testing::error_of([&] { run_workers(jobs, 2); });
+    std::vector<std::size_t> places;
+    for (const WorkerJob& job : jobs) {
+        const std::string quoted = fmt::format("worker job {} (folder {}) exited with status 1, first error in {}: "
+                                               "\"Error: from {}\"",
+                                               job.name, job.folder.string(), (job.folder / "run.log").string(),
+                                               job.name);
+        places.push_back(message.find(quoted));
+        EXPECT_NE(places.back(), std::string::npos) << message;
+    }
+    EXPECT_LT(places[0], places[1]) << message;
+}
+
+TEST(WorkerPool, JobThatCannotStartQuotesNoLog)
+{
+    TemporaryFolder temporary{"wirco_pool"};
+    WorkerJob job{"type1", {(temporary.path() / "no_such_worker").string()}, temporary.path() / "type1"};
+    job.error_logs = {job.folder / "run.log"};
+
+    const std::string message = wirco::testing::error_of([&] { run_workers({job}, 1); });
+    EXPECT_NE(message.find("could not start"), std::string::npos) << message;
+    EXPECT_EQ(message.find("quoted"), std::string::npos) << message;
+    EXPECT_EQ(message.find("last line"), std::string::npos) << message;
 }
 
 // PROGRAMS THAT CANNOT START

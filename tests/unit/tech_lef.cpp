@@ -239,6 +239,27 @@ TEST(TechLef, BrokenLayerBlockFails)
                  {"case.lef:7:", "layer m1 has no END m1"});
 }
 
+TEST(TechLef, LayerAfterEndLibraryFails)
+{
+    const std::string again = std::string(base_lef) + R"(
+LAYER m1
+  TYPE ROUTING ;
+  WIDTH 0.14 ;
+  RESISTANCE RPERSQ 0.25 ;
+  CAPACITANCE CPERSQDIST 2.5E-5 ;
+  EDGECAPACITANCE 4E-5 ;
+END m1
+)";
+    expect_error([&] { parse(again); }, {"case.lef:21: LAYER after END LIBRARY"});
+    expect_error([&] { parse(std::string(base_lef) + "END LIBRARY\n"); }, {"case.lef:20: END after END LIBRARY"});
+}
+
+TEST(TechLef, CommentsAfterEndLibraryAreRead)
+{
+    const TechLef lef = parse(std::string(base_lef) + "# written by hand\n\n   # LAYER m1\n");
+    EXPECT_EQ(lef.layer("m1").min_width_um, 0.14);
+}
+
 TEST(TechLef, NoRoutingLayerFails)
 {
     const std::string text = replaced(base_lef, "TYPE ROUTING", "TYPE MASTERSLICE");

@@ -46,7 +46,7 @@ spice::Oscillator case_oscillator(int type)
     return spice::Oscillator::read(root / "tests/cases" / ("rosc_type" + std::to_string(type) + ".sp"), kit_lef());
 }
 
-const SpefHeader test_header{.date = "2026-12-20 00:00:00 UTC", .version = "1", .comment = "test"};
+const SpefHeader test_header{.date = "2026-12-20 00:00:00 UTC", .version = "1", .comments = {"test"}};
 
 // LAYER RC
 // The set_layer_rc lines by layer: resistance, capacitance
@@ -163,7 +163,7 @@ TEST(SpefWriter, UnitsPortsAndTheLastNetAsRingOut)
 TEST(SpefWriter, CommentWithALineBreakFails)
 {
     SpefHeader header = test_header;
-    header.comment = "two\nlines";
+    header.comments = {"one", "two\nlines"};
     expect_error([&] { spef_text(case_oscillator(1), kit_cells(), outside_c, outside_r, header); },
                  {"line break"});
 }

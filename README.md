@@ -18,7 +18,9 @@ The tests:
 make test
 ```
 
-Both build with CMake into `build/cmake`, and both first write the extracted kit cells to `build/extracted/` with `signoff extract`. `PDK_ROOT` must name the kit folder. `wirco sweep`, `wirco surface` and `wirco calibrate` take `--jobs N` (default: the cores this process may use), and every command takes `--out DIR` in place of `build/wirco`. `make calibrate MEASURED=FILE SAMPLES=` calibrates another CSV without a spread, and `SAMPLES=FILE POINT=NAME` give it one. `SCRIBE_C=C SCRIBE_R=R` pass a scribe-line pair to the findings as `--scribe-c` and `--scribe-r`, both in x nominal. The command exits 1 when the result raises a flag (doc/calibration.md). CI runs `.ci/run`, which installs the packages, runs `make test` and `make calibrate`, writes the oscillator study and the sample findings report again and compares each with the committed one, and then runs the whole sign-off.
+Both first install the Debian packages they need when one is missing (`.ci/deps.sh`, the one list that `.ci/run` installs too). As a user who is not root, a missing package stops the build with the list to install. `make calibrate` builds only the `wirco` binary and `make test` builds the tests too, both with CMake into `build/cmake`, and both first write the extracted kit cells to `build/extracted/` with `signoff extract`. `PDK_ROOT` must name the kit folder. `JOBS` defaults to the cores this process may use (as `nproc` counts them) and is passed to the build, to ctest and to every `wirco` command as `--jobs`. `make calibrate MEASURED=FILE SAMPLES=` calibrates another CSV without a spread, and `SAMPLES=FILE POINT=NAME` give it one. `SCRIBE_C=C SCRIBE_R=R` pass a scribe-line pair to the findings as `--scribe-c` and `--scribe-r`, both in x nominal. The command exits 1 when the result raises a flag (doc/calibration.md). CI runs `.ci/run`, which installs the packages, runs `make test` and `make calibrate`, writes the oscillator study and the sample findings report again and compares each with the committed one, and then runs the whole sign-off.
+
+`wirco` finds the project root as the nearest folder at or above the current one that holds `decks/engine.sp`, or takes it from `--root`, which is relative to the current folder. Run elsewhere without `--root`, it stops and says that `--root` must name the root. Every other relative path option (`--lef`, `--models`, `--corners`, `--out`, `--measured`, `--samples`, `--standins`, `--output`, `--written`, `--work`, `--log`) is taken relative to the root, never to the current folder. `--out DIR` replaces `build/wirco`, and `--jobs N` (a whole number of at least 1, default: the cores this process may use) bounds the workers. Usage errors end with status 2, and every other error with status 1.
 
 `make findings-sample` rewrites `doc/findings_sample.md` from the main job's `findings.md`.
 
@@ -33,9 +35,9 @@ Both build with CMake into `build/cmake`, and both first write the extracted kit
 | OpenROAD | the machine's `openroad`, for the tech LEF reference test and the `layer_rc` and `direct` benches |
 | OpenSTA | the machine's `sta`, for the `spef` and `sta` benches and the slew-iteration test |
 | sky130A with sky130_fd_sc_hd | `$PDK_ROOT` |
-| Eigen, fmt, toml++, CLI11, nlohmann-json, GoogleTest, OpenSSL | Debian packages, installed by `.ci/run` |
-| gnuplot with the pngcairo terminal | Debian package gnuplot-nox, installed by `.ci/run`. `wirco calibrate` fails without it when samples are given |
-| ccache | Debian package, installed by `.ci/run`. Used when it is on PATH, so that a planted fault's copy compiles only the files its patch touched |
+| Eigen, fmt, toml++, CLI11, nlohmann-json, GoogleTest, OpenSSL | Debian packages, on the list of `.ci/deps.sh` |
+| gnuplot with the pngcairo terminal | Debian package gnuplot-nox, on the list of `.ci/deps.sh`. `wirco calibrate` fails without it when samples are given |
+| ccache | Debian package, on the list of `.ci/deps.sh`. Used when it is on PATH, so that a planted fault's copy compiles only the files its patch touched |
 
 ## Sign-off
 
@@ -79,10 +81,10 @@ Every type has a `direct_typeN` row, which is never left out. A type whose OpenS
 | `build/wirco/corner_periods.csv` | period of every type at every corner, with cycles and spread |
 | `build/wirco/fits.txt`, `fits.json` | k1 to k4 per type, the residual at every corner and the condition number |
 | `build/wirco/surface_check.csv` | direct runs against the surface at the unseen points |
-| `build/wirco/calibration.json`, `calibration.md` | the calibrated point (R_si, C_si), every type's residual, the solver's iterations and condition number, the flags, the SHA-256 of the measured file, and the spread of the point when samples were given |
-| `build/wirco/findings.md`, `findings.json` | written by every calibration, after `calibration.json`, from that file, `corner_periods.csv` and `fits.json`. With a flag raised, the flags stand at the top and no verdict is given |
-| `build/wirco/layer_rc.tcl` | written only when no flag is raised: `set_layer_rc` for every routing layer of the tech LEF at its minimum width, in kohm/um and pF/um, scaled by (R_si, C_si). Source it after a Liberty in kohm and pF |
-| `build/wirco/spef/rosc_typeN.spef` | written only when no flag is raised: SPEF of the oscillator cut at the NAND's B pin, one `*D_NET` per stage wire with its five pi sections at (R_si, C_si), each wire at its own width, the last one as `ring_out` |
+| `build/wirco/calibration.json`, `calibration.md` | the flags (at the top of `calibration.md`, with each flagged value marked), the calibrated point (R_si, C_si), every type's residual, the solver's iterations and condition number, the spread of the point when samples were given, and the inputs: the layer and its nominal R and C per um at each oscillator width, the ngspice release, device section, supply and temperature, and every input file by path and SHA-256 |
+| `build/wirco/findings.md`, `findings.json` | written by every calibration, after `calibration.json`, from that file, `corner_periods.csv` and `fits.json`, and ending with the same inputs. With a flag raised, the flags stand at the top and no verdict is given |
+| `build/wirco/layer_rc.tcl` | written only when no flag is raised: `set_layer_rc` for every routing layer of the tech LEF at its minimum width, in kohm/um and pF/um, scaled by (R_si, C_si), with the inputs in its header comment. Source it after a Liberty in kohm and pF |
+| `build/wirco/spef/rosc_typeN.spef` | written only when no flag is raised: SPEF of the oscillator cut at the NAND's B pin, one `*D_NET` per stage wire with its five pi sections at (R_si, C_si), each wire at its own width, the last one as `ring_out`, with the inputs in its `//` header comment |
 | `build/wirco/sta/rosc_typeN.v` | written only when no flag is raised: the cut oscillator with the kit cell names, ports `en`, `ring_in` and `ring_out` |
 | `build/wirco/histograms/typeN.csv`, `typeN.png` | with samples only, the error of every sample against each corner's period and the calibrated corner's, in bins of 0.25 %, and their plot. The text histograms are in `calibration.md` |
 | `build/wirco/benches/period_typeN.sp` | the second-simulation deck of each type |
@@ -109,5 +111,5 @@ Every type has a `direct_typeN` row, which is never left out. A type whose OpenS
 | `report` | the gnuplot script of the histogram plots |
 | `bench` | the sweep benchmark (`bench/sweep.sh`), which is not run in CI |
 | `signoff` | sign-off configuration, locked limits, pending list, omitted list |
-| `tests` | GoogleTest units and command tests (`unit`), our own inputs (`cases`), the CI script test (`ci`), the slew-iteration test and the crossed-slew patch (`sta`), the planted faults (`faults`) |
+| `tests` | GoogleTest units and command tests (`unit`), our own inputs (`cases`), the CI script tests (`ci`), the slew-iteration test and the crossed-slew patch (`sta`), the planted faults (`faults`) |
 | `doc` | engine, calibration, findings and stand-in notes, the oscillator study, the sample findings report, performance, the project's review table, and probes of review cases |

@@ -18,11 +18,25 @@ type,device_corner,median_period_ps,samples
 I,tt,622.4317,100
 ```
 
-The header names the unit (`median_period_ps` or `median_period_ns`), and `_ns` values are converted to ps. Every row is at device corner `tt`, each type appears once, periods are finite and above zero, and `samples` is a positive whole number. Every other line is an error that names its line. The comment lines are echoed in `calibration.md`.
+The header names the unit (`median_period_ps` or `median_period_ns`), and `_ns` values are converted to ps. Every row is at device corner `tt`, each type appears once, periods are finite decimal numbers above zero, and `samples` is a positive whole number. A hexadecimal float such as `0x1.37p+9`, a number with blanks around it and a UTF-8 byte-order mark at the start of the file are errors. Every other line is an error that names its line. The comment lines are echoed in `calibration.md`.
+
+The corner spec's scale factors must lie inside the projection's box (0.2 to 5), so a slip such as 11.7 for 1.17 fails naming the corner and the key.
 
 ## Result and flags
 
-Every calibration removes `calibration.json`, `calibration.md`, `findings.md`, `findings.json` and the `histograms` folder from its output folder (`--out`, default `build/wirco`) before it reads its input, and writes both files again once the projection has converged. The JSON holds `r_si` and `c_si` (x nominal), `measured_sha256` (of the bytes that were parsed), the residual of every type, the iterations, the Jacobian's condition number, the active bounds, every start's result, `flags` and `spread` (below).
+Every calibration removes `calibration.json`, `calibration.md`, `findings.md`, `findings.json`, the `histograms` folder and the written models from its output folder (`--out`, default `build/wirco`) before it reads its input, and writes both files again once the projection has converged. `wirco sweep` removes the same files before it writes new fits, whatever the types, corner spec or LEF of the calibration, so an output folder never mixes the results of two runs. The JSON holds `r_si` and `c_si` (x nominal), `measured_sha256` (of the bytes that were parsed), the residual of every type, the iterations, the Jacobian's condition number, the active bounds, every start's result, `flags`, `spread` (below) and `inputs`.
+
+`calibration.md` begins with the flags, and a flagged value is marked where it is printed: the measured period of a range flag, the residual of a residual flag and the scale factor that sits on a bound.
+
+## Inputs
+
+The result records what it was computed from, in `inputs` of `calibration.json`, in the last section of `calibration.md` and of the findings report, and in the header comment of `layer_rc.tcl` and of every SPEF:
+
+- the layer that the scale factors apply to (met1), with its nominal R and C per um from the tech LEF at each oscillator width, in ohm/um and fF/um, and the types at that width
+- the ngspice release, the device model section (`tt`), the supply (1.8 V) and the temperature (25 C) of the engine deck
+- every input file by path and SHA-256: the corner spec, the tech LEF, the device model library, every file that its `tt` section includes (the list that the run cache keys on), the engine deck, the stage estimates, the four case netlists, the two extracted kit cells, the measured CSV and the samples CSV
+
+Project files are named relative to the project root and kit files as `$PDK_ROOT/...`, so the same inputs give the same bytes from any clone path (R14), and an edit to any file that the section includes changes its recorded hash while the library's own path and hash stay the same (R15). A file outside both is named by its absolute path. `Provenance.SameBytesFromTwoClonePathsAndAfterBadInputs` runs the main job, then a flagged run, then the main job again and then the main job from a clone of links at another path, and holds `calibration.json`, `calibration.md` and the findings report to the same bytes each time. `SectionFiles.EditedIncludeOfACopiedKitSectionChangesItsHashOnly` edits one line of a copied `parameters_fet_tt.spice` under a copy of the kit's `tt` section and finds that file's hash changed and every other one the same.
 
 | Flag | Raised when |
 |---|---|
@@ -91,7 +105,7 @@ Each direct period equals twice the `sta` bench's half-period, the engine's run 
 
 ## Spread
 
-`--samples FILE --point NAME` adds the spread of (R_si, C_si) to the result. FILE holds the Monte Carlo samples that the measured CSV was made from, and NAME is the point whose medians it holds. Either option alone is an error. Before the sweep, every measured period must equal the median of its type over the samples at that point within 0.1 ppm, or the command fails naming the type and both values, because a samples file of another measurement must never lend it a spread. The measured CSV is written with four decimals, which is at most 0.085 ppm of type I's 592 ps at the inside point, so a period below 500 ps would need a wider match.
+`--samples FILE --point NAME` adds the spread of (R_si, C_si) to the result. FILE holds the Monte Carlo samples that the measured CSV was made from, and NAME is the point whose medians it holds. Either option alone is an error. Before the sweep, every measured period must equal the median of its type over the samples at that point within 0.1 ppm, or the command fails naming the type and both values, because a samples file of another measurement must never lend it a spread. The `samples` column of each row must then equal the number of that type's samples at the point, or the command fails naming the line, the column's value and the count. The measured CSV is written with four decimals, which is at most 0.085 ppm of type I's 592 ps at the inside point, so a period below 500 ps would need a wider match.
 
 ```
 # comment lines, only before the header
