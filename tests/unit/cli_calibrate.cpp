@@ -23,25 +23,13 @@ using wirco::read_text;
 using wirco::testing::Outcome;
 using wirco::testing::root;
 using wirco::testing::run_wirco;
+using wirco::testing::sha256sum;
 using wirco::testing::TemporaryFolder;
 
 const fs::path outside_nominal = root / "tests/cases/standin/outside_nominal.csv";
 const fs::path inside_nominal = root / "tests/cases/standin/inside_nominal.csv";
 const fs::path outside_standin = root / "tests/cases/standin/outside.csv";
 const fs::path committed_samples = root / "tests/cases/standin/samples.csv";
-
-// The second opinion on the hash is the system's own sha256sum.
-std::string sha256sum(const fs::path& file)
-{
-    const std::string command = "sha256sum '" + file.string() + "'";
-    FILE* pipe = ::popen(command.c_str(), "r");
-    if (pipe == nullptr)
-        return {};
-    char digest[65] = {};
-    const std::size_t read = std::fread(digest, 1, 64, pipe);
-    ::pclose(pipe);
-    return read == 64 ? std::string(digest, 64) : std::string{};
-}
 
 Outcome calibrate(const fs::path& out, const fs::path& measured, const std::string& extra = "")
 {

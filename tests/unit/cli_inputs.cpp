@@ -26,6 +26,7 @@ using wirco::testing::kit_file;
 using wirco::testing::Outcome;
 using wirco::testing::root;
 using wirco::testing::run_wirco;
+using wirco::testing::sha256sum;
 using wirco::testing::TemporaryFolder;
 
 const fs::path kit_lef = kit_file("sky130A/libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef");
@@ -40,18 +41,6 @@ Outcome run_from(const fs::path& folder, const std::string& arguments, const fs:
     outcome.status = WIFEXITED(raw) ? WEXITSTATUS(raw) : -1;
     outcome.output = read_text(output);
     return outcome;
-}
-
-std::string sha256sum(const fs::path& file)
-{
-    const std::string command = "sha256sum '" + file.string() + "'";
-    FILE* pipe = ::popen(command.c_str(), "r");
-    if (pipe == nullptr)
-        return {};
-    char digest[65] = {};
-    const std::size_t read = std::fread(digest, 1, 64, pipe);
-    ::pclose(pipe);
-    return read == 64 ? std::string(digest, 64) : std::string{};
 }
 
 // A clone of this project at another path, made of links to its entries

@@ -1,6 +1,7 @@
 #pragma once
 
 #include <cmath>
+#include <cstdio>
 #include <cstdlib>
 #include <filesystem>
 #include <fstream>
@@ -34,6 +35,19 @@ inline Outcome run_wirco(const std::string& arguments, const std::filesystem::pa
     text << stream.rdbuf();
     outcome.output = text.str();
     return outcome;
+}
+
+// The second opinion on a hash is the system's own sha256sum.
+inline std::string sha256sum(const std::filesystem::path& file)
+{
+    const std::string command = "sha256sum '" + file.string() + "'";
+    FILE* pipe = ::popen(command.c_str(), "r");
+    if (pipe == nullptr)
+        return {};
+    char digest[65] = {};
+    const std::size_t read = std::fread(digest, 1, 64, pipe);
+    ::pclose(pipe);
+    return read == 64 ? std::string(digest, 64) : std::string{};
 }
 
 // The number in the first match group of the first line that pattern matches, NaN when none does
