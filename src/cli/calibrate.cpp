@@ -105,30 +105,24 @@ void write_models(const Project& project, const calib::Calibration& calibration,
 report::FindingsSetup findings_setup(const Project& project, const std::optional<report::ScribePair>& scribe,
                                      const calib::Provenance& provenance)
 {
+    // The layer and its values at each width are the provenance's, which holds every stage wire to one layer.
     report::FindingsSetup setup;
     setup.scribe = scribe;
     setup.provenance = provenance;
+    setup.layer = provenance.layer;
+    for (const calib::WidthValues& width : provenance.widths)
+        setup.widths.push_back({width.width_um, width.ohm_per_um, width.ff_per_um});
+
     for (int type : project.types()) {
         const spice::Oscillator& oscillator = project.oscillator(type);
         const spice::StageWire& first = oscillator.wires.front();
         for (const spice::StageWire& wire : oscillator.wires) {
-            if (wire.layer != first.layer || wire.length_um != first.length_um || wire.width_um != first.width_um)
-                fail("{}: stage {} differs from stage {} in layer, length or width, so the findings cannot name "
-                     "one wire for type {}",
+            if (wire.length_um != first.length_um || wire.width_um != first.width_um)
+                fail("{}: stage {} differs from stage {} in length or width, so the findings cannot name one wire "
+                     "for type {}",
                      oscillator.source.string(), wire.stage, first.stage, calib::type_numeral(type));
         }
-        if (!setup.layer.empty() && setup.layer != first.layer)
-            fail("{}: type {} runs on {}, while the other types run on {}", oscillator.source.string(),
-                 calib::type_numeral(type), first.layer, setup.layer);
-        setup.layer = first.layer;
         setup.wires.push_back({type, first.length_um, first.width_um});
-
-        const bool known = std::any_of(setup.widths.begin(), setup.widths.end(),
-                                       [&](const report::WidthRc& width) { return width.width_um == first.width_um; });
-        if (!known) {
-            const tech::WireRc rc = project.lef().wire(first.layer, first.width_um);
-            setup.widths.push_back({first.width_um, rc.ohm_per_um, rc.ff_per_um});
-        }
     }
     const tech::WireRc minimum = project.lef().wire_at_min_width(setup.layer);
     setup.minimum_width = {project.lef().layer(setup.layer).min_width_um, minimum.ohm_per_um, minimum.ff_per_um};
