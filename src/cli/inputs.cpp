@@ -20,16 +20,6 @@ namespace fs = std::filesystem;
 
 namespace {
 
-std::optional<fs::path> inside(const fs::path& path, const fs::path& folder)
-{
-    if (folder.empty())
-        return std::nullopt;
-    const fs::path relative = path.lexically_relative(folder);
-    if (relative.empty() || *relative.begin() == "..")
-        return std::nullopt;
-    return relative;
-}
-
 fs::path canonical_or_same(const fs::path& path)
 {
     std::error_code error;
@@ -59,9 +49,9 @@ std::string input_name(const fs::path& path, const fs::path& root)
         const fs::path file = resolved ? canonical_or_same(given) : given;
         const fs::path project = resolved ? canonical_or_same(root) : root;
         const fs::path kit_folder = resolved && !kit.empty() ? canonical_or_same(kit) : kit;
-        if (const auto relative = inside(file, project))
+        if (const auto relative = path_within(file, project))
             return relative->generic_string();
-        if (const auto relative = inside(file, kit_folder))
+        if (const auto relative = path_within(file, kit_folder))
             return "$PDK_ROOT/" + relative->generic_string();
     }
     return given.generic_string();

@@ -4,12 +4,12 @@
 #include <cstdio>
 #include <cstdlib>
 #include <ctime>
-#include <sstream>
 
 #include <fmt/format.h>
 #include <fmt/ranges.h>
 
 #include "calib/periods.h"
+#include "calib/table.h"
 #include "common/error.h"
 #include "common/text.h"
 #include "spice/pool.h"
@@ -60,6 +60,17 @@ std::filesystem::path project_root(const std::optional<std::string>& given, cons
     fail("no folder at or above {} holds {}, so --root must name the project root", start.string(), root_marker);
 }
 
+std::optional<std::filesystem::path> path_within(const std::filesystem::path& path,
+                                                 const std::filesystem::path& folder)
+{
+    if (folder.empty())
+        return std::nullopt;
+    const std::filesystem::path relative = path.lexically_relative(folder);
+    if (relative.empty() || *relative.begin() == "..")
+        return std::nullopt;
+    return relative;
+}
+
 std::filesystem::path Paths::resolve(const std::filesystem::path& given) const
 {
     return normal(given.is_relative() ? root / given : given);
@@ -104,23 +115,18 @@ std::vector<int> parse_types(const std::string& list, const std::string& option)
     if (list.empty())
         fail("{} names no oscillator type", option);
 
-    // getline drops a trailing empty item, so the items are cut by hand.
     std::vector<int> types;
-    std::size_t begin = 0;
-    for (int position = 1;; ++position) {
-        const std::size_t comma = list.find(',', begin);
-        const std::string item = list.substr(begin, comma == std::string::npos ? std::string::npos : comma - begin);
+    const std::vector<std::string_view> items = calib::split_fields(list, false);
+    for (std::size_t position = 0; position < items.size(); ++position) {
+        const std::string item(items[position]);
         if (item.empty())
-            fail("{} '{}': item {} is empty, and types are given as I,II,III,IV", option, list, position);
+            fail("{} '{}': item {} is empty, and types are given as I,II,III,IV", option, list, position + 1);
         const auto type = calib::parse_type_numeral(item);
         if (!type)
             fail("{} '{}': '{}' is not an oscillator type (I to IV)", option, list, item);
         if (std::find(types.begin(), types.end(), *type) != types.end())
             fail("{} '{}': oscillator type {} is named twice", option, list, item);
         types.push_back(*type);
-        if (comma == std::string::npos)
-            break;
-        begin = comma + 1;
     }
     return types;
 }
@@ -149,9 +155,8 @@ std::filesystem::path bench_folder(const Paths& paths, const std::filesystem::pa
     folder = paths.resolve(folder);
 
     const auto lies_within = [](const std::filesystem::path& path, const std::filesystem::path& outer) {
-        const auto relative =
-            std::filesystem::weakly_canonical(path).lexically_relative(std::filesystem::weakly_canonical(outer));
-        return !relative.empty() && *relative.begin() != "..";
+        return path_within(std::filesystem::weakly_canonical(path), std::filesystem::weakly_canonical(outer))
+            .has_value();
     };
     if (lies_within(folder, written) || lies_within(written, folder))
         fail("the bench's folder {} and the written folder {} overlap, and the bench only reads the written one",

@@ -22,6 +22,10 @@ inline constexpr const char* root_marker = "decks/engine.sp";
 // marker. Fails when the given folder holds no marker or when no folder does.
 std::filesystem::path project_root(const std::optional<std::string>& given, const std::filesystem::path& current);
 
+// path relative to folder ("." for the folder itself), compared as written, or nothing when path lies outside
+std::optional<std::filesystem::path> path_within(const std::filesystem::path& path,
+                                                 const std::filesystem::path& folder);
+
 // Every relative path option is taken relative to the project root, whatever the current folder.
 struct Paths {
     std::filesystem::path root;
