@@ -89,10 +89,17 @@ done
 
 # BATCH DECKS
 # The steps and periods come from the sweep with the fewest workers (1 unless BENCH_JOBS says otherwise).
+# With more workers than types a type is split over several run folders, so the type is read from each result.
 reference=$work/sweep_$fewest
-for slot in 0 1 2 3; do
-    cell=rosc_type$((slot + 1))
-    [[ -f $reference/runs/$slot/result.json ]] || fail "$reference/runs/$slot holds no result.json"
+for result in "$reference"/runs/*/result.json; do
+    run_folder=$(dirname "$result")
+    case $(awk -F '"' '/^  "type"/ { print $4 }' "$result") in
+        I) cell=rosc_type1 ;;
+        II) cell=rosc_type2 ;;
+        III) cell=rosc_type3 ;;
+        IV) cell=rosc_type4 ;;
+        *) fail "$result names no oscillator type" ;;
+    esac
     while read -r point c_scale r_scale period_s cycles step_s; do
         step=$(printf '%.6g' "$step_s")
         stop=$(awk -v period="$period_s" -v cycles="$cycles" 'BEGIN { printf "%.6g", period * (cycles + 2) }')
@@ -105,7 +112,7 @@ for slot in 0 1 2 3; do
                 if [[ $flavor == lib ]]; then
                     echo ".lib \"$library\" tt"
                 else
-                    engine_models "$reference/runs/$slot/$cell.sp"
+                    engine_models "$run_folder/$cell.sp"
                 fi
                 scaled_netlist "$reference/netlists/$cell.sp" "$c_scale" "$r_scale"
                 cat <<EOF
@@ -123,7 +130,7 @@ EOF
             } >"$folder/deck.sp"
         done
         echo "$cell $point $period_s" >>"$work/engine_periods.txt"
-    done < <(runs_of "$reference/runs/$slot/result.json")
+    done < <(runs_of "$result")
 done
 [[ $(wc -l <"$work/engine_periods.txt") -eq 20 ]] || fail "the sweep has $(wc -l <"$work/engine_periods.txt") runs, not 20"
 

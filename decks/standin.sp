@@ -5,13 +5,14 @@
 
 * SUPPLY AND ENABLE
 * The enable rises after the operating point. Each oscillator takes it through a VCVS of its own,
-* whose gain the control loop sets to 1 for the oscillator under test and to 0 for the others.
+* whose gain the control block sets to 1 for the oscillators of the group that runs and to 0 for the others.
 vdd vdd 0 1.8
 ven en 0 pwl(0 0 10p 0 20p 1.8)
 
 @OSCILLATORS@
 @CELLS@
 .control
+version
 @RUNS@
 .endc
 .end

@@ -3,8 +3,8 @@ Design review
 
 The plan was reviewed once before design work started (findings D1 to D15), and a second reading of the plan
 and the specification later gave two more cases (S1 and S2). The later cases R1 to R8 came from the landed
-sweep and the plans of the next parts, R9 to R13 from the plan of the written models and the findings report, and R14
-and R15 from the plan of the repair of provenance. Every finding below was
+sweep and the plans of the next parts, R9 to R13 from the plan of the written models and the findings report, R14
+and R15 from the plan of the repair of provenance, and R16 from the plan of the grouped stand-in transients. Every finding below was
 accepted. The table gives the failing case in short, the change that answers it and what now covers it. Where the part is not built,
 the row says so and names the pending row that stands for it.
 
@@ -68,9 +68,9 @@ First review
      - serious
      - An oscillator study measures bias and sigma on the project's runs before the recovery rows are locked, and
        the calibration reports the bootstrap spread of (R_si, C_si). On the 100 committed samples (seeds 1000 to
-       1099, never chosen) the R axis at the outside point has +1.178% of deterministic error (+0.479% model,
-       +0.700% bias) and 0.554% of noise, a margin of 3.3 sigma. The inside R axis has 6.8 sigma and both C axes
-       over 29. The topology of the architecture was kept, because every margin is at least 3 sigma.
+       1099, never chosen, made in groups of similar step) the R axis at the outside point has +1.200% of
+       deterministic error (+0.479% model, +0.721% bias) and 0.554% of noise, a margin of 3.2 sigma. The inside R
+       axis has 6.8 sigma and both C axes over 29. The topology of the architecture was kept, because every margin is at least 3 sigma.
      - ``doc/oscillator_study.md`` (written by ``make study``), ``OscillatorStudy.MarginLimitFromBothSides``,
        ``OscillatorStudy.CommonBiasOnPlanesIsAllBiasPart`` and ``OscillatorStudy.NoiseIsTheBootstrapSigmaOfTheHiddenValue``
    * - D7
@@ -79,7 +79,7 @@ First review
      - The recovery rows bound the relative error on each axis.
      - ``Recovery.ErrorIsRelativeToTheHiddenValue`` (R = 0.625 at a hidden 0.60 reads 4.1667%),
        ``Recovery.FiguresMatchTheHandCalculation`` and the rows ``recovery_outside_c``, ``recovery_outside_r``,
-       ``recovery_inside_c`` and ``recovery_inside_r`` (0.096%, 1.178%, 0.084% and 0.338% on the committed
+       ``recovery_inside_c`` and ``recovery_inside_r`` (0.099%, 1.200%, 0.083% and 0.327% on the committed
        stand-ins).
    * - D8
      - With C 1000 times too large, a stop time set from the nominal period ends before one cycle, and the run
@@ -127,11 +127,13 @@ First review
    * - D12
      - One batch ``.tran`` step for all eight stand-in oscillators puts type I 4.8% off.
      - moderate
-     - One ``tran`` per oscillator with the engine's step rule, a save of its probe only, and ``destroy all`` and
-       ``delete all`` before the next. The step is recorded with every sample in ``samples.csv``. The deck with the
-       ``tt`` section matches the engine's nominal-device periods at both points within 1e-7.
-     - ``StandinDeck.EachRunHasTheEngineStepAndItsOwnEnable`` and ``StandinCommand.NominalSectionMatchesTheEngine``
-       (every oscillator within 0.01%)
+     - The oscillators run in groups of similar step, each group in one ``tran`` at its smallest member step, so no
+       member runs coarser than its own step or finer than 0.8 times it. Only the members' probes are saved, and
+       ``destroy all`` and ``delete all`` come before the next group. The step that ran and the group are recorded
+       with every sample in ``samples.csv`` (R16). The deck with the ``tt`` section matches the engine's
+       nominal-device periods at both points within 0.0033% (within 1e-7 when each oscillator ran alone).
+     - ``StepGroups.RatioBoundInBothOrders``, ``StandinDeck.EachGroupRunsAtItsSmallestStepToItsLongestStop`` and
+       ``StandinCommand.NominalSectionMatchesTheEngine`` (every oscillator within 0.01%)
    * - D13
      - The crossing-number test puts Cmin inside and Cmax outside the corners' own quadrilateral.
      - moderate
@@ -212,7 +214,7 @@ R2 in the projection, R4 in the calibrate command and the recovery bench, and R8
 gains and the oscillator study. R9, R10 and R13 came from a reading of the plan of the written models. R13 is answered in the
 script that keeps accuracy rows off the pending list, R9 in that script and the omitted list, and R10 in the
 ``sta`` bench's tests. R11 and R12 are answered in the findings report. R14 and R15 are answered in the inputs
-that every result records.
+that every result records, and R16 in the stand-in generator and its samples file.
 
 .. list-table::
    :header-rows: 1
@@ -384,3 +386,16 @@ that every result records.
        ``parameters_fet_tt.spice`` changes its hash and no other), and
        ``Provenance.SameBytesFromTwoClonePathsAndAfterBadInputs``, which finds the kit file's ``sha256sum`` in
        ``calibration.json`` and ``layer_rc.tcl``
+   * - R16
+     - Grouped stand-in transients run at the smallest member step, but ``samples.csv`` would record each
+       oscillator's own step, and no test reads the step. A period moves by about 0.0097% at 1.25 times its step,
+       inside the 0.01% second-simulation bound, so a generator that used the largest step would pass every check.
+     - moderate
+     - ``samples.csv`` records the step of the ``tran`` that ran and the group, its comment lines name the ngspice
+       release and the grouping rule, and the reader requires one step for the rows of one group of one sample. The
+       replay requires each replayed period at its committed step and group.
+     - ``StandinDeck.EachGroupRunsAtItsSmallestStepToItsLongestStop`` (each group's ``tran`` at the smallest
+       member step and the longest member stop, with exactly its members enabled, saved and measured),
+       ``StandinDeck.FailedGroupTranNamesEveryMember``, ``BatchPeriods.GroupWithoutPeriodsNamesEveryMember``,
+       ``CalibSamples.OneGroupOfOneSampleRunsAtOneStep``, ``CalibSamples.WrittenFileReadsBackRowForRow`` and
+       ``Replay.StepOrGroupOtherThanCommittedFails``

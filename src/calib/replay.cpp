@@ -50,6 +50,9 @@ ReplayDifference worst_replay_difference(const std::vector<ReplayPeriod>& commit
         if (!seen.insert(key_of(period)).second)
             fail("{} was replayed twice", describe(period));
         samples.insert(period.sample);
+        if (period.step_ps != found->second->step_ps || period.group != found->second->group)
+            fail("{} ran at step {} ps in group {}, but the committed sample ran at {} ps in group {}",
+                 describe(period), period.step_ps, period.group, found->second->step_ps, found->second->group);
 
         const double reference = found->second->period_ps;
         if (!(reference > 0) || !std::isfinite(period.period_ps))

@@ -10,6 +10,8 @@ struct ReplayPeriod {
     int type = 0;
     std::string point;
     double period_ps = 0.0;
+    double step_ps = 0.0;  // of the tran that ran
+    int group = 0;
 };
 
 struct ReplayDifference {
@@ -19,7 +21,8 @@ struct ReplayDifference {
 };
 
 // The worst of the replayed periods against the committed ones, the first on a tie. Every replayed
-// period must be committed, and every committed period of a replayed sample must be replayed.
+// period must be committed with the same step and group, and every committed period of a replayed sample
+// must be replayed.
 ReplayDifference worst_replay_difference(const std::vector<ReplayPeriod>& committed,
                                          const std::vector<ReplayPeriod>& replayed);
 

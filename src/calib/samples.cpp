@@ -5,7 +5,9 @@
 #include <charconv>
 #include <cmath>
 #include <limits>
+#include <utility>
 
+#include <fmt/format.h>
 #include <fmt/ranges.h>
 
 #include "calib/periods.h"
@@ -17,7 +19,7 @@ namespace wirco::calib {
 
 namespace {
 
-constexpr std::size_t column_count = 6;
+constexpr std::size_t column_count = 7;
 
 // Rows of one point by sample number, one slot per type
 using SampleSlots = std::map<int, std::array<const SampleRow*, 4>>;
@@ -39,6 +41,15 @@ int parse_seed(std::string_view text, int sample, const std::string& where)
     if (text != std::to_string(expected))
         fail("{}: seed '{}' is not {} + sample {} ({})", where, text, first_seed, sample, expected);
     return expected;
+}
+
+int parse_group(std::string_view text, const std::string& where)
+{
+    int group = 0;
+    const bool digits = !text.empty() && text.find_first_not_of("0123456789") == std::string_view::npos;
+    if (!digits || std::from_chars(text.data(), text.data() + text.size(), group).ec != std::errc() || group < 1)
+        fail("{}: group '{}' is not a whole number from 1", where, text);
+    return group;
 }
 
 double parse_positive(std::string_view text, std::string_view column, const std::string& where)
@@ -115,10 +126,20 @@ SamplesFile parse_samples(std::string_view text, const std::string& source)
 
         row.period_ps = parse_positive(fields[4], "period_ps", where);
         row.step_ps = parse_positive(fields[5], "step_ps", where);
+        row.group = parse_group(fields[6], where);
         file.rows.push_back(row);
     }
     if (file.rows.empty())
         fail("{}: no sample rows after the header", source);
+
+    // ONE STEP A GROUP
+    std::map<std::pair<int, int>, const SampleRow*> groups;
+    for (const SampleRow& row : file.rows) {
+        const auto [first, added] = groups.emplace(std::pair{row.sample, row.group}, &row);
+        if (!added && first->second->step_ps != row.step_ps)
+            fail("{}: line {}: group {} of sample {} ran at step {} ps on line {}, not {} ps", source, row.line,
+                 row.group, row.sample, first->second->step_ps, first->second->line, row.step_ps);
+    }
 
     group_by_point(file);
     return file;
@@ -127,6 +148,18 @@ SamplesFile parse_samples(std::string_view text, const std::string& source)
 SamplesFile read_samples(const std::filesystem::path& path)
 {
     return parse_samples(read_text(path), path.string());
+}
+
+std::string samples_csv(const std::vector<std::string>& comments, const std::vector<SampleRow>& rows)
+{
+    std::string text;
+    for (const std::string& comment : comments)
+        text += fmt::format("# {}\n", comment);
+    text += std::string(samples_header) + "\n";
+    for (const SampleRow& row : rows)
+        text += fmt::format("{},{},{},{},{:.6f},{:.6g},{}\n", row.sample, row.seed, type_numeral(row.type), row.point,
+                            row.period_ps, row.step_ps, row.group);
+    return text;
 }
 
 PointSamples point_samples(const SamplesFile& file, std::string_view point)

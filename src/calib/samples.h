@@ -8,7 +8,7 @@
 
 namespace wirco::calib {
 
-inline constexpr std::string_view samples_header = "sample,seed,type,point,period_ps,step_ps";
+inline constexpr std::string_view samples_header = "sample,seed,type,point,period_ps,step_ps,group";
 inline constexpr int first_seed = 1000;  // sample n runs with seed 1000 + n
 
 // One Monte Carlo sample of one oscillator type at one hidden point.
@@ -19,7 +19,8 @@ struct SampleRow {
     int type = 0;  // 1 to 4, written as I to IV
     std::string point;
     double period_ps = 0.0;
-    double step_ps = 0.0;  // the transient's maximum step
+    double step_ps = 0.0;  // the maximum step of the tran that ran
+    int group = 0;         // the oscillators of one group share a tran, from 1 in each sample
 };
 
 struct SamplesFile {
@@ -35,9 +36,13 @@ struct PointSamples {
     std::map<int, std::vector<double>> periods_ps;  // by type, in the order of samples
 };
 
-// Never reads the disk, so that the CLI parses the very bytes it hashed.
+// Never reads the disk, so that the CLI parses the very bytes it hashed. The rows of one group of one sample
+// must give one step.
 SamplesFile parse_samples(std::string_view text, const std::string& source);
 SamplesFile read_samples(const std::filesystem::path& path);
+
+// The file as make standin writes it, the period with six decimals and the step with six digits, both in ps
+std::string samples_csv(const std::vector<std::string>& comments, const std::vector<SampleRow>& rows);
 
 PointSamples point_samples(const SamplesFile& file, std::string_view point);  // fails when the point is absent
 

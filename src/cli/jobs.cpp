@@ -26,7 +26,7 @@ fs::path worker_folder(const Paths& paths, std::size_t slot)
     return paths.out() / "runs" / std::to_string(slot);
 }
 
-std::vector<std::string> worker_command(const Paths& paths, const JobGroup& group, std::size_t slot)
+std::vector<std::string> worker_command(const Paths& paths, const JobGroup& job, std::size_t slot)
 {
     std::vector<std::string> command{fs::read_symlink("/proc/self/exe").string(),
                                      "--root", paths.root.string(),
@@ -35,9 +35,9 @@ std::vector<std::string> worker_command(const Paths& paths, const JobGroup& grou
                                      "--corners", paths.corners.string(),
                                      "--out", paths.out().string(),
                                      "worker",
-                                     "--type", calib::type_numeral(group.type),
+                                     "--type", calib::type_numeral(job.type),
                                      "--slot", std::to_string(slot)};
-    for (const calib::ScalePoint& point : group.points) {
+    for (const calib::ScalePoint& point : job.points) {
         command.push_back("--point");
         command.push_back(point_argument(point));
     }
@@ -61,7 +61,8 @@ nlohmann::json result_json(const PointRun& entry)
             {"run_seconds", run.run_seconds}};
 }
 
-std::vector<PointRun> read_result(const fs::path& path, const JobGroup& group)
+// The runs must be exactly the job's points, in its order.
+std::vector<PointRun> read_result(const fs::path& path, const JobGroup& job)
 {
     const std::string where = path.string();
     nlohmann::json result;
@@ -73,15 +74,16 @@ std::vector<PointRun> read_result(const fs::path& path, const JobGroup& group)
 
     std::vector<PointRun> runs;
     try {
-        if (result.at("type").get<std::string>() != calib::type_numeral(group.type))
+        if (result.at("type").get<std::string>() != calib::type_numeral(job.type))
             fail("{}: the result is of type {}, not {}", where, result.at("type").get<std::string>(),
-                 calib::type_numeral(group.type));
+                 calib::type_numeral(job.type));
         const auto& entries = result.at("runs");
-        if (!entries.is_array() || entries.size() != group.points.size())
-            fail("{}: {} runs expected", where, group.points.size());
-        for (std::size_t index = 0; index < group.points.size(); ++index) {
+        if (!entries.is_array() || entries.size() != job.points.size())
+            fail("{}: the job has {} runs, the result holds {}", where, job.points.size(),
+                 entries.is_array() ? entries.size() : 0);
+        for (std::size_t index = 0; index < job.points.size(); ++index) {
             const auto& entry = entries[index];
-            const calib::ScalePoint& point = group.points[index];
+            const calib::ScalePoint& point = job.points[index];
             if (entry.at("point").get<std::string>() != point.name || entry.at("c_scale").get<double>() != point.c_scale
                 || entry.at("r_scale").get<double>() != point.r_scale)
                 fail("{}: run {} is not point {}", where, index + 1, point.name);
@@ -96,7 +98,7 @@ std::vector<PointRun> read_result(const fs::path& path, const JobGroup& group)
             run.run_seconds = entry.at("run_seconds").get<double>();
             if (!(run.period_s > 0) || run.cycles <= 0)
                 fail("{}: run {} holds no period", where, point.name);
-            runs.push_back({group.type, point, run});
+            runs.push_back({job.type, point, run});
         }
     } catch (const nlohmann::json::exception& error) {
         fail("{}: {}", where, error.what());
@@ -148,6 +150,22 @@ void print_run(const PointRun& entry)
 }
 
 // MAIN PROCESS
+namespace {
+
+// A worker's share of one job group
+struct GroupPart {
+    std::size_t group = 0;
+    JobGroup job;
+    std::vector<fs::path> new_entries;  // the cache entries that its runs will add
+};
+
+std::string counted(std::size_t count, const char* noun)
+{
+    return fmt::format("{} {}{}", count, noun, count == 1 ? "" : "s");
+}
+
+}  // namespace
+
 std::vector<PointRun> run_job_groups(Project& project, const std::vector<JobGroup>& groups, int workers)
 {
     if (workers < 1)
@@ -156,56 +174,96 @@ std::vector<PointRun> run_job_groups(Project& project, const std::vector<JobGrou
 
     // CACHE LOOK-UP
     std::vector<std::vector<std::optional<spice::RunResult>>> cached(groups.size());
+    std::vector<std::vector<std::size_t>> uncached(groups.size());
     std::vector<std::vector<fs::path>> new_entries(groups.size());
-    std::vector<spice::WorkerJob> jobs;
-    std::vector<std::size_t> job_groups;
     for (std::size_t index = 0; index < groups.size(); ++index) {
         const JobGroup& group = groups[index];
         spice::Engine& engine = project.select(group.type);
         const spice::Oscillator& oscillator = project.oscillator(group.type);
-        for (const calib::ScalePoint& point : group.points) {
+        for (std::size_t point = 0; point < group.points.size(); ++point) {
+            const calib::ScalePoint& scales = group.points[point];
             fs::path entry;
-            cached[index].push_back(engine.cached(oscillator.element_values(point.r_scale, point.c_scale), &entry));
-            if (!cached[index].back())
-                new_entries[index].push_back(entry);
+            cached[index].push_back(engine.cached(oscillator.element_values(scales.r_scale, scales.c_scale), &entry));
+            if (cached[index].back())
+                continue;
+            uncached[index].push_back(point);
+            new_entries[index].push_back(entry);
         }
-        if (new_entries[index].empty())
-            continue;
-        const fs::path folder = worker_folder(paths, index);
-        spice::WorkerJob job{"type " + calib::type_numeral(group.type), worker_command(paths, group, index), folder};
-        job.error_logs = {folder / spice::run_log_name};
-        jobs.push_back(std::move(job));
-        job_groups.push_back(index);
+    }
+
+    // SPLIT INTO JOBS
+    std::vector<std::size_t> counts;
+    for (const auto& points : uncached)
+        counts.push_back(points.size());
+    const std::vector<std::vector<std::size_t>> chunks = spice::split_job_groups(counts, workers);
+
+    std::vector<GroupPart> parts;
+    std::vector<spice::WorkerJob> jobs;
+    std::size_t groups_with_runs = 0;
+    for (std::size_t index = 0; index < groups.size(); ++index) {
+        const JobGroup& group = groups[index];
+        groups_with_runs += chunks[index].empty() ? 0 : 1;
+        std::size_t first = 0;
+        for (std::size_t chunk = 0; chunk < chunks[index].size(); ++chunk) {
+            GroupPart part{index, {group.type, {}}, {}};
+            for (std::size_t at = first; at < first + chunks[index][chunk]; ++at) {
+                part.job.points.push_back(group.points[uncached[index][at]]);
+                part.new_entries.push_back(new_entries[index][at]);
+            }
+            first += chunks[index][chunk];
+
+            const std::size_t slot = jobs.size();
+            std::string name = "type " + calib::type_numeral(group.type);
+            if (chunks[index].size() > 1)
+                name += fmt::format(", part {} of {}", chunk + 1, chunks[index].size());
+            const fs::path folder = worker_folder(paths, slot);
+            // A result left by an earlier sweep in this slot must never stand for this job.
+            std::error_code ignored;
+            fs::remove(folder / "result.json", ignored);
+            spice::WorkerJob job{name, worker_command(paths, part.job, slot), folder};
+            job.error_logs = {folder / spice::run_log_name};
+            jobs.push_back(std::move(job));
+            parts.push_back(std::move(part));
+        }
     }
 
     // WORKERS
     if (jobs.empty()) {
         fmt::print("every run was found in the cache, so no worker was started\n");
     } else {
-        fmt::print("starting {} workers, at most {} at once\n", jobs.size(),
+        std::size_t run_count = 0;
+        for (std::size_t count : counts)
+            run_count += count;
+        fmt::print("starting {} for {} of {}, at most {} at once\n", counted(jobs.size(), "worker"),
+                   counted(run_count, "run"), counted(groups_with_runs, "type"),
                    std::min<std::size_t>(jobs.size(), static_cast<std::size_t>(workers)));
         std::fflush(stdout);
     }
     // A failed job keeps its logs, but neither its result file nor the cache entries it added.
     spice::run_workers(jobs, workers, [&](std::size_t job) {
-        const std::size_t index = job_groups[job];
         std::error_code ignored;
-        fs::remove(worker_folder(paths, index) / "result.json", ignored);
-        for (const fs::path& entry : new_entries[index])
+        fs::remove(worker_folder(paths, job) / "result.json", ignored);
+        for (const fs::path& entry : parts[job].new_entries)
             fs::remove(entry, ignored);
     });
 
-    // MERGE IN GROUP ORDER
+    // MERGE IN GROUP AND POINT ORDER
+    std::vector<std::vector<PointRun>> fresh(groups.size());
+    for (std::size_t job = 0; job < parts.size(); ++job) {
+        const auto result = read_result(worker_folder(paths, job) / "result.json", parts[job].job);
+        auto& group_runs = fresh[parts[job].group];
+        group_runs.insert(group_runs.end(), result.begin(), result.end());
+    }
     std::vector<PointRun> runs;
     for (std::size_t index = 0; index < groups.size(); ++index) {
         const JobGroup& group = groups[index];
-        if (new_entries[index].empty()) {
-            for (std::size_t point = 0; point < group.points.size(); ++point)
+        std::size_t next = 0;
+        for (std::size_t point = 0; point < group.points.size(); ++point) {
+            if (cached[index][point])
                 runs.push_back({group.type, group.points[point], *cached[index][point]});
-            continue;
+            else
+                runs.push_back(fresh[index][next++]);
         }
-        const auto result = read_result(worker_folder(paths, index) / "result.json", group);
-        runs.insert(runs.end(), result.begin(), result.end());
     }
     return runs;
 }

@@ -10,7 +10,7 @@
 
 namespace wirco::cli {
 
-// One oscillator deck with the points it runs at, handled by one worker.
+// One oscillator deck with the points it runs at. A worker runs a whole group or a contiguous part of it.
 struct JobGroup {
     int type = 0;
     std::vector<calib::ScalePoint> points;
@@ -22,11 +22,12 @@ struct PointRun {
     spice::RunResult run{};
 };
 
-// Runs every group that the cache cannot answer in a worker of its own, at most workers at once,
-// and returns every run in group and point order.
+// Runs the points that the cache cannot answer in worker processes, at most workers at once, and returns
+// every run in group and point order. Each group's uncached points go to one worker, or are cut into
+// contiguous parts by spice::split_job_groups when there are more workers than groups.
 std::vector<PointRun> run_job_groups(Project& project, const std::vector<JobGroup>& groups, int workers);
 
-// The worker's side: runs one group in out/runs/<slot> and writes result.json there.
+// The worker's side: runs one job in out/runs/<slot> and writes result.json there.
 int run_worker(const Paths& paths, const JobGroup& group, int slot);
 
 std::string point_argument(const calib::ScalePoint& point);  // name=C,R

@@ -13,6 +13,7 @@
 #include "calib/periods.h"
 #include "cli/jobs.h"
 #include "cli/project.h"
+#include "cli/standin.h"
 #include "common/error.h"
 #include "spice/pool.h"
 
@@ -121,6 +122,11 @@ int main(int argc, char** argv)
         ->required()
         ->check(CLI::NonNegativeNumber);
     standin_sample->add_option("--section", section, "model library section (default tt_mm)");
+    PathOption sample_points;
+    sample_points.add(standin_sample->add_option(
+        "--points", sample_points.text, "hidden points to run (default: tests/cases/standin/hidden_points.toml)"));
+    bool ungrouped = false;
+    standin_sample->add_flag("--ungrouped", ungrouped, "one tran per oscillator instead of one per group of steps");
     auto* replay = app.add_subcommand("standin-replay", "rerun the fixed stand-in samples against the committed ones");
     PathOption standins;
     standins.add(
@@ -161,8 +167,8 @@ int main(int argc, char** argv)
         jobs_option(bench);
     }
 
-    // Started by the main process for one job group; not meant to be run by hand.
-    auto* worker = app.add_subcommand("worker", "run one job group")->group("");
+    // Started by the main process for a job group or a part of one; not meant to be run by hand.
+    auto* worker = app.add_subcommand("worker", "run the points of one job")->group("");
     std::string worker_type;
     int slot = -1;
     std::vector<std::string> worker_points;
@@ -235,7 +241,10 @@ int main(int argc, char** argv)
         if (*standin)
             return cli::run_standin(paths, workers);
         if (*standin_sample)
-            return cli::run_standin_sample(paths, sample, section);
+            return cli::run_standin_sample(
+                paths, sample,
+                {section, "sample", resolved(paths, sample_points),
+                 ungrouped ? spice::StandinGrouping::one_each : spice::StandinGrouping::by_step});
         if (*replay)
             return cli::run_standin_replay(paths, standins_folder, workers);
         if (*study)

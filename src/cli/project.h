@@ -117,7 +117,6 @@ int run_calibrate(const Paths& paths, const std::filesystem::path& measured,
                   const ScribeOptions& scribe, int workers);
 int run_standin_nominal(const Paths& paths, int workers);
 int run_standin(const Paths& paths, int workers);
-int run_standin_sample(const Paths& paths, int sample, const std::string& section);
 int run_study(const Paths& paths, const std::filesystem::path& standins, const std::filesystem::path& output,
               int workers);
 int run_standin_replay(const Paths& paths, const std::filesystem::path& standins, int workers);

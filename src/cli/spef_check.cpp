@@ -84,22 +84,26 @@ int run_spef_check(const Paths& paths, const fs::path& written_given, const fs::
                                                  {"WIRCO_VERILOG", verilog_path.string()},
                                                  {"WIRCO_TOP", ring.module},
                                                  {"WIRCO_SPEF", spef_path.string()}});
-        const std::map<std::string, double> wire_ff =
+        const std::map<std::string, readback::CapacitanceRange> wire_ff =
             readback::parse_net_report(output, (folder / "worker.log").string());
 
+        // Each net is judged at the end of OpenSTA's range that lies farther from the expected value.
         for (const readback::SpefNet& net : spef.nets) {
             const auto reported = wire_ff.find(net.name);
             if (reported == wire_ff.end())
                 fail("{}: OpenSTA reports no net {} of {}", (folder / "worker.log").string(), net.name,
                      spef_path.string());
-            written_nets.push_back(
-                {ring.module, net.name, net.res_sum_ohm, reported->second, net.declared_ff, net.cap_sum_ff});
+            const auto expected = std::ranges::find_if(
+                expected_nets, [&](const auto& entry) { return entry.design == ring.module && entry.net == net.name; });
+            const double ff = expected == expected_nets.end() ? reported->second.min_ff
+                                                              : readback::farther_end(reported->second, expected->ff);
+            written_nets.push_back({ring.module, net.name, net.res_sum_ohm, ff, net.declared_ff, net.cap_sum_ff});
         }
-        for (const auto& [name, ff] : wire_ff) {
+        for (const auto& [name, range] : wire_ff) {
             const bool in_spef = std::ranges::any_of(spef.nets, [&](const auto& net) { return net.name == name; });
-            if (!in_spef && ff != 0.0)
-                fail("{}: OpenSTA gives net {} of {} a wire capacitance of {} fF, and the SPEF has no such net",
-                     (folder / "worker.log").string(), name, ring.module, ff);
+            if (!in_spef && (range.min_ff != 0.0 || range.max_ff != 0.0))
+                fail("{}: OpenSTA gives net {} of {} a wire capacitance of {} to {} fF, and the SPEF has no such net",
+                     (folder / "worker.log").string(), name, ring.module, range.min_ff, range.max_ff);
         }
     }
 

@@ -11,6 +11,7 @@
 #include "calib/replay.h"
 #include "calib/samples.h"
 #include "calib/units.h"
+#include "cli/inputs.h"
 #include "cli/project.h"
 #include "cli/standin.h"
 #include "common/error.h"
@@ -39,16 +40,18 @@ std::vector<spice::StandinOscillator> standin_oscillators(const Project& project
 }  // namespace
 
 std::vector<StandinSample> run_standin_samples(Project& project, const std::vector<int>& samples,
-                                               const std::string& section, const std::string& label, int workers)
+                                               const StandinRun& run, int workers)
 {
     const Paths& paths = project.paths();
-    const auto points = calib::read_scale_points(paths.root / "tests/cases/standin/hidden_points.toml");
+    const fs::path points_file =
+        run.points.empty() ? paths.root / "tests/cases/standin/hidden_points.toml" : run.points;
+    const auto points = calib::read_scale_points(points_file);
     const auto oscillators = standin_oscillators(project, points);
     const spice::EngineSettings& settings = project.engine().settings();
     const std::optional<fs::path> ngspice = spice::find_on_path("ngspice");
     if (!ngspice)
         fail("ngspice is not on PATH");
-    const fs::path base = paths.out() / "standin" / label;
+    const fs::path base = paths.out() / "standin" / run.label;
 
     // DECKS
     // ngspice reads .spiceinit from the folder it starts in, so each deck has a folder of its own.
@@ -56,7 +59,7 @@ std::vector<StandinSample> run_standin_samples(Project& project, const std::vect
     std::vector<spice::WorkerJob> jobs;
     for (int sample : samples) {
         decks.push_back(spice::standin_deck(oscillators, project.library(), project.stage_models(), settings,
-                                            paths.root / "decks/standin.sp", sample, section));
+                                            paths.root / "decks/standin.sp", sample, run.section, run.grouping));
         const fs::path deck_folder = base / "decks" / std::to_string(sample);
         fs::create_directories(deck_folder);
         write_text(deck_folder / "sample.sp", decks.back().text);
@@ -66,7 +69,8 @@ std::vector<StandinSample> run_standin_samples(Project& project, const std::vect
                         deck_folder, {run_folder / "worker.log"}});
     }
 
-    fmt::print("running {} stand-in samples ({}), at most {} at once\n", samples.size(), section, workers);
+    fmt::print("running {} stand-in samples ({}, {} trans each), at most {} at once\n", samples.size(), run.section,
+               decks.front().groups.size(), workers);
     std::fflush(stdout);
     spice::run_workers(jobs, workers);
 
@@ -74,14 +78,26 @@ std::vector<StandinSample> run_standin_samples(Project& project, const std::vect
     std::vector<StandinSample> results;
     for (std::size_t index = 0; index < samples.size(); ++index) {
         const fs::path log = jobs[index].folder / "worker.log";
-        StandinSample result{samples[index], spice::standin_seed_base + samples[index], {}};
-        const auto periods = spice::read_batch_periods(read_text(log), log.string(), decks[index].runs,
-                                                      settings.meter);
-        for (std::size_t run = 0; run < periods.size(); ++run)
-            result.periods.push_back({oscillators[run].type, oscillators[run].point, periods[run]});
+        const std::string text = read_text(log);
+        StandinSample result{samples[index], spice::standin_seed_base + samples[index], {}, {}};
+        const auto periods = spice::read_batch_periods(text, log.string(), decks[index].runs, settings.meter);
+        result.ngspice = ngspice_release(text);
+        for (std::size_t entry = 0; entry < periods.size(); ++entry)
+            result.periods.push_back({oscillators[entry].type, oscillators[entry].point, periods[entry]});
         results.push_back(std::move(result));
     }
     return results;
+}
+
+std::string samples_release(const std::vector<StandinSample>& samples)
+{
+    if (samples.empty())
+        fail("no stand-in sample names an ngspice release");
+    for (const StandinSample& sample : samples)
+        if (sample.ngspice != samples.front().ngspice)
+            fail("sample {} ran on {}, but sample {} on {}", sample.sample, sample.ngspice, samples.front().sample,
+                 samples.front().ngspice);
+    return samples.front().ngspice;
 }
 
 double written_ps(double period_s)
@@ -89,19 +105,32 @@ double written_ps(double period_s)
     return std::stod(fmt::format("{:.6f}", period_s * 1e12));
 }
 
-std::string samples_csv(const std::vector<std::string>& comments, const std::vector<StandinSample>& samples)
+double written_step_ps(double step_s)
 {
-    std::string text;
-    for (const std::string& comment : comments)
-        text += fmt::format("# {}\n", comment);
-    text += std::string(calib::samples_header) + "\n";
-    for (const StandinSample& sample : samples)
-        for (const SampledPeriod& entry : sample.periods)
-            text += fmt::format("{},{},{},{},{:.6f},{:.6g}\n", sample.sample, sample.seed,
-                                calib::type_numeral(entry.type), entry.point, written_ps(entry.period.period_s),
-                                entry.period.step_s * 1e12);
-    return text;
+    return std::stod(fmt::format("{:.6g}", step_s * 1e12));
 }
+
+namespace {
+
+std::vector<calib::SampleRow> sample_rows(const std::vector<StandinSample>& samples)
+{
+    std::vector<calib::SampleRow> rows;
+    for (const StandinSample& sample : samples)
+        for (const SampledPeriod& entry : sample.periods) {
+            calib::SampleRow row;
+            row.sample = sample.sample;
+            row.seed = sample.seed;
+            row.type = entry.type;
+            row.point = entry.point;
+            row.period_ps = written_ps(entry.period.period_s);
+            row.step_ps = written_step_ps(entry.period.step_s);
+            row.group = entry.period.group;
+            rows.push_back(row);
+        }
+    return rows;
+}
+
+}  // namespace
 
 // The full stand-in set, committed in tests/cases/standin. Only make standin runs it.
 int run_standin(const Paths& paths, int workers)
@@ -114,17 +143,19 @@ int run_standin(const Paths& paths, int workers)
     std::vector<int> samples;
     for (int sample = 0; sample < standin_sample_count; ++sample)
         samples.push_back(sample);
-    const std::vector<StandinSample> results = run_standin_samples(project, samples, "tt_mm", "all", workers);
+    const StandinRun run{"tt_mm", "all", {}, spice::StandinGrouping::by_step};
+    const std::vector<StandinSample> results = run_standin_samples(project, samples, run, workers);
     const double seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count();
 
     const std::vector<std::string> comments = {
         "Written by `make standin` (wirco standin) and not edited.",
-        fmt::format("Samples 0 to {} with seeds {} to {}, the kit's mismatch section tt_mm, and the engine's step "
-                    "rule.",
+        fmt::format("Samples 0 to {} with seeds {} to {}, the kit's mismatch section tt_mm, and batch {}.",
                     standin_sample_count - 1, spice::standin_seed_base,
-                    spice::standin_seed_base + standin_sample_count - 1),
+                    spice::standin_seed_base + standin_sample_count - 1, samples_release(results)),
+        "Each oscillator's own step follows the engine's step rule. " + spice::standin_grouping_rule(),
+        "step_ps is the maximum step of the tran that ran, and group numbers the trans of a sample.",
     };
-    write_text(folder / "samples.csv", samples_csv(comments, results));
+    write_text(folder / "samples.csv", calib::samples_csv(comments, sample_rows(results)));
     fmt::print("wrote {}\n", (folder / "samples.csv").string());
 
     // The medians come from the file as written, which the reader checks on the way.
@@ -147,14 +178,17 @@ int run_standin(const Paths& paths, int workers)
 }
 
 // One sample, run alone. With section tt it is the second simulation of the engine's nominal-device runs.
-int run_standin_sample(const Paths& paths, int sample, const std::string& section)
+int run_standin_sample(const Paths& paths, int sample, const StandinRun& run)
 {
     Project project(paths, all_types);
-    const auto results = run_standin_samples(project, {sample}, section, "sample", 1);
+    StandinRun labelled = run;
+    labelled.label = "sample";
+    const auto results = run_standin_samples(project, {sample}, labelled, 1);
     for (const SampledPeriod& entry : results.front().periods)
-        fmt::print("type {:<3} {:<8} period {}  {} cycles  spread {}  step {:.6g} ps\n",
+        fmt::print("type {:<3} {:<8} period {}  {} cycles  spread {}  step {:.6g} ps  group {}\n",
                    calib::type_numeral(entry.type), entry.point, calib::format_ps(entry.period.period_s * 1e12),
-                   entry.period.cycles, calib::format_ppm(entry.period.spread_ppm), entry.period.step_s * 1e12);
+                   entry.period.cycles, calib::format_ppm(entry.period.spread_ppm), entry.period.step_s * 1e12,
+                   entry.period.group);
     for (const SampledPeriod& entry : results.front().periods)
         fmt::print("type{}_{}_period_ps = {:.6f}\n", entry.type, entry.point, entry.period.period_s * 1e12);
     return 0;
@@ -170,7 +204,7 @@ int run_standin_replay(const Paths& paths, const fs::path& standins, int workers
     // Every replay sample must be committed before any run starts
     std::vector<calib::ReplayPeriod> reference;
     for (const calib::SampleRow& row : committed.rows)
-        reference.push_back({row.sample, row.type, row.point, row.period_ps});
+        reference.push_back({row.sample, row.type, row.point, row.period_ps, row.step_ps, row.group});
     for (int sample : standin_replay_samples)
         if (std::none_of(committed.rows.begin(), committed.rows.end(),
                          [sample](const calib::SampleRow& row) { return row.sample == sample; }))
@@ -178,12 +212,14 @@ int run_standin_replay(const Paths& paths, const fs::path& standins, int workers
 
     Project project(paths, all_types);
     const std::vector<int> samples(standin_replay_samples.begin(), standin_replay_samples.end());
-    const std::vector<StandinSample> results = run_standin_samples(project, samples, "tt_mm", "replay", workers);
+    const StandinRun run{"tt_mm", "replay", {}, spice::StandinGrouping::by_step};
+    const std::vector<StandinSample> results = run_standin_samples(project, samples, run, workers);
 
     std::vector<calib::ReplayPeriod> replayed;
     for (const StandinSample& sample : results)
         for (const SampledPeriod& entry : sample.periods)
-            replayed.push_back({sample.sample, entry.type, entry.point, written_ps(entry.period.period_s)});
+            replayed.push_back({sample.sample, entry.type, entry.point, written_ps(entry.period.period_s),
+                                written_step_ps(entry.period.step_s), entry.period.group});
     const calib::ReplayDifference worst = calib::worst_replay_difference(reference, replayed);
 
     fmt::print("replayed {} periods of samples {}; worst: sample {} type {} at {}, committed {:.6f} ps, "

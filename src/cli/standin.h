@@ -1,6 +1,7 @@
 #pragma once
 
 #include <array>
+#include <filesystem>
 #include <string>
 #include <vector>
 
@@ -21,16 +22,29 @@ struct SampledPeriod {
 struct StandinSample {
     int sample = 0;
     int seed = 0;
+    std::string ngspice;                 // the release named in the sample's log, such as ngspice-45
     std::vector<SampledPeriod> periods;  // type by type, each at every hidden point
+};
+
+struct StandinRun {
+    std::string section = "tt_mm";
+    std::string label;                  // out/standin/<label>
+    std::filesystem::path points;       // the hidden points, tests/cases/standin/hidden_points.toml when empty
+    spice::StandinGrouping grouping = spice::StandinGrouping::by_step;
 };
 
 // Every sample is one batch ngspice deck, run as a job of the worker pool in out/standin/<label>.
 std::vector<StandinSample> run_standin_samples(Project& project, const std::vector<int>& samples,
-                                               const std::string& section, const std::string& label, int workers);
+                                               const StandinRun& run, int workers);
+
+// The one release that every sample's log names
+std::string samples_release(const std::vector<StandinSample>& samples);
 
 // A period in s as samples.csv holds it, in ps with six decimals
 double written_ps(double period_s);
+double written_step_ps(double step_s);  // in ps with six significant digits
 
-std::string samples_csv(const std::vector<std::string>& comments, const std::vector<StandinSample>& samples);
+int run_standin_sample(const Paths& paths, int sample, const StandinRun& run);
+
 
 }  // namespace wirco::cli

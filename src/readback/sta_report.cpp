@@ -23,9 +23,34 @@ double ff_per(const std::string& unit)
     fail("OpenSTA prints capacitance in {}, which is not read", unit);
 }
 
+// "0.1015904993" or "0.1015904993-0.1015905067". A minus sign after the exponent's e belongs to the number.
+std::optional<CapacitanceRange> capacitance_range(std::string_view text)
+{
+    for (std::size_t at = 1; at < text.size(); ++at) {
+        if (text[at] != '-' || text[at - 1] == 'e' || text[at - 1] == 'E')
+            continue;
+        const auto low = finite_number(text.substr(0, at));
+        const auto high = finite_number(text.substr(at + 1));
+        if (!low || !high)
+            return std::nullopt;
+        return CapacitanceRange{*low, *high};
+    }
+    const auto value = finite_number(text);
+    if (!value)
+        return std::nullopt;
+    return CapacitanceRange{*value, *value};
+}
+
 }  // namespace
 
-std::map<std::string, double> parse_net_report(std::string_view output, std::string_view source)
+double farther_end(const CapacitanceRange& range, double expected_ff)
+{
+    const double low = std::abs(range.min_ff / expected_ff - 1);
+    const double high = std::abs(range.max_ff / expected_ff - 1);
+    return high > low ? range.max_ff : range.min_ff;
+}
+
+std::map<std::string, CapacitanceRange> parse_net_report(std::string_view output, std::string_view source)
 {
     static const std::regex number_range{R"([0-9.eE+-]+(-[0-9.eE+-]+)?)"};
     static const std::regex count_line{R"( Number of (drivers|loads|pins): [0-9]+)"};
@@ -34,9 +59,9 @@ std::map<std::string, double> parse_net_report(std::string_view output, std::str
 
     std::optional<double> scale;
     std::optional<std::string> net;
-    std::optional<double> wire_ff;
+    std::optional<CapacitanceRange> wire_ff;
     bool named = false;
-    std::map<std::string, double> result;
+    std::map<std::string, CapacitanceRange> result;
 
     std::istringstream stream{std::string(output)};
     int number = 0;
@@ -90,10 +115,13 @@ std::map<std::string, double> parse_net_report(std::string_view output, std::str
             if (!std::regex_match(*total, number_range))
                 garbled();
         } else if (const auto wire = value_after(" Wire capacitance: ")) {
-            const auto value = finite_number(*wire);
-            if (!value || wire_ff)
+            const auto range = capacitance_range(*wire);
+            if (!range || wire_ff)
                 garbled();
-            wire_ff = *value * *scale;
+            wire_ff = CapacitanceRange{range->min_ff * *scale, range->max_ff * *scale};
+            if (wire_ff->min_ff > wire_ff->max_ff)
+                fail("{}: the wire capacitance of net {} runs from {} fF down to {} fF", where, *net, wire_ff->min_ff,
+                     wire_ff->max_ff);
         } else {
             garbled();
         }

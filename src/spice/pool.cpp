@@ -6,6 +6,7 @@
 #include <cstdlib>
 #include <cstring>
 #include <fstream>
+#include <optional>
 #include <string_view>
 #include <system_error>
 
@@ -346,6 +347,41 @@ void run_workers(const std::vector<WorkerJob>& jobs, int max_workers, const std:
     if (unstarted > 0)
         message += fmt::format("; {} {} not started", unstarted, unstarted == 1 ? "job was" : "jobs were");
     fail("{}", message);
+}
+
+// JOB SPLIT
+std::vector<std::vector<std::size_t>> split_job_groups(const std::vector<std::size_t>& points, int workers)
+{
+    if (workers < 1)
+        fail("the job split needs at least one worker, {} given", workers);
+
+    std::vector<std::size_t> jobs(points.size());
+    std::size_t total = 0;
+    for (std::size_t group = 0; group < points.size(); ++group) {
+        jobs[group] = points[group] > 0 ? 1 : 0;
+        total += jobs[group];
+    }
+
+    // Points per job are compared as cross products, so that no rounding can break a tie.
+    while (total < static_cast<std::size_t>(workers)) {
+        std::optional<std::size_t> chosen;
+        for (std::size_t group = 0; group < points.size(); ++group) {
+            if (points[group] < min_points_per_job * (jobs[group] + 1))
+                continue;
+            if (!chosen || points[group] * jobs[*chosen] > points[*chosen] * jobs[group])
+                chosen = group;
+        }
+        if (!chosen)
+            break;
+        ++jobs[*chosen];
+        ++total;
+    }
+
+    std::vector<std::vector<std::size_t>> sizes(points.size());
+    for (std::size_t group = 0; group < points.size(); ++group)
+        for (std::size_t chunk = 0; chunk < jobs[group]; ++chunk)
+            sizes[group].push_back(points[group] / jobs[group] + (chunk < points[group] % jobs[group] ? 1 : 0));
+    return sizes;
 }
 
 int online_cores()

@@ -10,7 +10,7 @@
 
 namespace wirco::spice {
 
-// One job group, run by one worker process.
+// One job, run by one worker process.
 struct WorkerJob {
     std::string name;                  // names the job in errors (type III)
     std::vector<std::string> command;  // program path and arguments, for execv
@@ -28,6 +28,16 @@ struct WorkerJob {
 // else the last line of its worker.log. When no log holds such a line, the Error says why.
 void run_workers(const std::vector<WorkerJob>& jobs, int max_workers,
                  const std::function<void(std::size_t job)>& discard = {});
+
+// Every job pays a deck load of its own, so a job group is never cut into jobs of fewer points than this.
+inline constexpr std::size_t min_points_per_job = 2;
+
+// The sizes of the contiguous chunks that each job group's points are cut into, one job per chunk, for
+// at most workers at once. Every group with points gets one job. While there are fewer jobs than workers,
+// the group with the most points per job gets one more, as long as none of its jobs falls below
+// min_points_per_job, and a tie goes to the earlier group. The chunks of a group differ by one point at
+// most, the longer ones first. A group without points gets no chunk.
+std::vector<std::vector<std::size_t>> split_job_groups(const std::vector<std::size_t>& points, int workers);
 
 // The cores this process may run on.
 int online_cores();

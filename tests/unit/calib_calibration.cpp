@@ -233,10 +233,10 @@ std::string samples_with_medians(const std::map<int, double>& medians_ps)
 {
     const std::map<int, std::vector<double>> factors = {
         {1, {0.998, 1.0, 1.003}}, {2, {1.0, 1.002, 0.997}}, {3, {1.004, 0.999, 1.0}}, {4, {1.0, 0.996, 1.001}}};
-    std::string text = "sample,seed,type,point,period_ps,step_ps\n";
+    std::string text = "sample,seed,type,point,period_ps,step_ps,group\n";
     for (int sample = 0; sample < 3; ++sample)
         for (const auto& [type, median_ps] : medians_ps)
-            text += fmt::format("{},{},{},outside,{},3.0\n", sample, 1000 + sample, type_numeral(type),
+            text += fmt::format("{},{},{},outside,{},3.0,1\n", sample, 1000 + sample, type_numeral(type),
                                 median_ps * factors.at(type)[sample]);
     return text;
 }

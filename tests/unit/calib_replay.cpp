@@ -74,3 +74,24 @@ TEST(Replay, RepeatedOrUnreadablePeriodsFail)
                  {"sample 0 type I at outside", "cannot be compared"});
     expect_error([&] { worst_replay_difference(committed_set(), {}); }, {"no stand-in period"});
 }
+
+// A replay at another step or in another group is another transient, whatever its period.
+TEST(Replay, StepOrGroupOtherThanCommittedFails)
+{
+    std::vector<ReplayPeriod> committed = committed_set();
+    for (ReplayPeriod& period : committed) {
+        period.step_ps = 2.85264;
+        period.group = 1;
+    }
+    std::vector<ReplayPeriod> replayed = {{0, 1, "outside", 600.0, 2.85264, 1}, {0, 1, "inside", 500.0, 2.85264, 1}};
+    EXPECT_EQ(worst_replay_difference(committed, replayed).difference_pct, 0.0);
+
+    replayed[1].step_ps = 2.94716;
+    expect_error([&] { worst_replay_difference(committed, replayed); },
+                 {"sample 0 type I at inside", "step 2.94716 ps in group 1",
+                  "committed sample ran at 2.85264 ps in group 1"});
+    replayed[1].step_ps = 2.85264;
+    replayed[0].group = 2;
+    expect_error([&] { worst_replay_difference(committed, replayed); },
+                 {"sample 0 type I at outside", "in group 2", "2.85264 ps in group 1"});
+}

@@ -2,6 +2,7 @@
 #include <map>
 #include <string>
 #include <string_view>
+#include <tuple>
 #include <vector>
 
 #include <gtest/gtest.h>
@@ -19,32 +20,32 @@ using wirco::testing::TemporaryFolder;
 
 // Three samples at outside (lines 3 to 14) and two at inside (lines 15 to 22)
 const std::string good_file = "# Written by `make standin` (wirco standin) and not edited.\n"
-                              "sample,seed,type,point,period_ps,step_ps\n"
-                              "0,1000,I,outside,624.025013,2.94699\n"
-                              "0,1000,II,outside,2984.526000,10.9211\n"
-                              "0,1000,III,outside,2958.100000,10.5022\n"
-                              "0,1000,IV,outside,9551.310000,34.0817\n"
-                              "1,1001,I,outside,621.900000,2.94699\n"
-                              "1,1001,II,outside,2979.000000,10.9211\n"
-                              "1,1001,III,outside,2954.000000,10.5022\n"
-                              "1,1001,IV,outside,9530.000000,34.0817\n"
-                              "2,1002,I,outside,623.100000,2.94699\n"
-                              "2,1002,II,outside,2990.000000,10.9211\n"
-                              "2,1002,III,outside,2950.000000,10.5022\n"
-                              "2,1002,IV,outside,9545.000000,34.0817\n"
-                              "0,1000,I,inside,592.400000,2.80512\n"
-                              "0,1000,II,inside,2757.000000,10.0933\n"
-                              "0,1000,III,inside,2663.000000,9.75310\n"
-                              "0,1000,IV,inside,9440.000000,33.6540\n"
-                              "1,1001,I,inside,591.600000,2.80512\n"
-                              "1,1001,II,inside,2753.000000,10.0933\n"
-                              "1,1001,III,inside,2661.000000,9.75310\n"
-                              "1,1001,IV,inside,9433.000000,33.6540\n";
+                              "sample,seed,type,point,period_ps,step_ps,group\n"
+                              "0,1000,I,outside,624.025013,2.94699,1\n"
+                              "0,1000,II,outside,2984.526000,10.9211,2\n"
+                              "0,1000,III,outside,2958.100000,10.5022,3\n"
+                              "0,1000,IV,outside,9551.310000,34.0817,4\n"
+                              "1,1001,I,outside,621.900000,2.94699,1\n"
+                              "1,1001,II,outside,2979.000000,10.9211,2\n"
+                              "1,1001,III,outside,2954.000000,10.5022,3\n"
+                              "1,1001,IV,outside,9530.000000,34.0817,4\n"
+                              "2,1002,I,outside,623.100000,2.94699,1\n"
+                              "2,1002,II,outside,2990.000000,10.9211,2\n"
+                              "2,1002,III,outside,2950.000000,10.5022,3\n"
+                              "2,1002,IV,outside,9545.000000,34.0817,4\n"
+                              "0,1000,I,inside,592.400000,2.80512,5\n"
+                              "0,1000,II,inside,2757.000000,10.0933,6\n"
+                              "0,1000,III,inside,2663.000000,9.75310,7\n"
+                              "0,1000,IV,inside,9440.000000,33.6540,8\n"
+                              "1,1001,I,inside,591.600000,2.80512,5\n"
+                              "1,1001,II,inside,2753.000000,10.0933,6\n"
+                              "1,1001,III,inside,2661.000000,9.75310,7\n"
+                              "1,1001,IV,inside,9433.000000,33.6540,8\n";
 
 // The good file with its line 4 (sample 0, type II at outside) replaced
 std::string with_line_four(std::string_view row)
 {
-    return replace_all(good_file, "0,1000,II,outside,2984.526000,10.9211", row);
+    return replace_all(good_file, "0,1000,II,outside,2984.526000,10.9211,2", row);
 }
 
 void expect_parse_error(const std::string& text, std::initializer_list<std::string_view> parts)
@@ -69,14 +70,16 @@ TEST(CalibSamples, GoodFileIsReadInFileOrder)
     EXPECT_EQ(row.point, "outside");
     EXPECT_DOUBLE_EQ(row.period_ps, 2984.526);
     EXPECT_DOUBLE_EQ(row.step_ps, 10.9211);
+    EXPECT_EQ(row.group, 2);
+    EXPECT_EQ(file.rows.back().group, 8);
     EXPECT_EQ(file.rows.back().line, 22);
     EXPECT_EQ(file.rows.back().seed, 1001);
 }
 
 TEST(CalibSamples, PointSamplesKeepEachSampleWhole)
 {
-    const std::string shuffled = replace_all(good_file, "0,1000,I,outside,624.025013,2.94699\n", "") +
-                                 "0,1000,I,outside,624.025013,2.94699\n";
+    const std::string shuffled = replace_all(good_file, "0,1000,I,outside,624.025013,2.94699,1\n", "") +
+                                 "0,1000,I,outside,624.025013,2.94699,1\n";
     const PointSamples samples = point_samples(parse_samples(shuffled, "samples.csv"), "outside");
     EXPECT_EQ(samples.point, "outside");
     EXPECT_EQ(samples.samples, (std::vector<int>{0, 1, 2}));
@@ -124,6 +127,32 @@ TEST(CalibSamples, CarriageReturnsAreDropped)
     EXPECT_DOUBLE_EQ(file.rows[0].step_ps, 2.94699);
 }
 
+// WRITER
+
+TEST(CalibSamples, WrittenFileReadsBackRowForRow)
+{
+    const SamplesFile file = parse_samples(good_file, "samples.csv");
+    const SamplesFile again = parse_samples(samples_csv(file.comments, file.rows), "again.csv");
+    EXPECT_EQ(again.comments, file.comments);
+    ASSERT_EQ(again.rows.size(), file.rows.size());
+    for (std::size_t index = 0; index < file.rows.size(); ++index) {
+        const SampleRow& left = file.rows[index];
+        const SampleRow& right = again.rows[index];
+        EXPECT_EQ(std::tie(left.line, left.sample, left.seed, left.type, left.point, left.group),
+                  std::tie(right.line, right.sample, right.seed, right.type, right.point, right.group));
+        EXPECT_EQ(left.period_ps, right.period_ps) << left.line;
+        EXPECT_EQ(left.step_ps, right.step_ps) << left.line;
+    }
+
+    SampleRow row = file.rows[0];
+    row.period_ps = 624.0242404;
+    row.step_ps = 2.852643;
+    row.group = 12;
+    EXPECT_TRUE(samples_csv({}, {row}).ends_with("\n0,1000,I,outside,624.024240,2.85264,12\n"));
+    EXPECT_TRUE(
+        samples_csv({"a", "b"}, {row}).starts_with("# a\n# b\nsample,seed,type,point,period_ps,step_ps,group\n"));
+}
+
 // HEADER
 
 TEST(CalibSamples, EmptyFileHasNoHeader)
@@ -143,7 +172,7 @@ TEST(CalibSamples, ByteOrderMarkIsRejected)
 TEST(CalibSamples, MissingHeaderNamesLineOne)
 {
     expect_parse_error(replace_all(good_file, "# Written by `make standin` (wirco standin) and not edited.\n"
-                                              "sample,seed,type,point,period_ps,step_ps\n",
+                                              "sample,seed,type,point,period_ps,step_ps,group\n",
                                    ""),
                        {"samples.csv", "line 1", "header '0,1000,I,outside"});
 }
@@ -151,18 +180,18 @@ TEST(CalibSamples, MissingHeaderNamesLineOne)
 TEST(CalibSamples, WrongHeaderIsRejected)
 {
     for (const std::string_view header :
-         {"sample,seed,type,point,period_ns,step_ps", "seed,sample,type,point,period_ps,step_ps",
-          "sample,seed,type,point,period_ps", "sample,seed,type,point,period_ps,step_ps,wafer",
-          "sample, seed,type,point,period_ps,step_ps"}) {
+         {"sample,seed,type,point,period_ns,step_ps,group", "seed,sample,type,point,period_ps,step_ps,group",
+          "sample,seed,type,point,period_ps,step_ps", "sample,seed,type,point,period_ps,step_ps,group,wafer",
+          "sample, seed,type,point,period_ps,step_ps,group", "sample,seed,type,point,period_ps,group,step_ps"}) {
         SCOPED_TRACE(header);
-        expect_parse_error(replace_all(good_file, "sample,seed,type,point,period_ps,step_ps", header),
+        expect_parse_error(replace_all(good_file, "sample,seed,type,point,period_ps,step_ps,group", header),
                            {"samples.csv", "line 2", fmt::format("header '{}'", header)});
     }
 }
 
 TEST(CalibSamples, HeaderWithoutRowsIsRejected)
 {
-    expect_parse_error("sample,seed,type,point,period_ps,step_ps\n", {"samples.csv", "no sample rows"});
+    expect_parse_error("sample,seed,type,point,period_ps,step_ps,group\n", {"samples.csv", "no sample rows"});
 }
 
 TEST(CalibSamples, CommentAfterHeaderIsRejected)
@@ -180,8 +209,10 @@ TEST(CalibSamples, BlankLineIsRejected)
 TEST(CalibSamples, WrongColumnCountIsRejected)
 {
     expect_parse_error(with_line_four("0,1000,II,outside,2984.526000"), {"samples.csv", "line 4", "5 fields"});
-    expect_parse_error(with_line_four("0,1000,II,outside,2984.526000,10.9211,"),
-                       {"samples.csv", "line 4", "7 fields"});
+    expect_parse_error(with_line_four("0,1000,II,outside,2984.526000,10.9211"),
+                       {"samples.csv", "line 4", "6 fields"});
+    expect_parse_error(with_line_four("0,1000,II,outside,2984.526000,10.9211,2,"),
+                       {"samples.csv", "line 4", "8 fields"});
 }
 
 // PERIOD AND STEP
@@ -190,7 +221,7 @@ TEST(CalibSamples, NonNumericPeriodIsRejected)
 {
     for (const std::string_view period : {"29x4.5", "", " 2984.5", "+2984.5", "2984.5ps"}) {
         SCOPED_TRACE(period);
-        expect_parse_error(with_line_four(fmt::format("0,1000,II,outside,{},10.9211", period)),
+        expect_parse_error(with_line_four(fmt::format("0,1000,II,outside,{},10.9211,2", period)),
                            {"samples.csv", "line 4", fmt::format("period_ps '{}' is not a number", period)});
     }
 }
@@ -199,7 +230,7 @@ TEST(CalibSamples, NonFinitePeriodIsRejected)
 {
     for (const std::string_view period : {"nan", "inf", "-inf", "1e999"}) {
         SCOPED_TRACE(period);
-        expect_parse_error(with_line_four(fmt::format("0,1000,II,outside,{},10.9211", period)),
+        expect_parse_error(with_line_four(fmt::format("0,1000,II,outside,{},10.9211,2", period)),
                            {"samples.csv", "line 4", fmt::format("period_ps '{}'", period)});
     }
 }
@@ -208,7 +239,7 @@ TEST(CalibSamples, PeriodAtOrBelowZeroIsRejected)
 {
     for (const std::string_view period : {"0", "-0", "0.0", "-2984.5"}) {
         SCOPED_TRACE(period);
-        expect_parse_error(with_line_four(fmt::format("0,1000,II,outside,{},10.9211", period)),
+        expect_parse_error(with_line_four(fmt::format("0,1000,II,outside,{},10.9211,2", period)),
                            {"samples.csv", "line 4", fmt::format("period_ps '{}' is not a finite value above zero",
                                                                   period)});
     }
@@ -216,12 +247,44 @@ TEST(CalibSamples, PeriodAtOrBelowZeroIsRejected)
 
 TEST(CalibSamples, BadStepIsRejected)
 {
-    expect_parse_error(with_line_four("0,1000,II,outside,2984.526000,1o.9"),
+    expect_parse_error(with_line_four("0,1000,II,outside,2984.526000,1o.9,2"),
                        {"samples.csv", "line 4", "step_ps '1o.9' is not a number"});
-    expect_parse_error(with_line_four("0,1000,II,outside,2984.526000,0"),
+    expect_parse_error(with_line_four("0,1000,II,outside,2984.526000,0,2"),
                        {"samples.csv", "line 4", "step_ps '0' is not a finite value above zero"});
-    expect_parse_error(with_line_four("0,1000,II,outside,2984.526000,inf"),
+    expect_parse_error(with_line_four("0,1000,II,outside,2984.526000,inf,2"),
                        {"samples.csv", "line 4", "step_ps 'inf'"});
+}
+
+// GROUP
+
+TEST(CalibSamples, GroupThatIsNotAWholeNumberFromOneIsRejected)
+{
+    for (const std::string_view group : {"0", "-1", "1.0", "", "x", "+2", "99999999999"}) {
+        SCOPED_TRACE(group);
+        expect_parse_error(with_line_four(fmt::format("0,1000,II,outside,2984.526000,10.9211,{}", group)),
+                           {"samples.csv", "line 4", fmt::format("group '{}' is not a whole number from 1", group)});
+    }
+}
+
+TEST(CalibSamples, OneGroupOfOneSampleRunsAtOneStep)
+{
+    // Types II and III sharing group 2 at one step, in one sample and in the next
+    const std::string shared = replace_all(replace_all(good_file, "0,1000,III,outside,2958.100000,10.5022,3",
+                                                       "0,1000,III,outside,2958.100000,10.9211,2"),
+                                           "1,1001,III,outside,2954.000000,10.5022,3",
+                                           "1,1001,III,outside,2954.000000,10.9211,2");
+    EXPECT_EQ(parse_samples(shared, "samples.csv").rows[2].group, 2);
+
+    expect_parse_error(replace_all(good_file, "0,1000,III,outside,2958.100000,10.5022,3",
+                                   "0,1000,III,outside,2958.100000,10.5022,2"),
+                       {"samples.csv", "line 5", "group 2 of sample 0 ran at step 10.9211 ps on line 4, not 10.5022"});
+    expect_parse_error(with_line_four("0,1000,II,outside,2984.526000,10.9211,3"),
+                       {"samples.csv", "line 5", "group 3 of sample 0 ran at step 10.9211 ps on line 4, not 10.5022"});
+
+    // The same group number in another sample is another tran
+    EXPECT_NO_THROW(parse_samples(replace_all(good_file, "1,1001,I,outside,621.900000,2.94699,1",
+                                              "1,1001,I,outside,621.900000,2.90000,1"),
+                                  "samples.csv"));
 }
 
 // SAMPLE AND SEED
@@ -230,7 +293,7 @@ TEST(CalibSamples, SampleThatIsNotAWholeNumberFromZeroIsRejected)
 {
     for (const std::string_view sample : {"-1", "0.0", "1e1", "", "+0", "x", "9999999999"}) {
         SCOPED_TRACE(sample);
-        expect_parse_error(with_line_four(fmt::format("{},1000,II,outside,2984.526000,10.9211", sample)),
+        expect_parse_error(with_line_four(fmt::format("{},1000,II,outside,2984.526000,10.9211,2", sample)),
                            {"samples.csv", "line 4", fmt::format("sample '{}' is not a whole number", sample)});
     }
 }
@@ -239,7 +302,7 @@ TEST(CalibSamples, SeedOtherThanThousandPlusSampleIsRejected)
 {
     for (const std::string_view seed : {"1001", "999", "01000", "1000.0", ""}) {
         SCOPED_TRACE(seed);
-        expect_parse_error(with_line_four(fmt::format("0,{},II,outside,2984.526000,10.9211", seed)),
+        expect_parse_error(with_line_four(fmt::format("0,{},II,outside,2984.526000,10.9211,2", seed)),
                            {"samples.csv", "line 4", fmt::format("seed '{}' is not 1000 + sample 0", seed)});
     }
 }
@@ -250,14 +313,14 @@ TEST(CalibSamples, UnknownTypeIsRejected)
 {
     for (const std::string_view type : {"V", "ii", "2", ""}) {
         SCOPED_TRACE(type);
-        expect_parse_error(with_line_four(fmt::format("0,1000,{},outside,2984.526000,10.9211", type)),
+        expect_parse_error(with_line_four(fmt::format("0,1000,{},outside,2984.526000,10.9211,2", type)),
                            {"samples.csv", "line 4", fmt::format("type '{}' is not one of I to IV", type)});
     }
 }
 
 TEST(CalibSamples, EmptyPointIsRejected)
 {
-    expect_parse_error(with_line_four("0,1000,II,,2984.526000,10.9211"), {"samples.csv", "line 4", "point is empty"});
+    expect_parse_error(with_line_four("0,1000,II,,2984.526000,10.9211,2"), {"samples.csv", "line 4", "point is empty"});
 }
 
 // WHOLE SAMPLES
@@ -270,9 +333,9 @@ TEST(CalibSamples, DuplicateNamesBothLines)
 
 TEST(CalibSamples, SampleWithoutOneTypeNamesItsFirstLine)
 {
-    expect_parse_error(replace_all(good_file, "1,1001,III,outside,2954.000000,10.5022\n", ""),
+    expect_parse_error(replace_all(good_file, "1,1001,III,outside,2954.000000,10.5022,3\n", ""),
                        {"samples.csv", "line 7", "sample 1 at point outside has no row for type III"});
-    expect_parse_error(replace_all(good_file, "0,1000,I,inside,592.400000,2.80512\n", ""),
+    expect_parse_error(replace_all(good_file, "0,1000,I,inside,592.400000,2.80512,5\n", ""),
                        {"samples.csv", "line 15", "sample 0 at point inside has no row for type I"});
 }
 

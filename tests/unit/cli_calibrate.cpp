@@ -64,15 +64,15 @@ std::string samples_around(const fs::path& outside, const fs::path& inside)
     const std::map<std::string, std::string> outside_periods = written_periods(outside);
     const std::map<std::string, std::string> inside_periods = written_periods(inside);
     const std::map<std::string, int> strides = {{"I", 1}, {"II", 2}, {"III", 4}, {"IV", 5}};
-    std::string text = "# made for a test\nsample,seed,type,point,period_ps,step_ps\n";
+    std::string text = "# made for a test\nsample,seed,type,point,period_ps,step_ps,group\n";
     for (int sample = 0; sample < 9; ++sample) {
         for (const auto& [type, stride] : strides) {
             const int offset = (sample * stride) % 9 - 4;
             const std::string& period = outside_periods.at(type);
             const std::string written =
                 offset == 0 ? period : fmt::format("{:.6f}", std::stod(period) * (1 + 0.002 * offset));
-            text += fmt::format("{},{},{},outside,{},3.0\n", sample, 1000 + sample, type, written);
-            text += fmt::format("{},{},{},inside,{},3.0\n", sample, 1000 + sample, type, inside_periods.at(type));
+            text += fmt::format("{},{},{},outside,{},3.0,1\n", sample, 1000 + sample, type, written);
+            text += fmt::format("{},{},{},inside,{},3.0,1\n", sample, 1000 + sample, type, inside_periods.at(type));
         }
     }
     return text;

@@ -96,8 +96,8 @@ TEST(DirectCheck, TypeOneAgainstAHandWrittenDeck)
                 hand_ps, (direct_ps / hand_ps - 1) * 100);
     EXPECT_NEAR(direct_ps / hand_ps, 1.0, 1e-4) << "direct " << direct_ps << " ps, hand " << hand_ps << " ps";
 
-    // Type I's median in the measured CSV is 622.749 ps.
-    EXPECT_NEAR(figure, std::abs(hand_ps / 622.749 - 1) * 100, 0.01);
+    // Type I's median in the measured CSV is 622.7429 ps.
+    EXPECT_NEAR(figure, std::abs(hand_ps / 622.7429 - 1) * 100, 0.01);
 }
 
 TEST(DirectCheck, MissingInputsFail)

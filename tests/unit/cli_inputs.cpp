@@ -173,7 +173,7 @@ std::vector<BadInput> bad_files(const TemporaryFolder& folder, const fs::path& o
     const fs::path samples = root / "tests/cases/standin/samples.csv";
 
     // MEASURED CSV
-    const std::string first_period = "622.7490";
+    const std::string first_period = "622.7429";
     EXPECT_NE(measured.find("I,tt," + first_period + ","), std::string::npos) << measured;
     const fs::path hex = folder.write("hex.csv", replace_all(measured, first_period, "0x1.37p+9"));
     const fs::path bom = folder.write("bom.csv", "\xEF\xBB\xBF" + measured);

@@ -86,18 +86,36 @@ TEST(StandinCommand, UnknownSectionFailsBeforeAnyRun)
     EXPECT_FALSE(fs::exists(temporary.path() / "standin/sample/runs"));
 }
 
+TEST(StandinCommand, MissingOrGarbledPointsFileFailsBeforeAnyRun)
+{
+    TemporaryFolder temporary{"wirco_standin"};
+    const std::string out = " --out " + temporary.path().string();
+    const fs::path missing = temporary.path() / "absent.toml";
+    const Outcome absent = run_wirco("standin-sample --sample 0 --points " + missing.string() + out,
+                                     temporary.path() / "absent.txt");
+    EXPECT_NE(absent.status, 0);
+    EXPECT_NE(absent.output.find("absent.toml"), std::string::npos) << absent.output;
+
+    const fs::path garbled = temporary.write("garbled.toml", "[[point]]\nname = \"outside\"\nc_scale = \"1.2\"\n");
+    const Outcome bad = run_wirco("standin-sample --sample 0 --ungrouped --points " + garbled.string() + out,
+                                  temporary.path() / "garbled.txt");
+    EXPECT_NE(bad.status, 0);
+    EXPECT_NE(bad.output.find("garbled.toml"), std::string::npos) << bad.output;
+    EXPECT_FALSE(fs::exists(temporary.path() / "standin/sample/runs"));
+}
+
 // REPLAY
 namespace {
 
 // Sample 0 and sample 14 of a made-up file, every type at both points
 std::string samples_file(const std::vector<int>& samples, const std::string& garble = "")
 {
-    std::string text = "# made up for the replay tests\nsample,seed,type,point,period_ps,step_ps\n";
+    std::string text = "# made up for the replay tests\nsample,seed,type,point,period_ps,step_ps,group\n";
     for (int sample : samples)
         for (const std::string type : {"I", "II", "III", "IV"})
             for (const std::string point : {"outside", "inside"})
                 text += std::to_string(sample) + "," + std::to_string(1000 + sample) + "," + type + "," + point +
-                        ",600.000000,3\n";
+                        ",600.000000,3,1\n";
     return text + garble;
 }
 
@@ -106,7 +124,8 @@ std::string samples_file(const std::vector<int>& samples, const std::string& gar
 TEST(StandinReplay, GarbledCommittedRowFailsBeforeAnyRun)
 {
     TemporaryFolder temporary{"wirco_replay"};
-    temporary.write("standins/samples.csv", samples_file({0, 14, 28, 42, 57, 71, 85, 99}, "99,1099,IV,inside,abc,3\n"));
+    temporary.write("standins/samples.csv",
+                    samples_file({0, 14, 28, 42, 57, 71, 85, 99}, "99,1099,IV,inside,abc,3,1\n"));
     const Outcome outcome = run_wirco("standin-replay --standins " + (temporary.path() / "standins").string() +
                                           " --out " + temporary.path().string(),
                                       temporary.path() / "stdout.txt");

@@ -310,10 +310,45 @@ TEST(NetReport, WireCapacitanceInFemtofarad)
 {
     const auto nets = parse_net_report(net_report, "sta.log");
     ASSERT_EQ(nets.size(), 2u);
-    EXPECT_DOUBLE_EQ(nets.at("en"), 0.0);
-    EXPECT_NEAR(nets.at("ring_out"), 10.1593621, 1e-9);
-    EXPECT_NEAR(parse_net_report(with(net_report, "units pF", "units fF"), "sta.log").at("ring_out"), 0.0101593621,
-                1e-15);
+    EXPECT_DOUBLE_EQ(nets.at("en").min_ff, 0.0);
+    EXPECT_DOUBLE_EQ(nets.at("en").max_ff, 0.0);
+    EXPECT_NEAR(nets.at("ring_out").min_ff, 10.1593621, 1e-9);
+    EXPECT_EQ(nets.at("ring_out").max_ff, nets.at("ring_out").min_ff);
+    EXPECT_NEAR(parse_net_report(with(net_report, "units pF", "units fF"), "sta.log").at("ring_out").min_ff,
+                0.0101593621, 1e-15);
+}
+
+// OpenSTA's single precision gives type II's net y1 two ends at C_si 1.198807 (the main job of 2026-12-20).
+TEST(NetReport, WireCapacitanceRangeKeepsBothEnds)
+{
+    const std::string ranged =
+        with(net_report, " Wire capacitance: 0.0101593621", " Wire capacitance: 0.1015904993-0.1015905067");
+    const auto nets = parse_net_report(ranged, "sta.log");
+    EXPECT_NEAR(nets.at("ring_out").min_ff, 101.5904993, 1e-7);
+    EXPECT_NEAR(nets.at("ring_out").max_ff, 101.5905067, 1e-7);
+
+    const auto exponent = parse_net_report(with(net_report, " Wire capacitance: 0.0101593621",
+                                                " Wire capacitance: 1.01593621e-02"),
+                                           "sta.log");
+    EXPECT_NEAR(exponent.at("ring_out").min_ff, 10.1593621, 1e-9);
+    EXPECT_EQ(exponent.at("ring_out").max_ff, exponent.at("ring_out").min_ff);
+
+    expect_error([&] { parse_net_report(with(ranged, "0.1015904993-0.1015905067", "0.1015905067-0.1015904993"),
+                                        "sta.log"); },
+                 {"sta.log:21", "net ring_out runs from 101.5905067 fF down to 101.5904993 fF"});
+    for (const char* garbled : {"0.1015904993-", "0.1015904993-0.10x", "-0.1015904993-0.1015905067-1"}) {
+        SCOPED_TRACE(garbled);
+        expect_error([&] { parse_net_report(with(ranged, "0.1015904993-0.1015905067", garbled), "sta.log"); },
+                     {"sta.log:21", "not understood"});
+    }
+}
+
+TEST(NetReport, FartherEndIsPickedInBothOrders)
+{
+    EXPECT_EQ(farther_end({101.0, 101.3}, 101.1), 101.3);
+    EXPECT_EQ(farther_end({100.8, 101.2}, 101.1), 100.8);
+    EXPECT_EQ(farther_end({99.0, 101.0}, 100.0), 99.0);
+    EXPECT_EQ(farther_end({101.5, 101.5}, 101.1), 101.5);
 }
 
 TEST(NetReport, WarningOrErrorOfOpenstaFails)

@@ -132,3 +132,69 @@ TEST(BatchPeriods, LongNamesMeetTheirEqualsSign)
     const auto periods = read_batch_periods(all, "sample.log", runs_named({"type1_outside"}), EngineSettings{}.meter);
     EXPECT_NEAR(periods[0].period_s, 6.0e-10, 1e-22);
 }
+
+// GROUPS
+
+namespace {
+
+std::vector<BatchRun> grouped_runs()
+{
+    std::vector<BatchRun> runs = runs_named({"type1_outside", "type1_inside", "type2_outside", "type3_outside"});
+    for (std::size_t index = 0; index < runs.size(); ++index)
+        runs[index].group = index < 2 ? 1 : 2;
+    return runs;
+}
+
+}  // namespace
+
+// The error line of a failed tran can stand anywhere in the log, because ngspice buffers its output and not its
+// errors, so the group is found from the periods it lacks.
+TEST(BatchPeriods, GroupWithoutPeriodsNamesEveryMember)
+{
+    const auto meter = EngineSettings{}.meter;
+    const std::string first = measure_lines("type1_outside", std::vector<double>(10, 6.0e-10))
+                              + measure_lines("type1_inside", std::vector<double>(10, 5.9e-10));
+    const std::string error = "Error: TSTOP is invalid, must be greater than zero.\n";
+    try {
+        read_batch_periods(error + first, "sample.log", grouped_runs(), meter);
+        ADD_FAILURE() << "a group without periods was read";
+    } catch (const std::exception& caught) {
+        const std::string message = caught.what();
+        EXPECT_NE(message.find("group 2 failed"), std::string::npos) << message;
+        EXPECT_NE(message.find("type2_outside, type3_outside"), std::string::npos) << message;
+        EXPECT_NE(message.find("sample.log:1: Error: TSTOP"), std::string::npos) << message;
+        EXPECT_EQ(message.find("group 1"), std::string::npos) << message;
+        EXPECT_EQ(message.find("type1_"), std::string::npos) << message;
+    }
+
+    // One member short of a period still fails the whole group, naming both
+    const std::string partial = first + measure_lines("type2_outside", std::vector<double>(10, 3.0e-9))
+                                + measure_lines("type3_outside", std::vector<double>(4, 2.9e-9));
+    expect_error([&] { read_batch_periods(partial, "sample.log", grouped_runs(), meter); },
+                 {"sample.log", "group 2 failed", "type2_outside, type3_outside", "type3_outside has no period 5"});
+
+    // Both groups short
+    expect_error([&] { read_batch_periods(measure_lines("type1_inside", std::vector<double>(10, 5.9e-10)),
+                                          "sample.log", grouped_runs(), meter); },
+                 {"group 1 failed", "type1_outside, type1_inside (type1_outside has no period 1)", "group 2 failed"});
+}
+
+TEST(BatchPeriods, GroupPeriodsCarryTheirStepAndGroup)
+{
+    std::vector<BatchRun> runs = grouped_runs();
+    runs[2].plan.step_s = runs[3].plan.step_s = 9.8e-12;
+    std::string log;
+    for (const BatchRun& run : runs)
+        log += measure_lines(run.name, std::vector<double>(10, 6.0e-10));
+    const auto periods = read_batch_periods(log, "sample.log", runs, EngineSettings{}.meter);
+    ASSERT_EQ(periods.size(), 4u);
+    EXPECT_EQ(periods[1].group, 1);
+    EXPECT_DOUBLE_EQ(periods[1].step_s, 3e-12);
+    EXPECT_EQ(periods[3].group, 2);
+    EXPECT_DOUBLE_EQ(periods[3].step_s, 9.8e-12);
+
+    // Every period there, but an error line all the same
+    expect_error([&] { read_batch_periods(log + "Warning: singular matrix\n", "sample.log", runs,
+                                          EngineSettings{}.meter); },
+                 {"sample.log:41", "singular"});
+}

@@ -2,7 +2,7 @@
 
 Wirco calibrates the interconnect corners of sky130 from ring-oscillator periods. Each oscillator type is simulated with ngspice at the five RC corners of the corner spec, and its period is fitted as D = k1 R + k2 C + k3 RC + k4, with R and C as scale factors against the tech LEF's nominal met1 values. The method follows "Calibration of Interconnect Corners Using On-Chip Ring Oscillators", sections II and III.
 
-All four oscillator types of the paper's Table I are built, with the corner sweep, the surface fits and the checks of both against direct runs. Each type runs in a worker process of its own, at most one per core. `wirco calibrate` reads a measured CSV of median periods and projects it onto the four surfaces to find (R_si, C_si), with its spread by bootstrap over the Monte Carlo samples behind the medians. With those samples it also runs every type at (R_si, C_si) and draws, per type, the histogram of each sample's period error at every corner and at the calibrated one. The stand-in measurements are 100 committed Monte Carlo samples at two hidden points (doc/standin.md), and the oscillator study (doc/oscillator_study.md) measures their bias, noise and recovery margin. When no flag is raised, it writes the calibrated models: the layer RC for OpenROAD, and a SPEF and a cut Verilog netlist of every oscillator for OpenSTA. Every calibration also writes a findings report for the designer (doc/findings.md): the nearest corner, whether silicon lies inside the corners' span, every corner's period error with the optimistic ones marked, the long-wire margin, and the distance of a scribe-line pair when one is given. Two benches read them back with the tools that consume them, a third plays the layer RC back in plain ngspice decks against the measured medians, and a fourth times each SPEF's ring path in OpenSTA against the engine's half-period. The sign-off plants four faults and requires each to fail a recovery row. `signoff/pending` lists everything that is not built yet.
+All four oscillator types of the paper's Table I are built, with the corner sweep, the surface fits and the checks of both against direct runs. The runs go to worker processes, at most one per core, and a type's points are split over several workers when the workers outnumber the types. `wirco calibrate` reads a measured CSV of median periods and projects it onto the four surfaces to find (R_si, C_si), with its spread by bootstrap over the Monte Carlo samples behind the medians. With those samples it also runs every type at (R_si, C_si) and draws, per type, the histogram of each sample's period error at every corner and at the calibrated one. The stand-in measurements are 100 committed Monte Carlo samples at two hidden points (doc/standin.md), and the oscillator study (doc/oscillator_study.md) measures their bias, noise and recovery margin. When no flag is raised, it writes the calibrated models: the layer RC for OpenROAD, and a SPEF and a cut Verilog netlist of every oscillator for OpenSTA. Every calibration also writes a findings report for the designer (doc/findings.md): the nearest corner, whether silicon lies inside the corners' span, every corner's period error with the optimistic ones marked, the long-wire margin, and the distance of a scribe-line pair when one is given. Two benches read them back with the tools that consume them, a third plays the layer RC back in plain ngspice decks against the measured medians, and a fourth times each SPEF's ring path in OpenSTA against the engine's half-period. The sign-off plants four faults and requires each to fail a recovery row. `signoff/pending` lists everything that is not built yet.
 
 ## Fresh machine
 
@@ -20,11 +20,11 @@ make test
 
 Both first install the Debian packages they need when one is missing (`.ci/deps.sh`, the one list that `.ci/run` installs too). As a user who is not root, a missing package stops the build with the list to install. `make calibrate` builds only the `wirco` binary and `make test` builds the tests too, both with CMake into `build/cmake`, and both first write the extracted kit cells to `build/extracted/` with `signoff extract`. `PDK_ROOT` must name the kit folder. `JOBS` defaults to the cores this process may use (as `nproc` counts them) and is passed to the build, to ctest and to every `wirco` command as `--jobs`. `make calibrate MEASURED=FILE SAMPLES=` calibrates another CSV without a spread, and `SAMPLES=FILE POINT=NAME` give it one. `SCRIBE_C=C SCRIBE_R=R` pass a scribe-line pair to the findings as `--scribe-c` and `--scribe-r`, both in x nominal. The command exits 1 when the result raises a flag (doc/calibration.md). CI runs `.ci/run`, which installs the packages, runs `make test` and `make calibrate`, writes the oscillator study and the sample findings report again and compares each with the committed one, and then runs the whole sign-off.
 
-`wirco` finds the project root as the nearest folder at or above the current one that holds `decks/engine.sp`, or takes it from `--root`, which is relative to the current folder. Run elsewhere without `--root`, it stops and says that `--root` must name the root. Every other relative path option (`--lef`, `--models`, `--corners`, `--out`, `--measured`, `--samples`, `--standins`, `--output`, `--written`, `--work`, `--log`) is taken relative to the root, never to the current folder. `--out DIR` replaces `build/wirco`, and `--jobs N` (a whole number of at least 1, default: the cores this process may use) bounds the workers. Usage errors end with status 2, and every other error with status 1.
+`wirco` finds the project root as the nearest folder at or above the current one that holds `decks/engine.sp`, or takes it from `--root`, which is relative to the current folder. Run elsewhere without `--root`, it stops and says that `--root` must name the root. Every other relative path option (`--lef`, `--models`, `--corners`, `--out`, `--measured`, `--samples`, `--standins`, `--points`, `--output`, `--written`, `--work`, `--log`) is taken relative to the root, never to the current folder. `--out DIR` replaces `build/wirco`, and `--jobs N` (a whole number of at least 1, default: the cores this process may use) bounds the workers. Usage errors end with status 2, and every other error with status 1.
 
 `make findings-sample` rewrites `doc/findings_sample.md` from the main job's `findings.md`.
 
-`make standin` reruns the 100 Monte Carlo samples and rewrites `samples.csv`, `outside.csv` and `inside.csv` in `tests/cases/standin` (about half an hour on 7 workers), `make study` rewrites `doc/oscillator_study.md` from them, and `make standin-nominal` rewrites the two nominal-device CSVs. No other target writes any of these files.
+`make standin` reruns the 100 Monte Carlo samples and rewrites `samples.csv`, `outside.csv` and `inside.csv` in `tests/cases/standin` (20.5 min on 8 workers of the 8-core host, doc/standin.md), `make study` rewrites `doc/oscillator_study.md` from them, and `make standin-nominal` rewrites the two nominal-device CSVs. No other target writes any of these files.
 
 ## Tools and packages
 
@@ -90,7 +90,7 @@ Every type has a `direct_typeN` row, which is never left out. A type whose OpenS
 | `build/wirco/benches/period_typeN.sp` | the second-simulation deck of each type |
 | `build/wirco/recovery/NAME/` | the recovery bench's calibration of each hidden point, with its own sweep and cache |
 | `build/wirco/standin/LABEL/` | stand-in decks (`decks/N/`) and their ngspice logs (`runs/N/worker.log`), for `all`, `replay` or `sample` |
-| `build/wirco/runs/N/` | the worker of the Nth type named: its engine deck, ngspice log (`run.log`), output (`worker.log`) and results (`result.json`) |
+| `build/wirco/runs/N/` | the Nth job of the last sweep, a whole type or a part of one: its engine deck, ngspice log (`run.log`), output (`worker.log`) and results (`result.json`) |
 | `build/wirco/runs/main/` | the main process's ngspice log, which only reads the version for the cache key |
 | `build/wirco/cache/` | measured periods keyed by the SHA-256 of everything that reaches ngspice |
 
@@ -109,7 +109,7 @@ Every type has a `direct_typeN` row, which is never left out. A type whose OpenS
 | `decks` | SPICE deck templates, and the cell probe behind the period estimate |
 | `sta` | OpenROAD and OpenSTA Tcl |
 | `report` | the gnuplot script of the histogram plots |
-| `bench` | the sweep benchmark (`bench/sweep.sh`), which is not run in CI |
+| `bench` | the sweep benchmark (`bench/sweep.sh`) and the stand-in cost table (`bench/standin_cost.sh`), neither run in CI |
 | `signoff` | sign-off configuration, locked limits, pending list, omitted list |
 | `tests` | GoogleTest units and command tests (`unit`), our own inputs (`cases`), the CI script tests (`ci`), the slew-iteration test and the crossed-slew patch (`sta`), the planted faults (`faults`) |
 | `doc` | engine, calibration, findings and stand-in notes, the oscillator study, the sample findings report, performance, the project's review table, and probes of review cases |

@@ -69,16 +69,16 @@ Two benches of the sign-off read the main job's models back with the tools that 
 | `wirco layer-rc-check` | `layer_rc_openroad` | `worst_pct`: OpenROAD reads the tech LEF and the tt Liberty, sources `layer_rc.tcl` (`sta/layer_rc_written.tcl`) and prints each routing layer's R and C at full precision. The figure is the worst layer and quantity of abs(OpenROAD / (LEF reader x scale) - 1), in percent. The file itself must hold one `set_layer_rc` line for each routing layer, because a layer left out keeps its LEF value in OpenROAD |
 | `wirco spef-check` | `spef_nets` | `worst_pct`: OpenSTA reads the tt Liberty, each type's cut Verilog and its SPEF (`sta/spef_nets.tcl`) and reports every net at ten digits. Each stage wire's total C is OpenSTA's wire capacitance, and its total R the sum of its `*RES`, which must run as one chain from the driver to the far end, with the header's units applied. Both are held to length x the LEF reader's per-um value at the wire's own width x (R_si, C_si), and the `*D_NET` total, which OpenSTA does not read, to the sum of the net's `*CAP`. The figure is the worst of the three over every net of every type, in percent |
 
-`report_net` prints two digits unless told otherwise, which reads type I's 0.010159 pF as 0.01 pF, so the bench asks for ten. OpenSTA keeps capacitance in single precision, and its wire capacitances differ from the SPEF's by up to about 1e-7.
+`report_net` prints two digits unless told otherwise, which reads type I's 0.010159 pF as 0.01 pF, so the bench asks for ten. OpenSTA keeps capacitance in single precision, and its wire capacitances differ from the SPEF's by up to about 1e-7. Where its two values of one wire differ in the last digits, `report_net` prints them as a range (type II's net `y1` at C_si 1.198807 gave 0.1015904993-0.1015905067 pF). The bench reads both ends, fails on a range whose ends are out of order, and judges each net at the end that lies farther from the expected value.
 
-In `.ci/run` on a clean clone of commit 002f46e, pinned to 2 cores (2026-12-20, 10:19 to 10:37 UTC), the main job calibrated the Monte Carlo stand-in medians at the outside point to C_si 1.198844 and R_si 0.607070 x nominal and wrote the models, and the sign-off read them back:
+The main job calibrated the Monte Carlo stand-in medians at the outside point to C_si 1.198807 and R_si 0.607198 x nominal and wrote the models, and `signoff run signoff/wirco.toml` on the 8-core host on 2026-12-20 at 22:49 UTC, on the stand-ins of the grouped generator read them back:
 
 | Row | Figure | Worst |
 |---|---|---|
-| `layer_rc_openroad` | 0.000000 % | li1 R, the first layer at the rounding of a double. OpenROAD gave met1 5.42027200e-04 kohm/um and 1.01593623e-04 pF/um, as written |
-| `spef_nets` | 0.000013 % | net `y1` of type II, C. OpenSTA read 101.593636 fF against 101.593623 fF |
+| `layer_rc_openroad` | 0.000000 % | met3 R at 2.220e-14 %, the rounding of a double. OpenROAD gave met1 5.42141413e-04 kohm/um and 1.01590506e-04 pF/um, as written |
+| `spef_nets` | 0.000010 % | net `y1` of type III, C at 1.034e-05 %. Type II's net `y1` read 101.590499 fF against 101.590506 fF |
 
-The bench now prints the worst error at three significant digits, and on the same point's models on the 8-core host it printed li1 R 2.220e-14 %. The main job's met1 line was `set_layer_rc -layer met1 -resistance 0.00054202719953378646 -capacitance 0.00010159362328250695`. A hand check from the LEF's met1 at 0.14 um (RPERSQ 0.125, CPERSQDIST 25.7784e-6 pF/um2, EDGECAPACITANCE 40.567e-6 pF/um): 0.125 / 0.14 x 0.607070 = 0.542027 ohm/um, and (25.7784e-6 x 0.14 + 2 x 40.567e-6) x 1.198844 = 1.01594e-4 pF/um. Each type IV net totals 1626.08 ohm and 304.781 fF, against 0.892857 x 3000 x 0.607070 = 1626.08 ohm and 0.084743 x 3000 x 1.198844 = 304.78 fF by hand.
+The main job's met1 line was `set_layer_rc -layer met1 -resistance 0.00054214141325078472 -capacitance 0.00010159050632499859`. A hand check from the LEF's met1 at 0.14 um (RPERSQ 0.125, CPERSQDIST 25.7784e-6 pF/um2, EDGECAPACITANCE 40.567e-6 pF/um): 0.125 / 0.14 x 0.607198 = 0.542141 ohm/um, and (25.7784e-6 x 0.14 + 2 x 40.567e-6) x 1.198807 = 1.01591e-4 pF/um. Each type IV net totals 1626.42 ohm and 304.772 fF, against 0.892857 x 3000 x 0.607198 = 1626.42 ohm and 0.084743 x 3000 x 1.198807 = 304.77 fF by hand.
 
 ## Direct runs and the OpenSTA ring path
 
@@ -90,16 +90,16 @@ The `sta` bench (`wirco sta-check`) runs the engine at (C_si, R_si) with nominal
 
 A type whose ring path misses its `sta_typeN` row is left out of the written SPEF and Verilog by a row `spef-typeN` in `signoff/omitted_types`, which `calibrate`, the `spef` bench and the `sta` bench all read. The `sta` bench then times it from a SPEF and Verilog that it writes into its own folder, and prints its figure. A direct row is never left out. The list is empty.
 
-In `.ci/run` on a clean clone of commit 67144d1, pinned to 2 cores (2026-12-20, 11:55 to 12:14 UTC), the two benches printed the figures below on the main job's models, the same as `signoff sim signoff/wirco.toml direct` and `... sta` had printed on the 8-core host (3.4 s and 5.4 s there).
+In `signoff run signoff/wirco.toml` on the 8-core host on 2026-12-20 at 22:49 UTC, on the stand-ins of the grouped generator, the two benches printed the figures below on the main job's models.
 
 | Type | Direct period | D_si | `direct_typeN` | Half-period | Rising traversal | Falling traversal | Ring path | `sta_typeN` |
 |---|---|---|---|---|---|---|---|---|
-| I | 622.274 ps | 622.749 ps | 0.076 % | 311.137 ps | 297.461 ps | 309.367 ps | 303.414 ps | 2.482 % |
-| II | 2980.246 ps | 2980.845 ps | 0.020 % | 1490.123 ps | 1395.553 ps | 1429.520 ps | 1412.537 ps | 5.207 % |
-| III | 2955.280 ps | 2952.159 ps | 0.106 % | 1477.640 ps | 1392.480 ps | 1421.727 ps | 1407.103 ps | 4.774 % |
-| IV | 9556.898 ps | 9545.448 ps | 0.120 % | 4778.449 ps | 4390.753 ps | 4538.756 ps | 4464.755 ps | 6.565 % |
+| I | 622.268 ps | 622.743 ps | 0.076 % | 311.134 ps | 297.458 ps | 309.364 ps | 303.411 ps | 2.482 % |
+| II | 2980.223 ps | 2980.805 ps | 0.020 % | 1490.112 ps | 1395.540 ps | 1429.508 ps | 1412.524 ps | 5.207 % |
+| III | 2955.230 ps | 2952.122 ps | 0.105 % | 1477.615 ps | 1392.455 ps | 1421.702 ps | 1407.079 ps | 4.774 % |
+| IV | 9557.106 ps | 9545.683 ps | 0.120 % | 4778.553 ps | 4390.851 ps | 4538.867 ps | 4464.859 ps | 6.565 % |
 
-Every ring path lies below the half-period, as in review. The settled `ring_in` slews were 59.284 ps rising and 29.877 ps falling for type I, 308.033 and 183.772 ps for type II, 313.848 and 179.532 ps for type III, and 966.185 and 697.548 ps for type IV, after 2, 2, 2 and 3 passes. The load at `ring_out` is 9.272 fF rising and 8.388 fF falling. All 80 lookups lay inside their tables (slew 10 to 1500 ps, load 0.5 to 530.1 fF for nand2_4 and 0.5 to 563.059 fF for inv_4), so no arc was extrapolated. The nearest to an end were type IV's x2 rising input slew of 1011.243 ps and type I's falling `ring_in` slew of 29.877 ps.
+Every ring path lies below the half-period, as in review. The settled `ring_in` slews were 59.283 ps rising and 29.876 ps falling for type I, 308.028 and 183.772 ps for type II, 313.840 and 179.529 ps for type III, and 966.206 and 697.593 ps for type IV, after 2, 2, 2 and 3 passes. The load at `ring_out` is 9.272 fF rising and 8.388 fF falling. All 80 lookups lay inside their tables (slew 10 to 1500 ps, load 0.5 to 530.1 fF for nand2_4 and 0.5 to 563.059 fF for inv_4), so no arc was extrapolated. The nearest to an end were type IV's x2 rising input slew of 1011.262 ps and type I's falling `ring_in` slew of 29.876 ps.
 
 Each direct period equals twice the `sta` bench's half-period, the engine's run at the same point, within 0.001 %, since only the source of the wire values differs. `DirectCheck.TypeOneAgainstAHandWrittenDeck` runs the bench on a hand-written calibration at (1.20, 0.60) with a hand-written met1 line, and a second deck written by hand from the LEF's met1 terms (`tests/cases/direct/type1_hand.sp`) at the same step and over the same five periods must agree within 0.01 %. `StaRingPath.FixedSlewsOfTypeOneHoldToTheCommittedRun` times type I's SPEF at (1.20, 0.60) with `ring_in` slews fixed at 59.28 ps and 29.88 ps and holds both traversals within 0.1 % to a committed run (`tests/cases/sta/type1_fixed_slews.txt`, 297.53 ps and 309.44 ps) and to the review's 297.46 ps and 309.37 ps. `StaRingPath.CrossedSlewsMoveTheRingPath` applies `tests/sta/crossed_slews.patch`, a deliberate test bug that gives each edge at `ring_in` the other edge's slew, to a copy of the Tcl. It moved type I's settled ring path from 303.41 ps to 305.62 ps (+0.73 %), and the test requires more than 0.1 % (R10).
 
@@ -109,11 +109,11 @@ Each direct period equals twice the `sta` bench's half-period, the engine's run 
 
 ```
 # comment lines, only before the header
-sample,seed,type,point,period_ps,step_ps
-0,1000,I,outside,624.025013,2.94699
+sample,seed,type,point,period_ps,step_ps,group
+0,1000,I,outside,624.019240,2.85264,1
 ```
 
-The header must be exactly this. `sample` is a whole number from 0, `seed` is 1000 plus the sample, `type` is I to IV, `point` is not empty, and `period_ps` and `step_ps` are finite and above zero. A (sample, type, point) may appear once, and every sample at a point must carry all four types. Every error names the line.
+The header must be exactly this. `sample` is a whole number from 0, `seed` is 1000 plus the sample, `type` is I to IV, `point` is not empty, `period_ps` and `step_ps` are finite and above zero, and `group` is a whole number from 1. `step_ps` is the step of the `tran` that ran, and the rows of one group of one sample must give the same step (doc/standin.md). A (sample, type, point) may appear once, and every sample at a point must carry all four types. Every error names the line.
 
 The spread is a bootstrap over whole samples. Each of 1000 resamples (seed 1) draws n samples with replacement, n being the count at the point, and keeps the four types of a drawn sample together. It takes every type's median of the drawn samples and projects those from the corner starts, as the calibration does, keeping the least cost. The standard deviation of R_si and C_si over the resamples (n - 1 divisor) is given in scale units and in percent of the calibrated point, with the 2.5 % and 97.5 % percentiles (linear between order statistics). A projection that fails in any resample fails the command. Without samples, `spread` is null and `spread_reason` says that none were given.
 
@@ -130,12 +130,12 @@ The bootstrap is centred on the sample median, so it shows the median's noise an
 | III | -3.471 % | +0.829 % | -2.757 % | +0.925 % |
 | IV | +5.296 % | -0.366 % | +3.958 % | -0.430 % |
 
-The main job, `make calibrate`, calibrates `tests/cases/standin/outside.csv` with `--samples tests/cases/standin/samples.csv --point outside`. Its spread (run on 2026-12-20 at 00:37 UTC) was 0.00120 on C_si (0.10 %) and 0.00332 on R_si (0.55 %), one sigma over 1000 resamples. The same command on `inside.csv` with `--point inside` gave 0.00102 on C_si (0.10 %) and 0.00373 on R_si (0.39 %).
+The main job, `make calibrate`, calibrates `tests/cases/standin/outside.csv` with `--samples tests/cases/standin/samples.csv --point outside`. Its spread (run on 2026-12-20 at 22:23 UTC, on the stand-ins of the grouped generator) was 0.00120 on C_si (0.10 %) and 0.00333 on R_si (0.55 %), one sigma over 1000 resamples. The same command on `inside.csv` with `--point inside` gave 0.00102 on C_si (0.10 %) and 0.00373 on R_si (0.39 %).
 
 | Point | C_si | 2.5 % to 97.5 % | R_si | 2.5 % to 97.5 % |
 |---|---|---|---|---|
-| outside | 1.19884 x nominal | 1.19706 to 1.20153 | 0.60707 x nominal | 0.59839 to 0.61217 |
-| inside | 1.03087 x nominal | 1.02843 to 1.03254 | 0.94679 x nominal | 0.94091 to 0.95519 |
+| outside | 1.19881 x nominal | 1.19702 to 1.20150 | 0.60720 x nominal | 0.59851 to 0.61230 |
+| inside | 1.03085 x nominal | 1.02841 to 1.03253 | 0.94690 x nominal | 0.94100 to 0.95529 |
 
 ## Histograms
 
@@ -197,27 +197,29 @@ A raised flag does not stop the bench. The point in `calibration.json` is still 
 | `NAME_c_pct` | abs(C_si / C_hidden - 1), in percent |
 | `NAME_r_pct` | abs(R_si / R_hidden - 1), in percent |
 
-Each point also gets a line with the hidden and recovered values, the signed errors and the kinds of flags raised. `RecoveryCommand.NominalStandinsRecoverBothPoints` runs the bench on copies of the nominal-device CSVs named `outside.csv` and `inside.csv`, and printed 0.000354 and 0.478851 for outside (C, R) and 0.004247 and 0.049301 for inside, the errors of the table above. On the committed Monte Carlo stand-ins (`wirco recovery`, run on 2026-12-20 at 00:37 UTC on the 8-core host, 11.3 s with both cold sweeps) the bench printed:
+Each point also gets a line with the hidden and recovered values, the signed errors and the kinds of flags raised. `RecoveryCommand.NominalStandinsRecoverBothPoints` runs the bench on copies of the nominal-device CSVs named `outside.csv` and `inside.csv`, and printed 0.000354 and 0.478851 for outside (C, R) and 0.004247 and 0.049301 for inside, the errors of the table above. On the committed Monte Carlo stand-ins of the grouped generator (`wirco recovery --jobs 8`, run on 2026-12-20 at 22:23 UTC on the 8-core host, 10.1 s with both cold sweeps) the bench printed:
 
 | Point | Hidden (C, R) | Recovered C_si | Recovered R_si | C figure | R figure | Flags |
 |---|---|---|---|---|---|---|
-| outside | (1.20, 0.60) | 1.198844 x nominal | 0.607070 x nominal | 0.096319 % | 1.178411 % | none |
-| inside | (1.03, 0.95) | 1.030870 x nominal | 0.946792 x nominal | 0.084479 % | 0.337645 % | none |
+| outside | (1.20, 0.60) | 1.198807 x nominal | 0.607198 x nominal | 0.099384 % | 1.199730 % | none |
+| inside | (1.03, 0.95) | 1.030854 x nominal | 0.946897 x nominal | 0.082956 % | 0.326673 % | none |
+
+The stand-ins made one oscillator at a time, committed before, had given 0.096319 %, 1.178411 %, 0.084479 % and 0.337645 % (the same bench, `--jobs 2`, on the build of commit c255bd6, run on 2026-12-20 at 21:25 UTC).
 
 The rows `recovery_outside_c`, `recovery_outside_r`, `recovery_inside_c` and `recovery_inside_r` bound each figure at 3 %. The oscillator study predicts the same four errors from the nominal-device periods and the measured median biases (doc/oscillator_study.md).
 
-A hand check of the outside R figure: 0.607070 / 0.60 - 1 = 0.011783, or 1.1783 %, which the bench prints as 1.178411 % from the unrounded R_si.
+A hand check of the outside R figure: 0.607198 / 0.60 - 1 = 0.011997, or 1.1997 %, which the bench prints as 1.199730 % from the unrounded R_si.
 
 ## Planted faults
 
 The recovery rows are what catches a wrong model, so the sign-off plants the four faults of the specification in a copy of the project and requires each to fail the row that its entry names. Each fault is a patch in `tests/faults/`, and `tests/faults/build.sh` configures a build tree of its own in the copy and remakes only the `wirco` binary. The copied `build/cmake` cannot be used, because its makefiles name the original tree by absolute path and would compile the original sources. Where ccache is installed, the build keeps its cache in `build/ccache`, keyed on paths relative to the project root, and the copy carries it along, so the fault's build compiles only the file that its patch touched and links. The stand-ins are never remade, so every fault is judged against the committed medians (D15).
 
-Each patch was first applied to a copy of commit a018e9a and run with `tests/faults/build.sh` and `wirco recovery --jobs 2` (2026-12-20, finished at 04:40 UTC on the 8-core host, about 20 s for each cold calibration). Every run ended with a figure, none with an error. The sign-off's own fault runs printed 8.521605 %, 66.66667 %, 83.33333 % and 80.58252 % for the four named rows, in the order of the table (`.ci/run` on a clean clone of commit f4c3711, pinned to 2 cores, 2026-12-20 at 07:05 UTC). There the four faults took 152 s in all. Before the compiler ran with a fixed locale, every object missed the cache in the copies (0 hits of 105 in `ccache -s`), and the faults took 807 s on the same 2 cores. A copy of the project made by hand, with k3_negated applied and built in another locale, took 37 of its 38 objects from the cache and built in 43 s on one core.
+Each patch was first applied to a copy of commit a018e9a and run with `tests/faults/build.sh` and `wirco recovery --jobs 2` (2026-12-20, finished at 04:40 UTC on the 8-core host, about 20 s for each cold calibration). Every run ended with a figure, none with an error. The sign-off's own fault runs had printed 8.521605 %, 66.66667 %, 83.33333 % and 80.58252 % for the four named rows on the stand-ins made one oscillator at a time (`.ci/run` on a clean clone of commit f4c3711, pinned to 2 cores, 2026-12-20 at 07:05 UTC), where the four faults took 152 s in all. On the stand-ins of the grouped generator they printed 8.519955 %, 66.66667 %, 83.33333 % and 80.58252 % (`signoff run signoff/wirco.toml` on the 8-core host on 2026-12-20 at 22:49 UTC, 96 s for the four faults), and the table below is from the recovery lines of that run. Before the compiler ran with a fixed locale, every object missed the cache in the copies (0 hits of 105 in `ccache -s`), and the faults took 807 s on the same 2 cores. A copy of the project made by hand, with k3_negated applied and built in another locale, took 37 of its 38 objects from the cache and built in 43 s on one core.
 
 | Fault | Outside (C_si, R_si) | Outside C, R figures | Inside (C_si, R_si) | Inside C, R figures | Flags | Named row |
 |---|---|---|---|---|---|---|
-| `rc_exchanged` | (0.607830, 1.198968) | 49.35 %, 99.83 % | (0.947220, 1.030955) | 8.04 %, 8.52 % | none | `recovery_inside_r` |
-| `k3_negated` | (1.420584, 0.200000) | 18.38 %, 66.67 % | (1.296852, 0.200000) | 25.91 %, 78.95 % | bound, 4 residual | `recovery_outside_r` |
+| `rc_exchanged` | (0.607958, 1.198931) | 49.34 %, 99.82 % | (0.947324, 1.030940) | 8.03 %, 8.52 % | none | `recovery_inside_r` |
+| `k3_negated` | (1.420573, 0.200000) | 18.38 %, 66.67 % | (1.296853, 0.200000) | 25.91 %, 78.95 % | bound, 4 residual | `recovery_outside_r` |
 | `wire_cap_1000` | (0.200000, 0.200000) | 83.33 %, 66.67 % | (0.200000, 0.200000) | 80.58 %, 78.95 % | 2 bound, 4 residual, 4 range | `recovery_outside_c` |
 | `dsi_type1` | (0.200000, 0.200000) | 83.33 %, 66.67 % | (0.200000, 0.200000) | 80.58 %, 78.95 % | 2 bound, 4 residual | `recovery_inside_c` |
 

@@ -10,7 +10,7 @@ period meter, and the run is halted as soon as the meter has converged, so the s
 
 ## Workers
 
-libngspice keeps global state, so a process holds one session. The sweep and the surface check therefore make one job group per type (one deck with its list of points) and start each group as a worker process, `wirco worker`, at most `--jobs` at once. Each worker runs in `build/wirco/runs/<N>/`, where N is the type's place in the list, with `OMP_NUM_THREADS=1` and its output in `worker.log`. The pool is a fork, exec and wait loop. The main process reads every worker's `result.json` in group order, so the printed runs and the written files do not depend on the number of workers.
+libngspice keeps global state, so a process holds one session. The sweep and the surface check therefore make one job group per type (one deck with its list of points) and start the points that the cache cannot answer as worker processes, `wirco worker`, at most `--jobs` at once. When the workers outnumber the types, a type's points are cut into contiguous jobs of at least two points (doc/performance.md). Each job runs in `build/wirco/runs/<N>/`, where N is its place in job order, with `OMP_NUM_THREADS=1` and its output in `worker.log`. The pool is a fork, exec and wait loop. The main process reads every job's `result.json` and merges the runs back into type and point order, so the printed runs and the written files do not depend on the number of workers.
 
 Before it starts any worker, the main process looks every point up in the run cache, and a group whose points are all cached starts no worker. A worker that exits non-zero or is killed by a signal fails the command, which names the type and the run folder. Its result file and the cache entries that it added are removed, and no further group is started.
 

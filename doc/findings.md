@@ -30,21 +30,21 @@ Scale factors are printed as "x nominal", and so are distances in (C, R) scale s
 
 ## Sample report
 
-`doc/findings_sample.md` is the main job's report (`make calibrate`, the Monte Carlo medians at the outside point with their samples). `make findings-sample` writes it, and CI writes it again and compares it with the committed one. The figures below come from `make findings-sample` on 2026-12-20 on the 8-core host.
+`doc/findings_sample.md` is the main job's report (`make calibrate`, the Monte Carlo medians at the outside point with their samples). `make findings-sample` writes it, and CI writes it again and compares it with the committed one. The figures below come from `make findings-sample` on 2026-12-20 at 22:23 UTC on the 8-core host, on the stand-ins of the grouped generator (doc/standin.md).
 
 | Finding | Outside stand-in | Inside stand-in |
 |---|---|---|
-| (C_si, R_si) | (1.1988, 0.6071) x nominal | (1.0309, 0.9468) x nominal |
-| Nearest corner | Cmax at 0.1753 x nominal | nominal at 0.0615 x nominal |
-| Hull | outside, 0.1732 x nominal beyond the edge RCmin to Cmax | inside, 0.0445 x nominal from the edge Cmax to RCmax |
+| (C_si, R_si) | (1.1988, 0.6072) x nominal | (1.0309, 0.9469) x nominal |
+| Nearest corner | Cmax at 0.1752 x nominal | nominal at 0.0614 x nominal |
+| Hull | outside, 0.1730 x nominal beyond the edge RCmin to Cmax | inside, 0.0445 x nominal from the edge Cmax to RCmax |
 | Most optimistic max corner | RCmax, type III at -16.11 % | RCmax, type III at -6.96 % |
 | Most optimistic min corner | none | RCmin, type III at +2.60 % |
 | Type IV margin at RCmax | -1.32 % (optimistic) | -0.16 % (optimistic) |
 
-The inside column is `wirco calibrate --measured tests/cases/standin/inside.csv --samples tests/cases/standin/samples.csv --point inside --scribe-c 1.15 --scribe-r 0.90`, run on the same day. There the paper's scribe-line pair lies 0.1280 x nominal from (C_si, R_si) (C +0.1191, R -0.0468 x nominal), with Cmax nearest at 0.1217 x nominal.
+The inside column is `wirco calibrate --measured tests/cases/standin/inside.csv --samples tests/cases/standin/samples.csv --point inside --scribe-c 1.15 --scribe-r 0.90`, run at 22:23 UTC. There the paper's scribe-line pair lies 0.1280 x nominal from (C_si, R_si) (C +0.1191, R -0.0469 x nominal), with Cmax nearest at 0.1217 x nominal.
 
 Hand checks on the outside report:
 
-- Type IV at Cmax: (9987.7419 - 9545.4480) / 9545.4480 = +4.6336 %, as printed.
-- The nominal errors of types I, II and IV are -5.822 %, -9.171 % and -2.098 %, so the slopes are (-9.171 + 5.822) / 0.9 = -3.72 %/mm and (-2.098 + 9.171) / 2 = +3.54 %/mm, as printed.
-- The edge from RCmin (1.08, 0.75) to Cmax (1.17, 0.78) has the direction (0.09, 0.03). The point minus RCmin is (0.118844, -0.142930), their cross product is -0.016429, and over the edge length 0.094868 that is 0.17318 x nominal outside, as printed.
+- Type IV at Cmax: (9987.7419 - 9545.6831) / 9545.6831 = +4.6310 %, as printed.
+- The nominal errors of types I, II and IV are -5.821 %, -9.170 % and -2.100 %, so the slopes are (-9.170 + 5.821) / 0.9 = -3.72 %/mm and (-2.100 + 9.170) / 2 = +3.53 %/mm, as printed.
+- The edge from RCmin (1.08, 0.75) to Cmax (1.17, 0.78) has the direction (0.09, 0.03). The point minus RCmin is (0.118807, -0.142802), their cross product is -0.016416, and over the edge length 0.094868 that is 0.17304 x nominal outside, as printed.

@@ -2,39 +2,39 @@ Written by `make findings-sample` from the findings.md of the main job (`make ca
 
 # Findings
 
-Calibration of `tests/cases/standin/outside.csv` (SHA-256 `cd5ad110a2254cadaa8dac97eb3c9d9ece76a02b0213c01324f5183b3e182f40`) on met1. Scale factors are against the tech LEF's nominal values.
+Calibration of `tests/cases/standin/outside.csv` (SHA-256 `7ae095bd8a740ecd7612f8aebe8f68cf5c484b073254ab9bbe5ed075ec85de31`) on met1. Scale factors are against the tech LEF's nominal values.
 
 ## Calibrated point
 
 | Axis | Calibrated | Sigma |
 |---|---|---|
 | C_si | 1.199 x nominal | 0.00120 x nominal (0.10 %) |
-| R_si | 0.607 x nominal | 0.00332 x nominal (0.55 %) |
+| R_si | 0.607 x nominal | 0.00333 x nominal (0.55 %) |
 
 The sigma is the bootstrap spread over the 100 samples at point outside in `tests/cases/standin/samples.csv` (1000 resamples).
 
 | Type | D_si (measured median) | Surface at (C_si, R_si) | Residual | Residual |
 |---|---|---|---|---|
-| I | 622.7 ps | 622.3 ps | -0.5 ps | -0.08 % |
+| I | 622.7 ps | 622.2 ps | -0.5 ps | -0.08 % |
 | II | 2980.8 ps | 2978.8 ps | -2.0 ps | -0.07 % |
-| III | 2952.2 ps | 2954.8 ps | 2.6 ps | 0.09 % |
-| IV | 9545.4 ps | 9546.6 ps | 1.1 ps | 0.01 % |
+| III | 2952.1 ps | 2954.8 ps | 2.6 ps | 0.09 % |
+| IV | 9545.7 ps | 9546.8 ps | 1.1 ps | 0.01 % |
 
 ## Nearest corner
 
 | Corner | C | R | Distance from (C_si, R_si) |
 |---|---|---|---|
-| nominal | 1.000 x nominal | 1.000 x nominal | 0.4404 x nominal |
-| Cmax (nearest) | 1.170 x nominal | 0.780 x nominal | 0.1753 x nominal |
-| Cmin | 0.830 x nominal | 1.220 x nominal | 0.7154 x nominal |
-| RCmax | 0.920 x nominal | 1.250 x nominal | 0.7008 x nominal |
-| RCmin | 1.080 x nominal | 0.750 x nominal | 0.1859 x nominal |
+| nominal | 1.000 x nominal | 1.000 x nominal | 0.4402 x nominal |
+| Cmax (nearest) | 1.170 x nominal | 0.780 x nominal | 0.1752 x nominal |
+| Cmin | 0.830 x nominal | 1.220 x nominal | 0.7152 x nominal |
+| RCmax | 0.920 x nominal | 1.250 x nominal | 0.7007 x nominal |
+| RCmin | 1.080 x nominal | 0.750 x nominal | 0.1858 x nominal |
 
 Distances are Euclidean in (C, R) scale space. Corners within 1e-09 x nominal of the least distance are named together.
 
 ## Inside or outside the corners
 
-The corners span a hull with vertices Cmin, RCmin, Cmax and RCmax (counter-clockwise in (C, R)). The point lies **outside**, 0.1732 x nominal from the hull's boundary, nearest to the edge from RCmin to Cmax.
+The corners span a hull with vertices Cmin, RCmin, Cmax and RCmax (counter-clockwise in (C, R)). The point lies **outside**, 0.1730 x nominal from the hull's boundary, nearest to the edge from RCmin to Cmax.
 A point within 0.0010 x nominal of the boundary, on either side, reads on the boundary.
 
 ## Period error at every corner
@@ -46,8 +46,8 @@ Each error is (D at corner - D_si) / D_si, with D at corner from the corner swee
 | nominal | none | -5.82 % | -9.17 % | -11.71 % | -2.10 % |
 | Cmax | max | -0.72 % (optimistic) | +0.41 % | -0.73 % (optimistic) | +4.63 % |
 | Cmin | min | -10.96 % | -19.48 % | -23.06 % | -11.14 % |
-| RCmax | max | -8.02 % (optimistic) | -12.11 % (optimistic) | -16.11 % (optimistic) | -1.32 % (optimistic) |
-| RCmin | min | -3.65 % | -6.58 % | -7.49 % | -4.05 % |
+| RCmax | max | -8.02 % (optimistic) | -12.10 % (optimistic) | -16.11 % (optimistic) | -1.32 % (optimistic) |
+| RCmin | min | -3.64 % | -6.58 % | -7.49 % | -4.06 % |
 
 ## Long-wire margin
 
@@ -55,11 +55,11 @@ The margin of a 3000 um wire at each corner is type IV's own signed period error
 
 | Corner | Role | Margin (3000 um, type IV) | Sign | Slope I to II (100 um to 1000 um) | Slope II to IV (1000 um to 3000 um) |
 |---|---|---|---|---|---|
-| nominal | none | -2.10 % | no role | -3.72 %/mm | +3.54 %/mm |
+| nominal | none | -2.10 % | no role | -3.72 %/mm | +3.53 %/mm |
 | Cmax | max | +4.63 % | safe | +1.26 %/mm | +2.11 %/mm |
 | Cmin | min | -11.14 % | safe | -9.46 %/mm | +4.17 %/mm |
 | RCmax | max | -1.32 % | optimistic | -4.54 %/mm | +5.39 %/mm |
-| RCmin | min | -4.05 % | safe | -3.26 %/mm | +1.26 %/mm |
+| RCmin | min | -4.06 % | safe | -3.26 %/mm | +1.26 %/mm |
 
 ## Most optimistic errors
 
@@ -112,13 +112,13 @@ The SPEF of each oscillator carries its met1 wire at its own width, scaled by R_
 
 | Written to | Width | Types | R | C |
 |---|---|---|---|---|
-| SPEF | 0.14 um | I, II and IV | 0.5420 ohm/um | 0.10159 fF/um |
-| SPEF | 0.28 um | III | 0.2710 ohm/um | 0.10592 fF/um |
-| `layer_rc.tcl` (`set_layer_rc -layer met1`) | 0.14 um | every wire | 5.4203e-04 kohm/um | 1.0159e-04 pF/um |
+| SPEF | 0.14 um | I, II and IV | 0.5421 ohm/um | 0.10159 fF/um |
+| SPEF | 0.28 um | III | 0.2711 ohm/um | 0.10592 fF/um |
+| `layer_rc.tcl` (`set_layer_rc -layer met1`) | 0.14 um | every wire | 5.4214e-04 kohm/um | 1.0159e-04 pF/um |
 
 ## Verdict
 
-The nearest corner is Cmax, 0.1753 x nominal from (C_si, R_si). The point lies outside the span of the corners, 0.1732 x nominal beyond the edge from RCmin to Cmax. Of the max corners, RCmax is the most optimistic for setup checks, because it puts type III's period 16.11 % below silicon's. No min corner puts any type's period above silicon's, so none is optimistic for hold checks.
+The nearest corner is Cmax, 0.1752 x nominal from (C_si, R_si). The point lies outside the span of the corners, 0.1730 x nominal beyond the edge from RCmin to Cmax. Of the max corners, RCmax is the most optimistic for setup checks, because it puts type III's period 16.11 % below silicon's. No min corner puts any type's period above silicon's, so none is optimistic for hold checks.
 
 ## Inputs
 
@@ -262,5 +262,5 @@ The oscillators were simulated with ngspice-45 on section tt of the device model
 | oscillator type IV | `tests/cases/rosc_type4.sp` | `19e6b2cc2b140147b25bb780c0e5ef18d6e99cd5b95ad0ae00f99eaab9b35f7a` |
 | extracted cell | `build/extracted/sky130_fd_sc_hd__nand2_4.spice` | `7fcb0a7e8231011e5b7f8f955d9126fddf9c840061d9515e4226df4fd7921abe` |
 | extracted cell | `build/extracted/sky130_fd_sc_hd__inv_4.spice` | `838d9e9ac5e039b7845c566b3a6bf7b899588b070dfbccb995bb494790db8003` |
-| measured periods | `tests/cases/standin/outside.csv` | `cd5ad110a2254cadaa8dac97eb3c9d9ece76a02b0213c01324f5183b3e182f40` |
-| Monte Carlo samples | `tests/cases/standin/samples.csv` | `f064cfdd2baba78ce68b6ff8a878c445e49feac38c950c1a69a36923b4d3ed0b` |
+| measured periods | `tests/cases/standin/outside.csv` | `7ae095bd8a740ecd7612f8aebe8f68cf5c484b073254ab9bbe5ed075ec85de31` |
+| Monte Carlo samples | `tests/cases/standin/samples.csv` | `e3ed9f6ed85f061227a337e6f7f2b15db00368c4050d9d5ceb6a7234cd1007ab` |

@@ -4,16 +4,45 @@
 
 The engine keeps one libngspice session per worker process. A worker loads its oscillator deck once, then sets
 every corner by `alter` on the stage-wire elements (each value is read back before the transient starts), and
-halts each transient as soon as the period meter has converged. The models are parsed once per type, and no run
+halts each transient as soon as the period meter has converged. The models are parsed once per job, and no run
 simulates past the crossing that settled its period.
 
-libngspice holds one circuit state per process, so we run in parallel with processes rather than threads. The
-sweep starts one worker per oscillator type (one job group), at most `--jobs` at once, and every session sets
+libngspice holds one circuit state per process, so we run in parallel with processes rather than threads. Each
+oscillator type is a job group, one deck with its list of points. The main process answers what it can from the
+run cache and hands the remaining points to worker processes, at most `--jobs` at once. Every session sets
 `num_threads=1` so that a worker occupies one core.
 
+When the workers do not outnumber the groups, each group with uncached points is one job. Otherwise the groups
+are cut into more jobs so that every worker has work. A job pays a deck load of its own, which took 0.36 s to
+0.77 s against 0.7 s to 2.1 s for one transient in the ordering runs below (2026-12-20 on the 8-core host, three processes
+at once), so a group is never cut into jobs of fewer than two points. The split is chosen from the point counts and
+the worker count alone (`split_job_groups` in `src/spice/pool.cpp`):
+
+- every group with uncached points starts with one job
+- while there are fewer jobs than workers, the group with the most points per job takes one more, provided that
+  each of its jobs keeps at least two points, and a tie goes to the earlier group
+- each group's uncached points are then cut, in their own order, into that many contiguous parts whose sizes
+  differ by one point at most, the longer parts first
+
+A group with a single uncached point is therefore never split. With the four types of five corners, 5 workers
+cut type I into parts of three and two points, and 8 workers cut every type that way. After `make calibrate`
+the corners are cached, so `wirco surface` splits only the unseen points.
+
+Each job runs in `runs/<N>/`, numbered in job order, and its folder may hold a whole type or part of one. The
+main process requires every `result.json` to hold exactly its job's points in order, then merges the cached and
+the new runs back into type and point order, so the printed runs and the written files do not depend on the
+number of workers. A failed job loses its `result.json` and the cache entries that it added, while jobs that
+ended well keep theirs.
+
+Splitting is only sound if a period does not depend on the points that ran before it in the same session. We ran
+each of the ten points of the sweep and the surface check alone in a fresh session, and again within one session
+of all ten in forward and in reverse order, for all four types and each time with an empty cache. All 40
+periods, cycle counts and spreads agreed bit for bit, so the sessions run their points one after another without
+a `reset`, and the cache key is unchanged.
+
 The usual alternative is one batch deck per point, run with `ngspice -b`. Every deck then pays for its own model
-load and must run to a fixed stop time, because a batch run cannot stop on convergence. In exchange it splits the
-work more finely, since 20 decks can fill more cores than four job groups.
+load and must run to a fixed stop time, because a batch run cannot stop on convergence. In exchange it can give
+each of the 20 points a process of its own, while the sweep keeps at least two points in every job.
 
 ## Benchmark
 
@@ -39,37 +68,41 @@ WIRCO=other/wirco bench/sweep.sh     # another binary
 
 ## Results
 
-One run of `bench/sweep.sh` on 2026-12-19 at 22:51 UTC, on a host with `nproc` 8 and ngspice-45. We started
-nothing else on the host during the run, and the 1-minute load average of 1.44 at its start was left over from
-earlier builds. Every figure is from that single run, not a median. The sweep time covers the whole `wirco`
-process, fit and files included, while the batch time covers the `xargs` run of decks already written.
+Two runs of `bench/sweep.sh` on 2026-12-20, at 22:11 and at 22:23 UTC, on the 8-core host with ngspice-45 and the
+split sweep. We started nothing else during either run. The 1-minute load average was 0.99 and 1.29 at their
+starts, left over from the stand-in run and the first benchmark. The sweep time covers the whole `wirco` process,
+fit and files included, while the batch time covers the `xargs` run of decks already written. Each cell gives the
+first run, then the second.
 
 | Processes | Sweep | Batch `.lib` | Batch direct | `.lib` / sweep | Direct / sweep |
 |---|---|---|---|---|---|
-| 1 | 21.08 s | 151.44 s | 28.98 s | 7.18 | 1.37 |
-| 2 | 10.76 s | 83.38 s | 13.56 s | 7.75 | 1.26 |
-| 8 | 5.53 s | 21.24 s | 4.09 s | 3.84 | 0.74 |
+| 1 | 27.48 s, 27.49 s | 180.16 s, 207.46 s | 28.05 s, 45.35 s | 6.56, 7.55 | 1.02, 1.65 |
+| 2 | 15.62 s, 15.21 s | 90.18 s, 121.14 s | 23.15 s, 22.31 s | 5.77, 7.96 | 1.48, 1.47 |
+| 8 | 4.92 s, 5.37 s | 34.43 s, 36.37 s | 6.66 s, 7.02 s | 7.00, 6.77 | 1.35, 1.31 |
 
 | Engine speed-up | Factor |
 |---|---|
-| 1 to 2 workers | 1.96 |
-| 2 to 8 workers | 1.95 |
-| 1 to 8 workers | 3.81 |
+| 1 to 2 workers | 1.76, 1.81 |
+| 2 to 8 workers | 3.17, 2.83 |
+| 1 to 8 workers | 5.59, 5.12 |
 
-The largest relative difference between a batch period and the engine's period was 1.9e-11 in both flavours
-(type II at Cmin). That is at the ten digits that `.meas` was asked to print, so the batch decks are the same
-circuits as the engine's.
+The largest relative difference between a batch period and the engine's period was 1.9e-11 in both flavours and
+both runs (type II at Cmin). That is at the ten digits that `.meas` was asked to print, so the batch decks are the
+same circuits as the engine's.
+
+The run of 2026-12-19 at 22:51 UTC, before the split, gave 21.08 s, 10.76 s and 5.53 s for the sweep at 1, 2 and 8
+processes, and 28.98 s, 13.56 s and 4.09 s for the direct batch. Its 8-process sweep started four workers.
 
 ## Observations
 
-- The `.lib` route is the expensive part of a batch deck. At one process the 20 `.lib` decks took 151.44 s
-  against 28.98 s for the same decks with direct includes.
-- With direct includes and one or two processes, the batch still took 1.3 to 1.4 times the sweep's wall time. A
-  batch deck repeats the model load for every point and runs on to a fixed stop time past the last crossing that
-  it measures, while the engine loads each deck once and halts at convergence.
-- At 8 processes the direct batch (4.09 s) beat the sweep (5.53 s). The sweep has only four job groups, so it
-  started four workers and left four cores idle, and its wall time is that of the slowest type. The batch spread
-  its 20 decks over all eight processes.
-- The sweep's speed-up beyond 4 workers is capped by the four job groups. Splitting a type's points over more
-  than one worker could lift that cap, at the cost of one more deck load per extra worker.
-- The 8-process figures are the most exposed to any other load on the host, because they use every core.
+- With 8 workers the sweep now starts eight jobs of three and two points, and it beat the direct batch by 1.35
+  and 1.31 times, where the batch had been 1.35 times faster. The engine's speed-up from 1 to 8 workers went from
+  3.81 to 5.59 and 5.12.
+- The host was slower than on 2026-12-19. The sweep with one worker took 27.5 s in both runs against 21.08 s
+  then, and it has no split. Run alone just before the second benchmark, the build of commit c255bd6 took 25.8 s
+  for the same one-worker sweep and the split build 22.4 s.
+- The batch figures moved more between the two runs than the sweep's, up to 1.6 times for the direct batch at
+  one process, so a ratio from one run holds to about that.
+- The `.lib` route is still the expensive part of a batch deck, 6 to 8 times the sweep at every process count.
+- Each job pays its own deck load, so a type of five corners cut into two jobs loads its deck twice. With 8
+  workers that costs one deck load per type against the idle cores it fills.
