@@ -76,11 +76,10 @@ double parse_period(std::string_view text, const Header& header, const std::stri
 
 int parse_samples(std::string_view text, const std::string& where)
 {
-    int samples = 0;
-    const bool digits = !text.empty() && text.find_first_not_of("0123456789") == std::string_view::npos;
-    if (!digits || std::from_chars(text.data(), text.data() + text.size(), samples).ec != std::errc() || samples <= 0)
+    const std::optional<int> samples = whole_number(text);
+    if (!samples || *samples <= 0)
         fail("{}: samples '{}' is not a positive whole number", where, text);
-    return samples;
+    return *samples;
 }
 
 }  // namespace

@@ -27,12 +27,10 @@ using SampleSlots = std::map<int, std::array<const SampleRow*, 4>>;
 // ROW FIELDS
 int parse_sample(std::string_view text, const std::string& where)
 {
-    int sample = 0;
-    const bool digits = !text.empty() && text.find_first_not_of("0123456789") == std::string_view::npos;
-    if (!digits || std::from_chars(text.data(), text.data() + text.size(), sample).ec != std::errc() ||
-        sample > std::numeric_limits<int>::max() - first_seed)
+    const std::optional<int> sample = whole_number(text);
+    if (!sample || *sample > std::numeric_limits<int>::max() - first_seed)
         fail("{}: sample '{}' is not a whole number from 0", where, text);
-    return sample;
+    return *sample;
 }
 
 int parse_seed(std::string_view text, int sample, const std::string& where)
@@ -45,11 +43,10 @@ int parse_seed(std::string_view text, int sample, const std::string& where)
 
 int parse_group(std::string_view text, const std::string& where)
 {
-    int group = 0;
-    const bool digits = !text.empty() && text.find_first_not_of("0123456789") == std::string_view::npos;
-    if (!digits || std::from_chars(text.data(), text.data() + text.size(), group).ec != std::errc() || group < 1)
+    const std::optional<int> group = whole_number(text);
+    if (!group || *group < 1)
         fail("{}: group '{}' is not a whole number from 1", where, text);
-    return group;
+    return *group;
 }
 
 double parse_positive(std::string_view text, std::string_view column, const std::string& where)

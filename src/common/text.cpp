@@ -76,6 +76,15 @@ std::optional<double> finite_number(std::string_view text)
     return value;
 }
 
+std::optional<int> whole_number(std::string_view text)
+{
+    int value = 0;
+    if (text.empty() || text.find_first_not_of("0123456789") != std::string_view::npos
+        || std::from_chars(text.data(), text.data() + text.size(), value).ec != std::errc())
+        return std::nullopt;
+    return value;
+}
+
 double parse_number(const std::string& text, const std::string& where)
 {
     // std::stod is not used, because it reads hexadecimal floats (0x1.37p+9) and skips leading blanks.

@@ -23,6 +23,10 @@ std::vector<std::string> words_of(std::string_view line);
 // The whole text as one finite number, or nothing
 std::optional<double> finite_number(std::string_view text);
 
+// The whole text as a whole number from 0 in decimal digits alone (no sign, blank or point) that fits an int,
+// or nothing
+std::optional<int> whole_number(std::string_view text);
+
 // The whole text as one finite decimal number, or an error that names where it came from.
 double parse_number(const std::string& text, const std::string& where);
 

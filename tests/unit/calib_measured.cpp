@@ -270,6 +270,17 @@ TEST(CalibMeasured, SamplesAreDigitsOnly)
 
 // NUMBERS
 
+TEST(WholeNumber, DigitsThatFitAnIntAreRead)
+{
+    EXPECT_EQ(wirco::whole_number("0"), 0);
+    EXPECT_EQ(wirco::whole_number("007"), 7);
+    EXPECT_EQ(wirco::whole_number("2147483647"), 2147483647);
+    for (const char* text : {"", "2147483648", "-1", "+1", " 1", "1 ", "1.0", "1e2", "0x10", "１"}) {
+        SCOPED_TRACE(text);
+        EXPECT_FALSE(wirco::whole_number(text).has_value());
+    }
+}
+
 TEST(ParseNumber, DecimalFormsAreRead)
 {
     EXPECT_DOUBLE_EQ(parse_number("6.227e-10", "run.log:12"), 6.227e-10);

@@ -38,7 +38,9 @@ Splitting is only sound if a period does not depend on the points that ran befor
 each of the ten points of the sweep and the surface check alone in a fresh session, and again within one session
 of all ten in forward and in reverse order, for all four types and each time with an empty cache. All 40
 periods, cycle counts and spreads agreed bit for bit, so the sessions run their points one after another without
-a `reset`, and the cache key is unchanged.
+a `reset`, and the cache key is unchanged. In a copy that sent `reset` before each run's alters, a run cost 0.06 s
+to 0.16 s more (0.10 s median) and the 40 results were the same bits. A `reset` after the alters rebuilds the
+circuit from the deck and drops them, which the read-back of the altered values caught.
 
 The usual alternative is one batch deck per point, run with `ngspice -b`. Every deck then pays for its own model
 load and must run to a fixed stop time, because a batch run cannot stop on convergence. In exchange it can give

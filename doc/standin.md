@@ -35,7 +35,7 @@ With the `tt` section in place of `tt_mm`, the same deck is a second simulation 
 
 ## Replay
 
-The bench `standin` (`wirco standin-replay`) reruns samples 0, 14, 28, 42, 57, 71, 85 and 99 and prints `replay_pct`, the worst of abs(replayed / committed - 1) x 100 over their 64 periods, each replayed period rounded to six decimals as `samples.csv` holds it. Row `standin_replay` bounds it at 0.0001 %. Every replayed period must also have run at the committed step and in the committed group. A committed file that cannot be read, or one that lacks a replay sample, fails before any run.
+The bench `standin` (`wirco standin-replay`) reruns samples 0, 14, 28, 42, 57, 71, 85 and 99 and prints `replay_pct`, the worst of abs(replayed / committed - 1) x 100 over their 64 periods, each replayed period rounded to six decimals as `samples.csv` holds it. Row `standin_replay` bounds it at 0.0001 %. Every replayed period must also have run at the committed step and in the committed group. A committed file that cannot be read, or one that lacks a replay sample, fails before any run. On the set of the grouped generator the bench printed `replay_pct = 0.000000` (`signoff run signoff/wirco.toml` on the 8-core host on 2026-12-20 at 22:49 UTC).
 
 ## Cost
 
