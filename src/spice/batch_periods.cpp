@@ -29,11 +29,6 @@ TransientPlan batch_plan(double estimate_s, const EngineSettings& settings)
     return plan;
 }
 
-std::string tran_arguments(double step_s, double stop_s)
-{
-    return fmt::format("{:.6g} {:.6g} 0 {:.6g}", step_s, stop_s, step_s);
-}
-
 std::string period_measure(const std::string& run, int period, const std::string& probe, double threshold_v)
 {
     return fmt::format("meas tran {0} trig {1} val={2:g} rise={3} targ {1} val={2:g} rise={4}",

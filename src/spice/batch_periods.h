@@ -31,9 +31,6 @@ inline constexpr double batch_stop_allowance = 1.5;  // the Elmore estimate runs
 // The engine's step rule, with a stop time that covers batch_periods plus two at 1.5 times the estimate
 TransientPlan batch_plan(double estimate_s, const EngineSettings& settings);
 
-// tran's step, stop, start and maximum step
-std::string tran_arguments(double step_s, double stop_s);
-
 // "meas tran RUN_periodN trig ... targ ..." between rising crossings N and N + 1 of the probe vector, with no
 // leading dot, for a .control block
 std::string period_measure(const std::string& run, int period, const std::string& probe, double threshold_v);

@@ -40,8 +40,13 @@ TransientPlan transient_plan(double estimate_s, const EngineSettings& settings)
     plan.estimate_s = estimate_s;
     plan.step_s = estimate_s / settings.steps_per_period;
     plan.stop_s = estimate_s * settings.stop_margin * (settings.meter.cycle_limit + 2);
-    plan.arguments = fmt::format("{:.6g} {:.6g} 0 {:.6g}", plan.step_s, plan.stop_s, plan.step_s);
+    plan.arguments = tran_arguments(plan.step_s, plan.stop_s);
     return plan;
+}
+
+std::string tran_arguments(double step_s, double stop_s)
+{
+    return fmt::format("{:.6g} {:.6g} 0 {:.6g}", step_s, stop_s, step_s);
 }
 
 Engine::Engine(EngineSettings settings, CellLibrary library, StageModels models)

@@ -36,6 +36,9 @@ struct TransientPlan {
     std::string arguments;  // for tran: step, stop, start and maximum step
 };
 
+// tran's step, stop, start and maximum step
+std::string tran_arguments(double step_s, double stop_s);
+
 // The step rule: the maximum step is the estimate over steps_per_period, and the stop time allows
 // the cycle limit at stop_margin times the estimate.
 TransientPlan transient_plan(double estimate_s, const EngineSettings& settings);
