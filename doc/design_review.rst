@@ -4,7 +4,8 @@ Design review
 The plan was reviewed once before design work started (findings D1 to D15), and a second reading of the plan
 and the specification later gave two more cases (S1 and S2). The later cases R1 to R8 came from the landed
 sweep and the plans of the next parts, R9 to R13 from the plan of the written models and the findings report, R14
-and R15 from the plan of the repair of provenance, and R16 from the plan of the grouped stand-in transients. Every finding below was
+and R15 from the plan of the repair of provenance, R16 from the plan of the grouped stand-in transients, and R17 from a trial of the
+benches of the written models on damaged copies of the main job's output. Every finding below was
 accepted. The table gives the failing case in short, the change that answers it and what now covers it. Where the part is not built,
 the row says so and names the pending row that stands for it.
 
@@ -214,7 +215,8 @@ R2 in the projection, R4 in the calibrate command and the recovery bench, and R8
 gains and the oscillator study. R9, R10 and R13 came from a reading of the plan of the written models. R13 is answered in the
 script that keeps accuracy rows off the pending list, R9 in that script and the omitted list, and R10 in the
 ``sta`` bench's tests. R11 and R12 are answered in the findings report. R14 and R15 are answered in the inputs
-that every result records, and R16 in the stand-in generator and its samples file.
+that every result records, R16 in the stand-in generator and its samples file, and R17 in the readers that the four
+benches of the written models share.
 
 .. list-table::
    :header-rows: 1
@@ -399,3 +401,14 @@ that every result records, and R16 in the stand-in generator and its samples fil
        ``StandinDeck.FailedGroupTranNamesEveryMember``, ``BatchPeriods.GroupWithoutPeriodsNamesEveryMember``,
        ``CalibSamples.OneGroupOfOneSampleRunsAtOneStep``, ``CalibSamples.WrittenFileReadsBackRowForRow`` and
        ``Replay.StepOrGroupOtherThanCommittedFails``
+   * - R17
+     - The benches of the written models trusted inputs that they did not read. In the trial, ``sta-check`` timed a
+       SPEF without one stage net of type I at 9.72%, inside its 10% limit, and also timed a SPEF with a coupling capacitance
+       and a Verilog with a swapped cell. ``direct-check`` played a layer missing from ``layer_rc.tcl`` back at the
+       LEF's unscaled values.
+     - serious
+     - Both SPEF benches read each SPEF and Verilog through one reader and hold them to the cut ring, the ``sta``
+       bench also reads OpenSTA's list of unannotated drivers, and both ``layer_rc.tcl`` benches read the file
+       through one reader that requires every routing layer. Tool failures name the input being read.
+     - ``DamagedModels.*`` (each a copy of one good output with one damage, and the good output through all four
+       benches), ``CutVerilogCheck.*``, ``RingSpef.*`` and ``TechOpenroad.FileReaderHoldsEveryLayerOfTheLef``

@@ -11,12 +11,16 @@ proc require_file_variables { names } {
 # values included.
 proc read_tech_and_liberty {} {
   require_file_variables {WIRCO_TECH_LEF WIRCO_LIBERTY}
+  puts "while reading tech LEF $::env(WIRCO_TECH_LEF)"
   read_lef $::env(WIRCO_TECH_LEF)
+  puts "while reading Liberty $::env(WIRCO_LIBERTY)"
   read_liberty $::env(WIRCO_LIBERTY)
 }
 
 # REPORT
 proc print_layer_rc {} {
+  puts "while reporting the layer RC"
+
   # Three-digit table
   puts "begin report_layer_rc"
   report_layer_rc

@@ -5,10 +5,9 @@ foreach name {WIRCO_LIBERTY WIRCO_VERILOG WIRCO_TOP WIRCO_SPEF} {
   }
 }
 
-read_liberty $::env(WIRCO_LIBERTY)
-read_verilog $::env(WIRCO_VERILOG)
-link_design $::env(WIRCO_TOP)
-read_spef $::env(WIRCO_SPEF)
+source [file join [file dirname [file normalize [info script]]] read_inputs.tcl]
+read_inputs
+puts "while reporting the nets of $::env(WIRCO_TOP)"
 
 # NET REPORTS
 # report_net prints two digits unless told otherwise, too few for type I's 0.0102 pF wires.

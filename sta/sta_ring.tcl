@@ -1,4 +1,5 @@
 source [file join [file dirname [file normalize [info script]]] ring_path.tcl]
+source [file join [file dirname [file normalize [info script]]] read_inputs.tcl]
 
 # INPUTS
 foreach name {WIRCO_LIBERTY WIRCO_VERILOG WIRCO_TOP WIRCO_SPEF WIRCO_STAGE_ARCS WIRCO_RING_LOAD} {
@@ -9,10 +10,15 @@ foreach name {WIRCO_LIBERTY WIRCO_VERILOG WIRCO_TOP WIRCO_SPEF WIRCO_STAGE_ARCS 
 set settle_ps 0.01
 set max_passes 20
 
-read_liberty $::env(WIRCO_LIBERTY)
-read_verilog $::env(WIRCO_VERILOG)
-link_design $::env(WIRCO_TOP)
-read_spef $::env(WIRCO_SPEF)
+read_inputs
+
+# ANNOTATION
+# Every driver but the input ports must have its net's parasitics from the SPEF.
+puts "begin report_parasitic_annotation"
+report_parasitic_annotation -report_unannotated
+puts "end report_parasitic_annotation"
+
+puts "while timing $::env(WIRCO_TOP)"
 puts "units time [sta::unit_scale_abbrev_suffix time] capacitance [sta::unit_scale_abbrev_suffix capacitance]"
 
 # Named although it is the default, because two_pole and arnoldi move type IV's ring path by 5 % to 20 %.

@@ -4,6 +4,7 @@
 
 #include <nlohmann/json.hpp>
 
+#include "calib/json_fields.h"
 #include "common/error.h"
 #include "common/text.h"
 
@@ -14,18 +15,18 @@ namespace {
 double scale_of(const nlohmann::json& result, const std::string& key, const std::string& source)
 {
     if (!result.contains(key))
-        fail("{} holds no calibrated point: {} is missing", source, key);
+        fail("{} holds no calibrated point: field {} is missing", source, key);
 
     // The writer turns a value that is not finite into null.
     const nlohmann::json& value = result.at(key);
     if (value.is_null())
-        fail("{}: {} is null, which is how a point that is not finite (NaN or inf) is written", source, key);
+        fail("{}: field {} is null, which is how a point that is not finite (NaN or inf) is written", source, key);
     if (!value.is_number())
-        fail("{}: {} is not a number ({})", source, key, value.dump());
+        fail("{}: field {} is not a number ({})", source, key, value.dump());
 
     const double scale = value.get<double>();
     if (!std::isfinite(scale) || !(scale > 0))
-        fail("{}: {} is {}, not a finite positive scale factor", source, key, scale);
+        fail("{}: field {} is {}, not a finite positive scale factor", source, key, scale);
     return scale;
 }
 
@@ -33,30 +34,22 @@ double scale_of(const nlohmann::json& result, const std::string& key, const std:
 
 CalibratedPoint calibrated_point_from_json(const std::string& json_text, const std::string& source)
 {
-    nlohmann::json result;
-    try {
-        result = nlohmann::json::parse(json_text);
-    } catch (const nlohmann::json::parse_error& error) {
-        fail("{} is not valid JSON ({})", source, error.what());
-    }
+    const nlohmann::json result = parse_json(json_text, source);
     if (!result.is_object())
         fail("{} is not a calibration result (a JSON object)", source);
 
     CalibratedPoint point;
-    if (result.contains("measured") && result.at("measured").is_string())
-        point.measured = result.at("measured").get<std::string>();
-    if (result.contains("measured_sha256") && result.at("measured_sha256").is_string())
-        point.measured_sha256 = result.at("measured_sha256").get<std::string>();
+    if (result.contains("measured"))
+        point.measured = string_field(result, "measured", source);
+    if (result.contains("measured_sha256"))
+        point.measured_sha256 = string_field(result, "measured_sha256", source);
     point.c_si = scale_of(result, "c_si", source);
     point.r_si = scale_of(result, "r_si", source);
 
     if (!result.contains("flags") || !result.at("flags").is_array())
-        fail("{} holds no flags list, so it cannot tell whether flags were raised", source);
-    for (const nlohmann::json& flag : result.at("flags")) {
-        if (!flag.is_object() || !flag.contains("kind") || !flag.at("kind").is_string())
-            fail("{} holds a flag without its kind ({})", source, flag.dump());
-        point.flags.push_back(flag.at("kind").get<std::string>());
-    }
+        fail("{} holds no flags list (field flags), so it cannot tell whether flags were raised", source);
+    for (const nlohmann::json& flag : result.at("flags"))
+        point.flags.push_back(string_field(flag, "kind", fmt::format("{}, flags[{}]", source, point.flags.size())));
     return point;
 }
 

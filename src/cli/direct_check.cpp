@@ -1,9 +1,11 @@
+#include <algorithm>
 #include <cmath>
 #include <filesystem>
 #include <string>
 #include <vector>
 
 #include <fmt/format.h>
+#include <fmt/ranges.h>
 
 #include "calib/measured.h"
 #include "calib/periods.h"
@@ -83,9 +85,8 @@ int run_direct_check(const Paths& paths, const fs::path& written_given, const fs
     const calib::CalibratedPoint point = written_point(written);
     const calib::MeasuredFile measured = calibrated_measurement(paths, point, json_path);
     const fs::path script = written / "layer_rc.tcl";
-    if (!fs::is_regular_file(script))
-        fail("{} is missing; calibrate writes it beside calibration.json", script.string());
     const tech::TechLef lef = tech::TechLef::read(paths.lef);
+    tech::read_layer_rc_file(script, lef);
     const spice::CellLibrary library = extracted_cells(paths);
     const spice::StageModels models = spice::StageModels::read(paths.root / "decks/stage_estimate.toml");
     fmt::print("calibrated point C_si {:.6f} R_si {:.6f} x nominal, from {}\n", point.c_si, point.r_si,
@@ -109,16 +110,23 @@ int run_direct_check(const Paths& paths, const fs::path& written_given, const fs
 
     std::vector<spice::DirectDeck> decks;
     std::vector<spice::WorkerJob> jobs;
+    std::vector<std::string> played_values;  // per type, for its messages
     for (int type : types) {
         const spice::Oscillator oscillator = spice::Oscillator::read(paths.case_netlist(type), lef);
         std::vector<tech::WireRc> per_wire;
         std::vector<std::string> lines;
+        std::vector<std::string> values;
         for (const spice::StageWire& wire : oscillator.wires) {
             const PlayedWire played = played_wire(wire, lef, report, point, openroad_log);
             per_wire.push_back(played.rc);
+            const std::string value = fmt::format("{} at {:g} um: {:.9g} ohm/um, {:.9g} fF/um", wire.layer,
+                                                  wire.width_um, played.rc.ohm_per_um, played.rc.ff_per_um);
+            if (std::ranges::find(values, value) == values.end())
+                values.push_back(value);
             lines.push_back(fmt::format("{} um at {:g} um: {:.9g} ohm/um, {:.9g} fF/um, from {}", wire.length_um,
                                         wire.width_um, played.rc.ohm_per_um, played.rc.ff_per_um, played.source));
         }
+        played_values.push_back(fmt::format("{}", fmt::join(values, "; ")));
         for (std::size_t first = 0, last = 0; first < lines.size(); first = last) {
             while (last < lines.size() && lines[last] == lines[first])
                 ++last;
@@ -131,7 +139,7 @@ int run_direct_check(const Paths& paths, const fs::path& written_given, const fs
         fs::create_directories(deck_folder);
         write_text(deck_folder / "direct.sp", decks.back().text);
         write_text(deck_folder / ".spiceinit", spice::batch_spiceinit());
-        jobs.push_back({fmt::format("direct run of type {}", calib::type_numeral(type)),
+        jobs.push_back({fmt::format("direct run of type {} ({})", calib::type_numeral(type), played_values.back()),
                         {ngspice->string(), "-b", "direct.sp"},
                         work / oscillator.name / "run",
                         deck_folder,
@@ -146,8 +154,14 @@ int run_direct_check(const Paths& paths, const fs::path& written_given, const fs
     std::vector<double> errors_pct;
     for (std::size_t index = 0; index < types.size(); ++index) {
         const fs::path log = jobs[index].folder / "worker.log";
-        const spice::BatchPeriod period =
-            spice::read_batch_periods(read_text(log), log.string(), {decks[index].run}, settings.meter).front();
+        spice::BatchPeriod period;
+        try {
+            period =
+                spice::read_batch_periods(read_text(log), log.string(), {decks[index].run}, settings.meter).front();
+        } catch (const Error& error) {
+            fail("the direct run of type {} gave no period with {} played back: {}",
+                 calib::type_numeral(types[index]), played_values[index], error.what());
+        }
         const double direct_ps = period.period_s * 1e12;
         const double measured_ps = measured.row(types[index]).period_ps;
         errors_pct.push_back(std::abs(direct_ps / measured_ps - 1) * 100);

@@ -52,16 +52,11 @@ int run_layer_rc_check(const Paths& paths, const fs::path& written, const fs::pa
     const calib::CalibratedPoint point = written_point(written_folder);
 
     const fs::path script = written_folder / "layer_rc.tcl";
-    if (!fs::is_regular_file(script))
-        fail("{} is missing; calibrate writes it beside calibration.json", script.string());
-
     const tech::TechLef lef = tech::TechLef::read(paths.lef);
     std::vector<std::string> layers;
     for (const tech::RoutingLayer& layer : lef.routing_layers())
         layers.push_back(layer.name);
-    // A layer left out of the file keeps its LEF value in OpenROAD, which the comparison cannot tell from a
-    // scale of 1, so the file's own layers are checked first.
-    tech::require_layers(tech::parse_layer_rc_script(read_text(script), script.string()), layers, script.string());
+    tech::read_layer_rc_file(script, lef);
 
     // OPENROAD
     fmt::print("reading {} back with OpenROAD in {}\n", script.string(), run_folder.string());

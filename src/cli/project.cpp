@@ -1,9 +1,14 @@
 #include "cli/project.h"
 
 #include <algorithm>
+#include <cerrno>
 #include <cstdio>
 #include <cstdlib>
+#include <cstring>
 #include <ctime>
+#include <limits>
+
+#include <unistd.h>
 
 #include <fmt/format.h>
 #include <fmt/ranges.h>
@@ -12,6 +17,7 @@
 #include "calib/table.h"
 #include "common/error.h"
 #include "common/text.h"
+#include "common/tool_log.h"
 #include "spice/pool.h"
 
 namespace wirco::cli {
@@ -161,6 +167,14 @@ std::filesystem::path bench_folder(const Paths& paths, const std::filesystem::pa
     if (lies_within(folder, written) || lies_within(written, folder))
         fail("the bench's folder {} and the written folder {} overlap, and the bench only reads the written one",
              folder.string(), written.string());
+
+    // Made here, so that a folder that cannot be made is named before any tool runs
+    std::error_code error;
+    std::filesystem::create_directories(folder, error);
+    if (error)
+        fail("the bench's folder {} cannot be made ({})", folder.string(), error.message());
+    if (::access(folder.c_str(), W_OK | X_OK) != 0)
+        fail("the bench's folder {} cannot be written ({})", folder.string(), std::strerror(errno));
     return folder;
 }
 
@@ -195,7 +209,14 @@ std::string run_tcl_tool(const std::string& program, const std::filesystem::path
                              folder}},
                            1);
     } catch (const Error& error) {
-        fail("{} failed on {} ({}); its output is in {}", program, script.string(), error.what(), log.string());
+        // The step line before the tool's first Error line names the input that it was reading.
+        const std::string output = std::filesystem::is_regular_file(log) ? read_text(log) : std::string{};
+        const std::optional<ToolLine> first = first_error_line(output);
+        if (!first)
+            fail("{} failed{} on {} and printed no Error line ({}); its output is in {}", program,
+                 while_step(output, std::numeric_limits<int>::max()), script.string(), error.what(), log.string());
+        fail("{} failed{}: {} (line {} of {}, from {}; {})", program, while_step(output, first->number), first->text,
+             first->number, log.string(), script.string(), error.what());
     }
     return read_text(log);
 }

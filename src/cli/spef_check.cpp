@@ -9,7 +9,9 @@
 #include "cli/project.h"
 #include "common/error.h"
 #include "common/text.h"
+#include "readback/cut_verilog.h"
 #include "readback/net_check.h"
+#include "readback/ring_spef.h"
 #include "readback/spef_reader.h"
 #include "readback/sta_report.h"
 #include "writers/cut.h"
@@ -71,13 +73,19 @@ int run_spef_check(const Paths& paths, const fs::path& written_given, const fs::
                                      rc.ff_per_um * net.wire.length_um * point.c_si});
         }
 
-        // SPEF AND OPENSTA
-        const fs::path spef_path = existing(written / "spef" / (ring.module + ".spef"), "SPEF");
+        // SPEF AND VERILOG
+        const fs::path spef_path = written / "spef" / (ring.module + ".spef");
+        const readback::SpefFile spef = readback::read_ring_spef(spef_path, ring);
         const fs::path verilog_path = existing(written / "sta" / (ring.module + ".v"), "cut Verilog");
-        const readback::SpefFile spef = readback::parse_spef(read_text(spef_path), spef_path.string());
-        if (spef.design != ring.module)
-            fail("{} describes design {}, not {}", spef_path.string(), spef.design, ring.module);
+        readback::require_cut_ring(readback::parse_cut_verilog(read_text(verilog_path), verilog_path.string()), ring,
+                                   paths.case_netlist(type).string());
+        for (const readback::SpefNet& net : spef.nets) {
+            const auto expected = std::ranges::find_if(
+                expected_nets, [&](const auto& entry) { return entry.design == ring.module && entry.net == net.name; });
+            readback::require_units_agree(spef, net, expected->ohm, expected->ff);
+        }
 
+        // OPENSTA
         const fs::path folder = work / ring.module;
         const std::string output = run_tcl_tool("sta", paths.root / "sta/spef_nets.tcl", folder,
                                                 {{"WIRCO_LIBERTY", kit_tt_liberty().string()},
@@ -95,9 +103,9 @@ int run_spef_check(const Paths& paths, const fs::path& written_given, const fs::
                      spef_path.string());
             const auto expected = std::ranges::find_if(
                 expected_nets, [&](const auto& entry) { return entry.design == ring.module && entry.net == net.name; });
-            const double ff = expected == expected_nets.end() ? reported->second.min_ff
-                                                              : readback::farther_end(reported->second, expected->ff);
-            written_nets.push_back({ring.module, net.name, net.res_sum_ohm, ff, net.declared_ff, net.cap_sum_ff});
+            written_nets.push_back({ring.module, net.name, net.res_sum_ohm,
+                                    readback::farther_end(reported->second, expected->ff), net.declared_ff,
+                                    net.cap_sum_ff});
         }
         for (const auto& [name, range] : wire_ff) {
             const bool in_spef = std::ranges::any_of(spef.nets, [&](const auto& net) { return net.name == name; });

@@ -12,8 +12,10 @@
 #include "cli/project.h"
 #include "common/error.h"
 #include "common/text.h"
+#include "readback/cut_verilog.h"
 #include "readback/liberty_arcs.h"
 #include "readback/ring_report.h"
+#include "readback/ring_spef.h"
 #include "writers/cut.h"
 #include "writers/omitted.h"
 #include "writers/spef.h"
@@ -88,12 +90,6 @@ int print_stage_arcs(const std::string& module, const std::vector<StageArc>& arc
             fail("{}:{}: report_dcalc of {} to {}, where {}/{} was expected", log.string(), printed.first_line,
                  printed.from_pin, printed.to_pin, arc.instance, arc.from_pin);
 
-        // Four stages share one cell, so each arc's tables are read from the 12.8 MB Liberty once.
-        const std::string key = arc.cell + " " + arc.from_pin + " " + arc.to_pin;
-        if (!tables_of.contains(key))
-            tables_of[key] =
-                readback::liberty_arc_tables(liberty, liberty_path.string(), arc.cell, arc.from_pin, arc.to_pin);
-        const std::vector<readback::ArcTable>& tables = tables_of.at(key);
         const std::string where = fmt::format("{} (line {} on)", log.string(), printed.first_line);
         const std::vector<readback::DcalcLookup> lookups = readback::parse_dcalc_report(printed.text, where);
         if (lookups.empty())
@@ -101,7 +97,17 @@ int print_stage_arcs(const std::string& module, const std::vector<StageArc>& arc
                  printed.from_pin);
 
         for (const readback::DcalcLookup& lookup : lookups) {
-            const readback::ArcTable& table = readback::table_of(tables, lookup);
+            if (lookup.cell != arc.cell)
+                fail("{}: OpenSTA timed {} as a {}, and the ring has a {} there", where, arc.instance, lookup.cell,
+                     arc.cell);
+
+            // The ranges are those of the cell that OpenSTA used. Four stages share one cell, so each arc's tables
+            // are read from the 12.8 MB Liberty once.
+            const std::string key = lookup.cell + " " + arc.from_pin + " " + arc.to_pin;
+            if (!tables_of.contains(key))
+                tables_of[key] =
+                    readback::liberty_arc_tables(liberty, liberty_path.string(), lookup.cell, arc.from_pin, arc.to_pin);
+            const readback::ArcTable& table = readback::table_of(tables_of.at(key), lookup);
             const readback::AxisVerdict slew = readback::axis_verdict(lookup.input_slew, table.slew);
             const readback::AxisVerdict load = readback::axis_verdict(lookup.load, table.load);
             if (slew != readback::AxisVerdict::inside || load != readback::AxisVerdict::inside)
@@ -116,6 +122,33 @@ int print_stage_arcs(const std::string& module, const std::vector<StageArc>& arc
         }
     }
     return extrapolated;
+}
+
+// The written SPEF and Verilog of a type, each read and held to the ring before any tool runs
+readback::SpefFile read_written_ring(const Paths& paths, const fs::path& written, const writers::CutRing& ring,
+                                     int type)
+{
+    const fs::path spef = written / "spef" / (ring.module + ".spef");
+    const fs::path verilog = written / "sta" / (ring.module + ".v");
+    readback::SpefFile file = readback::read_ring_spef(spef, ring);
+    if (!fs::is_regular_file(verilog))
+        fail("{} is missing, so the ring path of {} cannot be timed", verilog.string(), ring.module);
+    readback::require_cut_ring(readback::parse_cut_verilog(read_text(verilog), verilog.string()), ring,
+                               paths.case_netlist(type).string());
+    return file;
+}
+
+// Only the ring's input ports drive nets without parasitics, because every stage net is a wire of the SPEF.
+void require_annotated(const readback::RingReport& report, const writers::CutRing& ring, const fs::path& spef,
+                       const fs::path& log)
+{
+    for (const std::string& driver : report.unannotated)
+        if (driver != writers::enable_port && driver != writers::ring_in_port)
+            fail("{}: OpenSTA finds no parasitics on the net that {} drives, so {} does not annotate every net of {}",
+                 log.string(), driver, spef.string(), ring.module);
+    for (const std::string& driver : report.partially_annotated)
+        fail("{}: OpenSTA finds the net that {} drives only partly annotated by {}", log.string(), driver,
+             spef.string());
 }
 
 }  // namespace
@@ -145,6 +178,17 @@ int run_sta_check(const Paths& paths, const fs::path& written_given, const fs::p
     Paths engine_paths = paths;
     engine_paths.out_folder = work / "engine";
     Project project(engine_paths, types, "sta");
+
+    // WRITTEN SPEF AND VERILOG
+    // Read before the engine runs, as spef-check reads them. An omitted type's scratch files are read when made.
+    std::map<int, readback::SpefFile> spefs;
+    for (int type : types) {
+        if (writers::find_omitted(omitted, type))
+            continue;
+        const writers::CutRing ring = writers::cut_ring(project.oscillator(type), project.library());
+        spefs.emplace(type, read_written_ring(paths, written, ring, type));
+    }
+
     std::vector<JobGroup> groups;
     for (int type : types)
         groups.push_back({type, {{"calibrated", point.c_si, point.r_si}}});
@@ -178,10 +222,8 @@ int run_sta_check(const Paths& paths, const fs::path& written_given, const fs::p
                 {fmt::format("Scratch copy for the sta bench at C_si {:.6f} and R_si {:.6f}", point.c_si, point.r_si)}};
             write_text(spef, writers::spef_text(oscillator, project.library(), point.c_si, point.r_si, header));
             write_text(verilog, writers::cut_verilog(oscillator, project.library()));
+            spefs.emplace(type, readback::read_ring_spef(spef, ring));
         }
-        for (const fs::path& path : {spef, verilog})
-            if (!fs::is_regular_file(path))
-                fail("{} is missing, so the ring path of {} cannot be timed", path.string(), ring.module);
 
         // The NAND's ring pin closes the ring, so ring_out carries its capacitance.
         const StageArc& first = arcs.front();
@@ -207,11 +249,9 @@ int run_sta_check(const Paths& paths, const fs::path& written_given, const fs::p
             fail("{}: the ring_in slews were fixed and not iterated to those at ring_out", log.string());
         if (report.delay_calculator != "dmp_ceff_elmore")
             fail("{}: OpenSTA used delay calculator {}, not dmp_ceff_elmore", log.string(), report.delay_calculator);
+        require_annotated(report, ring, spef, log);
 
         // FIGURES OF THE TYPE
-        extrapolated += print_stage_arcs(ring.module, arcs, report, liberty, liberty_path, log, tables_of, looked_up);
-        const double error_pct = readback::ring_path_error_pct(report.ring_path_ps(), period_ps.at(type));
-        errors_pct.push_back(error_pct);
         fmt::print("{} ring_out load rise {:.4f} fF fall {:.4f} fF; ring_in slew rise {:.3f} ps fall {:.3f} ps after "
                    "{} passes\n",
                    ring.module, report.load_rise_ff, report.load_fall_ff, report.slew_rise_ps, report.slew_fall_ps,
@@ -220,6 +260,13 @@ int run_sta_check(const Paths& paths, const fs::path& written_given, const fs::p
                    "{:.3f} ps: {:+.3f} %\n",
                    ring.module, report.traversal_rise_ps, report.traversal_fall_ps, report.ring_path_ps(),
                    period_ps.at(type) / 2, (report.ring_path_ps() / (period_ps.at(type) / 2) - 1) * 100);
+        const double ratio = report.ring_path_ps() / (period_ps.at(type) / 2);
+        if (readback::beyond_unit_factor(ratio))
+            fail("{}: the ring path is {:.4g} times half the engine's period, so the SPEF's unit lines disagree with "
+                 "its values or with the ring ({})",
+                 ring.module, ratio, readback::unit_lines(spefs.at(type)));
+        extrapolated += print_stage_arcs(ring.module, arcs, report, liberty, liberty_path, log, tables_of, looked_up);
+        errors_pct.push_back(readback::ring_path_error_pct(report.ring_path_ps(), period_ps.at(type)));
     }
 
     fmt::print("{} of the {} stage-arc lookups lie outside their Liberty table's index range{}\n", extrapolated,

@@ -2,12 +2,14 @@
 
 #include <cmath>
 #include <optional>
+#include <regex>
 #include <sstream>
 
 #include <fmt/format.h>
 
 #include "common/error.h"
 #include "common/text.h"
+#include "common/tool_log.h"
 
 namespace wirco::readback {
 
@@ -27,6 +29,11 @@ RingReport parse_ring_report(std::string_view output, const std::string& source)
     bool traversal = false;
     int passes_seen = 0;
     std::optional<StageArcReport> arc;
+    bool annotation = false;
+    std::optional<int> annotation_count;     // names still to come in the current list
+    std::vector<std::string>* annotation_list = nullptr;
+    int annotation_lists = 0;
+    std::string step;
 
     std::istringstream stream{std::string(output)};
     int number = 0;
@@ -35,8 +42,36 @@ RingReport parse_ring_report(std::string_view output, const std::string& source)
         const std::string where = fmt::format("{}:{}", source, number);
         if (line.starts_with("Warning") || line.starts_with("Error") || line.starts_with("[WARNING") ||
             line.starts_with("[ERROR"))
-            fail("{}: OpenSTA reports: {}", where, line);
+            fail("{}: OpenSTA reports{}: {}", where, step.empty() ? "" : " while " + step, line);
         const auto garbled = [&] { fail("{}: line not understood: {}", where, line); };
+        if (const std::optional<std::string> activity = step_of(line); activity && !arc) {
+            step = *activity;
+            continue;
+        }
+
+        // ANNOTATION
+        if (annotation) {
+            static const std::regex found{R"(Found ([0-9]+) (unannotated|partially unannotated) drivers\.)"};
+            std::smatch match;
+            if (line == "end report_parasitic_annotation") {
+                if (annotation_count.value_or(0) != 0 || annotation_lists != 2)
+                    fail("{}: the annotation report ends before both of its lists are complete", where);
+                annotation = false;
+            } else if (annotation_count.value_or(0) > 0 && line.starts_with(" ") && words_of(line).size() == 1) {
+                annotation_list->push_back(words_of(line).front());
+                --*annotation_count;
+            } else if (std::regex_match(line, match, found) && annotation_count.value_or(0) == 0 &&
+                       (annotation_lists == 0) == (match[2] == "unannotated")) {
+                annotation_list = match[2] == "unannotated" ? &report.unannotated : &report.partially_annotated;
+                annotation_count = whole_number(match[1].str());
+                if (!annotation_count)
+                    garbled();
+                ++annotation_lists;
+            } else {
+                garbled();
+            }
+            continue;
+        }
 
         // STAGE ARC
         if (arc) {
@@ -110,6 +145,10 @@ RingReport parse_ring_report(std::string_view output, const std::string& source)
             const auto values = numbers(1, 2);
             report.traversal_rise_ps = values[0] * ps_per_ns;
             report.traversal_fall_ps = values[1] * ps_per_ns;
+        } else if (line == "begin report_parasitic_annotation") {
+            if (annotation_lists != 0)
+                fail("{}: the annotation report is printed twice", where);
+            annotation = true;
         } else if (key == "begin" && words.size() == 4 && words[1] == "report_dcalc") {
             arc = StageArcReport{words[2], words[3], "", number + 1};
         } else {
@@ -120,6 +159,8 @@ RingReport parse_ring_report(std::string_view output, const std::string& source)
     // COMPLETENESS
     if (arc)
         fail("{}: the report_dcalc of {} to {} has no end", source, arc->from_pin, arc->to_pin);
+    if (annotation)
+        fail("{}: the annotation report has no end", source);
     const auto require = [&](bool seen, const char* what) {
         if (!seen)
             fail("{}: OpenSTA's output gives no {}", source, what);
@@ -130,6 +171,7 @@ RingReport parse_ring_report(std::string_view output, const std::string& source)
     require(slews, "ring_in slews");
     require(traversal, "traversals");
     require(!report.arcs.empty(), "stage arc");
+    require(annotation_lists == 2, "annotation report");
     if (!(report.traversal_rise_ps > 0) || !(report.traversal_fall_ps > 0))
         fail("{}: the traversals {} ps and {} ps are not positive", source, report.traversal_rise_ps,
              report.traversal_fall_ps);

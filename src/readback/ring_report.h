@@ -25,12 +25,14 @@ struct RingReport {
     double traversal_rise_ps = 0.0;  // ring_in rising, ring_out falling
     double traversal_fall_ps = 0.0;  // ring_in falling, ring_out rising
     std::vector<StageArcReport> arcs;
+    std::vector<std::string> unannotated;            // drivers whose nets have no parasitics (ports too)
+    std::vector<std::string> partially_annotated;    // drivers whose nets have parasitics to some loads only
 
     double ring_path_ps() const { return (traversal_rise_ps + traversal_fall_ps) / 2; }
 };
 
 // A warning or error of OpenSTA, a line that is not understood, a unit other than ns or pF, a missing or repeated
-// part, and a number that is not finite fail, naming source and line.
+// part, and a number that is not finite fail, naming source and line, and the step of the script before it.
 RingReport parse_ring_report(std::string_view output, const std::string& source);
 
 // abs(ring path / half-period - 1) in %

@@ -127,6 +127,7 @@ SpefFile parse_spef(std::string_view text, std::string_view source_name)
             const double factor = value_at(1);
             if (!(factor > 0))
                 fail("{}: unit factor {} is not positive", where, words[1]);
+            (key == "*R_UNIT" ? file.r_unit : file.c_unit) = {number, line};
             if (key == "*R_UNIT" && words[2] == "OHM")
                 file.ohm_per_unit = factor;
             else if (key == "*R_UNIT" && words[2] == "KOHM")

@@ -21,11 +21,19 @@ struct SpefNet {
     std::vector<SpefConnection> connections;
 };
 
+// A header line, kept to be quoted
+struct SpefLine {
+    int number = 0;
+    std::string text;
+};
+
 struct SpefFile {
     std::string source;
     std::string design;
     double ohm_per_unit = 0.0;  // *R_UNIT
     double ff_per_unit = 0.0;   // *C_UNIT
+    SpefLine r_unit;
+    SpefLine c_unit;
     std::vector<std::string> ports;
     std::vector<SpefNet> nets;
 };

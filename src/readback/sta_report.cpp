@@ -9,6 +9,7 @@
 
 #include "common/error.h"
 #include "common/text.h"
+#include "common/tool_log.h"
 
 namespace wirco::readback {
 
@@ -62,6 +63,7 @@ std::map<std::string, CapacitanceRange> parse_net_report(std::string_view output
     std::optional<CapacitanceRange> wire_ff;
     bool named = false;
     std::map<std::string, CapacitanceRange> result;
+    std::string step;
 
     std::istringstream stream{std::string(output)};
     int number = 0;
@@ -70,8 +72,12 @@ std::map<std::string, CapacitanceRange> parse_net_report(std::string_view output
         const std::string where = fmt::format("{}:{}", source, number);
         if (line.starts_with("Warning") || line.starts_with("Error") || line.find("[WARNING") == 0 ||
             line.find("[ERROR") == 0)
-            fail("{}: OpenSTA reports: {}", where, line);
+            fail("{}: OpenSTA reports{}: {}", where, step.empty() ? "" : " while " + step, line);
         const auto garbled = [&] { fail("{}: line not understood: {}", where, line); };
+        if (const std::optional<std::string> activity = step_of(line); activity && !net) {
+            step = *activity;
+            continue;
+        }
 
         // OUTSIDE A NET
         if (!net) {

@@ -65,7 +65,8 @@ std::string strip_stream(const char* text)
 
 bool names_error(const std::string& line)
 {
-    return line.rfind("Error", 0) == 0 || line.find("no such") != std::string::npos;
+    return line.rfind("Error", 0) == 0 || line.find("no such") != std::string::npos ||
+           line.find("Timestep too small") != std::string::npos;
 }
 
 Session::Session(const std::filesystem::path& log_path)

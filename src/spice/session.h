@@ -17,7 +17,7 @@ inline constexpr std::array<const char*, 5> session_settings = {"set num_threads
                                                                 "set ngbehavior=hsa", "set norefvalue",
                                                                 "set numdgt=10"};
 
-// A line in which ngspice reports a failed command
+// A line in which ngspice reports a failed command, or a transient that stopped without converging
 bool names_error(const std::string& line);
 
 // One libngspice session. The library keeps global state, so a process holds one session at most.

@@ -12,6 +12,7 @@
 
 #include "common/error.h"
 #include "common/text.h"
+#include "common/tool_log.h"
 
 namespace wirco::tech {
 namespace {
@@ -55,6 +56,7 @@ std::vector<LayerRc> parse_layer_rc_report(std::string_view output, std::string_
     std::optional<int> routing_layers;
     std::vector<TableRow> table;
     std::vector<FullRow> full;
+    std::string step;
 
     std::istringstream stream{std::string(output)};
     int number = 0;
@@ -66,10 +68,14 @@ std::vector<LayerRc> parse_layer_rc_report(std::string_view output, std::string_
         const std::vector<std::string> fields = words_of(line);
 
         if (is_warning_or_error(line)) {
-            fail("{}: OpenROAD output line {} is a warning or an error, so no value of the run is trusted: {}",
-                 source, number, line);
+            fail("{}: OpenROAD output line {} is a warning or an error{}, so no value of the run is trusted: {}",
+                 source, number, step.empty() ? "" : " while " + step, line);
         }
         if (line.starts_with("[INFO ")) {
+            continue;
+        }
+        if (const std::optional<std::string> activity = step_of(line); activity && !in_report) {
+            step = *activity;
             continue;
         }
         if (line == "begin report_layer_rc" && section == Section::outside && !in_report) {
@@ -189,6 +195,20 @@ std::vector<LayerRc> parse_layer_rc_script(std::string_view text, std::string_vi
         result.push_back({fields[2], *resistance * per_kilo, *capacitance * per_kilo});
     }
     return result;
+}
+
+std::vector<LayerRc> read_layer_rc_file(const std::filesystem::path& path, const TechLef& lef)
+{
+    if (!std::filesystem::is_regular_file(path)) {
+        fail("{} is missing; calibrate writes it beside calibration.json", path.string());
+    }
+    std::vector<std::string> layers;
+    for (const RoutingLayer& layer : lef.routing_layers()) {
+        layers.push_back(layer.name);
+    }
+    std::vector<LayerRc> set = parse_layer_rc_script(read_text(path), path.string());
+    require_layers(set, layers, path.string());
+    return set;
 }
 
 // LAYER SET

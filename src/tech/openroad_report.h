@@ -1,5 +1,6 @@
 #pragma once
 
+#include <filesystem>
 #include <string>
 #include <string_view>
 #include <vector>
@@ -20,6 +21,10 @@ std::vector<LayerRc> parse_layer_rc_report(std::string_view output, std::string_
 //   set_layer_rc -layer NAME -resistance VALUE -capacitance VALUE
 // are accepted, each value finite and positive.
 std::vector<LayerRc> parse_layer_rc_script(std::string_view text, std::string_view source);
+
+// The written layer_rc.tcl as both of its benches read it: parse_layer_rc_script, with every routing layer of
+// the LEF exactly once. A layer left out would keep its LEF value in OpenROAD, as if the file had given it.
+std::vector<LayerRc> read_layer_rc_file(const std::filesystem::path& path, const TechLef& lef);
 
 // LAYER SET
 // Fails, naming the layer and what, unless the set holds every one of the layers exactly once and no other.

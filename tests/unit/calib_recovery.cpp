@@ -188,5 +188,23 @@ TEST(CalibratedPoint, GarbledOrIncompleteResultFails)
                  {"no_flags.json", "holds no flags list"});
 }
 
+// The JSON library stops on such a number before any field is read, in its own words.
+TEST(CalibratedPoint, NumberOutOfTheRangeOfADoubleNamesItsField)
+{
+    expect_error([&] { calibrated_point_from_json(R"({"c_si": 1e999, "r_si": 0.6, "flags": []})", "big.json"); },
+                 {"big.json", "field c_si", "out of the range of a double"});
+    expect_error([&] { calibrated_point_from_json(R"({"c_si": 1.2, "r_si": -1e999, "flags": []})", "big.json"); },
+                 {"big.json", "field r_si", "out of the range of a double"});
+}
+
+TEST(CalibratedPoint, FieldOfTheWrongKindIsNamed)
+{
+    expect_error([&] { calibrated_point_from_json(R"({"c_si": 1.2, "r_si": 0.6, "flags": [], "measured": 5})", "m.json"); },
+                 {"m.json", "field measured is not a string"});
+    expect_error(
+        [&] { calibrated_point_from_json(R"({"c_si": 1.2, "r_si": 0.6, "flags": [{"message": "x"}]})", "k.json"); },
+        {"k.json, flags[0]", "field kind is missing"});
+}
+
 }  // namespace
 }  // namespace wirco::calib

@@ -3,6 +3,7 @@
 #include <cstdlib>
 #include <filesystem>
 #include <regex>
+#include <stdexcept>
 #include <string>
 
 #include <fmt/format.h>
@@ -27,15 +28,22 @@ using wirco::testing::TemporaryFolder;
 const fs::path outside_csv = root / "tests/cases/standin/outside.csv";
 
 // A calibration at (1.20, 0.60) and its met1 layer RC, both written by hand: 0.125 / 0.14 ohm/um x 0.60, and
-// (25.7784e-6 x 0.14 + 2 x 40.567e-6) pF/um x 1.20, from the tech LEF's met1 terms.
+// (25.7784e-6 x 0.14 + 2 x 40.567e-6) pF/um x 1.20, from the tech LEF's met1 terms. The other layers, which
+// type I does not use, come from the layer RC fixture at the same point.
 fs::path hand_written(const TemporaryFolder& folder)
 {
     const std::string sha256 = wirco::spice::sha256_hex(read_text(outside_csv));
     folder.write("written/calibration.json", "{\"c_si\": 1.2, \"r_si\": 0.6, \"flags\": [], \"measured\": \"" +
                                                  outside_csv.string() + "\", \"measured_sha256\": \"" + sha256 +
                                                  "\"}\n");
+    const std::string fixture = read_text(root / "tests/cases/layer_rc/layer_rc.tcl");
+    const std::string met1 = "set_layer_rc -layer met1 -resistance 5.3574e-04 -capacitance 1.01688e-04\n";
+    if (fixture.find(met1) == std::string::npos)
+        throw std::runtime_error("the layer RC fixture holds no line " + met1);
     folder.write("written/layer_rc.tcl",
-                 "set_layer_rc -layer met1 -resistance 0.000535714285714286 -capacitance 0.0001016915712\n");
+                 replace_all(fixture, met1,
+                             "set_layer_rc -layer met1 -resistance 0.000535714285714286 -capacitance "
+                             "0.0001016915712\n"));
     return folder.path() / "written";
 }
 

@@ -268,6 +268,8 @@ TEST(LayerRcCommand, OpenroadFailureFails)
 
     const Outcome outcome = layer_rc_check(fixture, work.path());
     expect_failure(outcome, "exited with status 1");
-    EXPECT_NE(outcome.output.find((work.path() / "layer_rc_check/worker.log").string()), std::string::npos)
+    EXPECT_NE(outcome.output.find("openroad failed: Error: layer_rc_written.tcl, 3 EST-0202 (line 1 of " +
+                                  (work.path() / "layer_rc_check/worker.log").string()),
+              std::string::npos)
         << outcome.output;
 }

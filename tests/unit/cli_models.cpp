@@ -98,10 +98,10 @@ TEST(WrittenModels, WrittenReadBackAndRemovedOnAFlag)
     const fs::path n4 = copy_models(out, folder.path() / "n4");
     wirco::write_text(n4 / "spef/rosc_type4.spef", last_net_as_n4(read_text(n4 / "spef/rosc_type4.spef")));
     ASSERT_NE(read_text(n4 / "spef/rosc_type4.spef").find("*D_NET n4"), std::string::npos);
-    const Outcome warned = spef_check(n4, folder.path() / "n4_work");
-    EXPECT_NE(warned.status, 0) << warned.output;
-    EXPECT_NE(warned.output.find("Warning 1650"), std::string::npos) << warned.output;
-    EXPECT_LT(figure_of(warned.output), 0.0) << "no figure may be printed: " << warned.output;
+    const Outcome refused = spef_check(n4, folder.path() / "n4_work");
+    EXPECT_NE(refused.status, 0) << refused.output;
+    EXPECT_NE(refused.output.find("net n4 is not a stage net of rosc_type4"), std::string::npos) << refused.output;
+    EXPECT_LT(figure_of(refused.output), 0.0) << "no figure may be printed: " << refused.output;
 
     // MISSING SPEF
     const fs::path missing = copy_models(out, folder.path() / "missing");

@@ -6,6 +6,7 @@
 #include <stdexcept>
 #include <sstream>
 #include <string>
+#include <vector>
 
 #include <gtest/gtest.h>
 
@@ -57,11 +58,13 @@ TEST(RingReport, CommittedOutputOfTypeOne)
     EXPECT_NEAR(report.load_rise_ff, 9.272, 1e-9);
     EXPECT_NEAR(report.load_fall_ff, 8.388, 1e-9);
     EXPECT_EQ(report.slew_passes, 2);
-    EXPECT_NEAR(report.slew_rise_ps, 59.284, 1e-9);
-    EXPECT_NEAR(report.slew_fall_ps, 29.877, 1e-9);
-    EXPECT_NEAR(report.traversal_rise_ps, 297.461, 1e-9);
-    EXPECT_NEAR(report.traversal_fall_ps, 309.367, 1e-9);
-    EXPECT_NEAR(report.ring_path_ps(), (297.461 + 309.367) / 2, 1e-9);
+    EXPECT_NEAR(report.slew_rise_ps, 59.283, 1e-9);
+    EXPECT_NEAR(report.slew_fall_ps, 29.876, 1e-9);
+    EXPECT_NEAR(report.traversal_rise_ps, 297.458, 1e-9);
+    EXPECT_NEAR(report.traversal_fall_ps, 309.364, 1e-9);
+    EXPECT_NEAR(report.ring_path_ps(), (297.458 + 309.364) / 2, 1e-9);
+    EXPECT_EQ(report.unannotated, (std::vector<std::string>{"en", "ring_in"}));
+    EXPECT_TRUE(report.partially_annotated.empty());
 
     ASSERT_EQ(report.arcs.size(), 5u);
     EXPECT_EQ(report.arcs[0].from_pin, "x1/B");
@@ -90,21 +93,63 @@ TEST(RingReport, WarningsAndGarbledLinesFail)
     expect_error([&] { parse_ring_report(good + "Error: 2173 scene rise not found.\n", "ring.log"); },
                  {"ring.log:", "2173"});
     expect_error([&] { parse_ring_report(replace_line(good, "traversal", "traversal 0.297461 0.3x9367"), "ring.log"); },
-                 {"ring.log:7", "not understood"});
+                 {"ring.log:18", "not understood"});
     expect_error([&] { parse_ring_report(replace_line(good, "traversal", "traversal 0.297461"), "ring.log"); },
-                 {"ring.log:7", "not understood"});
+                 {"ring.log:18", "not understood"});
     expect_error([&] { parse_ring_report(replace_line(good, "traversal", "traversal 0.297461 nan"), "ring.log"); },
-                 {"ring.log:7"});
+                 {"ring.log:18"});
     expect_error([&] { parse_ring_report(replace_line(good, "ring_load", "ring load 0.009272 0.008388"), "ring.log"); },
-                 {"ring.log:3", "not understood"});
+                 {"ring.log:14", "not understood"});
     expect_error([&] { parse_ring_report(replace_line(good, "units", "units time ps capacitance fF"), "ring.log"); },
-                 {"ring.log:1", "ps", "fF"});
+                 {"ring.log:12", "ps", "fF"});
     expect_error([&] { parse_ring_report(replace_line(good, "slew_pass 2", "slew_pass 3 0.059284 0.029877 0 0"),
                                          "ring.log"); },
-                 {"ring.log:5"});
+                 {"ring.log:16"});
     expect_error([&] { parse_ring_report(replace_line(good, "ring_in_slew", "ring_in_slew 3 0.059284 0.029877"),
                                          "ring.log"); },
-                 {"ring.log:6", "3 passes"});
+                 {"ring.log:17", "3 passes"});
+}
+
+// A warning after a step line is tied to the input that OpenSTA was reading.
+TEST(RingReport, WarningNamesTheStepBeforeIt)
+{
+    const std::string good = fixture("ring_type1_output.txt");
+    const std::string warned = replace_line(good, "begin report_parasitic_annotation",
+                                            "Warning 1650: rosc_type1.spef line 240, net ring_out not found.\n"
+                                            "begin report_parasitic_annotation");
+    expect_error([&] { parse_ring_report(warned, "ring.log"); },
+                 {"ring.log:5", "OpenSTA reports while reading SPEF rosc_type1.spef", "Warning 1650"});
+}
+
+TEST(RingReport, AnnotationListsAreRead)
+{
+    const std::string good = fixture("ring_type1_output.txt");
+    const std::string missing_net = replace_line(good, "Found 2 unannotated", "Found 3 unannotated drivers.\n x2/Y");
+    const RingReport unannotated = parse_ring_report(missing_net, "ring.log");
+    EXPECT_EQ(unannotated.unannotated, (std::vector<std::string>{"x2/Y", "en", "ring_in"}));
+
+    const std::string partly = replace_line(good, "Found 0 partially", "Found 1 partially unannotated drivers.\n x4/Y");
+    EXPECT_EQ(parse_ring_report(partly, "ring.log").partially_annotated, (std::vector<std::string>{"x4/Y"}));
+
+    // Counts that disagree with their lists, and lists out of order or missing
+    expect_error([&] { parse_ring_report(replace_line(good, "Found 2 unannotated", "Found 3 unannotated drivers."),
+                                         "ring.log"); },
+                 {"ring.log:9", "not understood"});
+    expect_error([&] { parse_ring_report(replace_line(good, "Found 2 unannotated", "Found 1 unannotated drivers."),
+                                         "ring.log"); },
+                 {"ring.log:8", "not understood"});
+    expect_error([&] { parse_ring_report(replace_all(good, "Found 0 partially unannotated drivers.\n", ""),
+                                         "ring.log"); },
+                 {"ring.log:9", "before both of its lists"});
+    expect_error([&] { parse_ring_report(replace_line(good, "Found 2 unannotated", "Found 2 partially unannotated "
+                                                                                   "drivers."), "ring.log"); },
+                 {"ring.log:6", "not understood"});
+    std::string without = good;
+    for (const char* line : {"begin report_parasitic", "Found 2", " en", " ring_in", "Found 0", "end report_parasitic"})
+        without = replace_line(without, line, "");
+    expect_error([&] { parse_ring_report(without, "ring.log"); }, {"ring.log", "annotation report"});
+    expect_error([&] { parse_ring_report(good.substr(0, good.find("end report_parasitic_annotation")), "ring.log"); },
+                 {"ring.log", "no end"});
 }
 
 TEST(RingReport, MissingPartsFail)
@@ -182,12 +227,26 @@ std::string run_sta_ring(const TypeOneModels& models, const std::filesystem::pat
     return output;
 }
 
+// The output with each step line's input path cut to its file name, so that a committed copy names no folder
+std::string without_folders(const std::string& output)
+{
+    std::istringstream lines(output);
+    std::string text;
+    for (std::string line; std::getline(lines, line);) {
+        const auto slash = line.rfind('/');
+        if (line.starts_with("while reading ") && slash != std::string::npos)
+            line = line.substr(0, line.find(' ', 14) + 1) + line.substr(slash + 1);
+        text += line + "\n";
+    }
+    return text;
+}
+
 // A copy of sta/ with a patch of tests/sta applied
 std::filesystem::path patched_tcl(const TemporaryFolder& folder, const std::string& patch)
 {
     const std::filesystem::path copy = folder.path() / "patched" / "sta";
     std::filesystem::create_directories(copy);
-    for (const char* name : {"ring_path.tcl", "sta_ring.tcl"})
+    for (const char* name : {"read_inputs.tcl", "ring_path.tcl", "sta_ring.tcl"})
         std::filesystem::copy_file(root / "sta" / name, copy / name);
     const std::string command = "cd " + (folder.path() / "patched").string() + " && git apply " +
                                 (root / "tests/sta" / patch).string() + " 2>&1";
@@ -204,8 +263,9 @@ TEST(StaRingPath, FixedSlewsOfTypeOneHoldToTheCommittedRun)
     if (std::getenv("WIRCO_WRITE_FIXTURES") != nullptr)
         write_text(root / "tests/cases/sta/type1_fixed_slews.txt",
                    "# Written by the test StaRingPath.FixedSlewsOfTypeOneHoldToTheCommittedRun with WIRCO_WRITE_FIXTURES=1:\n"
-                   "# sta/sta_ring.tcl on type I's SPEF and Verilog written at C 1.20 and R 0.60, ring_in slews fixed.\n" +
-                       output);
+                   "# sta/sta_ring.tcl on type I's SPEF and Verilog written at C 1.20 and R 0.60, ring_in slews fixed.\n"
+                   "# The step lines keep the file names of their inputs, without the folders.\n" +
+                       without_folders(output));
 
     const RingReport committed = parse_ring_report(fixture("type1_fixed_slews.txt"), "type1_fixed_slews.txt");
     const RingReport report = parse_ring_report(output, "sta");

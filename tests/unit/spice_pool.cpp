@@ -278,6 +278,19 @@ TEST(WorkerPool, NoSuchLineCountsAsAnError)
                  {"status 2, first error in " + (job.folder / "run.log").string(), "\"source: no such file deck.sp\""});
 }
 
+// ngspice prints no Error line when a transient stops without converging.
+TEST(WorkerPool, TimestepTooSmallCountsAsAnError)
+{
+    TemporaryFolder temporary{"wirco_pool"};
+    const WorkerJob job = logged_job(
+        "type1", temporary.path() / "type1",
+        "printf 'doAnalyses: TRAN:  Timestep too small; time = 7.6e+19, timestep = 7\\nrun simulation(s) aborted\\n"
+        "Library pages = 42.629 MB.\\n' > \"$1/run.log\"; exit 1");
+    expect_error([&] { run_workers({job}, 1); },
+                 {"status 1, first error in " + (job.folder / "run.log").string(),
+                  "\"doAnalyses: TRAN:  Timestep too small; time = 7.6e+19, timestep = 7\""});
+}
+
 TEST(WorkerPool, RunLogWithoutErrorLineQuotesTheWorkerLog)
 {
     TemporaryFolder temporary{"wirco_pool"};

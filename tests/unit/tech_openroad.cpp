@@ -211,6 +211,19 @@ TEST(TechOpenroad, OutputParserFailsOnWarningOrError)
                  {"line 13 is a warning or an error", "Warning: no vias"});
 }
 
+// The bench scripts print a step line before each input they read.
+TEST(TechOpenroad, OutputParserNamesTheStepBeforeAWarning)
+{
+    const std::string stepped = "while reading tech LEF case.lef\n" + std::string(good_output);
+    EXPECT_EQ(parse_layer_rc_report(stepped, case_log).size(), 2u);
+
+    const std::string warned = replaced(stepped, "begin report_layer_rc\n",
+                                        "while sourcing layer RC layer_rc.tcl\n"
+                                        "[WARNING ORD-0001] layer m9 is not found\nbegin report_layer_rc\n");
+    expect_error([&] { parse_layer_rc_report(warned, case_log); },
+                 {"line 4 is a warning or an error while sourcing layer RC layer_rc.tcl", "[WARNING ORD-0001]"});
+}
+
 // LAYER SET
 TEST(TechOpenroad, ReportMissingOrExtraLayerFailsNamingIt)
 {
@@ -265,6 +278,27 @@ TEST(TechOpenroad, ScriptParserFailsOnOtherLines)
                  {"line 5: layer m2 needs a finite positive"});
     expect_error([&] { parse(std::string(good_script) + "set_layer_rc -via via1 -resistance 1e-3\n"); },
                  {"line 6 is not a comment"});
+}
+
+// Both benches of the written file read it through this one reader.
+TEST(TechOpenroad, FileReaderHoldsEveryLayerOfTheLef)
+{
+    const wirco::testing::TemporaryFolder folder{"wirco_layer_rc_file"};
+    const TechLef lef = TechLef::read(kit_tech_lef());
+    std::string text = "# every routing layer of the kit LEF\n";
+    for (const auto& layer : lef.routing_layers())
+        text += fmt::format("set_layer_rc -layer {} -resistance 1e-4 -capacitance 1e-4\n", layer.name);
+    const auto path = folder.write("layer_rc.tcl", text);
+    EXPECT_EQ(wirco::tech::read_layer_rc_file(path, lef).size(), lef.routing_layers().size());
+
+    folder.write("layer_rc.tcl", replaced(text, "set_layer_rc -layer met1 -resistance 1e-4 -capacitance 1e-4\n", ""));
+    expect_error([&] { wirco::tech::read_layer_rc_file(path, lef); },
+                 {path.string(), "routing layer met1 of the tech LEF is missing"});
+    folder.write("layer_rc.tcl", text + "set_layer_rc -layer met1 -resistance 2e-4 -capacitance 1e-4\n");
+    expect_error([&] { wirco::tech::read_layer_rc_file(path, lef); }, {path.string(), "layer met1 is given more than once"});
+    folder.write("layer_rc.tcl", replaced(text, "-layer met1 -resistance 1e-4", "-layer met1 -resistance $r"));
+    expect_error([&] { wirco::tech::read_layer_rc_file(path, lef); }, {path.string(), "layer met1 needs a finite positive"});
+    expect_error([&] { wirco::tech::read_layer_rc_file(folder.path() / "none.tcl", lef); }, {"none.tcl is missing"});
 }
 
 // COMPARISON LIMIT

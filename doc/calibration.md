@@ -62,7 +62,7 @@ The cut puts the NAND's B pin on port `ring_in` and lets the last stage wire run
 
 ## Read-back benches
 
-Two benches of the sign-off read the main job's models back with the tools that consume them. Each works in its own `SIGNOFF_DIR` and never writes under the output folder, and each fails, with no figure, on a missing file, a flagged `calibration.json`, a tool that is not on PATH, a tool's warning or error, or a line of the tool's output that it cannot parse.
+Two benches of the sign-off read the main job's models back with the tools that consume them. Each works in its own `SIGNOFF_DIR` and never writes under the output folder, and each fails, with no figure, on a missing or damaged file (see Inputs of the read-back benches below), a flagged `calibration.json`, a tool that is not on PATH, a tool's warning or error, or a line of the tool's output that it cannot parse.
 
 | Bench | Row | Figure |
 |---|---|---|
@@ -102,6 +102,21 @@ In `signoff run signoff/wirco.toml` on the 8-core host on 2026-12-20 at 22:49 UT
 Every ring path lies below the half-period, as in review. The settled `ring_in` slews were 59.283 ps rising and 29.876 ps falling for type I, 308.028 and 183.772 ps for type II, 313.840 and 179.529 ps for type III, and 966.206 and 697.593 ps for type IV, after 2, 2, 2 and 3 passes. The load at `ring_out` is 9.272 fF rising and 8.388 fF falling. All 80 lookups lay inside their tables (slew 10 to 1500 ps, load 0.5 to 530.1 fF for nand2_4 and 0.5 to 563.059 fF for inv_4), so no arc was extrapolated. The nearest to an end were type IV's x2 rising input slew of 1011.262 ps and type I's falling `ring_in` slew of 29.876 ps.
 
 Each direct period equals twice the `sta` bench's half-period, the engine's run at the same point, within 0.001 %, since only the source of the wire values differs. `DirectCheck.TypeOneAgainstAHandWrittenDeck` runs the bench on a hand-written calibration at (1.20, 0.60) with a hand-written met1 line, and a second deck written by hand from the LEF's met1 terms (`tests/cases/direct/type1_hand.sp`) at the same step and over the same five periods must agree within 0.01 %. `StaRingPath.FixedSlewsOfTypeOneHoldToTheCommittedRun` times type I's SPEF at (1.20, 0.60) with `ring_in` slews fixed at 59.28 ps and 29.88 ps and holds both traversals within 0.1 % to a committed run (`tests/cases/sta/type1_fixed_slews.txt`, 297.53 ps and 309.44 ps) and to the review's 297.46 ps and 309.37 ps. `StaRingPath.CrossedSlewsMoveTheRingPath` applies `tests/sta/crossed_slews.patch`, a deliberate test bug that gives each edge at `ring_in` the other edge's slew, to a copy of the Tcl. It moved type I's settled ring path from 303.41 ps to 305.62 ps (+0.73 %), and the test requires more than 0.1 % (R10).
+
+## Inputs of the read-back benches
+
+The four benches check what they read before any tool runs, so that no row can pass on a model that the bench did not really read. A damaged input stops the bench with exit status 1 and no figure, and the message names the file, the line where there is one, and the net, cell, layer or field.
+
+- `calibration.json` is read by one reader for every bench, which names the file and the field. A value out of the range of a double (`"c_si": 1e999`) names its field, although the JSON library stops on it before any field is read.
+- The bench's `--work` folder is made first, and a folder that cannot be made is named before any script runs.
+- `layer_rc.tcl` is read by one reader in the `layer_rc` and `direct` benches (`tech::read_layer_rc_file`). Every line must be a comment or `set_layer_rc -layer NAME -resistance VALUE -capacitance VALUE` with finite positive numbers, and every routing layer of the tech LEF must have exactly one line. A layer left out would keep the LEF's value in OpenROAD, and the `direct` bench would play it back as if the file had given it.
+- Each SPEF is read by one reader in the `spef` and `sta` benches (`readback::read_ring_spef`). Its `*DESIGN` must name the type's cut module, it must hold a `*D_NET` for exactly the ring's stage nets, and a coupling capacitance is refused. The `sta` bench also reads OpenSTA's `report_parasitic_annotation`, in which only the drivers of `en` and `ring_in` may be unannotated.
+- Each cut Verilog is read by one reader in both OpenSTA benches (`readback::parse_cut_verilog`) and held to the cut of the oscillator netlist: the module name, ports `en` and `ring_in` as inputs and `ring_out` as output, one wire for each inner stage net, and each instance with its cell and its pin connections. The `sta` bench reads the Liberty tables of the cell that OpenSTA's `report_dcalc` names, and fails when that cell is not the ring's.
+- A unit line that disagrees with the values is named. In the `spef` bench, a net whose R or C is more than twice or less than half its expected value names the SPEF's `*R_UNIT` or `*C_UNIT` line (`*C_UNIT 1 PF` over values in fF reads 1000 times the expected C). In the `sta` bench, a ring path more than twice or less than half the engine's half-period names both unit lines. Inside a factor of 2 the figures judge the models as before.
+
+The Tcl scripts print a step line (`while reading SPEF PATH`, `while linking rosc_type1`, `while sourcing layer RC PATH`) before each step. When OpenSTA or OpenROAD fails, the bench names the step before the tool's first `Error` line and quotes that line with its number in the worker's log, and a warning or error that the report readers meet is named with its step too. A direct run that ends without converging, or without its periods, names its type, its layer and the R and C that it played back, and ngspice's `Timestep too small` line counts as an error line to quote.
+
+The `DamagedModels` tests run the benches on copies of one good output, which the ctest fixture `written_models` calibrates from the nominal stand-in at the outside point, each copy with one damage. The good output itself must pass all four benches.
 
 ## Spread
 
