@@ -79,10 +79,14 @@ int run_spef_check(const Paths& paths, const fs::path& written_given, const fs::
         const fs::path verilog_path = existing(written / "sta" / (ring.module + ".v"), "cut Verilog");
         readback::require_cut_ring(readback::parse_cut_verilog(read_text(verilog_path), verilog_path.string()), ring,
                                    paths.case_netlist(type).string());
-        for (const readback::SpefNet& net : spef.nets) {
-            const auto expected = std::ranges::find_if(
+        // read_ring_spef holds the SPEF to the ring's nets, so every net has its expected values.
+        const auto expected_of = [&](const readback::SpefNet& net) -> const readback::ExpectedNet& {
+            return *std::ranges::find_if(
                 expected_nets, [&](const auto& entry) { return entry.design == ring.module && entry.net == net.name; });
-            readback::require_units_agree(spef, net, expected->ohm, expected->ff);
+        };
+        for (const readback::SpefNet& net : spef.nets) {
+            const readback::ExpectedNet& expected = expected_of(net);
+            readback::require_units_agree(spef, net, expected.ohm, expected.ff);
         }
 
         // OPENSTA
@@ -101,10 +105,8 @@ int run_spef_check(const Paths& paths, const fs::path& written_given, const fs::
             if (reported == wire_ff.end())
                 fail("{}: OpenSTA reports no net {} of {}", (folder / "worker.log").string(), net.name,
                      spef_path.string());
-            const auto expected = std::ranges::find_if(
-                expected_nets, [&](const auto& entry) { return entry.design == ring.module && entry.net == net.name; });
             written_nets.push_back({ring.module, net.name, net.res_sum_ohm,
-                                    readback::farther_end(reported->second, expected->ff), net.declared_ff,
+                                    readback::farther_end(reported->second, expected_of(net).ff), net.declared_ff,
                                     net.cap_sum_ff});
         }
         for (const auto& [name, range] : wire_ff) {

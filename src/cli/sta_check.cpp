@@ -181,12 +181,13 @@ int run_sta_check(const Paths& paths, const fs::path& written_given, const fs::p
 
     // WRITTEN SPEF AND VERILOG
     // Read before the engine runs, as spef-check reads them. An omitted type's scratch files are read when made.
+    std::map<int, writers::CutRing> rings;
     std::map<int, readback::SpefFile> spefs;
     for (int type : types) {
-        if (writers::find_omitted(omitted, type))
-            continue;
-        const writers::CutRing ring = writers::cut_ring(project.oscillator(type), project.library());
-        spefs.emplace(type, read_written_ring(paths, written, ring, type));
+        const writers::CutRing& ring =
+            rings.emplace(type, writers::cut_ring(project.oscillator(type), project.library())).first->second;
+        if (!writers::find_omitted(omitted, type))
+            spefs.emplace(type, read_written_ring(paths, written, ring, type));
     }
 
     std::vector<JobGroup> groups;
@@ -205,7 +206,7 @@ int run_sta_check(const Paths& paths, const fs::path& written_given, const fs::p
     std::map<std::string, std::vector<readback::ArcTable>> tables_of;
     for (int type : types) {
         const spice::Oscillator& oscillator = project.oscillator(type);
-        const writers::CutRing ring = writers::cut_ring(oscillator, project.library());
+        const writers::CutRing& ring = rings.at(type);
         const std::vector<StageArc> arcs = stage_arcs(ring);
         const fs::path folder = work / ring.module;
 

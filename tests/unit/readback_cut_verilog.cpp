@@ -7,12 +7,12 @@
 
 #include <gtest/gtest.h>
 
+#include "spice_kit.h"
 #include "support.h"
 
 #include "common/text.h"
 #include "readback/cut_verilog.h"
 #include "spice/oscillator.h"
-#include "tech/lef.h"
 #include "writers/cut.h"
 #include "writers/verilog.h"
 
@@ -23,20 +23,7 @@ using wirco::testing::error_of;
 using wirco::testing::expect_error;
 using wirco::testing::TemporaryFolder;
 
-const std::filesystem::path root = WIRCO_SOURCE_DIR;
 const std::string type_one_netlist = "tests/cases/rosc_type1.sp";
-
-tech::TechLef kit_lef()
-{
-    return tech::TechLef::read(
-        wirco::testing::kit_file("sky130A/libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef"));
-}
-
-spice::CellLibrary kit_cells()
-{
-    return spice::CellLibrary::read({root / "build/extracted/sky130_fd_sc_hd__nand2_4.spice",
-                                     root / "build/extracted/sky130_fd_sc_hd__inv_4.spice"});
-}
 
 std::string case_netlist(int type)
 {
@@ -45,10 +32,10 @@ std::string case_netlist(int type)
 
 // Type I's ring and the Verilog that the writer makes of it
 struct TypeOne {
-    spice::CellLibrary cells = kit_cells();
-    spice::Oscillator oscillator = spice::Oscillator::read(root / type_one_netlist, kit_lef());
-    writers::CutRing ring = writers::cut_ring(oscillator, cells);
-    std::string text = writers::cut_verilog(oscillator, cells);
+    wirco::testing::SpiceKit kit;
+    spice::Oscillator oscillator = kit.oscillator(1);
+    writers::CutRing ring = writers::cut_ring(oscillator, kit.library);
+    std::string text = writers::cut_verilog(oscillator, kit.library);
 };
 
 const TypeOne& type_one()
@@ -89,14 +76,13 @@ void check_type_one(const std::string& text)
 
 TEST(CutVerilogReader, EveryTypeAsWrittenPassesItsRing)
 {
-    const tech::TechLef lef = kit_lef();
-    const spice::CellLibrary cells = kit_cells();
+    const wirco::testing::SpiceKit kit;
     TemporaryFolder folder{"wirco_cut_verilog"};
     for (int type = 1; type <= 4; ++type) {
         SCOPED_TRACE(case_netlist(type));
-        const spice::Oscillator oscillator = spice::Oscillator::read(root / case_netlist(type), lef);
-        const writers::CutRing ring = writers::cut_ring(oscillator, cells);
-        const auto path = folder.write(ring.module + ".v", writers::cut_verilog(oscillator, cells));
+        const spice::Oscillator oscillator = kit.oscillator(type);
+        const writers::CutRing ring = writers::cut_ring(oscillator, kit.library);
+        const auto path = folder.write(ring.module + ".v", writers::cut_verilog(oscillator, kit.library));
 
         const CutVerilog verilog = parse_cut_verilog(read_text(path), path.string());
         EXPECT_NO_THROW(require_cut_ring(verilog, ring, case_netlist(type)));

@@ -5,13 +5,12 @@
 
 #include <gtest/gtest.h>
 
+#include "spice_kit.h"
 #include "support.h"
 
 #include "common/text.h"
 #include "common/tool_log.h"
 #include "readback/ring_spef.h"
-#include "spice/oscillator.h"
-#include "tech/lef.h"
 #include "writers/cut.h"
 #include "writers/spef.h"
 
@@ -22,18 +21,14 @@ using wirco::testing::error_of;
 using wirco::testing::expect_error;
 using wirco::testing::TemporaryFolder;
 
-const std::filesystem::path root = WIRCO_SOURCE_DIR;
-
 // Type I's cut ring and its SPEF at (1.20, 0.60), as the writers make them
 struct TypeOne {
     TemporaryFolder folder{"wirco_ring_spef"};
-    spice::CellLibrary cells = spice::CellLibrary::read({root / "build/extracted/sky130_fd_sc_hd__nand2_4.spice",
-                                                         root / "build/extracted/sky130_fd_sc_hd__inv_4.spice"});
-    spice::Oscillator oscillator = spice::Oscillator::read(
-        root / "tests/cases/rosc_type1.sp",
-        tech::TechLef::read(wirco::testing::kit_file("sky130A/libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef")));
-    writers::CutRing ring = writers::cut_ring(oscillator, cells);
-    std::string text = writers::spef_text(oscillator, cells, 1.20, 0.60, {"2026-12-21 00:00:00 UTC", "1", {"test"}});
+    wirco::testing::SpiceKit kit;
+    spice::Oscillator oscillator = kit.oscillator(1);
+    writers::CutRing ring = writers::cut_ring(oscillator, kit.library);
+    std::string text =
+        writers::spef_text(oscillator, kit.library, 1.20, 0.60, {"2026-12-21 00:00:00 UTC", "1", {"test"}});
 
     std::filesystem::path write(const std::string& spef) const { return folder.write("rosc_type1.spef", spef); }
 };
