@@ -7,8 +7,7 @@ MEASURED ?= tests/cases/standin/outside.csv
 SAMPLES ?= tests/cases/standin/samples.csv
 POINT ?= outside
 FINDINGS_SAMPLE ?= doc/findings_sample.md
-CELLS := sky130_fd_sc_hd__nand2_4 sky130_fd_sc_hd__inv_4
-EXTRACTED := $(patsubst %,build/extracted/%.spice,$(CELLS))
+KIT ?= kits/sky130hd.toml
 
 .PHONY: all deps wirco tests test sweep surface calibrate findings-sample standin study standin-nominal extract stage-estimate signoff clean
 
@@ -27,22 +26,23 @@ wirco: deps $(BUILD)/Makefile
 tests: deps $(BUILD)/Makefile
 	cmake --build $(BUILD) -j $(JOBS)
 
-extract: $(EXTRACTED)
-
-$(EXTRACTED):
-	signoff extract signoff/wirco.toml $(CELLS)
+# The cells come from the kit descriptor, and only those not yet in build/extracted are extracted.
+extract: wirco
+	@cells=$$($(WIRCO) --kit $(KIT) kit --cells) || exit 1; \
+	missing=; for cell in $$cells; do [ -f build/extracted/$$cell.spice ] || missing="$$missing $$cell"; done; \
+	if [ -n "$$missing" ]; then echo "signoff extract signoff/wirco.toml$$missing"; signoff extract signoff/wirco.toml $$missing; fi
 
 test: tests extract
 	cd $(BUILD) && ctest --output-on-failure -j $(JOBS)
 
 sweep: wirco extract
-	$(WIRCO) sweep --jobs $(JOBS)
+	$(WIRCO) --kit $(KIT) sweep --jobs $(JOBS)
 
 surface: wirco extract
-	$(WIRCO) surface --jobs $(JOBS)
+	$(WIRCO) --kit $(KIT) surface --jobs $(JOBS)
 
 calibrate: wirco extract
-	$(WIRCO) calibrate --jobs $(JOBS) --measured $(MEASURED) $(if $(SAMPLES),--samples $(SAMPLES) --point $(POINT)) \
+	$(WIRCO) --kit $(KIT) calibrate --jobs $(JOBS) --measured $(MEASURED) $(if $(SAMPLES),--samples $(SAMPLES) --point $(POINT)) \
 	  $(if $(SCRIBE_C),--scribe-c $(SCRIBE_C)) $(if $(SCRIBE_R),--scribe-r $(SCRIBE_R))
 
 # Rewrites doc/findings_sample.md, which is committed, from the main job's findings on the default inputs.
@@ -52,15 +52,15 @@ findings-sample: calibrate
 
 # Rewrites tests/cases/standin/samples.csv, outside.csv and inside.csv, which are committed.
 standin: wirco extract
-	$(WIRCO) standin --jobs $(JOBS)
+	$(WIRCO) --kit $(KIT) standin --jobs $(JOBS)
 
 # Rewrites doc/oscillator_study.md, which is committed, from the committed stand-ins.
 study: wirco extract
-	$(WIRCO) study --jobs $(JOBS)
+	$(WIRCO) --kit $(KIT) study --jobs $(JOBS)
 
 # Rewrites tests/cases/standin/*_nominal.csv, which are committed.
 standin-nominal: wirco extract
-	$(WIRCO) standin-nominal --jobs $(JOBS)
+	$(WIRCO) --kit $(KIT) standin-nominal --jobs $(JOBS)
 
 # Rewrites decks/stage_estimate.toml, which is committed.
 stage-estimate: extract

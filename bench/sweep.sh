@@ -68,7 +68,7 @@ compare_periods() {
                END { printf "%.2g %s\n", worst, deck }'
 }
 
-[[ -f corners/sky130hd_met1.toml ]] || fail "run it from the repository root"
+[[ -f corners/sky130hd.toml ]] || fail "run it from the repository root"
 [[ -x $wirco ]] || fail "$wirco is not built"
 work=$(mktemp -d "${TMPDIR:-/tmp}/wirco_sweep.XXXXXX")
 

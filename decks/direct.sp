@@ -1,11 +1,11 @@
-* wirco direct run: @CELL@ with the played-back layer RC, tt at 1.8 V and 25 C
+* wirco direct run: @CELL@ with the played-back layer RC, @SECTION@ at @SUPPLY@ V and @TEMP@ C
 @MODELS@
 @CELLS@
-.temp 25
+.temp @TEMP@
 
 * SUPPLY AND ENABLE
-vdd vdd 0 1.8
-ven en 0 pwl(0 0 10p 0 20p 1.8)
+vdd vdd 0 @SUPPLY@
+ven en 0 pwl(0 0 10p 0 20p @SUPPLY@)
 
 * OSCILLATOR
 @SUBCIRCUIT@

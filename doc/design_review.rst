@@ -5,7 +5,8 @@ The plan was reviewed once before design work started (findings D1 to D15), and 
 and the specification later gave two more cases (S1 and S2). The later cases R1 to R8 came from the landed
 sweep and the plans of the next parts, R9 to R13 from the plan of the written models and the findings report, R14
 and R15 from the plan of the repair of provenance, R16 from the plan of the grouped stand-in transients, and R17 from a trial of the
-benches of the written models on damaged copies of the main job's output. Every finding below was
+benches of the written models on damaged copies of the main job's output. V6 and V11 came from a reading of the
+issues of the next release. Every finding below was
 accepted. The table gives the failing case in short, the change that answers it and what now covers it. Where the part is not built,
 the row says so and names the pending row that stands for it.
 
@@ -202,8 +203,9 @@ and tables there). Both held.
      - Compare every SPEF net's total R and C with length times the LEF value at that wire's width times
        (R_si, C_si), within 0.1%.
      - Row ``spef_nets`` of the ``spef`` bench. ``SpefWriter.TypeThreeNetsAtTheirOwnWidth`` holds type III's nets to
-       267.84 ohm and 106.02 fF at (1.20, 0.60), and ``NetComparison.TypeThreeAtMinimumWidthFails`` builds a type III
-       SPEF at 0.14 um and finds R 100% off.
+       267.84 ohm plus two mcon of 9.30 ohm and to 106.02 fF at (1.20, 0.60), and
+       ``NetComparison.TypeThreeAtMinimumWidthFails`` builds a type III SPEF at 0.14 um and finds R 93.5% off (the
+       wire's R doubles and the mcon stay).
 
 Later cases
 -----------
@@ -412,3 +414,48 @@ benches of the written models share.
        through one reader that requires every routing layer. Tool failures name the input being read.
      - ``DamagedModels.*`` (each a copy of one good output with one damage, and the good output through all four
        benches), ``CutVerilogCheck.*``, ``RingSpef.*`` and ``TechOpenroad.FileReaderHoldsEveryLayerOfTheLef``
+
+Next release
+------------
+
+V6 and V11 came from a reading of the issues of the next release (the kit descriptor with the via stacks, the met2
+and met3 oscillators and the calibration per layer). Both are answered in the tech LEF reader and the deck builder,
+and V11 also in the files that were made again once the mcon landed. The other findings of that reading (V1 to V5,
+V7 to V10 and V12 to V14) belong to parts that are not built yet: the repair of CI's time and of the run cache
+(V7, V8), and the parts that stand under ``unbuilt:met2-met3-oscillators``, ``unbuilt:per-layer-calibration`` and
+``unbuilt:sg13g2-flow`` in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V6
+     - sky130's cut layer licon has no ``RESISTANCE``, so a stack or a ``set_layer_rc -via`` line for every cut
+       layer fails on every run.
+     - moderate
+     - The tech LEF reader reads every cut layer and its ``RESISTANCE``, and a wire's stack runs from the kit's
+       pin layer (li1 on sky130) up to the wire's layer with one cut per cut layer, so licon is never read for a
+       stack. A cut layer of a stack without ``RESISTANCE`` is an error that names it.
+     - ``TechLefVias.KitStacksFromLi1`` (met1 9.30 ohm, met2 13.80 ohm, met3 17.21 ohm, each against the LEF's
+       cut resistances summed by hand), ``TechLef.KitCutLayersRead`` (licon read without a resistance),
+       ``TechLefVias.CutWithoutResistanceFailsOnlyWhenStacked``, ``Oscillator.StackCutWithoutResistanceFails`` and
+       ``TechLef.KitCutAfterMet1Fails``
+   * - V11
+     - The mcon moves type I by about 0.34%, but the committed nominal-device CSVs (held to the engine within
+       0.01%), the direct bench's hand deck (within 1e-4) and the STA fixed-slew case (within 0.1%) held met1
+       without it.
+     - moderate
+     - Each was made again with its own generator once the mcon landed: ``make standin``, ``make
+       standin-nominal``, ``make study`` and ``make findings-sample``, the hand deck by hand with both mcon
+       written in, and the fixed-slew case by its test with ``WIRCO_WRITE_FIXTURES=1``.
+     - ``EngineVias.TypeOneAgainstAHandWrittenDeck`` (the engine against the hand deck within 0.01% at
+       (1.20, 0.60)), ``DirectCheck.TypeOneAgainstAHandWrittenDeck``,
+       ``StaRingPath.FixedSlewsOfTypeOneHoldToTheCommittedRun``,
+       ``StaRingPath.FixedSlewsOfTypeOneWithoutMconHoldToTheReview`` (the same ring without the mcon still at
+       the review's 297.46 ps and 309.37 ps, and slower with it), ``EngineVias.MconReadBackUnchangedAfterAnAlter``
+       and the row ``standin_replay``

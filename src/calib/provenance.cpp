@@ -23,6 +23,16 @@ std::string run_conditions(const Provenance& provenance)
                        provenance.models_section, provenance.supply_v, provenance.temperature_c);
 }
 
+std::string stack_sentence(const Provenance& provenance)
+{
+    if (provenance.via_cuts.empty())
+        return fmt::format("The stage wires run on the cells' pin layer {}, so they have no via stack.",
+                           provenance.pin_layer);
+    return fmt::format("Each stage wire climbs from the cells' pin layer {} through {} at both ends, {:.6g} ohm a "
+                       "stack from the tech LEF's cut resistances, which the scale factors leave at nominal.",
+                       provenance.pin_layer, fmt::join(provenance.via_cuts, ", "), provenance.via_ohm);
+}
+
 }  // namespace
 
 nlohmann::json provenance_json(const Provenance& provenance)
@@ -44,6 +54,8 @@ nlohmann::json provenance_json(const Provenance& provenance)
 
     return {{"layer", provenance.layer},
             {"nominal_per_um", widths},
+            {"via_stack", {{"pin_layer", provenance.pin_layer}, {"cuts", provenance.via_cuts},
+                           {"ohm_per_end", provenance.via_ohm}}},
             {"ngspice", provenance.ngspice},
             {"models_section", provenance.models_section},
             {"supply_v", provenance.supply_v},
@@ -61,6 +73,7 @@ std::string provenance_markdown(const Provenance& provenance)
     for (const WidthValues& width : provenance.widths)
         text += fmt::format("| {:g} um | {:.6g} ohm/um | {:.6g} fF/um | {} |\n", width.width_um, width.ohm_per_um,
                             width.ff_per_um, type_list(width.types));
+    text += "\n" + stack_sentence(provenance) + "\n";
 
     text += fmt::format("\nThe oscillators were simulated with {}. Project files are named relative to the project "
                         "root and kit files under `$PDK_ROOT`.\n\n",
@@ -80,6 +93,7 @@ std::vector<std::string> provenance_lines(const Provenance& provenance)
         lines.push_back(fmt::format("  {:g} um: {:.6g} ohm/um, {:.6g} fF/um (type{} {})", width.width_um,
                                     width.ohm_per_um, width.ff_per_um, width.types.size() == 1 ? "" : "s",
                                     type_list(width.types)));
+    lines.push_back(stack_sentence(provenance));
     lines.push_back(fmt::format("Simulated with {}.", run_conditions(provenance)));
     lines.push_back("Inputs (path, SHA-256):");
     for (const InputFile& file : provenance.files)

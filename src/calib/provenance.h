@@ -29,6 +29,9 @@ struct Provenance {
     double temperature_c = 0.0;
     std::string layer;
     std::vector<WidthValues> widths;
+    std::string pin_layer;              // the cells' pin layer, where each via stack starts
+    std::vector<std::string> via_cuts;  // the stack at each end of a stage wire, none on the pin layer
+    double via_ohm = 0.0;               // one stack at the LEF's cut resistance, never scaled
 };
 
 nlohmann::json provenance_json(const Provenance& provenance);

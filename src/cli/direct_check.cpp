@@ -96,14 +96,13 @@ int run_direct_check(const Paths& paths, const fs::path& written_given, const fs
     const fs::path openroad_folder = work / "openroad";
     const std::string output = run_tcl_tool("openroad", paths.root / "sta/layer_rc_written.tcl", openroad_folder,
                                             {{"WIRCO_TECH_LEF", paths.lef.string()},
-                                             {"WIRCO_LIBERTY", kit_tt_liberty().string()},
+                                             {"WIRCO_LIBERTY", paths.kit.liberty.string()},
                                              {"WIRCO_LAYER_RC", script.string()}});
     const fs::path openroad_log = openroad_folder / "worker.log";
     const std::vector<tech::LayerRc> report = tech::parse_layer_rc_report(output, openroad_log.string());
 
     // DECKS
-    spice::EngineSettings settings;
-    settings.models = paths.models;
+    const spice::EngineSettings settings = kit_engine_settings(paths);
     const std::optional<fs::path> ngspice = spice::find_on_path("ngspice");
     if (!ngspice)
         fail("ngspice is not on PATH");
@@ -112,7 +111,7 @@ int run_direct_check(const Paths& paths, const fs::path& written_given, const fs
     std::vector<spice::WorkerJob> jobs;
     std::vector<std::string> played_values;  // per type, for its messages
     for (int type : types) {
-        const spice::Oscillator oscillator = spice::Oscillator::read(paths.case_netlist(type), lef);
+        const spice::Oscillator oscillator = read_oscillator(paths, lef, type);
         std::vector<tech::WireRc> per_wire;
         std::vector<std::string> lines;
         std::vector<std::string> values;

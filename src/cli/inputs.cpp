@@ -73,9 +73,12 @@ calib::Provenance run_provenance(Project& project)
     provenance.ngspice = ngspice_release(engine.session().version());
     provenance.supply_v = settings.supply_v;
     provenance.temperature_c = settings.temperature_c;
+    provenance.pin_layer = paths.kit.pin_layer;
 
     // FILES
     std::vector<calib::InputFile>& files = provenance.files;
+    files.push_back(input_file("kit descriptor", paths.kit_file, paths.root));
+    files.push_back(input_file("typical Liberty, for supply and temperature", paths.kit.liberty, paths.root));
     files.push_back(input_file("corner spec", paths.corners, paths.root));
     files.push_back(input_file("tech LEF", paths.lef, paths.root));
     files.push_back(input_file("device models", paths.models, paths.root));
@@ -99,6 +102,8 @@ calib::Provenance run_provenance(Project& project)
                      "to one layer",
                      oscillator.source.string(), wire.stage, wire.layer, provenance.layer);
             provenance.layer = wire.layer;
+            provenance.via_cuts = wire.via_cuts;
+            provenance.via_ohm = wire.via_ohm;
 
             auto width = std::find_if(provenance.widths.begin(), provenance.widths.end(),
                                       [&](const calib::WidthValues& values) { return values.width_um == wire.width_um; });

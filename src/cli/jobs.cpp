@@ -30,6 +30,7 @@ std::vector<std::string> worker_command(const Paths& paths, const JobGroup& job,
 {
     std::vector<std::string> command{fs::read_symlink("/proc/self/exe").string(),
                                      "--root", paths.root.string(),
+                                     "--kit", paths.kit_file.string(),
                                      "--lef", paths.lef.string(),
                                      "--models", paths.models.string(),
                                      "--corners", paths.corners.string(),

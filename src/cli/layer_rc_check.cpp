@@ -62,7 +62,7 @@ int run_layer_rc_check(const Paths& paths, const fs::path& written, const fs::pa
     fmt::print("reading {} back with OpenROAD in {}\n", script.string(), run_folder.string());
     const std::string output = run_tcl_tool("openroad", paths.root / "sta/layer_rc_written.tcl", run_folder,
                                             {{"WIRCO_TECH_LEF", paths.lef.string()},
-                                             {"WIRCO_LIBERTY", kit_tt_liberty().string()},
+                                             {"WIRCO_LIBERTY", paths.kit.liberty.string()},
                                              {"WIRCO_LAYER_RC", fs::absolute(script).string()}});
 
     // COMPARISON

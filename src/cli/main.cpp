@@ -69,6 +69,7 @@ int main(int argc, char** argv)
     std::string types = "I,II,III,IV";
     int workers = spice::online_cores();
     PathOption root;
+    PathOption kit;
     PathOption lef;
     PathOption models;
     PathOption corners;
@@ -76,14 +77,19 @@ int main(int argc, char** argv)
     root.add(app.add_option("--root", root.text,
                             "project root (default: the nearest folder at or above the current one that holds "
                             "decks/engine.sp)"));
-    lef.add(app.add_option("--lef", lef.text, "tech LEF (default: the kit's nominal one)"));
-    models.add(app.add_option("--models", models.text, "device models (default: the kit's combined sky130.lib.spice)"));
-    corners.add(app.add_option("--corners", corners.text, "corner spec (default: corners/sky130hd_met1.toml)"));
+    kit.add(app.add_option("--kit", kit.text, "kit descriptor (default: kits/sky130hd.toml)"));
+    lef.add(app.add_option("--lef", lef.text, "tech LEF (default: the kit's)"));
+    models.add(app.add_option("--models", models.text, "device models (default: the kit's)"));
+    corners.add(app.add_option("--corners", corners.text, "corner spec (default: corners/sky130hd.toml)"));
     out.add(app.add_option("--out", out.text, "output folder (default: build/wirco)"));
     const auto jobs_option = [&](CLI::App* command) {
         command->add_option("--jobs", workers, "most workers at once (default: the cores this process may use)")
             ->check(whole_count);
     };
+
+    auto* kit_command = app.add_subcommand("kit", "read the kit descriptor and print what it names");
+    bool kit_cells = false;
+    kit_command->add_flag("--cells", kit_cells, "print only the cells to extract, one line, space separated");
 
     auto* netlists = app.add_subcommand("netlists", "write the oscillator netlists with their stage wires");
     netlists->add_option("--types", types, "oscillator types, comma separated");
@@ -117,11 +123,11 @@ int main(int argc, char** argv)
     jobs_option(standin);
     auto* standin_sample = app.add_subcommand("standin-sample", "run one stand-in sample's deck and print its periods");
     int sample = 0;
-    std::string section = "tt_mm";
+    std::string section;
     standin_sample->add_option("--sample", sample, "sample number (seed 1000 + sample)")
         ->required()
         ->check(CLI::NonNegativeNumber);
-    standin_sample->add_option("--section", section, "model library section (default tt_mm)");
+    standin_sample->add_option("--section", section, "model library section (default: the kit's mismatch section)");
     PathOption sample_points;
     sample_points.add(standin_sample->add_option(
         "--points", sample_points.text, "hidden points to run (default: tests/cases/standin/hidden_points.toml)"));
@@ -211,6 +217,8 @@ int main(int argc, char** argv)
     try {
         paths.root = cli::project_root(root.given() ? std::optional<std::string>(root.text) : std::nullopt,
                                        std::filesystem::current_path());
+        if (kit.given())
+            paths.kit_file = resolved(paths, kit);
         paths.lef = resolved(paths, lef);
         paths.models = resolved(paths, models);
         if (corners.given())
@@ -223,6 +231,8 @@ int main(int argc, char** argv)
         const std::filesystem::path written_folder = resolved(paths, written);
         const std::filesystem::path work_folder = resolved(paths, work);
 
+        if (*kit_command)
+            return cli::run_kit(paths, kit_cells);
         if (*netlists)
             return cli::run_netlists(paths, cli::parse_types(types, "--types"));
         if (*sweep)

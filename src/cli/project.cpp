@@ -24,14 +24,6 @@ namespace wirco::cli {
 
 namespace {
 
-std::filesystem::path kit_path(const char* relative)
-{
-    const char* root = std::getenv("PDK_ROOT");
-    if (root == nullptr || *root == '\0')
-        fail("PDK_ROOT is not set, so the kit's {} cannot be found", relative);
-    return std::filesystem::path(root) / relative;
-}
-
 // Without the trailing separator that lexically_normal leaves on "dir/."
 std::filesystem::path normal(const std::filesystem::path& path)
 {
@@ -82,6 +74,13 @@ std::filesystem::path Paths::resolve(const std::filesystem::path& given) const
     return normal(given.is_relative() ? root / given : given);
 }
 
+const std::string& Paths::layer() const
+{
+    if (kit.layers.empty())
+        fail("the kit is not read yet, so it names no measured layer");
+    return kit.layers.front().name;
+}
+
 std::filesystem::path Paths::netlist(int type) const
 {
     return out() / "netlists" / fmt::format("rosc_type{}.sp", type);
@@ -89,7 +88,7 @@ std::filesystem::path Paths::netlist(int type) const
 
 std::filesystem::path Paths::case_netlist(int type) const
 {
-    return root / "tests/cases" / fmt::format("rosc_type{}.sp", type);
+    return root / "tests/cases" / kit.name / layer() / fmt::format("rosc_type{}.sp", type);
 }
 
 void Paths::fill_defaults()
@@ -97,10 +96,14 @@ void Paths::fill_defaults()
     // Absolute paths, so that a worker started with them builds the very same deck.
     if (root.empty() || root.is_relative())
         fail("the project root must be found before the defaults are filled");
+    kit_file = resolve(kit_file);
+    kit = kit::Kit::read(kit_file);
+    if (kit.layers.size() != 1)
+        fail("{} names {} measured layers, and this release calibrates one", kit_file.string(), kit.layers.size());
     if (lef.empty())
-        lef = kit_path("sky130A/libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef");
+        lef = kit.tech_lef;
     if (models.empty())
-        models = kit_path("sky130A/libs.tech/combined/sky130.lib.spice");
+        models = kit.models;
     if (out_folder.empty())
         out_folder = "build/wirco";
     lef = resolve(lef);
@@ -139,8 +142,26 @@ std::vector<int> parse_types(const std::string& list, const std::string& option)
 
 std::vector<std::filesystem::path> extracted_cell_files(const Paths& paths)
 {
-    const auto extracted = paths.root / "build/extracted";
-    return {extracted / "sky130_fd_sc_hd__nand2_4.spice", extracted / "sky130_fd_sc_hd__inv_4.spice"};
+    std::vector<std::filesystem::path> files;
+    for (const std::string& cell : paths.kit.cells())
+        files.push_back(paths.root / "build/extracted" / (cell + ".spice"));
+    return files;
+}
+
+spice::EngineSettings kit_engine_settings(const Paths& paths)
+{
+    spice::EngineSettings settings;
+    settings.models = paths.models;
+    settings.section = paths.kit.typical;
+    settings.supply_v = paths.kit.supply_v;
+    settings.temperature_c = paths.kit.temperature_c;
+    settings.meter.threshold_v = paths.kit.supply_v / 2;
+    return settings;
+}
+
+spice::Oscillator read_oscillator(const Paths& paths, const tech::TechLef& lef, int type)
+{
+    return spice::Oscillator::read(paths.case_netlist(type), lef, paths.kit.pin_layer);
 }
 
 spice::CellLibrary extracted_cells(const Paths& paths)
@@ -231,11 +252,6 @@ std::string utc_now()
     return text;
 }
 
-std::filesystem::path kit_tt_liberty()
-{
-    return kit_path("sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib");
-}
-
 // PROJECT
 
 Project::Project(Paths paths, const std::vector<int>& types, std::string run_name)
@@ -246,7 +262,8 @@ Project::Project(Paths paths, const std::vector<int>& types, std::string run_nam
 
     std::filesystem::create_directories(paths_.out() / "netlists");
     for (int type : types_) {
-        oscillators_.push_back(spice::Oscillator::read(paths_.case_netlist(type), lef_));
+        oscillators_.push_back(read_oscillator(paths_, lef_, type));
+        kit::require_supply_pins(oscillators_.back(), library_, paths_.kit);
         const std::string text = oscillators_.back().netlist(library_);
         const auto path = paths_.netlist(type);
         if (!std::filesystem::exists(path) || read_text(path) != text)
@@ -265,9 +282,8 @@ const spice::Oscillator& Project::oscillator(int type) const
 spice::Engine& Project::engine()
 {
     if (!engine_) {
-        spice::EngineSettings settings;
+        spice::EngineSettings settings = kit_engine_settings(paths_);
         settings.deck_template = paths_.root / "decks/engine.sp";
-        settings.models = paths_.models;
         settings.run_folder = paths_.out() / "runs" / run_name_;
         settings.cache_folder = paths_.out() / "cache";
         engine_ = std::make_unique<spice::Engine>(settings, library_, stage_models_);

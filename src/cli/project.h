@@ -9,6 +9,7 @@
 
 #include "calib/calibrated.h"
 #include "calib/corners.h"
+#include "kit/descriptor.h"
 #include "spice/engine.h"
 #include "spice/oscillator.h"
 #include "tech/lef.h"
@@ -29,26 +30,36 @@ std::optional<std::filesystem::path> path_within(const std::filesystem::path& pa
 // Every relative path option is taken relative to the project root, whatever the current folder.
 struct Paths {
     std::filesystem::path root;
-    std::filesystem::path lef;     // default: the kit's nominal tech LEF
-    std::filesystem::path models;  // default: the kit's combined sky130.lib.spice
-    std::filesystem::path corners = "corners/sky130hd_met1.toml";
+    std::filesystem::path kit_file = "kits/sky130hd.toml";
+    std::filesystem::path lef;     // default: the kit's tech LEF
+    std::filesystem::path models;  // default: the kit's model library
+    std::filesystem::path corners = "corners/sky130hd.toml";
     std::filesystem::path out_folder;  // default: build/wirco under the root
+    kit::Kit kit;                      // read by fill_defaults
 
     const std::filesystem::path& out() const { return out_folder; }
+    const std::string& layer() const;  // the measured layer, met1
     std::filesystem::path netlist(int type) const;
-    std::filesystem::path case_netlist(int type) const;
+    std::filesystem::path case_netlist(int type) const;  // tests/cases/<kit>/<layer>/rosc_type<N>.sp
     std::filesystem::path omitted_types() const { return root / "signoff/omitted_types"; }
     std::filesystem::path resolve(const std::filesystem::path& given) const;
-    // Fills the defaults and fails on a LEF or model library that is not a file, or an output folder that is one
+    // Reads the kit, fills the defaults from it, and fails on a LEF or model library that is not a file, or an
+    // output folder that is one
     void fill_defaults();
 };
 
-// Types I to IV, each a case netlist tests/cases/rosc_type<N>.sp. option names the list in messages.
+// Types I to IV, each a case netlist tests/cases/sky130hd/met1/rosc_type<N>.sp. option names the list in messages.
 std::vector<int> parse_types(const std::string& list, const std::string& option);
 
 // The kit cells as signoff extract wrote them under build/extracted
 std::vector<std::filesystem::path> extracted_cell_files(const Paths& paths);
 spice::CellLibrary extracted_cells(const Paths& paths);
+
+// The engine's models, section, supply and temperature, from the kit
+spice::EngineSettings kit_engine_settings(const Paths& paths);
+
+// An oscillator of the measured layer, read with the kit's pin layer
+spice::Oscillator read_oscillator(const Paths& paths, const tech::TechLef& lef, int type);
 
 // A bench's own folder: the one given, else $SIGNOFF_DIR taken relative to the root. It may neither hold nor lie within the folder of
 // written models that the bench reads, because its runs empty their folders first.
@@ -67,8 +78,6 @@ std::string run_tcl_tool(const std::string& program, const std::filesystem::path
 // The time now, for a SPEF's *DATE
 std::string utc_now();
 
-// The kit's typical Liberty, in kohm and pF, which the OpenROAD and OpenSTA benches read
-std::filesystem::path kit_tt_liberty();
 
 // Everything a command needs to run oscillators: the LEF, the netlists and the engine.
 class Project {
@@ -97,6 +106,7 @@ private:
 };
 
 // SUBCOMMANDS
+int run_kit(const Paths& paths, bool cells_only);
 int run_netlists(const Paths& paths, const std::vector<int>& types);
 int run_sweep(const Paths& paths, const std::vector<int>& types, int workers);
 int run_surface(const Paths& paths, const std::vector<int>& types, int workers);

@@ -52,7 +52,7 @@ int run_spef_check(const Paths& paths, const fs::path& written_given, const fs::
     std::vector<readback::WrittenNet> written_nets;
     std::vector<readback::ExpectedNet> expected_nets;
     for (int type : all_types) {
-        const spice::Oscillator oscillator = spice::Oscillator::read(paths.case_netlist(type), lef);
+        const spice::Oscillator oscillator = read_oscillator(paths, lef, type);
         const writers::CutRing ring = writers::cut_ring(oscillator, library);
 
         // OMITTED TYPES
@@ -67,9 +67,11 @@ int run_spef_check(const Paths& paths, const fs::path& written_given, const fs::
         }
 
         // EXPECTED
+        // Both via stacks of a net stay at the LEF's cut resistance, whatever R_si.
         for (const writers::CutNet& net : ring.nets) {
             const tech::WireRc rc = lef.wire(net.wire.layer, net.wire.width_um);
-            expected_nets.push_back({ring.module, net.name, rc.ohm_per_um * net.wire.length_um * point.r_si,
+            const double stacks_ohm = 2 * lef.via_stack(paths.kit.pin_layer, net.wire.layer).ohm;
+            expected_nets.push_back({ring.module, net.name, rc.ohm_per_um * net.wire.length_um * point.r_si + stacks_ohm,
                                      rc.ff_per_um * net.wire.length_um * point.c_si});
         }
 
@@ -92,7 +94,7 @@ int run_spef_check(const Paths& paths, const fs::path& written_given, const fs::
         // OPENSTA
         const fs::path folder = work / ring.module;
         const std::string output = run_tcl_tool("sta", paths.root / "sta/spef_nets.tcl", folder,
-                                                {{"WIRCO_LIBERTY", kit_tt_liberty().string()},
+                                                {{"WIRCO_LIBERTY", paths.kit.liberty.string()},
                                                  {"WIRCO_VERILOG", verilog_path.string()},
                                                  {"WIRCO_TOP", ring.module},
                                                  {"WIRCO_SPEF", spef_path.string()}});

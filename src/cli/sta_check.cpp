@@ -162,7 +162,7 @@ int run_sta_check(const Paths& paths, const fs::path& written_given, const fs::p
     // INPUTS
     const calib::CalibratedPoint point = written_point(written);
     const std::vector<writers::OmittedType> omitted = writers::read_omitted_types(paths.omitted_types());
-    const fs::path liberty_path = kit_tt_liberty();
+    const fs::path liberty_path = paths.kit.liberty;
     const std::string liberty = read_text(liberty_path);
     const readback::LibertyUnits units = readback::liberty_units(liberty, liberty_path.string());
     // OpenSTA reports in ns and pF, and the index ranges are compared in the Liberty's own units.

@@ -52,6 +52,7 @@ std::vector<StandinSample> run_standin_samples(Project& project, const std::vect
     if (!ngspice)
         fail("ngspice is not on PATH");
     const fs::path base = paths.out() / "standin" / run.label;
+    const std::string section = run.section.empty() ? paths.kit.mismatch : run.section;
 
     // DECKS
     // ngspice reads .spiceinit from the folder it starts in, so each deck has a folder of its own.
@@ -59,7 +60,7 @@ std::vector<StandinSample> run_standin_samples(Project& project, const std::vect
     std::vector<spice::WorkerJob> jobs;
     for (int sample : samples) {
         decks.push_back(spice::standin_deck(oscillators, project.library(), project.stage_models(), settings,
-                                            paths.root / "decks/standin.sp", sample, run.section, run.grouping));
+                                            paths.root / "decks/standin.sp", sample, section, run.grouping));
         const fs::path deck_folder = base / "decks" / std::to_string(sample);
         fs::create_directories(deck_folder);
         write_text(deck_folder / "sample.sp", decks.back().text);
@@ -69,7 +70,7 @@ std::vector<StandinSample> run_standin_samples(Project& project, const std::vect
                         deck_folder, {run_folder / "worker.log"}});
     }
 
-    fmt::print("running {} stand-in samples ({}, {} trans each), at most {} at once\n", samples.size(), run.section,
+    fmt::print("running {} stand-in samples ({}, {} trans each), at most {} at once\n", samples.size(), section,
                decks.front().groups.size(), workers);
     std::fflush(stdout);
     spice::run_workers(jobs, workers);
@@ -143,15 +144,15 @@ int run_standin(const Paths& paths, int workers)
     std::vector<int> samples;
     for (int sample = 0; sample < standin_sample_count; ++sample)
         samples.push_back(sample);
-    const StandinRun run{"tt_mm", "all", {}, spice::StandinGrouping::by_step};
+    const StandinRun run{paths.kit.mismatch, "all", {}, spice::StandinGrouping::by_step};
     const std::vector<StandinSample> results = run_standin_samples(project, samples, run, workers);
     const double seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count();
 
     const std::vector<std::string> comments = {
         "Written by `make standin` (wirco standin) and not edited.",
-        fmt::format("Samples 0 to {} with seeds {} to {}, the kit's mismatch section tt_mm, and batch {}.",
+        fmt::format("Samples 0 to {} with seeds {} to {}, the kit's mismatch section {}, and batch {}.",
                     standin_sample_count - 1, spice::standin_seed_base,
-                    spice::standin_seed_base + standin_sample_count - 1, samples_release(results)),
+                    spice::standin_seed_base + standin_sample_count - 1, paths.kit.mismatch, samples_release(results)),
         "Each oscillator's own step follows the engine's step rule. " + spice::standin_grouping_rule(),
         "step_ps is the maximum step of the tran that ran, and group numbers the trans of a sample.",
     };
@@ -164,9 +165,9 @@ int run_standin(const Paths& paths, int workers)
         const std::map<int, double> medians = calib::point_medians(written, point.name);
         const std::vector<std::string> median_comments = {
             "Written by `make standin` (wirco standin) and not edited.",
-            fmt::format("Median of {} Monte Carlo samples (tt_mm, seeds {} to {}) at the hidden point named {}. "
+            fmt::format("Median of {} Monte Carlo samples ({}, seeds {} to {}) at the hidden point named {}. "
                         "Every sample's period is in samples.csv.",
-                        standin_sample_count, spice::standin_seed_base,
+                        standin_sample_count, paths.kit.mismatch, spice::standin_seed_base,
                         spice::standin_seed_base + standin_sample_count - 1, point.name),
         };
         const fs::path path = folder / (point.name + ".csv");
@@ -212,7 +213,7 @@ int run_standin_replay(const Paths& paths, const fs::path& standins, int workers
 
     Project project(paths, all_types);
     const std::vector<int> samples(standin_replay_samples.begin(), standin_replay_samples.end());
-    const StandinRun run{"tt_mm", "replay", {}, spice::StandinGrouping::by_step};
+    const StandinRun run{paths.kit.mismatch, "replay", {}, spice::StandinGrouping::by_step};
     const std::vector<StandinSample> results = run_standin_samples(project, samples, run, workers);
 
     std::vector<calib::ReplayPeriod> replayed;

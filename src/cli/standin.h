@@ -27,7 +27,7 @@ struct StandinSample {
 };
 
 struct StandinRun {
-    std::string section = "tt_mm";
+    std::string section;                // the kit's mismatch section when empty
     std::string label;                  // out/standin/<label>
     std::filesystem::path points;       // the hidden points, tests/cases/standin/hidden_points.toml when empty
     spice::StandinGrouping grouping = spice::StandinGrouping::by_step;

@@ -6,6 +6,7 @@
 #include <sstream>
 
 #include <fmt/format.h>
+#include <fmt/ranges.h>
 
 #include "calib/checks.h"
 #include "calib/fit.h"
@@ -109,6 +110,29 @@ void print_fits(const std::map<int, calib::SurfaceFit>& fits)
 }
 
 }  // namespace
+
+int run_kit(const Paths& paths, bool cells_only)
+{
+    const kit::Kit& kit = paths.kit;
+    if (cells_only) {
+        fmt::print("{}\n", fmt::join(kit.cells(), " "));
+        return 0;
+    }
+    const tech::TechLef lef = tech::TechLef::read(paths.lef);
+    fmt::print("kit {} from {}\n", kit.name, paths.kit_file.string());
+    fmt::print("models {} sections {} and {}\n", kit.models.string(), kit.typical, kit.mismatch);
+    fmt::print("tech LEF {}\n", kit.tech_lef.string());
+    fmt::print("Liberty {}: {:g} V, {:g} C\n", kit.liberty.string(), kit.supply_v, kit.temperature_c);
+    fmt::print("pin layer {}, supply pins {}, ground pins {}\n", kit.pin_layer, fmt::join(kit.supply_pins, " "),
+               fmt::join(kit.ground_pins, " "));
+    for (const kit::MeasuredLayer& layer : kit.layers) {
+        const tech::ViaStack stack = lef.via_stack(kit.pin_layer, layer.name);
+        fmt::print("layer {}: {} and {}, via stack {} at {:.6g} ohm\n", layer.name, layer.nand, layer.inverter,
+                   stack.cuts.empty() ? std::string("none") : fmt::format("{}", fmt::join(stack.cuts, ", ")),
+                   stack.ohm);
+    }
+    return 0;
+}
 
 int run_netlists(const Paths& paths, const std::vector<int>& types)
 {

@@ -26,6 +26,9 @@ DirectDeck direct_deck(const Oscillator& oscillator, const CellLibrary& library,
 
     std::string text = read_text(deck_template);
     text = replace_all(text, "@CELL@", oscillator.name);
+    text = replace_all(text, "@SUPPLY@", fmt::format("{:g}", settings.supply_v));
+    text = replace_all(text, "@TEMP@", fmt::format("{:g}", settings.temperature_c));
+    text = replace_all(text, "@SECTION@", settings.section);
     text = replace_all(text, "@MODELS@\n", library_section(settings.models, settings.section));
     text = replace_all(text, "@CELLS@\n", cells);
     text = replace_all(text, "@SUBCIRCUIT@\n", oscillator.subcircuit(oscillator.name, library, 1.0, 1.0));

@@ -192,12 +192,19 @@ RunResult Engine::run_values(const std::vector<double>& values)
     for (const auto& alter : alters)
         spice.command(alter);
 
-    // Read every altered value back, because an alter that missed its element prints an error at best.
+    // Read every altered value back, because an alter that missed its element prints an error at best, and the
+    // via stacks too, because an alter that hit one of them would scale it with the wire.
     for (std::size_t index = 0; index < values.size(); ++index) {
         const WireElement& element = oscillator_->elements[index];
         const double read = spice.read_parameter(element.flat_name(instance), element.parameter());
         if (!(std::abs(read / values[index] - 1) <= 1e-9))
             fail("{} reads {:.9g} after alter to {:.9g}", element.flat_name(instance), read, values[index]);
+    }
+    for (const ViaElement& via : oscillator_->vias) {
+        const double read = spice.read_parameter(via.flat_name(instance), "resistance");
+        if (!(std::abs(read / via.ohm - 1) <= 1e-9))
+            fail("{} reads {:.9g} after the alters, and a via stack keeps its nominal {:.9g}", via.flat_name(instance),
+                 read, via.ohm);
     }
 
     PeriodMeter meter(settings_.meter);

@@ -6,6 +6,7 @@
 #include <sstream>
 
 #include <fmt/format.h>
+#include <fmt/ranges.h>
 #include <toml++/toml.hpp>
 
 #include "common/error.h"
@@ -15,7 +16,8 @@ namespace wirco::spice {
 
 namespace {
 
-StageWire read_wire(const std::vector<std::string>& words, const std::string& where, const tech::TechLef& lef)
+StageWire read_wire(const std::vector<std::string>& words, const std::string& where, const tech::TechLef& lef,
+                    const std::string& pin_layer)
 {
     // xwireN from to ground wirco_wire layer=L length_um=X width_x=Y
     if (words.size() != 8)
@@ -51,17 +53,47 @@ StageWire read_wire(const std::vector<std::string>& words, const std::string& wh
     const tech::WireRc rc = lef.wire(wire.layer, wire.width_um);
     wire.total_ohm = rc.ohm_per_um * wire.length_um;
     wire.total_farad = rc.ff_per_um * wire.length_um * 1e-15;
+
+    tech::ViaStack stack;
+    try {
+        stack = lef.via_stack(pin_layer, wire.layer);
+    } catch (const Error& error) {
+        fail("{}: the via stack from the pin layer {} to {}: {}", where, pin_layer, wire.layer, error.what());
+    }
+    wire.via_cuts = stack.cuts;
+    wire.via_ohm = stack.ohm;
     return wire;
+}
+
+bool has_vias(const StageWire& wire) { return !wire.via_cuts.empty(); }
+
+// The ends of the wire itself, inside its via stacks
+std::string wire_start(const StageWire& wire)
+{
+    return has_vias(wire) ? fmt::format("wire{}_0", wire.stage) : wire.from;
+}
+
+std::string wire_end(const StageWire& wire)
+{
+    return has_vias(wire) ? fmt::format("wire{}_{}", wire.stage, Oscillator::sections) : wire.to;
+}
+
+void expand_vias(const StageWire& wire, std::vector<ViaElement>& vias)
+{
+    if (!has_vias(wire))
+        return;
+    vias.push_back({fmt::format("rvia{}_a", wire.stage), wire.stage, true, wire.from, wire_start(wire), wire.via_ohm});
+    vias.push_back({fmt::format("rvia{}_b", wire.stage), wire.stage, false, wire_end(wire), wire.to, wire.via_ohm});
 }
 
 // Five pi sections: R/5 in series, C/10 at both wire ends and C/5 at the four inner nodes.
 void expand_wire(const StageWire& wire, std::vector<WireElement>& elements)
 {
     const int sections = Oscillator::sections;
-    std::vector<std::string> nodes{wire.from};
+    std::vector<std::string> nodes{wire_start(wire)};
     for (int node = 1; node < sections; ++node)
         nodes.push_back(fmt::format("wire{}_{}", wire.stage, node));
-    nodes.push_back(wire.to);
+    nodes.push_back(wire_end(wire));
 
     for (int section = 1; section <= sections; ++section)
         elements.push_back({fmt::format("rwire{}_{}", wire.stage, section), ElementKind::resistor, wire.stage, section,
@@ -80,6 +112,11 @@ void expand_wire(const StageWire& wire, std::vector<WireElement>& elements)
 std::string WireElement::flat_name(const std::string& instance) const
 {
     return fmt::format("{}.{}.{}", kind == ElementKind::resistor ? 'r' : 'c', instance, name);
+}
+
+std::string ViaElement::flat_name(const std::string& instance) const
+{
+    return fmt::format("r.{}.{}", instance, name);
 }
 
 // CELL LIBRARY
@@ -106,7 +143,8 @@ CellLibrary CellLibrary::read(const std::vector<std::filesystem::path>& files)
 
 // OSCILLATOR
 
-Oscillator Oscillator::read(const std::filesystem::path& case_netlist, const tech::TechLef& lef)
+Oscillator Oscillator::read(const std::filesystem::path& case_netlist, const tech::TechLef& lef,
+                            const std::string& pin_layer)
 {
     Oscillator oscillator;
     oscillator.source = case_netlist;
@@ -137,7 +175,7 @@ Oscillator Oscillator::read(const std::filesystem::path& case_netlist, const tec
         } else if (!inside) {
             fail("{}: '{}' lies outside the subcircuit", where, line);
         } else if (keyword[0] == 'x' && words.size() >= 5 && words[4] == "wirco_wire") {
-            StageWire wire = read_wire(words, where, lef);
+            StageWire wire = read_wire(words, where, lef, pin_layer);
             wire.stage = static_cast<int>(oscillator.wires.size()) + 1;
             oscillator.wires.push_back(wire);
         } else if (keyword[0] == 'x' && words.size() >= 3) {
@@ -152,8 +190,10 @@ Oscillator Oscillator::read(const std::filesystem::path& case_netlist, const tec
     if (oscillator.wires.empty())
         fail("{}: the oscillator has no stage wire", case_netlist.string());
 
-    for (const StageWire& wire : oscillator.wires)
+    for (const StageWire& wire : oscillator.wires) {
         expand_wire(wire, oscillator.elements);
+        expand_vias(wire, oscillator.vias);
+    }
     return oscillator;
 }
 
@@ -211,10 +251,21 @@ std::string Oscillator::subcircuit(const std::string& subcircuit_name, const Cel
         text += fmt::format("* stage wire {}: {} {} um at {} um, {:.4f} ohm, {:.4f} fF\n", wire.stage, wire.layer,
                             wire.length_um, wire.width_um, wire.total_ohm * r_scale,
                             wire.total_farad * c_scale * 1e15);
+        if (has_vias(wire))
+            text += fmt::format("* via stack at each end: {}, {:.4f} ohm\n", fmt::join(wire.via_cuts, ", "),
+                                wire.via_ohm);
+        const auto via = [&](bool at_driver) {
+            for (const ViaElement& element : vias)
+                if (element.stage == wire.stage && element.at_driver == at_driver)
+                    text += fmt::format("{} {} {} {:.12g}\n", element.name, element.node_a, element.node_b,
+                                        element.ohm);
+        };
+        via(true);
         for (std::size_t index = 0; index < elements.size(); ++index)
             if (elements[index].stage == wire.stage)
                 text += fmt::format("{} {} {} {:.12g}\n", elements[index].name, elements[index].node_a,
                                     elements[index].node_b, values[index]);
+        via(false);
     }
     text += fmt::format(".ends {}\n", subcircuit_name);
     return text;
@@ -316,6 +367,9 @@ double estimate_period_s(const Oscillator& oscillator, const CellLibrary& librar
         for (double farad : capacitors)
             wire_farad += farad;
         double tau = driver->drive_ohm * (driver->self_farad + wire_farad);
+        for (const ViaElement& via : oscillator.vias)
+            if (via.stage == wire.stage)
+                tau += via.ohm * (via.at_driver ? wire_farad : pin_farad);
         for (int section = 1; section <= Oscillator::sections; ++section) {
             double downstream = 0;
             for (int node = section; node <= Oscillator::sections; ++node)

@@ -26,6 +26,8 @@ struct StageWire {
     double width_um;
     double total_ohm;
     double total_farad;
+    std::vector<std::string> via_cuts;  // the stack at each end, from the pin layer up
+    double via_ohm = 0;                 // one stack
 };
 
 enum class ElementKind { resistor, capacitor };
@@ -44,6 +46,18 @@ struct WireElement {
     std::string flat_name(const std::string& instance) const;  // r.xosc.rwire1_2
 };
 
+// One end's via stack as a single resistor at its nominal value, which no corner scales and the engine never alters
+struct ViaElement {
+    std::string name;  // rvia<stage>_a at the driver, rvia<stage>_b at the load
+    int stage;
+    bool at_driver;
+    std::string node_a;
+    std::string node_b;
+    double ohm;
+
+    std::string flat_name(const std::string& instance) const;  // r.xosc.rvia1_a
+};
+
 // Port order of the kit cells, read from their extracted subcircuits.
 struct CellLibrary {
     std::map<std::string, std::vector<std::string>> ports;
@@ -59,11 +73,14 @@ struct Oscillator {
     std::vector<CellInstance> cells;
     std::vector<StageWire> wires;
     std::vector<WireElement> elements;
+    std::vector<ViaElement> vias;  // empty for wires on the pin layer
 
     static constexpr int sections = 5;
 
-    // Reads a case netlist and expands each wirco_wire line with the tech LEF's values.
-    static Oscillator read(const std::filesystem::path& case_netlist, const tech::TechLef& lef);
+    // Reads a case netlist and expands each wirco_wire line with the tech LEF's values. A wire above the
+    // cells' pin layer takes the LEF's via stack from the pin layer at each end.
+    static Oscillator read(const std::filesystem::path& case_netlist, const tech::TechLef& lef,
+                           const std::string& pin_layer);
 
     std::string netlist(const CellLibrary& cells) const;  // the subcircuit, then the cells
     // The subcircuit alone, under another name, with every wire element at its nominal value times the scale.
@@ -71,7 +88,8 @@ struct Oscillator {
                            double c_scale) const;
     std::vector<double> element_values(double r_scale, double c_scale) const;
 
-    // A copy whose stage wires take these per-um values, one for each wire in stage order, as their nominal ones
+    // A copy whose stage wires take these per-um values, one for each wire in stage order, as their nominal ones.
+    // The via stacks are kept.
     Oscillator with_wire_rc(const std::vector<tech::WireRc>& per_wire) const;
 };
 

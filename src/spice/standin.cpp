@@ -147,6 +147,8 @@ StandinDeck standin_deck(const std::vector<StandinOscillator>& oscillators, cons
     std::string text = read_text(deck_template);
     text = replace_all(text, "@SAMPLE@", std::to_string(sample));
     text = replace_all(text, "@SECTION@", section);
+    text = replace_all(text, "@SUPPLY@", fmt::format("{:g}", settings.supply_v));
+    text = replace_all(text, "@TEMP@", fmt::format("{:g}", settings.temperature_c));
     text = replace_all(text, "@SEED@", std::to_string(standin_seed_base + sample));
     text = replace_all(text, "@MODELS@\n", library_section(settings.models, section));
     text = replace_all(text, "@OSCILLATORS@\n", circuit);

@@ -110,6 +110,7 @@ struct PendingLayer {
     Term sheet{"RESISTANCE RPERSQ"};
     Term area_cap{"CAPACITANCE CPERSQDIST"};
     Term edge_cap{"EDGECAPACITANCE"};
+    Term cut_resistance{"RESISTANCE"};
 };
 
 struct ParsedLef {
@@ -117,7 +118,8 @@ struct ParsedLef {
     std::optional<double> picofarads;
     std::optional<double> ohms;
     std::vector<RoutingLayer> routing;
-    std::vector<std::string> others;
+    std::vector<CutLayer> cuts;
+    std::vector<std::string> order;
 };
 
 class Parser {
@@ -129,6 +131,7 @@ public:
 
     ParsedLef run()
     {
+        bool closed = false;
         while (!at_end()) {
             const Token& token = take();
             if (is_keyword(token, "UNITS")) {
@@ -144,6 +147,7 @@ public:
                     const Token& after = take();
                     fail("{}:{}: {} after END LIBRARY", source_, after.line, after.text);
                 }
+                closed = true;
                 break;
             } else if (is_keyword(token, "BEGINEXT")) {
                 skip_to(token, "ENDEXT", Close::keyword);
@@ -154,6 +158,12 @@ public:
             } else {
                 statement(token);
             }
+        }
+
+        // A file without a single token is left to the UNITS check in parse(), which reports it
+        // as having no UNITS block.
+        if (!closed && !tokens_.empty()) {
+            fail("{}:{}: file ends before END LIBRARY", source_, tokens_.back().line);
         }
         return std::move(parsed_);
     }
@@ -325,6 +335,8 @@ private:
             } else if (is_keyword(token, "CAPACITANCE") && count >= 1 &&
                        is_keyword(*first, "CPERSQDIST")) {
                 pending.area_cap.set(first + 1, last, token.line);
+            } else if (is_keyword(token, "RESISTANCE")) {
+                pending.cut_resistance.set(first, last, token.line);
             } else if (is_keyword(token, "EDGECAPACITANCE")) {
                 pending.edge_cap.set(first, last, token.line);
             }
@@ -335,10 +347,7 @@ private:
 
     void finish_layer(const PendingLayer& pending)
     {
-        const bool known = std::ranges::find(parsed_.others, pending.name) != parsed_.others.end() ||
-                           std::ranges::find(parsed_.routing, pending.name, &RoutingLayer::name) !=
-                               parsed_.routing.end();
-        if (known) {
+        if (std::ranges::find(parsed_.order, pending.name) != parsed_.order.end()) {
             fail("{}:{}: layer {} is defined twice", source_, pending.line, pending.name);
         }
         if (pending.type_count == 0) {
@@ -347,8 +356,17 @@ private:
         if (pending.type_count > 1) {
             fail("{}:{}: layer {} gives TYPE twice", source_, pending.line, pending.name);
         }
+        parsed_.order.push_back(pending.name);
+
+        if (is_keyword(*pending.type, "CUT")) {
+            std::optional<double> ohm_per_cut;
+            if (pending.cut_resistance.count > 0) {
+                ohm_per_cut = term_number(pending, pending.cut_resistance, "cut");
+            }
+            parsed_.cuts.push_back({.name = pending.name, .ohm_per_cut = ohm_per_cut, .line = pending.line});
+            return;
+        }
         if (!is_keyword(*pending.type, "ROUTING")) {
-            parsed_.others.push_back(pending.name);
             return;
         }
 
@@ -368,8 +386,13 @@ private:
             fail("{}:{}: routing layer {} has no {}", source_, pending.line, pending.name,
                  term.label);
         }
+        return term_number(pending, term, "routing");
+    }
+
+    double term_number(const PendingLayer& pending, const Term& term, std::string_view kind) const
+    {
         if (term.count > 1) {
-            fail("{}:{}: routing layer {} gives {} twice", source_, term.line, pending.name,
+            fail("{}:{}: {} layer {} gives {} twice", source_, term.line, kind, pending.name,
                  term.label);
         }
         if (term.values.size() != 1) {
@@ -434,7 +457,8 @@ TechLef TechLef::parse(std::string_view text, std::string_view source)
     lef.source_ = std::string(source);
     lef.units_ = {.picofarads = *parsed.picofarads, .ohms = *parsed.ohms};
     lef.routing_layers_ = std::move(parsed.routing);
-    lef.other_layers_ = std::move(parsed.others);
+    lef.cut_layers_ = std::move(parsed.cuts);
+    lef.layer_order_ = std::move(parsed.order);
     return lef;
 }
 
@@ -444,7 +468,7 @@ const RoutingLayer& TechLef::layer(std::string_view name) const
     if (found != routing_layers_.end()) {
         return *found;
     }
-    if (std::ranges::find(other_layers_, name) != other_layers_.end()) {
+    if (std::ranges::find(layer_order_, name) != layer_order_.end()) {
         fail("{}: layer {} is not a routing layer", source_, name);
     }
     fail("{}: no layer {}", source_, name);
@@ -468,6 +492,47 @@ WireRc TechLef::wire(std::string_view name, double width_um) const
 WireRc TechLef::wire_at_min_width(std::string_view name) const
 {
     return wire(name, layer(name).min_width_um);
+}
+
+// VIA STACK
+ViaStack TechLef::via_stack(std::string_view pin_layer, std::string_view wire_layer) const
+{
+    const RoutingLayer& pin = layer(pin_layer);
+    const RoutingLayer& wire = layer(wire_layer);
+    const auto bottom = std::ranges::find(layer_order_, pin.name);
+    const auto top = std::ranges::find(layer_order_, wire.name);
+    if (top < bottom) {
+        fail("{}: wire layer {} lies below the pin layer {}", source_, wire.name, pin.name);
+    }
+
+    ViaStack stack{.cuts = {}, .ohm = 0.0};
+    const std::string* lower = &pin.name;
+    std::vector<const CutLayer*> between;
+    for (auto name = std::next(bottom); name <= top; ++name) {
+        const auto cut = std::ranges::find(cut_layers_, *name, &CutLayer::name);
+        if (cut != cut_layers_.end()) {
+            between.push_back(&*cut);
+            continue;
+        }
+        if (std::ranges::find(routing_layers_, *name, &RoutingLayer::name) == routing_layers_.end()) {
+            continue;
+        }
+
+        if (between.size() != 1) {
+            fail("{}: routing layers {} and {} have {} cut layers between them, not one", source_,
+                 *lower, *name, between.size());
+        }
+        const CutLayer& via = *between.front();
+        if (!via.ohm_per_cut) {
+            fail("{}:{}: cut layer {} has no RESISTANCE, which the via stack up to {} needs",
+                 source_, via.line, via.name, wire.name);
+        }
+        stack.cuts.push_back(via.name);
+        stack.ohm += *via.ohm_per_cut;
+        between.clear();
+        lower = &*name;
+    }
+    return stack;
 }
 
 // REFERENCE COMPARISON

@@ -1,6 +1,7 @@
 #pragma once
 
 #include <filesystem>
+#include <optional>
 #include <string>
 #include <string_view>
 #include <vector>
@@ -14,6 +15,17 @@ struct RoutingLayer {
     double area_cap_pf_per_um2;    // CAPACITANCE CPERSQDIST
     double edge_cap_pf_per_um;     // EDGECAPACITANCE, per edge
     int line;                      // line of the LAYER statement
+};
+
+struct CutLayer {
+    std::string name;
+    std::optional<double> ohm_per_cut;    // RESISTANCE, absent on licon
+    int line;                             // line of the LAYER statement
+};
+
+struct ViaStack {
+    std::vector<std::string> cuts;    // bottom to top
+    double ohm;                       // sum of one cut per cut layer
 };
 
 struct WireRc {
@@ -37,14 +49,20 @@ public:
     const LefUnits& units() const { return units_; }
     const std::vector<RoutingLayer>& routing_layers() const { return routing_layers_; }
     const RoutingLayer& layer(std::string_view name) const;
+    const std::vector<CutLayer>& cut_layers() const { return cut_layers_; }
     WireRc wire(std::string_view layer, double width_um) const;
     WireRc wire_at_min_width(std::string_view layer) const;
+
+    // The cuts from the cells' pin layer up to a wire on wire_layer, one per cut layer
+    // between them in file order.
+    ViaStack via_stack(std::string_view pin_layer, std::string_view wire_layer) const;
 
 private:
     std::string source_;
     LefUnits units_{};
     std::vector<RoutingLayer> routing_layers_;
-    std::vector<std::string> other_layers_;
+    std::vector<CutLayer> cut_layers_;
+    std::vector<std::string> layer_order_;    // every layer, as in the file
 };
 
 // REFERENCE COMPARISON

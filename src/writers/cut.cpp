@@ -87,6 +87,12 @@ CutRing cut_ring(const spice::Oscillator& oscillator, const spice::CellLibrary& 
         };
         std::ranges::sort(net.resistors, by_position);
         std::ranges::sort(net.capacitors, by_position);
+        for (bool at_driver : {true, false})
+            for (std::size_t index = 0; index < oscillator.vias.size(); ++index)
+                if (oscillator.vias[index].stage == wire.stage && oscillator.vias[index].at_driver == at_driver)
+                    net.vias.push_back(index);
+        if (net.vias.size() != (wire.via_cuts.empty() ? 0u : 2u))
+            fail("{}: stage wire {} has {} via resistors", source, wire.stage, net.vias.size());
         if (net.resistors.size() != spice::Oscillator::sections ||
             net.capacitors.size() != spice::Oscillator::sections + 1)
             fail("{}: stage wire {} has {} resistors and {} capacitors", source, wire.stage, net.resistors.size(),

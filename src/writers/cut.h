@@ -31,6 +31,7 @@ struct CutNet {
     spice::StageWire wire;
     std::vector<std::size_t> resistors;   // section 1 to 5, as indices of the oscillator's elements
     std::vector<std::size_t> capacitors;  // node 0 to 5
+    std::vector<std::size_t> vias;        // the driver's and the load's stack as indices of the oscillator's vias, or none
     CutPin driver;
     bool to_port = false;  // the last wire, which ends at ring_out
     CutPin load;           // unset when to_port

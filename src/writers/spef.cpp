@@ -1,6 +1,7 @@
 #include "writers/spef.h"
 
 #include <fmt/format.h>
+#include <fmt/ranges.h>
 
 #include "common/error.h"
 #include "writers/cut.h"
@@ -50,10 +51,14 @@ std::string spef_text(const spice::Oscillator& oscillator, const spice::CellLibr
     // NETS
     for (const CutNet& net : ring.nets) {
         const spice::StageWire& wire = net.wire;
-        std::vector<std::string> nodes{pin_name(net.driver)};
+        // With via stacks the wire's own ends are internal nodes, and each stack is one resistor to its pin.
+        const std::string driver = pin_name(net.driver);
+        const std::string load = net.to_port ? std::string(ring_out_port) : pin_name(net.load);
+        const bool stacked = !net.vias.empty();
+        std::vector<std::string> nodes{stacked ? fmt::format("{}:1", net.name) : driver};
         for (int node = 1; node < spice::Oscillator::sections; ++node)
-            nodes.push_back(fmt::format("{}:{}", net.name, node));
-        nodes.push_back(net.to_port ? std::string(ring_out_port) : pin_name(net.load));
+            nodes.push_back(fmt::format("{}:{}", net.name, stacked ? node + 1 : node));
+        nodes.push_back(stacked ? fmt::format("{}:{}", net.name, spice::Oscillator::sections + 1) : load);
 
         double total_ff = 0;
         for (std::size_t index : net.capacitors)
@@ -61,6 +66,9 @@ std::string spef_text(const spice::Oscillator& oscillator, const spice::CellLibr
 
         text += fmt::format("\n// stage wire {}: {} {} um at {} um\n", wire.stage, wire.layer, wire.length_um,
                             wire.width_um);
+        if (stacked)
+            text += fmt::format("// via stack at each end: {}, {:.4f} ohm at nominal\n", fmt::join(wire.via_cuts, ", "),
+                                wire.via_ohm);
         text += fmt::format("*D_NET {} {:.10g}\n", net.name, total_ff);
         text += "*CONN\n";
         text += fmt::format("*I {} O *D {}\n", pin_name(net.driver), net.driver.cell);
@@ -75,9 +83,15 @@ std::string spef_text(const spice::Oscillator& oscillator, const spice::CellLibr
             text += fmt::format("{} {} {:.10g}\n", ++number, nodes[node], values[net.capacitors[node]] * 1e15);
         text += "*RES\n";
         number = 0;
+        if (stacked)
+            text += fmt::format("{} {} {} {:.10g}\n", ++number, driver, nodes.front(),
+                                oscillator.vias[net.vias.front()].ohm);
         for (std::size_t section = 0; section < net.resistors.size(); ++section)
             text += fmt::format("{} {} {} {:.10g}\n", ++number, nodes[section], nodes[section + 1],
                                 values[net.resistors[section]]);
+        if (stacked)
+            text += fmt::format("{} {} {} {:.10g}\n", ++number, nodes.back(), load,
+                                oscillator.vias[net.vias.back()].ohm);
         text += "*END\n";
     }
     return text;

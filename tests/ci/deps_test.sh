@@ -79,9 +79,9 @@ env -u MAKEFLAGS -u MFLAGS -u MAKELEVEL -u JOBS make -n -C "$root" calibrate JOB
 grep -q '^\.ci/deps\.sh$' "$work/out" || fail "make calibrate does not run .ci/deps.sh"
 grep -q 'cmake --build build/cmake --target wirco -j 3$' "$work/out" || fail "make calibrate builds more than wirco"
 grep -q 'cmake --build build/cmake -j' "$work/out" && fail "make calibrate builds every target"
-grep -q 'wirco calibrate --jobs 3 ' "$work/out" || fail "make calibrate does not pass JOBS as --jobs"
+grep -q 'wirco --kit kits/sky130hd.toml calibrate --jobs 3 ' "$work/out" || fail "make calibrate does not pass JOBS as --jobs"
 env -u MAKEFLAGS -u MFLAGS -u MAKELEVEL -u JOBS make -n -C "$root" calibrate > "$work/out" 2>&1
-grep -q "wirco calibrate --jobs $(nproc) " "$work/out" || fail "JOBS does not default to nproc ($(nproc))"
+grep -q "wirco --kit kits/sky130hd.toml calibrate --jobs $(nproc) " "$work/out" || fail "JOBS does not default to nproc ($(nproc))"
 env -u MAKEFLAGS -u MFLAGS -u MAKELEVEL -u JOBS make -n -C "$root" test JOBS=3 > "$work/out" 2>&1
 grep -q '^\.ci/deps\.sh$' "$work/out" || fail "make test does not run .ci/deps.sh"
 grep -q 'cmake --build build/cmake -j 3$' "$work/out" || fail "make test does not build the tests"

@@ -78,7 +78,7 @@ const std::vector<Corner> all_on_line = moved(on_line, "RCmax", 0.915, 1.11);
 TEST(CalibCorners, CommittedSpecLeveragesBelowLimit)
 {
     const std::vector<Corner> corners = read_corner_spec(std::filesystem::path(WIRCO_SOURCE_DIR) /
-                                                         "corners/sky130hd_met1.toml");
+                                                         "corners/sky130hd.toml");
     const std::vector<double> leverages = corner_leverages(corners);
     ASSERT_EQ(leverages.size(), 5u);
 

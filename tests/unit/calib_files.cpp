@@ -58,7 +58,7 @@ void expect_error(const std::function<void()>& action, const std::vector<std::st
 // CORNER SPEC
 TEST_F(CalibFiles, CommittedCornerSpec)
 {
-    const std::vector<Corner> corners = read_corner_spec(fs::path(WIRCO_SOURCE_DIR) / "corners/sky130hd_met1.toml");
+    const std::vector<Corner> corners = read_corner_spec(fs::path(WIRCO_SOURCE_DIR) / "corners/sky130hd.toml");
     struct Expected {
         const char* name;
         double c_scale;

@@ -182,7 +182,7 @@ TEST(CalibrateCommand, GarbledFileLeavesNoOlderResult)
     out.write("calibration.json", "{\"r_si\": 0.6, \"c_si\": 1.2, \"flags\": []}\n");
     out.write("calibration.md", "# Calibration\n");
     std::string text = read_text(outside_nominal);
-    text = wirco::replace_all(text, "2979.6348", "29x9.6348");
+    text = wirco::replace_all(text, "2987.3909", "29x7.3909");
     const fs::path measured = out.write("garbled.csv", text);
 
     const Outcome outcome = calibrate(out.path(), measured);

@@ -104,8 +104,8 @@ TEST(DirectCheck, TypeOneAgainstAHandWrittenDeck)
                 hand_ps, (direct_ps / hand_ps - 1) * 100);
     EXPECT_NEAR(direct_ps / hand_ps, 1.0, 1e-4) << "direct " << direct_ps << " ps, hand " << hand_ps << " ps";
 
-    // Type I's median in the measured CSV is 622.7429 ps.
-    EXPECT_NEAR(figure, std::abs(hand_ps / 622.7429 - 1) * 100, 0.01);
+    // Type I's median in the measured CSV is 624.7873 ps.
+    EXPECT_NEAR(figure, std::abs(hand_ps / 624.7873 - 1) * 100, 0.01);
 }
 
 TEST(DirectCheck, MissingInputsFail)

@@ -173,14 +173,14 @@ std::vector<BadInput> bad_files(const TemporaryFolder& folder, const fs::path& o
     const fs::path samples = root / "tests/cases/standin/samples.csv";
 
     // MEASURED CSV
-    const std::string first_period = "622.7429";
+    const std::string first_period = "624.7873";
     EXPECT_NE(measured.find("I,tt," + first_period + ","), std::string::npos) << measured;
     const fs::path hex = folder.write("hex.csv", replace_all(measured, first_period, "0x1.37p+9"));
     const fs::path bom = folder.write("bom.csv", "\xEF\xBB\xBF" + measured);
     const fs::path counted = folder.write("counted.csv", replace_all(measured, ",100\n", ",99\n"));
 
     // CORNER SPEC
-    const std::string spec = read_text(root / "corners/sky130hd_met1.toml");
+    const std::string spec = read_text(root / "corners/sky130hd.toml");
     EXPECT_NE(spec.find("c_scale = 1.17"), std::string::npos) << spec;
     const fs::path tenfold = folder.write("tenfold.toml", replace_all(spec, "c_scale = 1.17", "c_scale = 11.7"));
 
@@ -191,6 +191,15 @@ std::vector<BadInput> bad_files(const TemporaryFolder& folder, const fs::path& o
     EXPECT_NE(end, std::string::npos);
     const fs::path twice = folder.write("twice.tlef", lef + lef.substr(begin, end + 9 - begin));
     const int second_line = static_cast<int>(std::count(lef.begin(), lef.end(), '\n')) + 1;
+    const fs::path cut = folder.write("cut.tlef", lef.substr(0, end + 9));
+    const int cut_line = static_cast<int>(std::count(lef.begin(), lef.begin() + static_cast<long>(end), '\n')) + 1;
+
+    // KIT DESCRIPTOR
+    const std::string kit = read_text(root / "kits/sky130hd.toml");
+    const fs::path nokit = folder.write("nokit.toml", replace_all(kit, "kit = \"sky130hd\"", "kit = \"nokit\""));
+    const std::string liberty = "$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib";
+    EXPECT_NE(kit.find(liberty), std::string::npos) << kit;
+    const fs::path no_liberty = folder.write("no_liberty.toml", replace_all(kit, liberty, "$PDK_ROOT/sky130A/no_such.lib"));
 
     const std::string calibrate = out + "calibrate --jobs 2 --measured ";
     return {
@@ -204,6 +213,14 @@ std::vector<BadInput> bad_files(const TemporaryFolder& folder, const fs::path& o
          {tenfold.string(), "'Cmax'", "'c_scale' is 11.7, outside the projection's box of 0.2 to 5"}},
         {"--lef " + twice.string() + calibrate + "tests/cases/standin/outside.csv", 1,
          {twice.string() + ":" + std::to_string(second_line) + ": LAYER after END LIBRARY"}},
+        {"--lef " + cut.string() + calibrate + "tests/cases/standin/outside.csv", 1,
+         {cut.string() + ":" + std::to_string(cut_line) + ": file ends before END LIBRARY"}},
+        {"--kit " + nokit.string() + calibrate + "tests/cases/standin/outside.csv", 1,
+         {nokit.string(), "nokit", "sky130hd, ihp-sg13g2"}},
+        {"--kit " + no_liberty.string() + calibrate + "tests/cases/standin/outside.csv", 1,
+         {no_liberty.string(), "'liberty'", "sky130A/no_such.lib"}},
+        {"--kit " + (folder.path() / "none.toml").string() + calibrate + "tests/cases/standin/outside.csv", 1,
+         {(folder.path() / "none.toml").string()}},
     };
 }
 
@@ -298,7 +315,7 @@ TEST(Provenance, SameBytesFromTwoClonePathsAndAfterBadInputs)
     // A FLAGGED RUN
     // A period far out of range raises a flag, whose message prints the period in exponent form.
     const std::string measured = read_text(root / "tests/cases/standin/outside_nominal.csv");
-    const fs::path huge = folder.write("huge.csv", replace_all(measured, "9538.7711", "1e30"));
+    const fs::path huge = folder.write("huge.csv", replace_all(measured, "9560.4709", "1e30"));
     const Outcome flagged =
         run_wirco("calibrate --jobs 2 --measured " + huge.string() + " --out " + out.string(), folder.path() / "flagged.txt");
     EXPECT_EQ(flagged.status, 1) << flagged.output;

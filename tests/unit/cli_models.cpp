@@ -151,7 +151,7 @@ TEST(CalibrateCommand, FailedReadLeavesNoOlderModel)
     for (const std::string& file : model_files)
         out.write(file, "stale\n");
     std::string text = read_text(outside_nominal);
-    text = replace_all(text, "2979.6348", "29x9.6348");
+    text = replace_all(text, "2987.3909", "29x7.3909");
     const fs::path measured = out.write("garbled.csv", text);
 
     const Outcome outcome = calibrate(out.path(), measured);

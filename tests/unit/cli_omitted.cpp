@@ -25,7 +25,7 @@ fs::path linked_root(const TemporaryFolder& folder, const std::string& name, con
 {
     const fs::path linked = folder.path() / name;
     fs::create_directories(linked / "signoff");
-    for (const char* entry : {"build", "corners", "decks", "report", "tests"})
+    for (const char* entry : {"build", "corners", "decks", "kits", "report", "tests"})
         fs::create_directory_symlink(root / entry, linked / entry);
     fs::copy(root / "sta", linked / "sta", fs::copy_options::recursive);
     wirco::write_text(linked / "signoff/omitted_types", omitted);

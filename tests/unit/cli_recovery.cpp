@@ -63,7 +63,7 @@ std::optional<double> figure(const std::string& output, const std::string& name)
 
 std::string garble(std::string text)
 {
-    return wirco::replace_all(text, "2979.6348", "29x9.6348");
+    return wirco::replace_all(text, "2987.3909", "29x7.3909");
 }
 
 }  // namespace

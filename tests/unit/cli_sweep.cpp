@@ -65,15 +65,16 @@ std::vector<nlohmann::json> merged_runs(const fs::path& out, std::size_t jobs)
 // A project root of links to this one, with hidden and unseen points of its own
 fs::path linked_root(const fs::path& linked, const std::string& hidden, const std::string& unseen)
 {
-    for (const char* entry : {"build", "decks"})
+    for (const char* entry : {"build", "decks", "kits"})
         fs::create_directory_symlink(root / entry, linked / entry);
     fs::create_directories(linked / "tests/cases/standin");
+    fs::create_directories(linked / "tests/cases/sky130hd/met1");
     fs::create_directories(linked / "corners");
     for (int type = 1; type <= types; ++type) {
-        const std::string netlist = "tests/cases/rosc_type" + std::to_string(type) + ".sp";
+        const std::string netlist = "tests/cases/sky130hd/met1/rosc_type" + std::to_string(type) + ".sp";
         fs::create_symlink(root / netlist, linked / netlist);
     }
-    fs::create_symlink(root / "corners/sky130hd_met1.toml", linked / "corners/sky130hd_met1.toml");
+    fs::create_symlink(root / "corners/sky130hd.toml", linked / "corners/sky130hd.toml");
     wirco::write_text(linked / "tests/cases/standin/hidden_points.toml", hidden);
     wirco::write_text(linked / "corners/unseen_points.toml", unseen);
     return linked;

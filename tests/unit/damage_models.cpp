@@ -207,7 +207,7 @@ TEST(DamagedModels, StaCheckNamesADriverThatOpenStaFindsUnannotated)
 TEST(DamagedModels, BothSpefBenchesRefuseACouplingCapacitance)
 {
     const Damaged damaged;
-    damaged.edit("spef/rosc_type1.spef", "*CAP\n1 x1:Y ", "*CAP\n7 y1:2 y2:2 0.5\n1 x1:Y ");
+    damaged.edit("spef/rosc_type1.spef", "*CAP\n1 y1:1 ", "*CAP\n7 y1:2 y2:2 0.5\n1 y1:1 ");
     for (const char* name : {"sta-check", "spef-check"})
         expect_named(bench(name, damaged),
                      {damaged.path("spef/rosc_type1.spef").string() + ":", "net y1 holds a coupling capacitance"});
@@ -254,7 +254,8 @@ TEST(DamagedModels, ToolFailureNamesTheInputAndQuotesItsFirstError)
 {
     const Damaged damaged;
     std::string text = read_text(damaged.path("spef/rosc_type1.spef"));
-    const fs::path garbled = damaged.folder.write("garbled.spef", replace_all(text, "*CAP\n1 x1:Y ", "*CAP\n1 x1:Y 0x"));
+    ASSERT_NE(text.find("*CAP\n1 y1:1 "), std::string::npos) << text;
+    const fs::path garbled = damaged.folder.write("garbled.spef", replace_all(text, "*CAP\n1 y1:1 ", "*CAP\n1 y1:1 0x"));
     const ToolWithVariable sta(damaged.folder, "sta", "WIRCO_SPEF", garbled);
     const Outcome outcome = bench("spef-check", damaged);
     expect_named(outcome, {"sta failed while reading SPEF " + garbled.string() + ": Error: ", "syntax error",
@@ -276,7 +277,7 @@ TEST(DamagedModels, OpenroadFailureNamesTheInputAndQuotesItsFirstError)
 TEST(DamagedModels, NonNumericSpefValueIsNamedByItsLine)
 {
     const Damaged damaged;
-    damaged.edit("spef/rosc_type1.spef", "*CAP\n1 x1:Y 1.", "*CAP\n1 x1:Y 1.x");
+    damaged.edit("spef/rosc_type1.spef", "*CAP\n1 y1:1 1.", "*CAP\n1 y1:1 1.x");
     expect_named(bench("sta-check", damaged),
                  {damaged.path("spef/rosc_type1.spef").string() + ":", "is not a number"});
 }

@@ -4,6 +4,7 @@
 
 #include <gtest/gtest.h>
 
+#include "kit_support.h"
 #include "support.h"
 
 #include "common/error.h"
@@ -251,9 +252,9 @@ TEST(NetComparison, TypeThreeAtMinimumWidthFails)
     const auto cells = spice::CellLibrary::read({root / "build/extracted/sky130_fd_sc_hd__nand2_4.spice",
                                                  root / "build/extracted/sky130_fd_sc_hd__inv_4.spice"});
     TemporaryFolder folder{"wirco_min_width"};
-    const std::string case_text = read_text(root / "tests/cases/rosc_type3.sp");
+    const std::string case_text = read_text(root / "tests/cases/sky130hd/met1/rosc_type3.sp");
     const auto narrow = folder.write("rosc_type3.sp", replace_all(case_text, "width_x=2", "width_x=1"));
-    const auto oscillator = spice::Oscillator::read(narrow, lef);
+    const auto oscillator = spice::Oscillator::read(narrow, lef, wirco::testing::sky130_kit().pin_layer);
     const SpefFile spef =
         parse_spef(writers::spef_text(oscillator, cells, 1.20, 0.60, {"test", "1", {"minimum width"}}), "narrow.spef");
 
@@ -262,12 +263,14 @@ TEST(NetComparison, TypeThreeAtMinimumWidthFails)
     const tech::WireRc wide = lef.wire("met1", 0.28);
     for (const SpefNet& net : spef.nets) {
         written.push_back({"rosc_type3", net.name, net.res_sum_ohm, net.cap_sum_ff, net.declared_ff, net.cap_sum_ff});
-        expected.push_back({"rosc_type3", net.name, wide.ohm_per_um * 1000 * 0.60, wide.ff_per_um * 1000 * 1.20});
+        expected.push_back({"rosc_type3", net.name, wide.ohm_per_um * 1000 * 0.60 + 2 * 9.30,
+                            wide.ff_per_um * 1000 * 1.20});
     }
+    // (535.68 + 18.60) / (267.84 + 18.60) - 1, the two mcon being the same in both
     const auto worst = compare_nets(written, expected, limit);
     EXPECT_FALSE(worst.passed);
     EXPECT_EQ(worst.quantity, "R");
-    EXPECT_NEAR(worst.relative_error, 1.0, 0.01);
+    EXPECT_NEAR(worst.relative_error, 0.9351, 0.001);
 }
 
 // OPENSTA NET REPORT

@@ -23,11 +23,11 @@ using wirco::testing::error_of;
 using wirco::testing::expect_error;
 using wirco::testing::TemporaryFolder;
 
-const std::string type_one_netlist = "tests/cases/rosc_type1.sp";
+const std::string type_one_netlist = "tests/cases/sky130hd/met1/rosc_type1.sp";
 
 std::string case_netlist(int type)
 {
-    return "tests/cases/rosc_type" + std::to_string(type) + ".sp";
+    return "tests/cases/sky130hd/met1/rosc_type" + std::to_string(type) + ".sp";
 }
 
 // Type I's ring and the Verilog that the writer makes of it
@@ -214,7 +214,7 @@ TEST(CutVerilogCheck, SwappedCellNamesBothCellsAndTheNetlist)
     const std::string text = edited(written, "sky130_fd_sc_hd__inv_4 x3", "sky130_fd_sc_hd__inv_2 x3");
     expect_error([&] { check_type_one(text); },
                  {"x.v:14: instance x3 is a sky130_fd_sc_hd__inv_2, and the oscillator netlist "
-                  "tests/cases/rosc_type1.sp gives it a sky130_fd_sc_hd__inv_4"});
+                  "tests/cases/sky130hd/met1/rosc_type1.sp gives it a sky130_fd_sc_hd__inv_4"});
 }
 
 TEST(CutVerilogCheck, RenamedPortNamesTheVerilog)
@@ -257,14 +257,14 @@ TEST(CutVerilogCheck, ModuleOfAnotherNameFails)
 {
     const std::string text = edited(type_one().text, "module rosc_type1 ", "module rosc_type2 ");
     expect_error([&] { check_type_one(text); },
-                 {"x.v:2: the module is named rosc_type2", "tests/cases/rosc_type1.sp gives rosc_type1"});
+                 {"x.v:2: the module is named rosc_type2", "tests/cases/sky130hd/met1/rosc_type1.sp gives rosc_type1"});
 }
 
 TEST(CutVerilogCheck, MissingInstanceFails)
 {
     const std::string text = edited(type_one().text, "  sky130_fd_sc_hd__inv_4 x3 (.A(y2), .Y(y3));\n", "");
     expect_error([&] { check_type_one(text); },
-                 {"x.v:2: instance x3 of rosc_type1 is missing", "tests/cases/rosc_type1.sp",
+                 {"x.v:2: instance x3 of rosc_type1 is missing", "tests/cases/sky130hd/met1/rosc_type1.sp",
                   "sky130_fd_sc_hd__inv_4"});
 }
 
@@ -283,7 +283,7 @@ TEST(CutVerilogCheck, PinOnAnotherNetFails)
     const std::string text = edited(written, "x3 (.A(y2)", "x3 (.A(y1)");
     expect_error([&] { check_type_one(text); },
                  {at_line(line_of(written, "x3 (")), "pin A of instance x3 is on net y1",
-                  "tests/cases/rosc_type1.sp puts it on net y2"});
+                  "tests/cases/sky130hd/met1/rosc_type1.sp puts it on net y2"});
 }
 
 TEST(CutVerilogCheck, MissingPinFails)

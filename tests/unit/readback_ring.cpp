@@ -10,6 +10,7 @@
 
 #include <gtest/gtest.h>
 
+#include "kit_support.h"
 #include "support.h"
 
 #include "common/text.h"
@@ -178,19 +179,22 @@ TEST(RingPathError, TwiceTheHalfPeriodReadsOneHundredPercent)
 }
 
 // OPENSTA RUNS
-// Type I's SPEF and Verilog at (1.20, 0.60), as the writers make them
+// Type I's SPEF and Verilog at (1.20, 0.60), as the writers make them. Without the mcon, the wires are read as
+// if the cells' pins lay on met1.
 struct TypeOneModels {
     TemporaryFolder folder{"wirco_sta"};
     std::filesystem::path spef;
     std::filesystem::path verilog;
 
-    TypeOneModels()
+    explicit TypeOneModels(bool with_mcon = true)
     {
         const tech::TechLef lef = tech::TechLef::read(
             wirco::testing::kit_file("sky130A/libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef"));
         const spice::CellLibrary cells = spice::CellLibrary::read(
             {root / "build/extracted/sky130_fd_sc_hd__nand2_4.spice", root / "build/extracted/sky130_fd_sc_hd__inv_4.spice"});
-        const spice::Oscillator type1 = spice::Oscillator::read(root / "tests/cases/rosc_type1.sp", lef);
+        const spice::Oscillator type1 = spice::Oscillator::read(
+            root / "tests/cases/sky130hd/met1/rosc_type1.sp", lef,
+            with_mcon ? wirco::testing::sky130_kit().pin_layer : std::string("met1"));
         const writers::SpefHeader header{"2026-01-01 00:00:00 UTC", "1", {"type I at C 1.20 and R 0.60 for a test"}};
         spef = folder.write("rosc_type1.spef", writers::spef_text(type1, cells, 1.20, 0.60, header));
         verilog = folder.write("rosc_type1.v", writers::cut_verilog(type1, cells));
@@ -255,7 +259,22 @@ std::filesystem::path patched_tcl(const TemporaryFolder& folder, const std::stri
     return copy;
 }
 
-// In review, ring_in slews of 59.28 ps and 29.88 ps gave type I traversals of 297.46 ps and 309.37 ps.
+// In review, ring_in slews of 59.28 ps and 29.88 ps gave type I traversals of 297.46 ps and 309.37 ps, with
+// wires that had no mcon. The mcon must slow both.
+TEST(StaRingPath, FixedSlewsOfTypeOneWithoutMconHoldToTheReview)
+{
+    const TypeOneModels with_mcon;
+    const TypeOneModels without_mcon(false);
+    ASSERT_EQ(read_text(without_mcon.spef).find("9.3\n"), std::string::npos);
+
+    const RingReport mcon = parse_ring_report(run_sta_ring(with_mcon, root / "sta", "59.28 29.88"), "sta");
+    const RingReport bare = parse_ring_report(run_sta_ring(without_mcon, root / "sta", "59.28 29.88"), "sta");
+    EXPECT_NEAR(bare.traversal_rise_ps / 297.46, 1.0, 1e-3);
+    EXPECT_NEAR(bare.traversal_fall_ps / 309.37, 1.0, 1e-3);
+    EXPECT_GT(mcon.traversal_rise_ps, bare.traversal_rise_ps);
+    EXPECT_GT(mcon.traversal_fall_ps, bare.traversal_fall_ps);
+}
+
 TEST(StaRingPath, FixedSlewsOfTypeOneHoldToTheCommittedRun)
 {
     const TypeOneModels models;
@@ -272,8 +291,6 @@ TEST(StaRingPath, FixedSlewsOfTypeOneHoldToTheCommittedRun)
     EXPECT_EQ(report.slew_passes, 0);
     EXPECT_NEAR(report.traversal_rise_ps / committed.traversal_rise_ps, 1.0, 1e-3);
     EXPECT_NEAR(report.traversal_fall_ps / committed.traversal_fall_ps, 1.0, 1e-3);
-    EXPECT_NEAR(committed.traversal_rise_ps / 297.46, 1.0, 1e-3);
-    EXPECT_NEAR(committed.traversal_fall_ps / 309.37, 1.0, 1e-3);
 }
 
 // The ring path is the mean of both traversals, so swapping them moves nothing. Feeding each ring_out slew to

@@ -110,6 +110,9 @@ TEST(DirectDeck, ValuesWrittenInAndNoAlter)
     EXPECT_NEAR(element_value(deck.text, "rwire2_3"), 0.4464 * 0.6 * 1000 / 5, 1e-6);
     EXPECT_NEAR(element_value(deck.text, "cwire5_0"), 0.08835 * 1.2 * 1000 / 10 * 1e-15, 1e-24);
     EXPECT_NEAR(element_value(deck.text, "cwire5_2"), 0.08835 * 1.2 * 1000 / 5 * 1e-15, 1e-24);
+    EXPECT_NE(deck.text.find("\nrvia1_a y1 wire1_0 9.3\n"), std::string::npos);
+    EXPECT_NE(deck.text.find("\nrvia5_b wire5_5 b1 9.3\n"), std::string::npos);
+    EXPECT_NE(deck.text.find("\nvdd vdd 0 1.8\n"), std::string::npos);
     for (const auto& file : kit.library.files)
         EXPECT_NE(deck.text.find(std::filesystem::absolute(file).lexically_normal().string()), std::string::npos);
 

@@ -1,12 +1,18 @@
+#include <cmath>
+#include <cstdio>
 #include <cstdlib>
 #include <fstream>
+#include <regex>
 #include <sstream>
 
+#include <fmt/format.h>
 #include <gtest/gtest.h>
 
+#include "kit_support.h"
 #include "support.h"
 
 #include "common/error.h"
+#include "common/text.h"
 #include "spice/engine.h"
 #include "spice/includes.h"
 
@@ -42,7 +48,7 @@ struct Bench {
 
     explicit Bench(int type = 1, MeterSettings meter = EngineSettings{}.meter)
     {
-        oscillator = Oscillator::read(root / "tests/cases" / ("rosc_type" + std::to_string(type) + ".sp"), lef);
+        oscillator = Oscillator::read(root / "tests/cases/sky130hd/met1" / ("rosc_type" + std::to_string(type) + ".sp"), lef, wirco::testing::sky130_kit().pin_layer);
         netlist = write_netlist(oscillator, "netlist.sp");
 
         EngineSettings settings;
@@ -169,6 +175,71 @@ TEST(EngineAlter, CmaxByAlterEqualsAFreshDeck)
     const double fresh_period = meter.result().period_s;
     EXPECT_NEAR(altered.period_s / fresh_period - 1, 0.0, 1e-4)
         << "altered " << altered.period_s << " s, fresh " << fresh_period << " s";
+}
+
+// VIA STACKS
+
+TEST(EngineVias, MconReadBackUnchangedAfterAnAlter)
+{
+    Bench bench;
+    ASSERT_EQ(bench.oscillator.vias.size(), 10u);
+    const RunResult run = bench.engine->run(0.60, 1.20);
+    ASSERT_FALSE(run.cached);
+
+    Session& session = bench.engine->session();
+    for (const ViaElement& via : bench.oscillator.vias)
+        EXPECT_DOUBLE_EQ(session.read_parameter(via.flat_name(Engine::instance), "resistance"), 9.30) << via.name;
+    const WireElement& section = bench.oscillator.elements.front();
+    EXPECT_NEAR(session.read_parameter(section.flat_name(Engine::instance), "resistance") / section.nominal, 0.60,
+                1e-9);
+}
+
+TEST(EngineVias, StackThatDiffersFromTheNetlistFailsTheRun)
+{
+    // The engine holds the LEF's mcon while the loaded netlist carries another value, as an alter that hit
+    // the stack would leave it.
+    Bench bench;
+    Oscillator other = bench.oscillator;
+    for (ViaElement& via : other.vias)
+        via.ohm = 11.0;
+    const auto netlist = bench.write_netlist(other, "other.sp");
+    bench.engine->select(bench.oscillator, netlist);
+    wirco::testing::expect_error([&] { bench.engine->run(0.60, 1.20); },
+                                 {"r.xosc.rvia1_a reads 11 after the alters", "nominal 9.3"});
+}
+
+// A batch deck written by hand (tests/cases/direct/type1_hand.sp) with met1 and its mcon at (1.20, 0.60), run at
+// the engine's step over the engine's last five periods
+TEST(EngineVias, TypeOneAgainstAHandWrittenDeck)
+{
+    Bench bench;
+    const RunResult engine = bench.engine->run(0.60, 1.20);
+    const TransientPlan plan = bench.engine->plan(bench.oscillator.element_values(0.60, 1.20));
+
+    const std::filesystem::path hand = bench.folder / "hand";
+    std::filesystem::create_directories(hand);
+    std::string deck = wirco::read_text(root / "tests/cases/direct/type1_hand.sp");
+    deck = wirco::replace_all(deck, "@PDK_ROOT@", kit_file("").string());
+    deck = wirco::replace_all(deck, "@EXTRACTED@", (root / "build/extracted").string());
+    deck = wirco::replace_all(deck, "@STEP@", fmt::format("{:.6g}", engine.step_s));
+    deck = wirco::replace_all(deck, "@STOP@", fmt::format("{:.6g}", plan.stop_s));
+    wirco::write_text(hand / "hand.sp", deck);
+    wirco::write_text(hand / ".spiceinit", "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n");
+    const std::string command = "cd " + hand.string() + " && ngspice -b hand.sp > hand.txt 2>&1";
+    ASSERT_EQ(std::system(command.c_str()), 0) << wirco::read_text(hand / "hand.txt");
+    const std::string log = wirco::read_text(hand / "hand.txt");
+
+    const auto crossing = [&](int rise) {
+        const std::regex line{"^rise" + std::to_string(rise) + R"(\s*=\s*([-+0-9.eE]+))", std::regex::multiline};
+        std::smatch match;
+        return std::regex_search(log, match, line) ? std::stod(match[1]) : NAN;
+    };
+    const int last = engine.cycles + 1;
+    const double hand_s = (crossing(last) - crossing(last - 5)) / 5;
+    ASSERT_FALSE(std::isnan(hand_s)) << log;
+    std::printf("type I at (1.20, 0.60) with mcon: engine %.4f ps, hand-written deck %.4f ps, %+.5f %%\n",
+                engine.period_s * 1e12, hand_s * 1e12, (engine.period_s / hand_s - 1) * 100);
+    EXPECT_NEAR(engine.period_s / hand_s, 1.0, 1e-4);
 }
 
 // THREADS

@@ -3,6 +3,7 @@
 #include <filesystem>
 #include <string>
 
+#include "kit_support.h"
 #include "support.h"
 
 #include "spice/engine.h"
@@ -24,7 +25,7 @@ struct SpiceKit {
 
     spice::Oscillator oscillator(int type) const
     {
-        return spice::Oscillator::read(root / "tests/cases" / ("rosc_type" + std::to_string(type) + ".sp"), lef);
+        return spice::Oscillator::read(root / "tests/cases/sky130hd/met1" / ("rosc_type" + std::to_string(type) + ".sp"), lef, sky130_kit().pin_layer);
     }
 };
 

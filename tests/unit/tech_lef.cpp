@@ -4,6 +4,7 @@
 #include <functional>
 #include <initializer_list>
 #include <limits>
+#include <optional>
 #include <string>
 #include <string_view>
 #include <vector>
@@ -14,6 +15,7 @@
 #include "support.h"
 
 #include "common/error.h"
+#include "common/text.h"
 #include "tech/lef.h"
 
 namespace {
@@ -21,6 +23,7 @@ namespace {
 using wirco::testing::error_of;
 using wirco::testing::expect_error;
 
+using wirco::read_text;
 using wirco::tech::TechLef;
 
 const std::filesystem::path source_dir{WIRCO_SOURCE_DIR};
@@ -72,6 +75,21 @@ TechLef parse(std::string_view text)
     return TechLef::parse(text, "case.lef");
 }
 
+// base_lef with a resistance on v1 (line 17) and m2 above it (lines 20 to 26)
+std::string stacked_lef()
+{
+    const std::string with_resistance = replaced(base_lef, "  WIDTH 0.15 ;\n", "  RESISTANCE 4.5 ;\n");
+    return replaced(with_resistance, "END LIBRARY", R"(
+LAYER m2
+  TYPE ROUTING ;
+  WIDTH 0.14 ;
+  RESISTANCE RPERSQ 0.125 ;
+  CAPACITANCE CPERSQDIST 1.6E-5 ;
+  EDGECAPACITANCE 4E-5 ;
+END m2
+END LIBRARY)");
+}
+
 // KIT TECH LEF
 TEST(TechLef, KitMet1MatchesHandValues)
 {
@@ -106,6 +124,31 @@ TEST(TechLef, KitRoutingLayersInFileOrder)
     EXPECT_EQ(lef.layer("met5").min_width_um, 1.6);
     EXPECT_EQ(lef.units().picofarads, 1.0);
     EXPECT_EQ(lef.units().ohms, 1.0);
+}
+
+TEST(TechLef, KitCutLayersRead)
+{
+    const TechLef lef = TechLef::read(kit_tech_lef());
+
+    struct Expected {
+        std::string_view name;
+        std::optional<double> ohm_per_cut;
+    };
+    const std::vector<Expected> expected = {{"licon", std::nullopt}, {"mcon", 9.30}, {"via", 4.50},
+                                            {"via2", 3.41},          {"via3", 3.41}, {"via4", 0.38}};
+    ASSERT_EQ(lef.cut_layers().size(), expected.size());
+    for (std::size_t index = 0; index < expected.size(); ++index) {
+        SCOPED_TRACE(expected[index].name);
+        EXPECT_EQ(lef.cut_layers()[index].name, expected[index].name);
+        EXPECT_EQ(lef.cut_layers()[index].ohm_per_cut, expected[index].ohm_per_cut);
+    }
+}
+
+TEST(TechLef, KitCutAfterMet1Fails)
+{
+    const std::string text = read_text(kit_tech_lef());
+    const std::string cut = text.substr(0, text.find("END met1\n") + std::string_view("END met1\n").size());
+    expect_error([&] { TechLef::parse(cut, "cut.tlef"); }, {"cut.tlef:130:", "file ends before END LIBRARY"});
 }
 
 // UNITS
@@ -362,6 +405,7 @@ layer M1
   capacitance cpersqdist 1e-5 ;
   edgecapacitance 2e-5 ;
 end M1
+end library
 )");
     EXPECT_NEAR(lef.wire_at_min_width("M1").ohm_per_um, 0.5, 1e-12);
     expect_error([&] { lef.layer("m1"); }, {"no layer m1"});
@@ -391,6 +435,77 @@ TEST(TechLef, WireBelowMinimumWidthFails)
     expect_error([&] { lef.wire("m1", -0.14); }, {"below the minimum width"});
     expect_error([&] { lef.wire("m1", std::numeric_limits<double>::quiet_NaN()); }, {"not a finite number"});
     expect_error([&] { lef.wire("m1", std::numeric_limits<double>::infinity()); }, {"not a finite number"});
+}
+
+// VIA STACKS
+TEST(TechLefVias, KitStacksFromLi1)
+{
+    const TechLef lef = TechLef::read(kit_tech_lef());
+
+    const auto li1 = lef.via_stack("li1", "li1");
+    EXPECT_TRUE(li1.cuts.empty());
+    EXPECT_EQ(li1.ohm, 0.0);
+
+    const auto met1 = lef.via_stack("li1", "met1");
+    EXPECT_EQ(met1.cuts, (std::vector<std::string>{"mcon"}));
+    EXPECT_NEAR(met1.ohm, 9.30, 1e-9);
+
+    const auto met2 = lef.via_stack("li1", "met2");
+    EXPECT_EQ(met2.cuts, (std::vector<std::string>{"mcon", "via"}));
+    EXPECT_NEAR(met2.ohm, 9.30 + 4.50, 1e-9);
+
+    const auto met3 = lef.via_stack("li1", "met3");
+    EXPECT_EQ(met3.cuts, (std::vector<std::string>{"mcon", "via", "via2"}));
+    EXPECT_NEAR(met3.ohm, 9.30 + 4.50 + 3.41, 1e-9);
+}
+
+TEST(TechLefVias, CutWithoutResistanceFailsOnlyWhenStacked)
+{
+    const std::string text = replaced(read_text(kit_tech_lef()), "  RESISTANCE 4.50 ;\n", "");
+    const TechLef lef = TechLef::parse(text, "kit.tlef");
+
+    EXPECT_NEAR(lef.via_stack("li1", "met1").ohm, 9.30, 1e-9);
+    expect_error([&] { lef.via_stack("li1", "met2"); },
+                 {"kit.tlef:132:", "cut layer via has no RESISTANCE", "met2"});
+}
+
+TEST(TechLefVias, BadLayerRangeFails)
+{
+    const TechLef lef = TechLef::read(kit_tech_lef());
+    expect_error([&] { lef.via_stack("met2", "met1"); }, {"wire layer met1 lies below the pin layer met2"});
+    expect_error([&] { lef.via_stack("li1", "met9"); }, {"no layer met9"});
+    expect_error([&] { lef.via_stack("li1", "via"); }, {"layer via is not a routing layer"});
+}
+
+TEST(TechLefVias, CutCountBetweenRoutingLayersFails)
+{
+    EXPECT_NEAR(parse(stacked_lef()).via_stack("m1", "m2").ohm, 4.5, 1e-12);
+
+    const TechLef none = parse(replaced(stacked_lef(), "TYPE CUT", "TYPE MASTERSLICE"));
+    expect_error([&] { none.via_stack("m1", "m2"); }, {"case.lef:", "m1 and m2 have 0 cut layers"});
+
+    const std::string second_cut = "END v1\nLAYER v1b\n  TYPE CUT ;\n  RESISTANCE 1 ;\nEND v1b\n";
+    const TechLef two = parse(replaced(stacked_lef(), "END v1\n", second_cut));
+    expect_error([&] { two.via_stack("m1", "m2"); }, {"case.lef:", "m1 and m2 have 2 cut layers"});
+}
+
+TEST(TechLefVias, GarbledCutResistanceFails)
+{
+    struct Case {
+        std::string_view statement;
+        std::string_view where;
+        std::string_view problem;
+    };
+    for (const Case& item : {Case{"RESISTANCE 4.5x ;", "case.lef:17:", "RESISTANCE value '4.5x' is not a number"},
+                             Case{"RESISTANCE 0 ;", "case.lef:17:", "RESISTANCE value 0 must be positive"},
+                             Case{"RESISTANCE 4.5 2 ;", "case.lef:17:", "found 2 words"},
+                             Case{"RESISTANCE ;", "case.lef:17:", "found 0 words"},
+                             Case{"RESISTANCE 4.5 ;\n  RESISTANCE 4.5 ;", "case.lef:18:",
+                                  "cut layer v1 gives RESISTANCE twice"}}) {
+        SCOPED_TRACE(item.statement);
+        const std::string text = replaced(stacked_lef(), "RESISTANCE 4.5 ;", item.statement);
+        expect_error([&] { parse(text); }, {item.where, "layer v1", item.problem});
+    }
 }
 
 // FILES

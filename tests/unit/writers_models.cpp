@@ -7,6 +7,7 @@
 
 #include <gtest/gtest.h>
 
+#include "kit_support.h"
 #include "support.h"
 
 #include "common/error.h"
@@ -43,7 +44,7 @@ spice::CellLibrary kit_cells()
 
 spice::Oscillator case_oscillator(int type)
 {
-    return spice::Oscillator::read(root / "tests/cases" / ("rosc_type" + std::to_string(type) + ".sp"), kit_lef());
+    return spice::Oscillator::read(root / "tests/cases/sky130hd/met1" / ("rosc_type" + std::to_string(type) + ".sp"), kit_lef(), wirco::testing::sky130_kit().pin_layer);
 }
 
 const SpefHeader test_header{.date = "2026-12-20 00:00:00 UTC", .version = "1", .comments = {"test"}};
@@ -113,9 +114,10 @@ TEST(SpefWriter, TypeThreeNetsAtTheirOwnWidth)
     const readback::SpefFile spef = readback::parse_spef(text, "rosc_type3.spef");
     ASSERT_EQ(spef.nets.size(), 5u);
 
-    // 0.4464 ohm/um x 1000 um x 0.60 = 267.84 ohm, and 0.08835 fF/um x 1000 um x 1.20 = 106.02 fF
+    // 0.4464 ohm/um x 1000 um x 0.60 = 267.84 ohm plus two mcon of 9.30 ohm = 286.44 ohm, and
+    // 0.08835 fF/um x 1000 um x 1.20 = 106.02 fF
     for (const readback::SpefNet& net : spef.nets) {
-        EXPECT_NEAR(net.res_sum_ohm / 267.84, 1.0, hand_match) << net.name;
+        EXPECT_NEAR(net.res_sum_ohm / 286.44, 1.0, hand_match) << net.name;
         EXPECT_NEAR(net.cap_sum_ff / 106.02, 1.0, hand_match) << net.name;
         EXPECT_NEAR(net.declared_ff / net.cap_sum_ff, 1.0, 1e-9) << net.name;
     }
@@ -127,9 +129,10 @@ TEST(SpefWriter, TypeFourNetsMatchTheHandValues)
     const readback::SpefFile spef = readback::parse_spef(text, "rosc_type4.spef");
     ASSERT_EQ(spef.nets.size(), 5u);
 
-    // 0.8929 x 3000 x 0.60 = 1607.2 ohm, and 0.08474 x 3000 x 1.20 = 305.06 fF
+    // 0.8929 x 3000 x 0.60 = 1607.2 ohm plus two mcon of 9.30 ohm = 1625.8 ohm, and 0.08474 x 3000 x 1.20 =
+    // 305.06 fF
     for (const readback::SpefNet& net : spef.nets) {
-        EXPECT_NEAR(net.res_sum_ohm / 1607.2, 1.0, hand_match) << net.name;
+        EXPECT_NEAR(net.res_sum_ohm / 1625.8, 1.0, hand_match) << net.name;
         EXPECT_NEAR(net.cap_sum_ff / 305.06, 1.0, hand_match) << net.name;
     }
 }
@@ -158,6 +161,13 @@ TEST(SpefWriter, UnitsPortsAndTheLastNetAsRingOut)
     EXPECT_EQ(first.connections[1].name, "x2:A");
     EXPECT_EQ(first.connections[1].direction, 'I');
     EXPECT_EQ(text.find("x1:B"), std::string::npos) << "the B pin lies on ring_in, which has no parasitics";
+
+    // Each mcon is one resistor between a pin and the wire's own end, and no capacitance sits on a pin
+    EXPECT_NE(text.find("*RES\n1 x1:Y y1:1 9.3\n"), std::string::npos) << text;
+    EXPECT_NE(text.find("\n7 y1:6 x2:A 9.3\n*END\n"), std::string::npos) << text;
+    EXPECT_NE(text.find("\n7 ring_out:6 ring_out 9.3\n*END\n"), std::string::npos) << text;
+    EXPECT_NE(text.find("*CAP\n1 y1:1 "), std::string::npos) << text;
+    EXPECT_NE(text.find("// via stack at each end: mcon, 9.3000 ohm at nominal\n"), std::string::npos) << text;
 }
 
 TEST(SpefWriter, CommentWithALineBreakFails)
@@ -184,7 +194,7 @@ TEST(VerilogWriter, RingCutAtTheNandInput)
 // CUT
 std::filesystem::path case_variant(const TemporaryFolder& folder, const std::string& from, const std::string& to)
 {
-    std::string text = read_text(root / "tests/cases/rosc_type1.sp");
+    std::string text = read_text(root / "tests/cases/sky130hd/met1/rosc_type1.sp");
     const auto at = text.find(from);
     if (at == std::string::npos)
         throw std::runtime_error("no '" + from + "' in the case netlist");
@@ -196,14 +206,14 @@ TEST(RingCut, RingThatDoesNotCloseAtTheEnableCellFails)
 {
     TemporaryFolder folder{"wirco_cut"};
     const auto path = case_variant(folder, "xwire5 y5 b1", "xwire5 y5 a2");
-    expect_error([&] { cut_ring(spice::Oscillator::read(path, kit_lef()), kit_cells()); }, {"no stage wire ends at the enable cell x1"});
+    expect_error([&] { cut_ring(spice::Oscillator::read(path, kit_lef(), wirco::testing::sky130_kit().pin_layer), kit_cells()); }, {"no stage wire ends at the enable cell x1"});
 }
 
 TEST(RingCut, PinOnAnUnknownNodeFails)
 {
     TemporaryFolder folder{"wirco_cut"};
     const auto path = case_variant(folder, "x3 a3 VGND", "x3 q3 VGND");
-    expect_error([&] { cut_ring(spice::Oscillator::read(path, kit_lef()), kit_cells()); }, {"node a3"});
+    expect_error([&] { cut_ring(spice::Oscillator::read(path, kit_lef(), wirco::testing::sky130_kit().pin_layer), kit_cells()); }, {"node a3"});
 }
 
 }  // namespace

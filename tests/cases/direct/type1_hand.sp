@@ -1,4 +1,4 @@
-* Type I at C 1.20 and R 0.60, written by hand as the second simulation of the direct bench
+* Type I at C 1.20 and R 0.60 with its mcon, written by hand as the second simulation of the engine and the direct bench
 .lib "@PDK_ROOT@/sky130A/libs.tech/combined/sky130.lib.spice" tt
 .include "@EXTRACTED@/sky130_fd_sc_hd__nand2_4.spice"
 .include "@EXTRACTED@/sky130_fd_sc_hd__inv_4.spice"
@@ -10,19 +10,25 @@
 .param c_per_um={(25.7784e-6 * 0.14 + 2 * 40.567e-6) * 1e-12 * 1.20}
 .param length=100
 
-* 100 um wire as five pi sections
+* MCON FROM LI1 TO MET1
+* One cut at each wire end, RESISTANCE 9.30 ohm in the tech LEF, not scaled.
+.param r_mcon=9.30
+
+* 100 um wire as five pi sections between its two mcon
 .subckt wire100 a b gnd
-r1 a n1 {r_per_um * length / 5}
+rva a n0 {r_mcon}
+r1 n0 n1 {r_per_um * length / 5}
 r2 n1 n2 {r_per_um * length / 5}
 r3 n2 n3 {r_per_um * length / 5}
 r4 n3 n4 {r_per_um * length / 5}
-r5 n4 b {r_per_um * length / 5}
-c0 a gnd {c_per_um * length / 10}
+r5 n4 n5 {r_per_um * length / 5}
+rvb n5 b {r_mcon}
+c0 n0 gnd {c_per_um * length / 10}
 c1 n1 gnd {c_per_um * length / 5}
 c2 n2 gnd {c_per_um * length / 5}
 c3 n3 gnd {c_per_um * length / 5}
 c4 n4 gnd {c_per_um * length / 5}
-c5 b gnd {c_per_um * length / 10}
+c5 n5 gnd {c_per_um * length / 10}
 .ends wire100
 
 * RING

@@ -33,8 +33,9 @@ Every calibration removes `calibration.json`, `calibration.md`, `findings.md`, `
 The result records what it was computed from, in `inputs` of `calibration.json`, in the last section of `calibration.md` and of the findings report, and in the header comment of `layer_rc.tcl` and of every SPEF:
 
 - the layer that the scale factors apply to (met1), with its nominal R and C per um from the tech LEF at each oscillator width, in ohm/um and fF/um, and the types at that width
-- the ngspice release, the device model section (`tt`), the supply (1.8 V) and the temperature (25 C) of the engine deck
-- every input file by path and SHA-256: the corner spec, the tech LEF, the device model library, every file that its `tt` section includes (the list that the run cache keys on), the engine deck, the stage estimates, the four case netlists, the two extracted kit cells, the measured CSV and the samples CSV
+- the via stack at each end of a stage wire (one mcon from li1, 9.30 ohm), which the scale factors leave at nominal
+- the ngspice release, the device model section (`tt`), the supply (1.8 V) and the temperature (25 C) of the engine deck, the last two from the tt Liberty that the kit descriptor names
+- every input file by path and SHA-256: the kit descriptor, the tt Liberty, the corner spec, the tech LEF, the device model library, every file that its `tt` section includes (the list that the run cache keys on), the engine deck, the stage estimates, the four case netlists, the two extracted kit cells, the measured CSV and the samples CSV
 
 Project files are named relative to the project root and kit files as `$PDK_ROOT/...`, so the same inputs give the same bytes from any clone path (R14), and an edit to any file that the section includes changes its recorded hash while the library's own path and hash stay the same (R15). A file outside both is named by its absolute path. `Provenance.SameBytesFromTwoClonePathsAndAfterBadInputs` runs the main job, then a flagged run, then the main job again and then the main job from a clone of links at another path, and holds `calibration.json`, `calibration.md` and the findings report to the same bytes each time. `SectionFiles.EditedIncludeOfACopiedKitSectionChangesItsHashOnly` edits one line of a copied `parameters_fet_tt.spice` under a copy of the kit's `tt` section and finds that file's hash changed and every other one the same.
 
@@ -53,12 +54,12 @@ With no flag raised, `calibrate` writes the models of the calibrated point into 
 | File | Read by | Content |
 |---|---|---|
 | `layer_rc.tcl` | OpenROAD | `set_layer_rc` for li1 and met1 to met5 at each layer's minimum width, in kohm/um and pF/um, at 17 significant digits |
-| `spef/rosc_typeN.spef` | OpenSTA `read_spef` | IEEE 1481 SPEF in OHM and FF, one `*D_NET` per stage wire with the five pi sections that the engine simulates, at the wire's own width |
+| `spef/rosc_typeN.spef` | OpenSTA `read_spef` | IEEE 1481 SPEF in OHM and FF, one `*D_NET` per stage wire with the five pi sections that the engine simulates, at the wire's own width, between the two via stacks at nominal |
 | `sta/rosc_typeN.v` | OpenSTA `read_verilog` | the oscillator cut at the NAND's B pin, with ports `en`, `ring_in` and `ring_out` and the kit cell names |
 
 `set_layer_rc` holds one value a layer, so the layer RC file carries minimum-width values, and every layer takes the factors of the one point measured on met1 (D11). Its first comment says so, and that a Liberty in kohm and pF must be read before the file is sourced, because OpenROAD takes the values in the units of the first Liberty (D3).
 
-The cut puts the NAND's B pin on port `ring_in` and lets the last stage wire run from the fifth stage's output to port `ring_out`, so the SPEF's last net is `ring_out` and its other nets take the names of their drivers' nodes in the case netlist (`y1` to `y4`) (D10). The enable is the first port of the case netlist's subcircuit and the supplies are the last two, as the engine's deck connects them. Each net's `*CAP` holds C/10 at both ends and C/5 at the four inner nodes, and its `*RES` five sections of R/5, so a type III wire at (1.20, 0.60) totals 267.86 ohm and 106.02 fF.
+The cut puts the NAND's B pin on port `ring_in` and lets the last stage wire run from the fifth stage's output to port `ring_out`, so the SPEF's last net is `ring_out` and its other nets take the names of their drivers' nodes in the case netlist (`y1` to `y4`) (D10). The enable is the first port of the case netlist's subcircuit and the supplies are the last two, as the engine's deck connects them. Each net's `*CAP` holds C/10 at both ends of the wire and C/5 at the four inner nodes, and its `*RES` an mcon of 9.30 ohm from the driver's pin to the wire, five sections of R/5 and an mcon from the wire to the load's pin, so a type III wire at (1.20, 0.60) totals 267.86 ohm plus 18.60 ohm of mcon and 106.02 fF. No capacitance sits on a pin, because both stacks lie between the pins and the wire.
 
 ## Read-back benches
 
@@ -67,7 +68,7 @@ Two benches of the sign-off read the main job's models back with the tools that 
 | Bench | Row | Figure |
 |---|---|---|
 | `wirco layer-rc-check` | `layer_rc_openroad` | `worst_pct`: OpenROAD reads the tech LEF and the tt Liberty, sources `layer_rc.tcl` (`sta/layer_rc_written.tcl`) and prints each routing layer's R and C at full precision. The figure is the worst layer and quantity of abs(OpenROAD / (LEF reader x scale) - 1), in percent. The file itself must hold one `set_layer_rc` line for each routing layer, because a layer left out keeps its LEF value in OpenROAD |
-| `wirco spef-check` | `spef_nets` | `worst_pct`: OpenSTA reads the tt Liberty, each type's cut Verilog and its SPEF (`sta/spef_nets.tcl`) and reports every net at ten digits. Each stage wire's total C is OpenSTA's wire capacitance, and its total R the sum of its `*RES`, which must run as one chain from the driver to the far end, with the header's units applied. Both are held to length x the LEF reader's per-um value at the wire's own width x (R_si, C_si), and the `*D_NET` total, which OpenSTA does not read, to the sum of the net's `*CAP`. The figure is the worst of the three over every net of every type, in percent |
+| `wirco spef-check` | `spef_nets` | `worst_pct`: OpenSTA reads the tt Liberty, each type's cut Verilog and its SPEF (`sta/spef_nets.tcl`) and reports every net at ten digits. Each stage wire's total C is OpenSTA's wire capacitance, and its total R the sum of its `*RES`, which must run as one chain from the driver to the far end, with the header's units applied. The C is held to length x the LEF reader's per-um value at the wire's own width x C_si, the R to length x the per-um value x R_si plus both via stacks at the LEF's cut resistance (two mcon of 9.30 ohm on met1), and the `*D_NET` total, which OpenSTA does not read, to the sum of the net's `*CAP`. The figure is the worst of the three over every net of every type, in percent |
 
 `report_net` prints two digits unless told otherwise, which reads type I's 0.010159 pF as 0.01 pF, so the bench asks for ten. OpenSTA keeps capacitance in single precision, and its wire capacitances differ from the SPEF's by up to about 1e-7. Where its two values of one wire differ in the last digits, `report_net` prints them as a range (type II's net `y1` at C_si 1.198807 gave 0.1015904993-0.1015905067 pF). The bench reads both ends, fails on a range whose ends are out of order, and judges each net at the end that lies farther from the expected value.
 

@@ -1,9 +1,15 @@
 # Period engine
 
 The engine runs one oscillator deck at a time in a libngspice session. The deck (`decks/engine.sp`) takes the
-tt section of the kit's combined model library line by line, so ngspice parses only that corner's files, then
-includes the oscillator netlist from `build/wirco/netlists/`. The deck is loaded once per type, and every corner
-or point is set by `alter` on the flattened wire elements, each read back before the transient starts.
+typical section of the model library that the kit descriptor names (tt of sky130's combined library) line by line,
+so ngspice parses only that corner's files, then includes the oscillator netlist from `build/wirco/netlists/`.
+Supply and temperature are the tt Liberty's `nom_voltage` and `nom_temperature`. The deck is loaded once per type,
+and every corner or point is set by `alter` on the flattened wire elements, each read back before the transient
+starts.
+
+Each stage wire reaches the cells' pins on li1 through one mcon at each end, written as `rvia<stage>_a` at the
+driver and `rvia<stage>_b` at the load at the tech LEF's 9.30 ohm. The corners scale the wire alone, so the engine
+never alters a stack, and it reads every stack back after the alters and fails when one has moved.
 
 The transient runs in ngspice's background thread. Every accepted time point of the NAND output goes to the
 period meter, and the run is halted as soon as the meter has converged, so the stop time is only an upper bound.
@@ -18,7 +24,7 @@ Before it starts any worker, the main process looks every point up in the run ca
 
 | Setting | Value |
 |---|---|
-| threshold | 0.9 V, rising |
+| threshold | half the supply (0.9 V), rising |
 | start-up periods skipped | 3 |
 | window K | 5 periods |
 | convergence bound | 50 ppm, (max - min) / mean over the window |

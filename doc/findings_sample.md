@@ -2,7 +2,7 @@ Written by `make findings-sample` from the findings.md of the main job (`make ca
 
 # Findings
 
-Calibration of `tests/cases/standin/outside.csv` (SHA-256 `7ae095bd8a740ecd7612f8aebe8f68cf5c484b073254ab9bbe5ed075ec85de31`) on met1. Scale factors are against the tech LEF's nominal values.
+Calibration of `tests/cases/standin/outside.csv` (SHA-256 `8ba12e056ad07d9a40eb037c9fef2983799fd9429b87acac876853db6d48b021`) on met1. Scale factors are against the tech LEF's nominal values.
 
 ## Calibrated point
 
@@ -15,18 +15,18 @@ The sigma is the bootstrap spread over the 100 samples at point outside in `test
 
 | Type | D_si (measured median) | Surface at (C_si, R_si) | Residual | Residual |
 |---|---|---|---|---|
-| I | 622.7 ps | 622.2 ps | -0.5 ps | -0.08 % |
-| II | 2980.8 ps | 2978.8 ps | -2.0 ps | -0.07 % |
-| III | 2952.1 ps | 2954.8 ps | 2.6 ps | 0.09 % |
-| IV | 9545.7 ps | 9546.8 ps | 1.1 ps | 0.01 % |
+| I | 624.8 ps | 624.3 ps | -0.5 ps | -0.08 % |
+| II | 2988.5 ps | 2986.6 ps | -2.0 ps | -0.07 % |
+| III | 2959.8 ps | 2962.4 ps | 2.6 ps | 0.09 % |
+| IV | 9567.4 ps | 9568.5 ps | 1.1 ps | 0.01 % |
 
 ## Nearest corner
 
 | Corner | C | R | Distance from (C_si, R_si) |
 |---|---|---|---|
-| nominal | 1.000 x nominal | 1.000 x nominal | 0.4402 x nominal |
+| nominal | 1.000 x nominal | 1.000 x nominal | 0.4403 x nominal |
 | Cmax (nearest) | 1.170 x nominal | 0.780 x nominal | 0.1752 x nominal |
-| Cmin | 0.830 x nominal | 1.220 x nominal | 0.7152 x nominal |
+| Cmin | 0.830 x nominal | 1.220 x nominal | 0.7153 x nominal |
 | RCmax | 0.920 x nominal | 1.250 x nominal | 0.7007 x nominal |
 | RCmin | 1.080 x nominal | 0.750 x nominal | 0.1858 x nominal |
 
@@ -34,7 +34,7 @@ Distances are Euclidean in (C, R) scale space. Corners within 1e-09 x nominal of
 
 ## Inside or outside the corners
 
-The corners span a hull with vertices Cmin, RCmin, Cmax and RCmax (counter-clockwise in (C, R)). The point lies **outside**, 0.1730 x nominal from the hull's boundary, nearest to the edge from RCmin to Cmax.
+The corners span a hull with vertices Cmin, RCmin, Cmax and RCmax (counter-clockwise in (C, R)). The point lies **outside**, 0.1731 x nominal from the hull's boundary, nearest to the edge from RCmin to Cmax.
 A point within 0.0010 x nominal of the boundary, on either side, reads on the boundary.
 
 ## Period error at every corner
@@ -43,11 +43,11 @@ Each error is (D at corner - D_si) / D_si, with D at corner from the corner swee
 
 | Corner | Role | Type I | Type II | Type III | Type IV |
 |---|---|---|---|---|---|
-| nominal | none | -5.82 % | -9.17 % | -11.71 % | -2.10 % |
-| Cmax | max | -0.72 % (optimistic) | +0.41 % | -0.73 % (optimistic) | +4.63 % |
-| Cmin | min | -10.96 % | -19.48 % | -23.06 % | -11.14 % |
-| RCmax | max | -8.02 % (optimistic) | -12.10 % (optimistic) | -16.11 % (optimistic) | -1.32 % (optimistic) |
-| RCmin | min | -3.64 % | -6.58 % | -7.49 % | -4.06 % |
+| nominal | none | -5.82 % | -9.17 % | -11.71 % | -2.12 % |
+| Cmax | max | -0.72 % (optimistic) | +0.41 % | -0.73 % (optimistic) | +4.62 % |
+| Cmin | min | -10.96 % | -19.48 % | -23.06 % | -11.18 % |
+| RCmax | max | -8.01 % (optimistic) | -12.11 % (optimistic) | -16.10 % (optimistic) | -1.36 % (optimistic) |
+| RCmin | min | -3.64 % | -6.58 % | -7.49 % | -4.07 % |
 
 ## Long-wire margin
 
@@ -55,17 +55,17 @@ The margin of a 3000 um wire at each corner is type IV's own signed period error
 
 | Corner | Role | Margin (3000 um, type IV) | Sign | Slope I to II (100 um to 1000 um) | Slope II to IV (1000 um to 3000 um) |
 |---|---|---|---|---|---|
-| nominal | none | -2.10 % | no role | -3.72 %/mm | +3.53 %/mm |
-| Cmax | max | +4.63 % | safe | +1.26 %/mm | +2.11 %/mm |
-| Cmin | min | -11.14 % | safe | -9.46 %/mm | +4.17 %/mm |
-| RCmax | max | -1.32 % | optimistic | -4.54 %/mm | +5.39 %/mm |
-| RCmin | min | -4.06 % | safe | -3.26 %/mm | +1.26 %/mm |
+| nominal | none | -2.12 % | no role | -3.73 %/mm | +3.52 %/mm |
+| Cmax | max | +4.62 % | safe | +1.26 %/mm | +2.10 %/mm |
+| Cmin | min | -11.18 % | safe | -9.47 %/mm | +4.15 %/mm |
+| RCmax | max | -1.36 % | optimistic | -4.55 %/mm | +5.37 %/mm |
+| RCmin | min | -4.07 % | safe | -3.26 %/mm | +1.26 %/mm |
 
 ## Most optimistic errors
 
 | Role | Corner | Type | Error |
 |---|---|---|---|
-| max (setup) | RCmax | III | -16.11 % |
+| max (setup) | RCmax | III | -16.10 % |
 | min (hold) | none optimistic | | |
 
 ## Scribe-line pair
@@ -78,33 +78,33 @@ D = k1 R + k2 C + k3 R C + k4, with R and C as scale factors against nominal.
 
 | Type | k1 | k2 | k3 | k4 | Condition number |
 |---|---|---|---|---|---|
-| I | 6.2 ps | 196.7 ps | 3.4 ps | 380.2 ps | 296.3 |
-| II | 97.7 ps | 1956.5 ps | 292.6 ps | 361.0 ps | 296.3 |
-| III | 43.1 ps | 2038.6 ps | 147.8 ps | 377.1 ps | 296.3 |
-| IV | 344.1 ps | 5746.4 ps | 2966.9 ps | 289.4 ps | 296.3 |
+| I | 6.2 ps | 197.2 ps | 3.4 ps | 381.6 ps | 296.3 |
+| II | 97.7 ps | 1961.2 ps | 293.2 ps | 362.7 ps | 296.3 |
+| III | 43.1 ps | 2043.4 ps | 148.2 ps | 378.7 ps | 296.3 |
+| IV | 342.9 ps | 5761.6 ps | 2968.8 ps | 292.4 ps | 296.3 |
 
 | Type | Corner | Simulated | Fitted | Residual | Residual |
 |---|---|---|---|---|---|
-| I | nominal | 586.5 ps | 586.5 ps | 0.0 ps | 0.00 % |
-| I | Cmax | 618.3 ps | 618.3 ps | 0.0 ps | 0.00 % |
-| I | Cmin | 554.5 ps | 554.5 ps | 0.0 ps | 0.00 % |
-| I | RCmax | 572.8 ps | 572.8 ps | 0.0 ps | 0.00 % |
-| I | RCmin | 600.0 ps | 600.0 ps | 0.0 ps | 0.00 % |
-| II | nominal | 2707.5 ps | 2707.8 ps | 0.4 ps | 0.01 % |
-| II | Cmax | 2993.2 ps | 2993.4 ps | 0.2 ps | 0.01 % |
-| II | Cmin | 2400.2 ps | 2400.4 ps | 0.2 ps | 0.01 % |
-| II | RCmax | 2620.0 ps | 2619.6 ps | -0.4 ps | -0.02 % |
-| II | RCmin | 2784.7 ps | 2784.3 ps | -0.4 ps | -0.01 % |
-| III | nominal | 2606.5 ps | 2606.6 ps | 0.1 ps | 0.01 % |
-| III | Cmax | 2930.7 ps | 2930.8 ps | 0.1 ps | 0.00 % |
-| III | Cmin | 2271.3 ps | 2271.4 ps | 0.1 ps | 0.00 % |
-| III | RCmax | 2476.6 ps | 2476.5 ps | -0.1 ps | -0.01 % |
-| III | RCmin | 2731.0 ps | 2730.8 ps | -0.1 ps | -0.01 % |
-| IV | nominal | 9345.2 ps | 9346.8 ps | 1.6 ps | 0.02 % |
-| IV | Cmax | 9987.7 ps | 9988.7 ps | 0.9 ps | 0.01 % |
-| IV | Cmin | 8482.1 ps | 8483.0 ps | 0.9 ps | 0.01 % |
-| IV | RCmax | 9419.9 ps | 9418.1 ps | -1.7 ps | -0.02 % |
-| IV | RCmin | 9158.5 ps | 9156.8 ps | -1.7 ps | -0.02 % |
+| I | nominal | 588.4 ps | 588.4 ps | 0.0 ps | 0.00 % |
+| I | Cmax | 620.3 ps | 620.3 ps | 0.0 ps | 0.00 % |
+| I | Cmin | 556.3 ps | 556.3 ps | 0.0 ps | 0.00 % |
+| I | RCmax | 574.7 ps | 574.7 ps | 0.0 ps | 0.00 % |
+| I | RCmin | 602.0 ps | 602.0 ps | 0.0 ps | 0.00 % |
+| II | nominal | 2714.5 ps | 2714.8 ps | 0.4 ps | 0.01 % |
+| II | Cmax | 3000.9 ps | 3001.1 ps | 0.2 ps | 0.01 % |
+| II | Cmin | 2406.4 ps | 2406.6 ps | 0.2 ps | 0.01 % |
+| II | RCmax | 2626.7 ps | 2626.3 ps | -0.4 ps | -0.01 % |
+| II | RCmin | 2792.0 ps | 2791.6 ps | -0.4 ps | -0.01 % |
+| III | nominal | 2613.3 ps | 2613.5 ps | 0.1 ps | 0.01 % |
+| III | Cmax | 2938.3 ps | 2938.4 ps | 0.1 ps | 0.00 % |
+| III | Cmin | 2277.4 ps | 2277.5 ps | 0.1 ps | 0.00 % |
+| III | RCmax | 2483.2 ps | 2483.0 ps | -0.1 ps | -0.01 % |
+| III | RCmin | 2738.1 ps | 2738.0 ps | -0.1 ps | -0.01 % |
+| IV | nominal | 9364.1 ps | 9365.7 ps | 1.6 ps | 0.02 % |
+| IV | Cmax | 10009.3 ps | 10010.2 ps | 0.9 ps | 0.01 % |
+| IV | Cmin | 8498.2 ps | 8499.1 ps | 0.9 ps | 0.01 % |
+| IV | RCmax | 9437.5 ps | 9435.8 ps | -1.7 ps | -0.02 % |
+| IV | RCmin | 9178.5 ps | 9176.8 ps | -1.7 ps | -0.02 % |
 
 ## Layer RC
 
@@ -114,11 +114,11 @@ The SPEF of each oscillator carries its met1 wire at its own width, scaled by R_
 |---|---|---|---|---|
 | SPEF | 0.14 um | I, II and IV | 0.5421 ohm/um | 0.10159 fF/um |
 | SPEF | 0.28 um | III | 0.2711 ohm/um | 0.10592 fF/um |
-| `layer_rc.tcl` (`set_layer_rc -layer met1`) | 0.14 um | every wire | 5.4214e-04 kohm/um | 1.0159e-04 pF/um |
+| `layer_rc.tcl` (`set_layer_rc -layer met1`) | 0.14 um | every wire | 5.4210e-04 kohm/um | 1.0159e-04 pF/um |
 
 ## Verdict
 
-The nearest corner is Cmax, 0.1752 x nominal from (C_si, R_si). The point lies outside the span of the corners, 0.1730 x nominal beyond the edge from RCmin to Cmax. Of the max corners, RCmax is the most optimistic for setup checks, because it puts type III's period 16.11 % below silicon's. No min corner puts any type's period above silicon's, so none is optimistic for hold checks.
+The nearest corner is Cmax, 0.1752 x nominal from (C_si, R_si). The point lies outside the span of the corners, 0.1731 x nominal beyond the edge from RCmin to Cmax. Of the max corners, RCmax is the most optimistic for setup checks, because it puts type III's period 16.10 % below silicon's. No min corner puts any type's period above silicon's, so none is optimistic for hold checks.
 
 ## Inputs
 
@@ -129,11 +129,15 @@ The scale factors apply to met1. They multiply the layer's nominal values from t
 | 0.14 um | 0.892857 ohm/um | 0.084743 fF/um | I, II, IV |
 | 0.28 um | 0.446429 ohm/um | 0.088352 fF/um | III |
 
+Each stage wire climbs from the cells' pin layer li1 through mcon at both ends, 9.3 ohm a stack from the tech LEF's cut resistances, which the scale factors leave at nominal.
+
 The oscillators were simulated with ngspice-45 on section tt of the device models, at 1.8 V and 25 C. Project files are named relative to the project root and kit files under `$PDK_ROOT`.
 
 | Input | File | SHA-256 |
 |---|---|---|
-| corner spec | `corners/sky130hd_met1.toml` | `078801b29f6f37d48e594a67f158f2cca297c7fbd5d0dcacffc3ab8f17e8b4f7` |
+| kit descriptor | `kits/sky130hd.toml` | `a0f1f8f98bf3f78e26de6bf10602a96ac80d4b9b6f38dadd9b8a28910a2fc957` |
+| typical Liberty, for supply and temperature | `$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib` | `8e78e14442062dba34d414fca6490b2f6b96038d4510d1438ca44fee31487135` |
+| corner spec | `corners/sky130hd.toml` | `078801b29f6f37d48e594a67f158f2cca297c7fbd5d0dcacffc3ab8f17e8b4f7` |
 | tech LEF | `$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef` | `5de46c6f7c2cf82599b93d30a6459465f770f63c85b36182c672782219938519` |
 | device models | `$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice` | `c1c0e4950016db2cf5fb1ad3fbf4e1adcdefa8a0c02b75747114de0e87d63a8b` |
 | included by section tt | `$PDK_ROOT/sky130A/libs.tech/combined/continuous/parameters_fet_tt.spice` | `1079c5af023f59628e61e4749be70e94d165c9dde71b93b8da63cbf7a857f35f` |
@@ -256,11 +260,11 @@ The oscillators were simulated with ngspice-45 on section tt of the device model
 | included by section tt | `$PDK_ROOT/sky130A/libs.ref/sky130_fd_pr/spice/sky130_fd_pr__cap_vpp_06p8x06p1_m1m2m3_shieldl1m4.model.spice` | `bac04f2476f5f59ce3d2635012b45e769d30bf9f7e37184670d7880470ba094c` |
 | engine deck | `decks/engine.sp` | `6dd128a52f39e169ac04d7545034f921b2e0aa51fcd8a80df2f4dfaa55111ac2` |
 | stage estimates | `decks/stage_estimate.toml` | `24fdd976013dcc07ae2f522e6b44655f664e0a4262fa45d77bb219284d2aa31b` |
-| oscillator type I | `tests/cases/rosc_type1.sp` | `13a1f1400e5a832df4793a384d7a6d029a06c081c282f9516f042677abae959d` |
-| oscillator type II | `tests/cases/rosc_type2.sp` | `0a60ffbad20959bdba2b68cde149a02be3380799defa52b2369efcf914fe5ab3` |
-| oscillator type III | `tests/cases/rosc_type3.sp` | `ea22501dad7be170973952ec5f992cdb97ebb5892d5807d6209597b0a44d9dcd` |
-| oscillator type IV | `tests/cases/rosc_type4.sp` | `19e6b2cc2b140147b25bb780c0e5ef18d6e99cd5b95ad0ae00f99eaab9b35f7a` |
+| oscillator type I | `tests/cases/sky130hd/met1/rosc_type1.sp` | `13a1f1400e5a832df4793a384d7a6d029a06c081c282f9516f042677abae959d` |
+| oscillator type II | `tests/cases/sky130hd/met1/rosc_type2.sp` | `0a60ffbad20959bdba2b68cde149a02be3380799defa52b2369efcf914fe5ab3` |
+| oscillator type III | `tests/cases/sky130hd/met1/rosc_type3.sp` | `ea22501dad7be170973952ec5f992cdb97ebb5892d5807d6209597b0a44d9dcd` |
+| oscillator type IV | `tests/cases/sky130hd/met1/rosc_type4.sp` | `19e6b2cc2b140147b25bb780c0e5ef18d6e99cd5b95ad0ae00f99eaab9b35f7a` |
 | extracted cell | `build/extracted/sky130_fd_sc_hd__nand2_4.spice` | `7fcb0a7e8231011e5b7f8f955d9126fddf9c840061d9515e4226df4fd7921abe` |
 | extracted cell | `build/extracted/sky130_fd_sc_hd__inv_4.spice` | `838d9e9ac5e039b7845c566b3a6bf7b899588b070dfbccb995bb494790db8003` |
-| measured periods | `tests/cases/standin/outside.csv` | `7ae095bd8a740ecd7612f8aebe8f68cf5c484b073254ab9bbe5ed075ec85de31` |
-| Monte Carlo samples | `tests/cases/standin/samples.csv` | `e3ed9f6ed85f061227a337e6f7f2b15db00368c4050d9d5ceb6a7234cd1007ab` |
+| measured periods | `tests/cases/standin/outside.csv` | `8ba12e056ad07d9a40eb037c9fef2983799fd9429b87acac876853db6d48b021` |
+| Monte Carlo samples | `tests/cases/standin/samples.csv` | `1e6bd406b6272c9937eca493c610d494b97c519d1e990a0f9ead92125e5f7d9a` |

@@ -1,6 +1,6 @@
 # Oscillator study
 
-Written by `make study` (wirco study) from `tests/cases/standin/samples.csv` (SHA-256 e3ed9f6ed85f061227a337e6f7f2b15db00368c4050d9d5ceb6a7234cd1007ab), the committed medians `outside.csv` and `inside.csv`, the engine's nominal-device runs at the hidden points and the corner sweep's fits. It is not edited by hand.
+Written by `make study` (wirco study) from `tests/cases/standin/samples.csv` (SHA-256 1e6bd406b6272c9937eca493c610d494b97c519d1e990a0f9ead92125e5f7d9a), the committed medians `outside.csv` and `inside.csv`, the engine's nominal-device runs at the hidden points and the corner sweep's fits. It is not edited by hand.
 
 The study measures whether the four oscillators recover both hidden points within 3 % on each axis with room for the noise of a 100-sample median. The deterministic error is the recovery from the nominal-device periods, each times one plus its type's median bias at that point. It is split into the model part (the recovery from the nominal-device periods alone, which is the surface's error) and the bias part (what the median bias adds). The noise is the standard deviation of the recovered axis over 1000 bootstrap resamples of whole samples (seed 1), in percent of the hidden value. The bootstrap is centred on the sample median, so it cannot see the bias, which is why the bias stands in the deterministic error. The margin is the distance from the deterministic error to the bound, in noise sigmas, and it must be at least 3.
 
@@ -8,14 +8,14 @@ The study measures whether the four oscillators recover both hidden points withi
 
 | Type | Point | Nominal-device period | Median of 100 samples | Median bias | Sample sigma |
 |---|---|---|---|---|---|
-| I | outside | 622.432 ps | 622.743 ps | +0.050 % | 4.224 ps (0.678 %) |
-| II | outside | 2979.635 ps | 2980.805 ps | +0.039 % | 17.442 ps (0.585 %) |
-| III | outside | 2956.209 ps | 2952.122 ps | -0.138 % | 19.376 ps (0.656 %) |
-| IV | outside | 9538.771 ps | 9545.683 ps | +0.072 % | 58.856 ps (0.617 %) |
-| I | inside | 592.010 ps | 592.826 ps | +0.138 % | 3.332 ps (0.562 %) |
-| II | inside | 2754.963 ps | 2756.763 ps | +0.065 % | 17.153 ps (0.622 %) |
-| III | inside | 2662.294 ps | 2661.773 ps | -0.020 % | 15.872 ps (0.596 %) |
-| IV | inside | 9436.309 ps | 9434.813 ps | -0.016 % | 51.912 ps (0.550 %) |
+| I | outside | 624.474 ps | 624.787 ps | +0.050 % | 4.229 ps (0.677 %) |
+| II | outside | 2987.391 ps | 2988.544 ps | +0.039 % | 17.465 ps (0.584 %) |
+| III | outside | 2963.907 ps | 2959.824 ps | -0.138 % | 19.403 ps (0.656 %) |
+| IV | outside | 9560.471 ps | 9567.387 ps | +0.072 % | 58.936 ps (0.616 %) |
+| I | inside | 593.976 ps | 594.792 ps | +0.137 % | 3.336 ps (0.561 %) |
+| II | inside | 2762.112 ps | 2763.905 ps | +0.065 % | 17.176 ps (0.621 %) |
+| III | inside | 2669.303 ps | 2668.769 ps | -0.020 % | 15.894 ps (0.596 %) |
+| IV | inside | 9455.720 ps | 9454.189 ps | -0.016 % | 51.980 ps (0.550 %) |
 
 ## Gains of the projection
 
@@ -23,14 +23,14 @@ Each gain is the change of the recovered axis, in percent, when one type's perio
 
 | Type | Point | R_si per 1 % of period | C_si per 1 % of period |
 |---|---|---|---|
-| I | outside | -1.974 % | +0.428 % |
-| II | outside | -1.339 % | +0.524 % |
-| III | outside | -3.463 % | +0.831 % |
-| IV | outside | +5.270 % | -0.366 % |
-| I | inside | -1.475 % | +0.448 % |
-| II | inside | -0.940 % | +0.538 % |
-| III | inside | -2.766 % | +0.926 % |
-| IV | inside | +3.965 % | -0.430 % |
+| I | outside | -1.979 % | +0.428 % |
+| II | outside | -1.341 % | +0.524 % |
+| III | outside | -3.473 % | +0.832 % |
+| IV | outside | +5.284 % | -0.367 % |
+| I | inside | -1.479 % | +0.449 % |
+| II | inside | -0.942 % | +0.538 % |
+| III | inside | -2.773 % | +0.927 % |
+| IV | inside | +3.974 % | -0.430 % |
 
 ## Recovery budget
 
@@ -38,14 +38,14 @@ The noise from the gains is a second estimate of the bootstrap's: every type's m
 
 | Point | Axis | Hidden | Model part | Bias part | Deterministic error | Noise (1 sigma, bootstrap) | Noise from the gains | Margin to the bound | Recovered from the committed CSV | Recovered minus predicted |
 |---|---|---|---|---|---|---|---|---|---|---|
-| outside | C | 1.20 | +0.000 % | -0.100 % | -0.099 % | 0.100 % | 0.091 % | 29.0 sigma | -0.099 % | +0.00 sigma |
-| outside | R | 0.60 | +0.479 % | +0.721 % | +1.200 % | 0.554 % | 0.534 % | 3.2 sigma | +1.200 % | -0.00 sigma |
-| inside | C | 1.03 | -0.004 % | +0.087 % | +0.083 % | 0.099 % | 0.092 % | 29.4 sigma | +0.083 % | -0.00 sigma |
-| inside | R | 0.95 | -0.049 % | -0.277 % | -0.327 % | 0.393 % | 0.366 % | 6.8 sigma | -0.327 % | +0.00 sigma |
+| outside | C | 1.20 | +0.000 % | -0.100 % | -0.099 % | 0.100 % | 0.091 % | 29.1 sigma | -0.099 % | -0.00 sigma |
+| outside | R | 0.60 | +0.472 % | +0.721 % | +1.193 % | 0.555 % | 0.534 % | 3.3 sigma | +1.193 % | +0.00 sigma |
+| inside | C | 1.03 | -0.004 % | +0.087 % | +0.082 % | 0.099 % | 0.092 % | 29.3 sigma | +0.082 % | -0.00 sigma |
+| inside | R | 0.95 | -0.047 % | -0.277 % | -0.325 % | 0.394 % | 0.366 % | 6.8 sigma | -0.325 % | +0.00 sigma |
 
 ## Verdict
 
-- C at outside: 29.0 sigma of margin, which meets the 3 sigma needed.
-- R at outside: 3.2 sigma of margin, which meets the 3 sigma needed.
-- C at inside: 29.4 sigma of margin, which meets the 3 sigma needed.
+- C at outside: 29.1 sigma of margin, which meets the 3 sigma needed.
+- R at outside: 3.3 sigma of margin, which meets the 3 sigma needed.
+- C at inside: 29.3 sigma of margin, which meets the 3 sigma needed.
 - R at inside: 6.8 sigma of margin, which meets the 3 sigma needed.
