@@ -11,6 +11,7 @@
 
 #include "calib/projection.h"
 #include "common/error.h"
+#include "common/toml_file.h"
 
 namespace wirco::calib {
 
@@ -76,15 +77,7 @@ std::vector<Corner> read_corner_spec(const std::filesystem::path& path)
 {
     const std::string file = path.string();
 
-    toml::table root;
-    try {
-        root = toml::parse_file(file);
-    } catch (const toml::parse_error& error) {
-        const toml::source_position where = error.source().begin;
-        if (!where)
-            fail("{}: {}", file, error.description());
-        fail("{}: {} (line {}, column {})", file, error.description(), where.line, where.column);
-    }
+    const toml::table root = read_toml_file(path);
 
     for (const auto& [key, node] : root) {
         if (key.str() != "corner")

@@ -6,17 +6,13 @@
 #include <toml++/toml.hpp>
 
 #include "common/error.h"
+#include "common/toml_file.h"
 
 namespace wirco::calib {
 
 std::vector<ScalePoint> read_scale_points(const std::filesystem::path& path)
 {
-    toml::table table;
-    try {
-        table = toml::parse_file(path.string());
-    } catch (const toml::parse_error& error) {
-        fail("{}: {}", path.string(), error.description());
-    }
+    const toml::table table = read_toml_file(path);
 
     for (const auto& [key, node] : table)
         if (key.str() != "point")

@@ -15,6 +15,7 @@
 #include <toml++/toml.hpp>
 
 #include "common/error.h"
+#include "common/toml_file.h"
 #include "common/text.h"
 #include "spice/library.h"
 #include "tech/lef.h"
@@ -310,15 +311,7 @@ Kit Kit::read(const fs::path& descriptor)
     if (!fs::is_regular_file(descriptor))
         fail("{}: no such kit descriptor", file);
 
-    toml::table root;
-    try {
-        root = toml::parse_file(file);
-    } catch (const toml::parse_error& error) {
-        const toml::source_position where = error.source().begin;
-        if (!where)
-            fail("{}: {}", file, error.description());
-        fail("{}: {} (line {}, column {})", file, error.description(), where.line, where.column);
-    }
+    const toml::table root = read_toml_file(descriptor);
 
     // KEYS AND TYPES
     only_known_keys(root,

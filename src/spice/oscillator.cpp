@@ -10,6 +10,7 @@
 #include <toml++/toml.hpp>
 
 #include "common/error.h"
+#include "common/toml_file.h"
 #include "common/text.h"
 
 namespace wirco::spice {
@@ -287,12 +288,7 @@ std::string Oscillator::netlist(const CellLibrary& library) const
 
 StageModels StageModels::read(const std::filesystem::path& path)
 {
-    toml::table table;
-    try {
-        table = toml::parse_file(path.string());
-    } catch (const toml::parse_error& error) {
-        fail("{}: {}", path.string(), error.description());
-    }
+    const toml::table table = read_toml_file(path);
 
     StageModels models;
     for (const auto& [cell, node] : table) {
