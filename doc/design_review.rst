@@ -195,7 +195,7 @@ and tables there). Both held.
      - ``ReportLongWireMargin.SlopesRunBetweenNeighbouringLengthsAtTheLeastWidth`` (no slope through type III and
        none from I to IV) and ``FindingsCommand.MainJobThenCmaxFromItsOwnPeriodsThenFlagged``, which holds the
        main job's nominal margin and both slopes to its own arithmetic on ``corner_periods.csv`` and the measured
-       CSV. ``doc/findings_sample.md`` gives type IV's own -2.10% at nominal.
+       CSV. ``doc/findings_sample.md`` gives type IV's own -2.12% at nominal.
    * - S2
      - A SPEF writer that used minimum-width values for type III doubles R and lowers C by 4%, and OpenSTA's ring
        path moves by only +0.34% (1407.6 ps against 1412.4 ps), well inside the 10% STA bound.

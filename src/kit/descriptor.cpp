@@ -15,8 +15,8 @@
 #include <toml++/toml.hpp>
 
 #include "common/error.h"
-#include "common/toml_file.h"
 #include "common/text.h"
+#include "common/toml_file.h"
 #include "spice/library.h"
 #include "tech/lef.h"
 

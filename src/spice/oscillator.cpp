@@ -10,8 +10,8 @@
 #include <toml++/toml.hpp>
 
 #include "common/error.h"
-#include "common/toml_file.h"
 #include "common/text.h"
+#include "common/toml_file.h"
 
 namespace wirco::spice {
 

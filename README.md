@@ -28,7 +28,7 @@ Both first install the Debian packages they need when one is missing (`.ci/deps.
 
 `make findings-sample` rewrites `doc/findings_sample.md` from the main job's `findings.md`.
 
-`make standin` reruns the 100 Monte Carlo samples and rewrites `samples.csv`, `outside.csv` and `inside.csv` in `tests/cases/standin` (20.5 min on 8 workers of the 8-core host, doc/standin.md), `make study` rewrites `doc/oscillator_study.md` from them, and `make standin-nominal` rewrites the two nominal-device CSVs. No other target writes any of these files.
+`make standin` reruns the 100 Monte Carlo samples and rewrites `samples.csv`, `outside.csv` and `inside.csv` in `tests/cases/standin` (25.2 min on 6 workers pinned to cores 2 to 7 of the 8-core host while unit tests ran on the other two, 2026-12-21, doc/standin.md), `make study` rewrites `doc/oscillator_study.md` from them, and `make standin-nominal` rewrites the two nominal-device CSVs. No other target writes any of these files.
 
 ## Tools and packages
 

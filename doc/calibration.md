@@ -8,14 +8,14 @@ The point minimises the sum over the four types of ((D_t(R, C) - D_si,t) / D_si,
 
 The solver is Gauss-Newton on Eigen's column-pivoting QR, bounded to scale factors from 0.2 to 5 on both axes. It is started from every corner of the spec (nominal among them) and keeps the start with the least cost, the first one on a tie. In each iteration a variable that sits on a bound is held there when its gradient points out of the box, or when the step over the free variables would still push it out. The step is then solved over the free variables and shortened by halving along the projected path until the cost falls. Convergence is judged on the projected gradient: every free term must be within 1e-13 plus 1e-10 times |J| |r|, where the second part covers rounding when the residuals are large. A start that has not converged within 100 iterations fails the command.
 
-Near the minimum the decrease of a step can fall below the rounding of the cost itself, which each residual's own rounding sets. A step whose cost rises by less than 64 eps (|r|_1 + cost) is therefore accepted, and the gradient test decides. Without that allowance the nominal-device CSV of the outside point stopped at a projected gradient of 1.15e-13 with the message "found no lower cost" (`Projection.ConvergesWithSmallResidualsLeft` repeats that case).
+Near the minimum the decrease of a step can fall below the rounding of the cost itself, which each residual's own rounding sets. A step whose cost rises by less than 64 eps (|r|_1 + cost) is therefore accepted, and the gradient test decides. Without that allowance the nominal-device CSV of the outside point, as it was committed before the mcon, stopped at a projected gradient of 1.15e-13 with the message "found no lower cost" (`Projection.ConvergesWithSmallResidualsLeft` repeats that case).
 
 ## Measured CSV
 
 ```
 # comment lines, only before the header
 type,device_corner,median_period_ps,samples
-I,tt,622.4317,100
+I,tt,624.7873,100
 ```
 
 The header names the unit (`median_period_ps` or `median_period_ns`), and `_ns` values are converted to ps. Every row is at device corner `tt`, each type appears once, periods are finite decimal numbers above zero, and `samples` is a positive whole number. A hexadecimal float such as `0x1.37p+9`, a number with blanks around it and a UTF-8 byte-order mark at the start of the file are errors. Every other line is an error that names its line. The comment lines are echoed in `calibration.md`.
@@ -45,7 +45,7 @@ Project files are named relative to the project root and kit files as `$PDK_ROOT
 | `residual` | a type's surface misses its D_si by more than 2 % |
 | `range` | a D_si lies outside 0.5 times the type's shortest to 2 times its longest corner period |
 
-The tests are written as "not inside the limit", so a value that is not finite raises the flag. With any flag raised the command still writes both files, names every flagged row with its line and column (and so its unit), and exits 1, and it writes no model (D9). The committed outside CSV relabelled `median_period_ns` raises all three kinds (10 flags) and ends on the upper corner (5, 5). `CalibrateCommand.NsHeaderOverPicosecondValuesRaisesTheRangeFlag` holds its four range flags and its exit status.
+The tests are written as "not inside the limit", so a value that is not finite raises the flag. With any flag raised the command still writes both files, names every flagged row with its line and column (and so its unit), and exits 1, and it writes no model (D9). The committed outside CSV relabelled `median_period_ns` raises all three kinds (10 flags) and ends on the upper corner (5, 5). A relabelled copy gave both with `wirco calibrate --jobs 6` on 2026-12-21 at 05:37 UTC, on cores 2 to 7 of the 8-core host. `CalibrateCommand.NsHeaderOverPicosecondValuesRaisesTheRangeFlag` holds its four range flags and its exit status.
 
 ## Written models
 
@@ -70,16 +70,21 @@ Two benches of the sign-off read the main job's models back with the tools that 
 | `wirco layer-rc-check` | `layer_rc_openroad` | `worst_pct`: OpenROAD reads the tech LEF and the tt Liberty, sources `layer_rc.tcl` (`sta/layer_rc_written.tcl`) and prints each routing layer's R and C at full precision. The figure is the worst layer and quantity of abs(OpenROAD / (LEF reader x scale) - 1), in percent. The file itself must hold one `set_layer_rc` line for each routing layer, because a layer left out keeps its LEF value in OpenROAD |
 | `wirco spef-check` | `spef_nets` | `worst_pct`: OpenSTA reads the tt Liberty, each type's cut Verilog and its SPEF (`sta/spef_nets.tcl`) and reports every net at ten digits. Each stage wire's total C is OpenSTA's wire capacitance, and its total R the sum of its `*RES`, which must run as one chain from the driver to the far end, with the header's units applied. The C is held to length x the LEF reader's per-um value at the wire's own width x C_si, the R to length x the per-um value x R_si plus both via stacks at the LEF's cut resistance (two mcon of 9.30 ohm on met1), and the `*D_NET` total, which OpenSTA does not read, to the sum of the net's `*CAP`. The figure is the worst of the three over every net of every type, in percent |
 
-`report_net` prints two digits unless told otherwise, which reads type I's 0.010159 pF as 0.01 pF, so the bench asks for ten. OpenSTA keeps capacitance in single precision, and its wire capacitances differ from the SPEF's by up to about 1e-7. Where its two values of one wire differ in the last digits, `report_net` prints them as a range (type II's net `y1` at C_si 1.198807 gave 0.1015904993-0.1015905067 pF). The bench reads both ends, fails on a range whose ends are out of order, and judges each net at the end that lies farther from the expected value.
+`report_net` prints two digits unless told otherwise, which reads type I's 0.010159 pF as 0.01 pF, so the bench asks for ten. OpenSTA keeps capacitance in single precision, and its wire capacitances differ from the SPEF's by up to about 1e-7. Where its two values of one wire differ in the last digits, `report_net` prints them as a range (type IV's net `y1` at C_si 1.198808 gave 0.3047717512-0.3047717810 pF in the sign-off below). The bench reads both ends, fails on a range whose ends are out of order, and judges each net at the end that lies farther from the expected value.
 
-The main job calibrated the Monte Carlo stand-in medians at the outside point to C_si 1.198807 and R_si 0.607198 x nominal and wrote the models, and `signoff run signoff/wirco.toml` on the 8-core host on 2026-12-20 at 22:49 UTC, on the stand-ins of the grouped generator read them back:
+The main job (`make calibrate JOBS=8` on the 8-core host on 2026-12-21 at about 05:21 UTC, with the mcon) calibrated the Monte Carlo stand-in medians at the outside point to C_si 1.198808 and R_si 0.607156 x nominal and wrote the models. `signoff run signoff/wirco.toml` read them back on the same host from 05:25 to 05:29 UTC:
 
 | Row | Figure | Worst |
 |---|---|---|
-| `layer_rc_openroad` | 0.000000 % | met3 R at 2.220e-14 %, the rounding of a double. OpenROAD gave met1 5.42141413e-04 kohm/um and 1.01590506e-04 pF/um, as written |
-| `spef_nets` | 0.000010 % | net `y1` of type III, C at 1.034e-05 %. Type II's net `y1` read 101.590499 fF against 101.590506 fF |
+| `layer_rc_openroad` | 0.000000 % | met1 C at 2.220e-14 %, the rounding of a double. OpenROAD gave met1 5.42103723e-04 kohm/um and 1.01590597e-04 pF/um, as written |
+| `spef_nets` | 0.000013 % | net `y1` of type IV, C at 1.317e-05 %. It read 304.771751 fF against 304.771791 fF |
 
-The main job's met1 line was `set_layer_rc -layer met1 -resistance 0.00054214141325078472 -capacitance 0.00010159050632499859`. A hand check from the LEF's met1 at 0.14 um (RPERSQ 0.125, CPERSQDIST 25.7784e-6 pF/um2, EDGECAPACITANCE 40.567e-6 pF/um): 0.125 / 0.14 x 0.607198 = 0.542141 ohm/um, and (25.7784e-6 x 0.14 + 2 x 40.567e-6) x 1.198807 = 1.01591e-4 pF/um. Each type IV net totals 1626.42 ohm and 304.772 fF, against 0.892857 x 3000 x 0.607198 = 1626.42 ohm and 0.084743 x 3000 x 1.198807 = 304.77 fF by hand.
+The main job's met1 line was `set_layer_rc -layer met1 -resistance 0.00054210372319852488 -capacitance 0.0001015905971118567`. A hand check from the LEF's met1 at 0.14 um (RPERSQ 0.125, CPERSQDIST 25.7784e-6 pF/um2, EDGECAPACITANCE 40.567e-6 pF/um) gives the same values:
+
+- R is 0.125 / 0.14 x 0.607156 = 0.542104 ohm/um.
+- C is (25.7784e-6 x 0.14 + 2 x 40.567e-6) x 1.198808 = 1.01591e-4 pF/um.
+
+Type IV's net `y1` totals 1644.911169 ohm in its `*RES` and 304.771751 fF in OpenSTA. By hand, the wire gives 0.892857 x 3000 x 0.607156 = 1626.31 ohm, and the two mcon add 2 x 9.30 = 18.60 ohm, so the net should total 1644.91 ohm. The mcon add no capacitance, and C is 0.084743 x 3000 x 1.198808 = 304.77 fF.
 
 ## Direct runs and the OpenSTA ring path
 
@@ -91,18 +96,20 @@ The `sta` bench (`wirco sta-check`) runs the engine at (C_si, R_si) with nominal
 
 A type whose ring path misses its `sta_typeN` row is left out of the written SPEF and Verilog by a row `spef-typeN` in `signoff/omitted_types`, which `calibrate`, the `spef` bench and the `sta` bench all read. The `sta` bench then times it from a SPEF and Verilog that it writes into its own folder, and prints its figure. A direct row is never left out. The list is empty.
 
-In `signoff run signoff/wirco.toml` on the 8-core host on 2026-12-20 at 22:49 UTC, on the stand-ins of the grouped generator, the two benches printed the figures below on the main job's models.
+The two benches printed the figures below on the main job's models in `signoff run signoff/wirco.toml` on the 8-core host on 2026-12-21 from 05:25 to 05:29 UTC, with the mcon in every deck and SPEF.
 
 | Type | Direct period | D_si | `direct_typeN` | Half-period | Rising traversal | Falling traversal | Ring path | `sta_typeN` |
 |---|---|---|---|---|---|---|---|---|
-| I | 622.268 ps | 622.743 ps | 0.076 % | 311.134 ps | 297.458 ps | 309.364 ps | 303.411 ps | 2.482 % |
-| II | 2980.223 ps | 2980.805 ps | 0.020 % | 1490.112 ps | 1395.540 ps | 1429.508 ps | 1412.524 ps | 5.207 % |
-| III | 2955.230 ps | 2952.122 ps | 0.105 % | 1477.615 ps | 1392.455 ps | 1421.702 ps | 1407.079 ps | 4.774 % |
-| IV | 9557.106 ps | 9545.683 ps | 0.120 % | 4778.553 ps | 4390.851 ps | 4538.867 ps | 4464.859 ps | 6.565 % |
+| I | 624.309 ps | 624.787 ps | 0.077 % | 312.154 ps | 298.198 ps | 310.125 ps | 304.162 ps | 2.561 % |
+| II | 2987.963 ps | 2988.544 ps | 0.019 % | 1493.982 ps | 1398.227 ps | 1432.798 ps | 1415.513 ps | 5.252 % |
+| III | 2962.915 ps | 2959.824 ps | 0.104 % | 1481.458 ps | 1395.074 ps | 1424.839 ps | 1409.956 ps | 4.826 % |
+| IV | 9578.657 ps | 9567.387 ps | 0.118 % | 4789.328 ps | 4399.141 ps | 4548.806 ps | 4473.974 ps | 6.585 % |
 
-Every ring path lies below the half-period, as in review. The settled `ring_in` slews were 59.283 ps rising and 29.876 ps falling for type I, 308.028 and 183.772 ps for type II, 313.840 and 179.529 ps for type III, and 966.206 and 697.593 ps for type IV, after 2, 2, 2 and 3 passes. The load at `ring_out` is 9.272 fF rising and 8.388 fF falling. All 80 lookups lay inside their tables (slew 10 to 1500 ps, load 0.5 to 530.1 fF for nand2_4 and 0.5 to 563.059 fF for inv_4), so no arc was extrapolated. The nearest to an end were type IV's x2 rising input slew of 1011.262 ps and type I's falling `ring_in` slew of 29.876 ps.
+Every ring path lies below the half-period, as in review. The settled `ring_in` slews were 59.313 ps rising and 29.913 ps falling for type I, 308.615 and 184.876 ps for type II, 314.241 and 180.415 ps for type III, and 968.164 and 701.678 ps for type IV, after 2, 2, 2 and 4 passes. The load at `ring_out` is 9.272 fF rising and 8.388 fF falling. All 80 lookups lay inside their tables (slew 10 to 1500 ps, load 0.5 to 530.1 fF for nand2_4 and 0.5 to 563.059 fF for inv_4), so no arc was extrapolated. The nearest to an end were type IV's x2 rising input slew of 1014.287 ps and type I's falling `ring_in` slew of 29.913 ps.
 
-Each direct period equals twice the `sta` bench's half-period, the engine's run at the same point, within 0.001 %, since only the source of the wire values differs. `DirectCheck.TypeOneAgainstAHandWrittenDeck` runs the bench on a hand-written calibration at (1.20, 0.60) with a hand-written met1 line, and a second deck written by hand from the LEF's met1 terms (`tests/cases/direct/type1_hand.sp`) at the same step and over the same five periods must agree within 0.01 %. `StaRingPath.FixedSlewsOfTypeOneHoldToTheCommittedRun` times type I's SPEF at (1.20, 0.60) with `ring_in` slews fixed at 59.28 ps and 29.88 ps and holds both traversals within 0.1 % to a committed run (`tests/cases/sta/type1_fixed_slews.txt`, 297.53 ps and 309.44 ps) and to the review's 297.46 ps and 309.37 ps. `StaRingPath.CrossedSlewsMoveTheRingPath` applies `tests/sta/crossed_slews.patch`, a deliberate test bug that gives each edge at `ring_in` the other edge's slew, to a copy of the Tcl. It moved type I's settled ring path from 303.41 ps to 305.62 ps (+0.73 %), and the test requires more than 0.1 % (R10).
+Each direct period equals twice the `sta` bench's half-period, the engine's run at the same point, within 0.001 %, since only the source of the wire values differs. `DirectCheck.TypeOneAgainstAHandWrittenDeck` runs the bench on a hand-written calibration at (1.20, 0.60) with a hand-written met1 line, and a second deck written by hand from the LEF's met1 terms with both mcon written in (`tests/cases/direct/type1_hand.sp`), at the same step and over the same five periods, must agree within 0.01 %. `EngineVias.TypeOneAgainstAHandWrittenDeck` holds the engine to the same hand deck within 0.01 %. In the full ctest run on the build of commit 1fcbe62 (`ctest -j6`, 2026-12-21 from 05:32 to 05:35 UTC, pinned to cores 2 to 7 of the 8-core host), the first printed "direct bench 624.4740 ps, hand-written deck 624.4740 ps, +0.00000 %" and the second "engine 624.4740 ps, hand-written deck 624.4740 ps, -0.00000 %".
+
+`StaRingPath.FixedSlewsOfTypeOneHoldToTheCommittedRun` times type I's SPEF at (1.20, 0.60) with `ring_in` slews fixed at 59.28 ps and 29.88 ps and holds both traversals within 0.1 % to a committed run (`tests/cases/sta/type1_fixed_slews.txt`, 298.261 ps and 310.186 ps with the mcon). The review's 297.46 ps and 309.37 ps were timed on wires without the mcon. `StaRingPath.FixedSlewsOfTypeOneWithoutMconHoldToTheReview` therefore builds the same ring without them, holds it to the review's figures within 0.1 %, and requires the ring with the mcon to be slower on both edges. `StaRingPath.CrossedSlewsMoveTheRingPath` applies `tests/sta/crossed_slews.patch`, a deliberate test bug that gives each edge at `ring_in` the other edge's slew, to a copy of the Tcl, and requires the ring path to move by more than 0.1 % (R10). In a run before the mcon it moved type I's settled ring path from 303.41 ps to 305.62 ps (+0.73 %). It passed again in the ctest run above, which prints no ring path, so there is no figure with the mcon.
 
 ## Inputs of the read-back benches
 
@@ -121,12 +128,12 @@ The `DamagedModels` tests run the benches on copies of one good output, which th
 
 ## Spread
 
-`--samples FILE --point NAME` adds the spread of (R_si, C_si) to the result. FILE holds the Monte Carlo samples that the measured CSV was made from, and NAME is the point whose medians it holds. Either option alone is an error. Before the sweep, every measured period must equal the median of its type over the samples at that point within 0.1 ppm, or the command fails naming the type and both values, because a samples file of another measurement must never lend it a spread. The `samples` column of each row must then equal the number of that type's samples at the point, or the command fails naming the line, the column's value and the count. The measured CSV is written with four decimals, which is at most 0.085 ppm of type I's 592 ps at the inside point, so a period below 500 ps would need a wider match.
+`--samples FILE --point NAME` adds the spread of (R_si, C_si) to the result. FILE holds the Monte Carlo samples that the measured CSV was made from, and NAME is the point whose medians it holds. Either option alone is an error. Before the sweep, every measured period must equal the median of its type over the samples at that point within 0.1 ppm, or the command fails naming the type and both values, because a samples file of another measurement must never lend it a spread. The `samples` column of each row must then equal the number of that type's samples at the point, or the command fails naming the line, the column's value and the count. The measured CSV is written with four decimals, which is at most 0.084 ppm of type I's 595 ps at the inside point, so a period below 500 ps would need a wider match.
 
 ```
 # comment lines, only before the header
 sample,seed,type,point,period_ps,step_ps,group
-0,1000,I,outside,624.019240,2.85264,1
+0,1000,I,outside,626.064680,2.86162,1
 ```
 
 The header must be exactly this. `sample` is a whole number from 0, `seed` is 1000 plus the sample, `type` is I to IV, `point` is not empty, `period_ps` and `step_ps` are finite and above zero, and `group` is a whole number from 1. `step_ps` is the step of the `tran` that ran, and the rows of one group of one sample must give the same step (doc/standin.md). A (sample, type, point) may appear once, and every sample at a point must carry all four types. Every error names the line.
@@ -137,7 +144,7 @@ Indices are drawn from `std::mt19937_64` by rejecting the top partial block of i
 
 The bootstrap is centred on the sample median, so it shows the median's noise and not its bias against the nominal-device period (R8). `Bootstrap.SigmaOfAMedianMatchesTheNormalTheory` holds the routine to 1.2533 sigma / sqrt(n) on 100 normal quantiles with sigma 3 ps. It measured a ratio of 1.0123 there with seed 1, and the test allows 10 %, which still fails a routine that returns the variance (0.38), one off by a factor of 2, or one that scales as 1 / n.
 
-`calib::projection_gains` gives the change of R_si and C_si in percent per 1 % of one type's period, by projecting again with that period times 1.01. With the fits of a cold sweep of the committed inputs, the nominal-device CSVs gave:
+`calib::projection_gains` gives the change of R_si and C_si in percent per 1 % of one type's period, by projecting again with that period times 1.01. The table below is from the fits of a cold sweep of the committed inputs and the nominal-device CSVs, both before the mcon. No command prints these gains at the nominal-device CSVs, so the table was not made again. The oscillator study prints the gains with the mcon, taken at its deterministic point instead (doc/oscillator_study.md, Gains of the projection).
 
 | Type | Outside R | Outside C | Inside R | Inside C |
 |---|---|---|---|---|
@@ -146,12 +153,12 @@ The bootstrap is centred on the sample median, so it shows the median's noise an
 | III | -3.471 % | +0.829 % | -2.757 % | +0.925 % |
 | IV | +5.296 % | -0.366 % | +3.958 % | -0.430 % |
 
-The main job, `make calibrate`, calibrates `tests/cases/standin/outside.csv` with `--samples tests/cases/standin/samples.csv --point outside`. Its spread (run on 2026-12-20 at 22:23 UTC, on the stand-ins of the grouped generator) was 0.00120 on C_si (0.10 %) and 0.00333 on R_si (0.55 %), one sigma over 1000 resamples. The same command on `inside.csv` with `--point inside` gave 0.00102 on C_si (0.10 %) and 0.00373 on R_si (0.39 %).
+The main job, `make calibrate`, calibrates `tests/cases/standin/outside.csv` with `--samples tests/cases/standin/samples.csv --point outside`. Its spread (`make calibrate JOBS=8` on the 8-core host on 2026-12-21 at about 05:21 UTC, on the stand-ins with the mcon) was 0.00120 on C_si (0.10 %) and 0.00333 on R_si (0.55 %), one sigma over 1000 resamples. The same command on `inside.csv` with `--point inside` (`wirco calibrate --jobs 6 --measured tests/cases/standin/inside.csv --samples tests/cases/standin/samples.csv --point inside`, 2026-12-21 at 05:31 UTC on cores 2 to 7 of the same host) gave 0.00102 on C_si (0.10 %) and 0.00374 on R_si (0.40 %).
 
 | Point | C_si | 2.5 % to 97.5 % | R_si | 2.5 % to 97.5 % |
 |---|---|---|---|---|
-| outside | 1.19881 x nominal | 1.19702 to 1.20150 | 0.60720 x nominal | 0.59851 to 0.61230 |
-| inside | 1.03085 x nominal | 1.02841 to 1.03253 | 0.94690 x nominal | 0.94100 to 0.95529 |
+| outside | 1.19881 x nominal | 1.19703 to 1.20150 | 0.60716 x nominal | 0.59844 to 0.61225 |
+| inside | 1.03085 x nominal | 1.02841 to 1.03254 | 0.94692 x nominal | 0.94098 to 0.95532 |
 
 ## Histograms
 
@@ -171,36 +178,38 @@ Bins are 0.25 % wide with edges at whole multiples of the width, so bin k holds 
 
 gnuplot runs as a child process for each type, at most `--jobs` at once, with its output in `histograms/gnuplot/typeN/worker.log`. The command fails, naming gnuplot and its Debian package gnuplot-nox, when gnuplot is not on PATH, when it ends with an error, or when a PNG is missing or empty. Without samples no histograms are written, and `calibration.md` says so.
 
-The main job's command with `--jobs 3`, run cold into an empty output folder on 2026-12-20 at 04:44 UTC on the 8-core host (19.8 s), ran the calibrated corner at (C_si, R_si) = (1.19884, 0.60707) x nominal. Each period lies on its type's surface within the surface check's error at the outside point.
+The main job's command with `--jobs 3` (`wirco calibrate --jobs 3 --measured tests/cases/standin/outside.csv --samples tests/cases/standin/samples.csv --point outside`), run cold into an empty output folder on 2026-12-21 at 05:31 UTC on cores 2 to 7 of the 8-core host (16.5 s), ran the calibrated corner at (C_si, R_si) = (1.198808, 0.607156) x nominal. Each period lies on its type's surface within the surface check's error at the outside point.
 
 | Type | Calibrated corner | Surface at (R_si, C_si) | Difference | Occupied bins of the 100 samples |
 |---|---|---|---|---|
-| I | 622.27 ps | 622.25 ps | +0.003 % | -1.75 % to +2.25 % |
-| II | 2980.25 ps | 2978.83 ps | +0.048 % | -2.25 % to +1.25 % |
-| III | 2955.28 ps | 2954.80 ps | +0.016 % | -1.50 % to +2.00 % |
-| IV | 9556.90 ps | 9546.57 ps | +0.108 % | -1.50 % to +1.75 % |
+| I | 624.31 ps | 624.29 ps | +0.004 % | -1.75 % to +2.25 % |
+| II | 2987.96 ps | 2986.57 ps | +0.047 % | -2.25 % to +1.25 % |
+| III | 2962.92 ps | 2962.44 ps | +0.016 % | -1.50 % to +2.00 % |
+| IV | 9578.66 ps | 9568.47 ps | +0.106 % | -1.50 % to +1.75 % |
 
-`CalibrateCommand.SamplesGiveTheSpreadAndTheHistograms` runs the same case and holds every type's calibrated period to its surface within 0.5 %. A run with R and C exchanged would miss type I's surface by about 18 %.
+`CalibrateCommand.SamplesGiveTheSpreadAndTheHistograms` runs the same case and holds every type's calibrated period to its surface within 0.5 %. A run with R and C exchanged would miss type I's surface by about 18 %, because the main job's fit of type I gives 511.30 ps with the two scale factors swapped against 624.29 ps at (R_si, C_si).
 
 ## Nominal-device recovery
 
-`make standin-nominal` writes `tests/cases/standin/outside_nominal.csv` and `inside_nominal.csv` from one engine run per type at each hidden point, with nominal devices. They hold no device noise, so calibrating them shows the model's own error on each axis. The figures below come from `make calibrate` with `MEASURED` set to each file, run on 2026-12-19 at 23:23 UTC on the 8-core host with a warm cache.
+`make standin-nominal` writes `tests/cases/standin/outside_nominal.csv` and `inside_nominal.csv` from one engine run per type at each hidden point, with nominal devices. They hold no device noise, so calibrating them shows the model's own error on each axis. The figures below come from `wirco calibrate --jobs 6 --measured tests/cases/standin/outside_nominal.csv` and the same command on `inside_nominal.csv`, each run cold into an empty output folder of its own on 2026-12-21 at 05:32 UTC on cores 2 to 7 of the 8-core host. Both CSVs hold the periods with the mcon.
 
 | Point | Hidden (C, R) | Recovered C_si | Recovered R_si | C error | R error | Start | Iterations | Condition number |
 |---|---|---|---|---|---|---|---|---|
-| outside | (1.20, 0.60) | 1.200004 x nominal | 0.602873 x nominal | +0.0004 % | +0.479 % | Cmin | 4 | 5.88 |
-| inside | (1.03, 0.95) | 1.029956 x nominal | 0.949532 x nominal | -0.0042 % | -0.049 % | nominal | 3 | 7.76 |
+| outside | (1.20, 0.60) | 1.200005 x nominal | 0.602830 x nominal | +0.0004 % | +0.472 % | RCmax | 4 | 5.89 |
+| inside | (1.03, 0.95) | 1.029956 x nominal | 0.949549 x nominal | -0.0043 % | -0.047 % | Cmin | 4 | 7.78 |
 
 Every start reached the same point to 1e-12, in 3 or 4 iterations. The residuals left at the point are:
 
 | Type | Outside | Inside |
 |---|---|---|
-| I | +0.008 ps (+0.0013 %) | -0.008 ps (-0.0013 %) |
-| II | -0.214 ps (-0.0072 %) | +0.098 ps (+0.0036 %) |
-| III | +0.137 ps (+0.0046 %) | -0.050 ps (-0.0019 %) |
-| IV | +0.166 ps (+0.0017 %) | -0.093 ps (-0.0010 %) |
+| I | +0.007 ps (+0.0011 %) | -0.008 ps (-0.0013 %) |
+| II | -0.205 ps (-0.0069 %) | +0.097 ps (+0.0035 %) |
+| III | +0.134 ps (+0.0045 %) | -0.050 ps (-0.0019 %) |
+| IV | +0.158 ps (+0.0017 %) | -0.092 ps (-0.0010 %) |
 
-The R error at the outside point is the surfaces' own error. Type IV's surface is 0.116 % off at that point (the surface check), and 0.479 % is about 4.1 times that, close to 1 / 0.246, the inverse of type IV's d ln D / d ln R there. R is the weakly observed axis, and type IV carries most of it. The warm `make calibrate` took 0.6 s, of which the command itself took 0.1 s.
+The R error at the outside point is the surfaces' own error. Type IV's surface is 0.114 % off at that point (row `surface_unseen_type4` of the sign-off of 2026-12-21 at 05:25 UTC), and 0.472 % is about 4.1 times that. Type IV's d ln D / d ln R there is R (k1 + k3 C) / D = 0.6 x (342.9 + 2968.8 x 1.2) / 9549.5 = 0.245 from its fit, and 1 / 0.245 = 4.1. R is the weakly observed axis, and type IV carries most of it.
+
+The cold runs took 7.9 s (outside) and 11.1 s (inside). The outside command run again into the same folder, with every corner in its cache, took 0.45 s.
 
 ## Recovery bench
 
@@ -213,30 +222,42 @@ A raised flag does not stop the bench. The point in `calibration.json` is still 
 | `NAME_c_pct` | abs(C_si / C_hidden - 1), in percent |
 | `NAME_r_pct` | abs(R_si / R_hidden - 1), in percent |
 
-Each point also gets a line with the hidden and recovered values, the signed errors and the kinds of flags raised. `RecoveryCommand.NominalStandinsRecoverBothPoints` runs the bench on copies of the nominal-device CSVs named `outside.csv` and `inside.csv`, and printed 0.000354 and 0.478851 for outside (C, R) and 0.004247 and 0.049301 for inside, the errors of the table above. On the committed Monte Carlo stand-ins of the grouped generator (`wirco recovery --jobs 8`, run on 2026-12-20 at 22:23 UTC on the 8-core host, 10.1 s with both cold sweeps) the bench printed:
+Each point also gets a line with the hidden and recovered values, the signed errors and the kinds of flags raised. `RecoveryCommand.NominalStandinsRecoverBothPoints` runs the bench on copies of the nominal-device CSVs named `outside.csv` and `inside.csv`. The same bench on such copies (`wirco recovery --jobs 6 --standins DIR`, with DIR holding `hidden_points.toml` and the two copies, 2026-12-21 at 05:32 UTC on cores 2 to 7 of the 8-core host, 22.2 s) printed 0.000421 and 0.471643 for outside (C, R) and 0.004271 and 0.047427 for inside, the errors of the table above.
+
+On the committed Monte Carlo stand-ins with the mcon, the bench printed the figures below in `signoff run signoff/wirco.toml` on the 8-core host on 2026-12-21 from 05:25 to 05:29 UTC. It ran as `wirco recovery` with 8 workers, and its two cold calibrations took 15.3 s and 11.3 s inside the sign-off.
 
 | Point | Hidden (C, R) | Recovered C_si | Recovered R_si | C figure | R figure | Flags |
 |---|---|---|---|---|---|---|
-| outside | (1.20, 0.60) | 1.198807 x nominal | 0.607198 x nominal | 0.099384 % | 1.199730 % | none |
-| inside | (1.03, 0.95) | 1.030854 x nominal | 0.946897 x nominal | 0.082956 % | 0.326673 % | none |
+| outside | (1.20, 0.60) | 1.198808 x nominal | 0.607156 x nominal | 0.099294 % | 1.192695 % | none |
+| inside | (1.03, 0.95) | 1.030848 x nominal | 0.946917 x nominal | 0.082321 % | 0.324522 % | none |
 
-The stand-ins made one oscillator at a time, committed before, had given 0.096319 %, 1.178411 %, 0.084479 % and 0.337645 % (the same bench, `--jobs 2`, on the build of commit c255bd6, run on 2026-12-20 at 21:25 UTC).
+Two earlier sets, both without the mcon, gave these figures in the same order:
+
+- 0.099384 %, 1.199730 %, 0.082956 % and 0.326673 % on the stand-ins of the grouped generator (`wirco recovery --jobs 8`, 2026-12-20 at 22:23 UTC on the 8-core host, 10.1 s with both cold sweeps)
+- 0.096319 %, 1.178411 %, 0.084479 % and 0.337645 % on the stand-ins made one oscillator at a time (`--jobs 2`, on the build of commit c255bd6, 2026-12-20 at 21:25 UTC)
 
 The rows `recovery_outside_c`, `recovery_outside_r`, `recovery_inside_c` and `recovery_inside_r` bound each figure at 3 %. The oscillator study predicts the same four errors from the nominal-device periods and the measured median biases (doc/oscillator_study.md).
 
-A hand check of the outside R figure: 0.607198 / 0.60 - 1 = 0.011997, or 1.1997 %, which the bench prints as 1.199730 % from the unrounded R_si.
+A hand check of the outside R figure: 0.607156 / 0.60 - 1 = 0.011927, or 1.1927 %, which the bench prints as 1.192695 % from the unrounded R_si.
 
 ## Planted faults
 
 The recovery rows are what catches a wrong model, so the sign-off plants the four faults of the specification in a copy of the project and requires each to fail the row that its entry names. Each fault is a patch in `tests/faults/`, and `tests/faults/build.sh` configures a build tree of its own in the copy and remakes only the `wirco` binary. The copied `build/cmake` cannot be used, because its makefiles name the original tree by absolute path and would compile the original sources. Where ccache is installed, the build keeps its cache in `build/ccache`, keyed on paths relative to the project root, and the copy carries it along, so the fault's build compiles only the file that its patch touched and links. The stand-ins are never remade, so every fault is judged against the committed medians (D15).
 
-Each patch was first applied to a copy of commit a018e9a and run with `tests/faults/build.sh` and `wirco recovery --jobs 2` (2026-12-20, finished at 04:40 UTC on the 8-core host, about 20 s for each cold calibration). Every run ended with a figure, none with an error. The sign-off's own fault runs had printed 8.521605 %, 66.66667 %, 83.33333 % and 80.58252 % for the four named rows on the stand-ins made one oscillator at a time (`.ci/run` on a clean clone of commit f4c3711, pinned to 2 cores, 2026-12-20 at 07:05 UTC), where the four faults took 152 s in all. On the stand-ins of the grouped generator they printed 8.519955 %, 66.66667 %, 83.33333 % and 80.58252 % (`signoff run signoff/wirco.toml` on the 8-core host on 2026-12-20 at 22:49 UTC, 96 s for the four faults), and the table below is from the recovery lines of that run. Before the compiler ran with a fixed locale, every object missed the cache in the copies (0 hits of 105 in `ccache -s`), and the faults took 807 s on the same 2 cores. A copy of the project made by hand, with k3_negated applied and built in another locale, took 37 of its 38 objects from the cache and built in 43 s on one core.
+In `signoff run signoff/wirco.toml` on the 8-core host on 2026-12-21 from 05:25 to 05:29 UTC, on the stand-ins with the mcon, the four named rows printed 8.519302 %, 66.66667 %, 83.33333 % and 80.58252 %, and the four faults took 94 s in all. The table below is from the recovery lines of that run.
 
 | Fault | Outside (C_si, R_si) | Outside C, R figures | Inside (C_si, R_si) | Inside C, R figures | Flags | Named row |
 |---|---|---|---|---|---|---|
-| `rc_exchanged` | (0.607958, 1.198931) | 49.34 %, 99.82 % | (0.947324, 1.030940) | 8.03 %, 8.52 % | none | `recovery_inside_r` |
-| `k3_negated` | (1.420573, 0.200000) | 18.38 %, 66.67 % | (1.296853, 0.200000) | 25.91 %, 78.95 % | bound, 4 residual | `recovery_outside_r` |
+| `rc_exchanged` | (0.607897, 1.198932) | 49.34 %, 99.82 % | (0.947335, 1.030933) | 8.03 %, 8.52 % | none | `recovery_inside_r` |
+| `k3_negated` | (1.420370, 0.200000) | 18.36 %, 66.67 % | (1.296658, 0.200000) | 25.89 %, 78.95 % | bound, 4 residual | `recovery_outside_r` |
 | `wire_cap_1000` | (0.200000, 0.200000) | 83.33 %, 66.67 % | (0.200000, 0.200000) | 80.58 %, 78.95 % | 2 bound, 4 residual, 4 range | `recovery_outside_c` |
 | `dsi_type1` | (0.200000, 0.200000) | 83.33 %, 66.67 % | (0.200000, 0.200000) | 80.58 %, 78.95 % | 2 bound, 4 residual | `recovery_inside_c` |
 
-With R and C exchanged in the alter, the surfaces are those of the mirrored corners, so the projection lands on the hidden point with its axes swapped and raises no flag at all. Only the recovery rows see it, and least at the inside point, which lies close to C = R. The k3 and wire-capacitance faults end on a bound, so each names an axis that misses whatever the bound handling does (R2). With every wire capacitor 1000 times too large, type IV's nominal period is 8.71 us, and every corner run still converged in 8 cycles because the transient is planned from the deck's own element values (D8).
+The earlier runs below were all made before the mcon:
+
+- Each patch was first applied to a copy of commit a018e9a and run with `tests/faults/build.sh` and `wirco recovery --jobs 2` (2026-12-20, finished at 04:40 UTC on the 8-core host, about 20 s for each cold calibration). Every run ended with a figure, none with an error.
+- On the stand-ins made one oscillator at a time, the sign-off's fault runs printed 8.521605 %, 66.66667 %, 83.33333 % and 80.58252 % for the four named rows (`.ci/run` on a clean clone of commit f4c3711, pinned to 2 cores, 2026-12-20 at 07:05 UTC), and the four faults took 152 s in all.
+- Before the compiler ran with a fixed locale, every object missed the cache in the copies (0 hits of 105 in `ccache -s`), and the faults took 807 s on the same 2 cores. A copy of the project made by hand, with k3_negated applied and built in another locale, took 37 of its 38 objects from the cache and built in 43 s on one core.
+- On the stand-ins of the grouped generator they printed 8.519955 %, 66.66667 %, 83.33333 % and 80.58252 % (`signoff run signoff/wirco.toml` on the 8-core host on 2026-12-20 at 22:49 UTC, 96 s for the four faults).
+
+With R and C exchanged in the alter, the surfaces are those of the mirrored corners, so the projection lands on the hidden point with its axes swapped and raises no flag at all. Only the recovery rows see it, and least at the inside point, which lies close to C = R. The k3 and wire-capacitance faults end on a bound, so each names an axis that misses whatever the bound handling does (R2). With every wire capacitor 1000 times too large, type IV's nominal period is 8.73 us in the sign-off above, and every corner run still converged in 8 cycles because the transient is planned from the deck's own element values (D8).

@@ -38,38 +38,40 @@ resistance, self load and pin capacitance from `decks/stage_estimate.toml`. That
 
 ## Figures
 
-From `make sweep` and `signoff run signoff/wirco.toml` on 2026-12-19, on the machine's 8-core host with four workers.
+The corner periods are from the main job's cold sweep (`make calibrate JOBS=8`, 2026-12-21 at about 05:21 UTC, on the machine's 8-core host), with the mcon at both ends of every stage wire.
 
 | Type | Corner | C | R | Period |
 |---|---|---|---|---|
-| I | nominal | 1.00 | 1.00 | 586.5 ps |
-| I | Cmax | 1.17 | 0.78 | 618.3 ps |
-| I | Cmin | 0.83 | 1.22 | 554.5 ps |
-| I | RCmax | 0.92 | 1.25 | 572.8 ps |
-| I | RCmin | 1.08 | 0.75 | 600.0 ps |
-| II | nominal | 1.00 | 1.00 | 2707.5 ps |
-| II | Cmax | 1.17 | 0.78 | 2993.2 ps |
-| II | Cmin | 0.83 | 1.22 | 2400.2 ps |
-| II | RCmax | 0.92 | 1.25 | 2620.0 ps |
-| II | RCmin | 1.08 | 0.75 | 2784.7 ps |
-| III | nominal | 1.00 | 1.00 | 2606.5 ps |
-| III | Cmax | 1.17 | 0.78 | 2930.7 ps |
-| III | Cmin | 0.83 | 1.22 | 2271.3 ps |
-| III | RCmax | 0.92 | 1.25 | 2476.6 ps |
-| III | RCmin | 1.08 | 0.75 | 2731.0 ps |
-| IV | nominal | 1.00 | 1.00 | 9345.2 ps |
-| IV | Cmax | 1.17 | 0.78 | 9987.7 ps |
-| IV | Cmin | 0.83 | 1.22 | 8482.1 ps |
-| IV | RCmax | 0.92 | 1.25 | 9419.9 ps |
-| IV | RCmin | 1.08 | 0.75 | 9158.5 ps |
+| I | nominal | 1.00 | 1.00 | 588.4 ps |
+| I | Cmax | 1.17 | 0.78 | 620.3 ps |
+| I | Cmin | 0.83 | 1.22 | 556.3 ps |
+| I | RCmax | 0.92 | 1.25 | 574.7 ps |
+| I | RCmin | 1.08 | 0.75 | 602.0 ps |
+| II | nominal | 1.00 | 1.00 | 2714.5 ps |
+| II | Cmax | 1.17 | 0.78 | 3000.9 ps |
+| II | Cmin | 0.83 | 1.22 | 2406.4 ps |
+| II | RCmax | 0.92 | 1.25 | 2626.7 ps |
+| II | RCmin | 1.08 | 0.75 | 2792.0 ps |
+| III | nominal | 1.00 | 1.00 | 2613.3 ps |
+| III | Cmax | 1.17 | 0.78 | 2938.3 ps |
+| III | Cmin | 0.83 | 1.22 | 2277.4 ps |
+| III | RCmax | 0.92 | 1.25 | 2483.2 ps |
+| III | RCmin | 1.08 | 0.75 | 2738.1 ps |
+| IV | nominal | 1.00 | 1.00 | 9364.1 ps |
+| IV | Cmax | 1.17 | 0.78 | 10009.3 ps |
+| IV | Cmin | 0.83 | 1.22 | 8498.2 ps |
+| IV | RCmax | 0.92 | 1.25 | 9437.5 ps |
+| IV | RCmin | 1.08 | 0.75 | 9178.5 ps |
 
-Every run converged after 8 periods with a window spread of 0.5 ppm to 14.6 ppm.
+Every run converged after 8 periods, with a window spread of 0.001 ppm (type III at RCmin) to 15.5 ppm (type IV at Cmin).
 
 | Type | k1 | k2 | k3 | k4 | Largest corner residual | Worst unseen error |
 |---|---|---|---|---|---|---|
-| I | 6.2 ps | 196.7 ps | 3.4 ps | 380.2 ps | 0.006 ps (0.001 %) | 0.0035 % (outside point) |
-| II | 97.7 ps | 1956.5 ps | 292.6 ps | 361.0 ps | 0.39 ps (0.015 %) | 0.051 % (outside point) |
-| III | 43.1 ps | 2038.6 ps | 147.8 ps | 377.1 ps | 0.14 ps (0.006 %) | 0.017 % (outside point) |
-| IV | 344.1 ps | 5746.4 ps | 2966.9 ps | 289.4 ps | 1.7 ps (0.018 %) | 0.12 % (outside point) |
+| I | 6.2 ps | 197.2 ps | 3.4 ps | 381.6 ps | 0.006 ps (0.001 %) | 0.0038 % (outside point) |
+| II | 97.7 ps | 1961.2 ps | 293.2 ps | 362.7 ps | 0.39 ps (0.015 %) | 0.050 % (outside point) |
+| III | 43.1 ps | 2043.4 ps | 148.2 ps | 378.7 ps | 0.14 ps (0.006 %) | 0.017 % (outside point) |
+| IV | 342.9 ps | 5761.6 ps | 2968.8 ps | 292.4 ps | 1.7 ps (0.018 %) | 0.11 % (outside point) |
 
-The condition number of the five-corner design matrix is 296.3. The cold sweep of the four types took 5.7 s of wall time with four workers. The slowest run of each type took 0.78 s (I), 1.09 s (II), 1.13 s (III) and 1.05 s (IV), and each deck load took 0.3 s to 0.5 s. The worker counts are compared in the performance notes.
+The fits are the main job's. The unseen errors are the `surface` bench's rows in `signoff run signoff/wirco.toml` on the same host on 2026-12-21 from 05:25 to 05:29 UTC. The condition number of the five-corner design matrix is 296.3.
+
+The cold sweep alone, `wirco sweep --jobs 4` into an empty output folder on 2026-12-21 at 05:31 UTC, took 8.1 s of wall time with four workers on cores 2 to 7, while CI ran on cores 0 and 1. The slowest run of each type took 1.38 s (I), 1.39 s (II), 1.66 s (III) and 1.70 s (IV), and each deck load took 0.41 s to 0.61 s. The sweep of 2026-12-19 (`make sweep`, before the mcon) had taken 5.7 s with four workers. The worker counts are compared in the performance notes.

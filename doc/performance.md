@@ -15,7 +15,7 @@ run cache and hands the remaining points to worker processes, at most `--jobs` a
 When the workers do not outnumber the groups, each group with uncached points is one job. Otherwise the groups
 are cut into more jobs so that every worker has work. A job pays a deck load of its own, which took 0.36 s to
 0.77 s against 0.7 s to 2.1 s for one transient in the ordering runs below (2026-12-20 on the 8-core host, three processes
-at once), so a group is never cut into jobs of fewer than two points. The split is chosen from the point counts and
+at once, before the mcon), so a group is never cut into jobs of fewer than two points. The split is chosen from the point counts and
 the worker count alone (`split_job_groups` in `src/spice/pool.cpp`):
 
 - every group with uncached points starts with one job
@@ -34,8 +34,8 @@ the new runs back into type and point order, so the printed runs and the written
 number of workers. A failed job loses its `result.json` and the cache entries that it added, while jobs that
 ended well keep theirs.
 
-Splitting is only sound if a period does not depend on the points that ran before it in the same session. We ran
-each of the ten points of the sweep and the surface check alone in a fresh session, and again within one session
+Splitting is only sound if a period does not depend on the points that ran before it in the same session. Before
+the mcon, we ran each of the ten points of the sweep and the surface check alone in a fresh session, and again within one session
 of all ten in forward and in reverse order, for all four types and each time with an empty cache. All 40
 periods, cycle counts and spreads agreed bit for bit, so the sessions run their points one after another without
 a `reset`, and the cache key is unchanged. In a copy that sent `reset` before each run's alters, a run cost 0.06 s
@@ -71,7 +71,7 @@ WIRCO=other/wirco bench/sweep.sh     # another binary
 ## Results
 
 Two runs of `bench/sweep.sh` on 2026-12-20, at 22:11 and at 22:23 UTC, on the 8-core host with ngspice-45 and the
-split sweep. We started nothing else during either run. The 1-minute load average was 0.99 and 1.29 at their
+split sweep, before the mcon. We started nothing else during either run. The 1-minute load average was 0.99 and 1.29 at their
 starts, left over from the stand-in run and the first benchmark. The sweep time covers the whole `wirco` process,
 fit and files included, while the batch time covers the `xargs` run of decks already written. Each cell gives the
 first run, then the second.
