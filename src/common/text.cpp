@@ -17,9 +17,21 @@ std::string read_text(const std::filesystem::path& path)
     std::ifstream stream(path, std::ios::binary);
     if (!stream || std::filesystem::is_directory(path))
         fail("cannot read {}", path.string());
-    std::stringstream buffer;
-    buffer << stream.rdbuf();
-    return buffer.str();
+
+    // The file's size is read in one piece, because a stream copy takes several times as long on the 12 MB kit
+    // Liberty that every command reads. Whatever the file holds beyond that size is appended.
+    std::error_code error;
+    const auto size = std::filesystem::file_size(path, error);
+    std::string text(error ? 0 : size, '\0');
+    stream.read(text.data(), static_cast<std::streamsize>(text.size()));
+    text.resize(static_cast<std::size_t>(stream.gcount()));
+    if (stream.bad())
+        fail("cannot read {}", path.string());
+    stream.clear();
+    std::stringstream rest;
+    rest << stream.rdbuf();
+    text += rest.str();
+    return text;
 }
 
 void write_text(const std::filesystem::path& path, std::string_view text)

@@ -3,7 +3,6 @@
 #include <algorithm>
 #include <array>
 #include <cstdlib>
-#include <fstream>
 #include <initializer_list>
 #include <optional>
 #include <set>
@@ -82,21 +81,6 @@ void for_each_line(std::string_view text, Visit&& visit)
 }
 
 // LIBERTY
-
-// The kit Liberty is about 12 MB. Read it in one piece, because read_text's stream copy takes several times as long.
-std::string liberty_text(const fs::path& liberty)
-{
-    std::ifstream stream(liberty, std::ios::binary);
-    std::error_code error;
-    const auto size = fs::file_size(liberty, error);
-    if (!stream || error)
-        fail("cannot read {}", liberty.string());
-
-    std::string text(size, '\0');
-    if (!stream.read(text.data(), static_cast<std::streamsize>(size)))
-        fail("cannot read {}", liberty.string());
-    return text;
-}
 
 struct Attribute {
     std::optional<double> value;
@@ -279,7 +263,7 @@ auto for_key(const std::string& where, std::string_view key, Call&& call)
 
 LibertyNominal read_liberty_nominal(const fs::path& liberty)
 {
-    return nominal_of(liberty_text(liberty), liberty.string());
+    return nominal_of(read_text(liberty), liberty.string());
 }
 
 std::vector<std::string> Kit::cells() const
@@ -356,7 +340,7 @@ Kit Kit::read(const fs::path& descriptor)
         for_key(file, fmt::format("'{}'", key), [&] { return spice::library_section(kit.models, section); });
 
     // LIBERTY
-    const std::string text = for_key(file, "'liberty'", [&] { return liberty_text(kit.liberty); });
+    const std::string text = for_key(file, "'liberty'", [&] { return read_text(kit.liberty); });
     const LibertyNominal nominal = for_key(file, "'liberty'", [&] { return nominal_of(text, kit.liberty.string()); });
     kit.supply_v = nominal.voltage;
     kit.temperature_c = nominal.temperature;

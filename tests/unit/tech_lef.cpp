@@ -522,3 +522,18 @@ TEST(TechLef, EmptyFileFails)
 }
 
 }  // namespace
+
+// FILE READING
+// Every reader takes its file through read_text, which reads the file's size in one piece.
+TEST(ReadText, WholeFileEmptyFileAndFolder)
+{
+    const wirco::testing::TemporaryFolder folder{"wirco_read_text"};
+    std::string text;
+    for (int line = 0; line < 20000; ++line)
+        text += "line " + std::to_string(line) + std::string(" \0 of a file\n", 13);
+    text += std::string("no newline at the end\0", 22);
+    EXPECT_EQ(read_text(folder.write("large.txt", text)), text);
+    EXPECT_EQ(read_text(folder.write("empty.txt", "")), "");
+    expect_error([&] { read_text(folder.path()); }, {"cannot read", folder.path().string()});
+    expect_error([&] { read_text(folder.path() / "none.txt"); }, {"cannot read", "none.txt"});
+}
