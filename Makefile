@@ -38,8 +38,9 @@ test: tests extract
 sweep: wirco extract
 	$(WIRCO) --kit $(KIT) sweep --jobs $(JOBS)
 
-surface: wirco extract
-	$(WIRCO) --kit $(KIT) surface --jobs $(JOBS)
+# The bench reads the main job's cache in build/wirco and writes only build/surface.
+surface: calibrate
+	$(WIRCO) --kit $(KIT) surface --jobs $(JOBS) --work build/surface
 
 calibrate: wirco extract
 	$(WIRCO) --kit $(KIT) calibrate --jobs $(JOBS) --measured $(MEASURED) $(if $(SAMPLES),--samples $(SAMPLES) --point $(POINT)) \

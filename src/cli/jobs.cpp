@@ -140,7 +140,7 @@ calib::CornerPeriod corner_period(const PointRun& entry)
 void print_run(const PointRun& entry)
 {
     const spice::RunResult& run = entry.run;
-    std::string timing = "cached";
+    std::string timing = run.from_read_cache ? "cached, read only" : "cached";
     if (!run.cached)
         timing = run.load_seconds > 0 ? fmt::format("deck load {:.2f} s, run {:.2f} s", run.load_seconds, run.run_seconds)
                                       : fmt::format("run {:.2f} s", run.run_seconds);
@@ -180,17 +180,34 @@ std::vector<PointRun> run_job_groups(Project& project, const std::vector<JobGrou
     for (std::size_t index = 0; index < groups.size(); ++index) {
         const JobGroup& group = groups[index];
         spice::Engine& engine = project.select(group.type);
-        const spice::Oscillator& oscillator = project.oscillator(group.type);
         for (std::size_t point = 0; point < group.points.size(); ++point) {
             const calib::ScalePoint& scales = group.points[point];
             fs::path entry;
-            cached[index].push_back(engine.cached(oscillator.element_values(scales.r_scale, scales.c_scale), &entry));
+            cached[index].push_back(engine.cached(scales.r_scale, scales.c_scale, &entry));
             if (cached[index].back())
                 continue;
             uncached[index].push_back(point);
             new_entries[index].push_back(entry);
         }
     }
+
+    // The benches count on the main job's cache, so their logs say how much of it served them.
+    std::size_t found = 0;
+    std::size_t found_read_only = 0;
+    std::size_t total = 0;
+    for (const auto& group_runs : cached)
+        for (const auto& run : group_runs) {
+            ++total;
+            found += run ? 1 : 0;
+            found_read_only += run && run->from_read_cache ? 1 : 0;
+        }
+    const spice::EngineSettings& settings = project.engine().settings();
+    if (settings.read_cache.empty())
+        fmt::print("run cache: {} of {} found in {}\n", found, counted(total, "run"), settings.cache_folder.string());
+    else
+        fmt::print("run cache: {} of {} found, {} in the read-only {} and {} in {}\n", found, counted(total, "run"),
+                   found_read_only, settings.read_cache.string(), found - found_read_only,
+                   settings.cache_folder.string());
 
     // SPLIT INTO JOBS
     std::vector<std::size_t> counts;

@@ -74,6 +74,7 @@ int main(int argc, char** argv)
     PathOption models;
     PathOption corners;
     PathOption out;
+    PathOption read_cache;
     root.add(app.add_option("--root", root.text,
                             "project root (default: the nearest folder at or above the current one that holds "
                             "decks/engine.sp)"));
@@ -82,6 +83,9 @@ int main(int argc, char** argv)
     models.add(app.add_option("--models", models.text, "device models (default: the kit's)"));
     corners.add(app.add_option("--corners", corners.text, "corner spec (default: corners/sky130hd.toml)"));
     out.add(app.add_option("--out", out.text, "output folder (default: build/wirco)"));
+    read_cache.add(app.add_option("--read-cache", read_cache.text,
+                                  "a run cache to read and never write, looked up after the output folder's own "
+                                  "(default: none, and for surface, recovery and sta-check the written folder's)"));
     const auto jobs_option = [&](CLI::App* command) {
         command->add_option("--jobs", workers, "most workers at once (default: the cores this process may use)")
             ->check(whole_count);
@@ -91,6 +95,14 @@ int main(int argc, char** argv)
     bool kit_cells = false;
     kit_command->add_flag("--cells", kit_cells, "print only the cells to extract, one line, space separated");
 
+    // A bench reads the main job's folder and writes only its own.
+    PathOption written;
+    PathOption work;
+    const auto bench_options = [&](CLI::App* bench) {
+        written.add(bench->add_option("--written", written.text, "the main job's output folder (default: --out)"));
+        work.add(bench->add_option("--work", work.text, "the bench's own folder (default: $SIGNOFF_DIR)"));
+    };
+
     auto* netlists = app.add_subcommand("netlists", "write the oscillator netlists with their stage wires");
     netlists->add_option("--types", types, "oscillator types, comma separated");
     auto* sweep = app.add_subcommand("sweep", "simulate the types at every corner and fit their surfaces");
@@ -99,6 +111,7 @@ int main(int argc, char** argv)
     auto* surface = app.add_subcommand("surface", "compare the surfaces with direct runs at unseen points");
     surface->add_option("--types", types, "oscillator types, comma separated");
     jobs_option(surface);
+    bench_options(surface);
 
     auto* calibrate = app.add_subcommand("calibrate", "find (R_si, C_si) from a measured CSV of median periods");
     PathOption measured;
@@ -151,14 +164,8 @@ int main(int argc, char** argv)
         "--standins", standins.text,
         "folder of hidden_points.toml and NAME.csv per point (default: tests/cases/standin)"));
     jobs_option(recovery);
+    bench_options(recovery);
 
-    // BENCHES OF THE WRITTEN MODELS
-    PathOption written;
-    PathOption work;
-    const auto bench_options = [&](CLI::App* bench) {
-        written.add(bench->add_option("--written", written.text, "the calibration's output folder (default: --out)"));
-        work.add(bench->add_option("--work", work.text, "the bench's own folder (default: $SIGNOFF_DIR)"));
-    };
     auto* spef_check = app.add_subcommand(
         "spef-check", "read every written SPEF back in OpenSTA and compare each net's total R and C with the LEF");
     bench_options(spef_check);
@@ -224,6 +231,7 @@ int main(int argc, char** argv)
         if (corners.given())
             paths.corners = resolved(paths, corners);
         paths.out_folder = resolved(paths, out);
+        paths.read_cache = resolved(paths, read_cache);
         paths.fill_defaults();
         const std::filesystem::path standins_folder = resolved(paths, standins);
         if (standins.given() && !std::filesystem::is_directory(standins_folder))
@@ -238,7 +246,7 @@ int main(int argc, char** argv)
         if (*sweep)
             return cli::run_sweep(paths, cli::parse_types(types, "--types"), workers);
         if (*surface)
-            return cli::run_surface(paths, cli::parse_types(types, "--types"), workers);
+            return cli::run_surface(paths, written_folder, work_folder, cli::parse_types(types, "--types"), workers);
         if (*calibrate)
             return cli::run_calibrate(paths, resolved(paths, measured),
                                       samples.given() ? std::optional(resolved(paths, samples)) : std::nullopt,
@@ -260,7 +268,7 @@ int main(int argc, char** argv)
         if (*study)
             return cli::run_study(paths, standins_folder, resolved(paths, study_output), workers);
         if (*recovery)
-            return cli::run_recovery(paths, standins_folder, workers);
+            return cli::run_recovery(paths, standins_folder, written_folder, work_folder, workers);
         if (*spef_check)
             return cli::run_spef_check(paths, written_folder, work_folder);
         if (*direct)

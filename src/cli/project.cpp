@@ -156,6 +156,10 @@ spice::EngineSettings kit_engine_settings(const Paths& paths)
     settings.supply_v = paths.kit.supply_v;
     settings.temperature_c = paths.kit.temperature_c;
     settings.meter.threshold_v = paths.kit.supply_v / 2;
+
+    settings.key_folders = {{"out", paths.out()}, {"root", paths.root}};
+    if (const char* kit_root = std::getenv("PDK_ROOT"); kit_root != nullptr && *kit_root != '\0')
+        settings.key_folders.push_back({"$PDK_ROOT", kit_root});
     return settings;
 }
 
@@ -207,6 +211,24 @@ calib::CalibratedPoint written_point(const std::filesystem::path& written)
         fail("{} raised flags ({}), and a flagged calibration writes no models, so there are none to read back",
              json_path.string(), fmt::join(point.flags, ", "));
     return point;
+}
+
+Paths bench_paths(const Paths& paths, const std::filesystem::path& written, const std::filesystem::path& work)
+{
+    Paths bench = paths;
+    bench.out_folder = work;
+    if (!bench.read_cache.empty()) {
+        if (!std::filesystem::is_directory(bench.read_cache))
+            fail("--read-cache {} is not a folder", bench.read_cache.string());
+    } else if (std::filesystem::is_directory(written / "cache")) {
+        bench.read_cache = written / "cache";
+    } else {
+        // A folder of models written by hand has no cache, and the bench then makes every run itself.
+        fmt::print("{} holds no run cache, so every run is made in the bench's own folder\n", written.string());
+        return bench;
+    }
+    fmt::print("the bench reads the run cache {} and never writes it\n", bench.read_cache.string());
+    return bench;
 }
 
 std::string run_tcl_tool(const std::string& program, const std::filesystem::path& script,
@@ -286,6 +308,7 @@ spice::Engine& Project::engine()
         settings.deck_template = paths_.root / "decks/engine.sp";
         settings.run_folder = paths_.out() / "runs" / run_name_;
         settings.cache_folder = paths_.out() / "cache";
+        settings.read_cache = paths_.read_cache;
         engine_ = std::make_unique<spice::Engine>(settings, library_, stage_models_);
     }
     return *engine_;

@@ -35,6 +35,7 @@ struct Paths {
     std::filesystem::path models;  // default: the kit's model library
     std::filesystem::path corners = "corners/sky130hd.toml";
     std::filesystem::path out_folder;  // default: build/wirco under the root
+    std::filesystem::path read_cache;  // a run cache that the engine reads and never writes, when given
     kit::Kit kit;                      // read by fill_defaults
 
     const std::filesystem::path& out() const { return out_folder; }
@@ -55,7 +56,8 @@ std::vector<int> parse_types(const std::string& list, const std::string& option)
 std::vector<std::filesystem::path> extracted_cell_files(const Paths& paths);
 spice::CellLibrary extracted_cells(const Paths& paths);
 
-// The engine's models, section, supply and temperature, from the kit
+// The engine's models, section, supply and temperature, from the kit, and the folders that name its included
+// files in the cache key: the output folder, the root and $PDK_ROOT
 spice::EngineSettings kit_engine_settings(const Paths& paths);
 
 // An oscillator of the measured layer, read with the kit's pin layer
@@ -69,6 +71,11 @@ std::filesystem::path bench_folder(const Paths& paths, const std::filesystem::pa
 // The point of the written folder's calibration.json, which must raise no flag, because a flagged calibration
 // writes no models.
 calib::CalibratedPoint written_point(const std::filesystem::path& written);
+
+// The paths of a bench that runs oscillators in work and reads the run cache of written, the main job's folder,
+// unless --read-cache names another, which must be a folder. The bench prints which cache it reads, or that
+// written holds none.
+Paths bench_paths(const Paths& paths, const std::filesystem::path& written, const std::filesystem::path& work);
 
 // Runs program (openroad or sta) on a Tcl script in folder, which it empties first, with the variables set,
 // and returns what the tool printed. A tool missing from PATH or ending non-zero fails, naming its log.
@@ -109,7 +116,8 @@ private:
 int run_kit(const Paths& paths, bool cells_only);
 int run_netlists(const Paths& paths, const std::vector<int>& types);
 int run_sweep(const Paths& paths, const std::vector<int>& types, int workers);
-int run_surface(const Paths& paths, const std::vector<int>& types, int workers);
+int run_surface(const Paths& paths, const std::filesystem::path& written, const std::filesystem::path& work,
+                const std::vector<int>& types, int workers);
 int run_period_check(const Paths& paths, int type, const std::filesystem::path& log);
 
 // Removes a calibration and everything written from it (models, findings, histograms), so that an output
@@ -130,7 +138,8 @@ int run_standin(const Paths& paths, int workers);
 int run_study(const Paths& paths, const std::filesystem::path& standins, const std::filesystem::path& output,
               int workers);
 int run_standin_replay(const Paths& paths, const std::filesystem::path& standins, int workers);
-int run_recovery(const Paths& paths, const std::filesystem::path& standins, int workers);
+int run_recovery(const Paths& paths, const std::filesystem::path& standins, const std::filesystem::path& written,
+                 const std::filesystem::path& work, int workers);
 int run_layer_rc_check(const Paths& paths, const std::filesystem::path& written, const std::filesystem::path& work);
 int run_spef_check(const Paths& paths, const std::filesystem::path& written, const std::filesystem::path& work);
 int run_direct_check(const Paths& paths, const std::filesystem::path& written, const std::filesystem::path& work,

@@ -46,8 +46,12 @@ void print_recovery(const calib::Recovery& recovery)
 
 }  // namespace
 
-int run_recovery(const Paths& paths, const fs::path& standins, int workers)
+int run_recovery(const Paths& paths, const fs::path& standins, const fs::path& written_given, const fs::path& work_given,
+                 int workers)
 {
+    const fs::path written = written_given.empty() ? paths.out() : written_given;
+    const fs::path work = bench_folder(paths, work_given, written);
+    const Paths shared = bench_paths(paths, written, work);
     const fs::path folder = standins.empty() ? paths.root / "tests/cases/standin" : standins;
     const fs::path points_file = folder / "hidden_points.toml";
     const std::vector<calib::ScalePoint> points = calib::read_scale_points(points_file);
@@ -55,13 +59,13 @@ int run_recovery(const Paths& paths, const fs::path& standins, int workers)
         check_point_name(point, points_file);
 
     const auto measured_path = [&](const calib::ScalePoint& point) { return folder / (point.name + ".csv"); };
-    const auto out_folder = [&](const calib::ScalePoint& point) { return paths.out() / "recovery" / point.name; };
+    const auto out_folder = [&](const calib::ScalePoint& point) { return work / point.name; };
 
     // CALIBRATIONS
     // The exit status is dropped on purpose. A raised flag still leaves the point in calibration.json, and the
     // bench must report it, so that a planted fault ends as a failing figure rather than as an error.
     for (const calib::ScalePoint& point : points) {
-        Paths point_paths = paths;
+        Paths point_paths = shared;
         point_paths.out_folder = out_folder(point);
         fmt::print("recovery {}: calibrating {} into {}\n", point.name, measured_path(point).string(),
                    point_paths.out().string());

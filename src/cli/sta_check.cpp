@@ -174,10 +174,8 @@ int run_sta_check(const Paths& paths, const fs::path& written_given, const fs::p
     fmt::print("Liberty {} in {} and {}\n", liberty_path.string(), units.time, units.capacitance);
 
     // REFERENCE PERIODS
-    // The engine runs in the bench's own folder, with a cache of its own.
-    Paths engine_paths = paths;
-    engine_paths.out_folder = work / "engine";
-    Project project(engine_paths, types, "sta");
+    // The engine runs in the bench's own folder, and finds the calibrated point in the main job's cache.
+    Project project(bench_paths(paths, written, work / "engine"), types, "sta");
 
     // WRITTEN SPEF AND VERILOG
     // Read before the engine runs, as spef-check reads them. An omitted type's scratch files are read when made.

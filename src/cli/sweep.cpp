@@ -165,13 +165,16 @@ int run_sweep(const Paths& paths, const std::vector<int>& types, int workers)
     return 0;
 }
 
-int run_surface(const Paths& paths, const std::vector<int>& types, int workers)
+int run_surface(const Paths& paths, const std::filesystem::path& written_given, const std::filesystem::path& work_given,
+                const std::vector<int>& types, int workers)
 {
+    const std::filesystem::path written = written_given.empty() ? paths.out() : written_given;
+    const std::filesystem::path work = bench_folder(paths, work_given, written);
     auto points = calib::read_scale_points(paths.root / "tests/cases/standin/hidden_points.toml");
     for (const auto& point : calib::read_scale_points(paths.root / "corners/unseen_points.toml"))
         points.push_back(point);
 
-    Project project(paths, types);
+    Project project(bench_paths(paths, written, work), types);
     const Sweep sweep = corner_sweep(project, points, workers);
 
     std::vector<calib::UnseenRun> runs;
@@ -180,7 +183,7 @@ int run_surface(const Paths& paths, const std::vector<int>& types, int workers)
         runs.push_back({entry.type, point.name, point.c_scale, point.r_scale, entry.run.period_s * 1e12,
                         sweep.fits.at(entry.type).period_ps(point.r_scale, point.c_scale)});
     }
-    write_text(paths.out() / "surface_check.csv", calib::unseen_runs_csv(runs));
+    write_text(work / "surface_check.csv", calib::unseen_runs_csv(runs));
 
     const auto worst = calib::worst_unseen_errors(runs);
     for (const auto& [type, entry] : worst)

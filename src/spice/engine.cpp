@@ -53,6 +53,8 @@ Engine::Engine(EngineSettings settings, CellLibrary library, StageModels models)
     : settings_(std::move(settings)), library_(std::move(library)), models_(std::move(models)),
       cache_(settings_.cache_folder)
 {
+    if (!settings_.read_cache.empty())
+        read_cache_.emplace(settings_.read_cache, RunCache::Access::read_only);
 }
 
 Engine::~Engine() = default;
@@ -83,9 +85,12 @@ void Engine::select(const Oscillator& oscillator, const std::filesystem::path& n
     oscillator_ = &oscillator;
     deck_text_ = deck_for(oscillator, netlist);
 
+    // The key names included files by content and by paths within the output folder, the root or the kit,
+    // so that a calibration written to another folder finds the entries of the first.
+    deck_key_ = text_for_key(deck_text_, settings_.run_folder, settings_.key_folders);
     include_key_.clear();
     for (const IncludedFile& file : included_files_in_text(deck_text_, settings_.run_folder))
-        include_key_ += file.path.string() + " " + file.sha256 + "\n";
+        include_key_ += key_name(file.path, settings_.key_folders) + " " + file.sha256 + "\n";
 }
 
 TransientPlan Engine::plan(const std::vector<double>& element_values) const
@@ -116,7 +121,7 @@ CacheKey Engine::cache_key(const std::vector<std::string>& alters, const Transie
         joined += alter + "\n";
 
     CacheKey key;
-    key.add("deck", deck_text_);
+    key.add("deck", deck_key_);
     key.add("includes", include_key_);
     key.add("alter", joined);
     key.add("tran", transient.arguments);
@@ -141,12 +146,25 @@ void Engine::load_selected()
 
 std::optional<RunResult> Engine::load_cached(const CacheKey& key, const TransientPlan& transient)
 {
+    const auto found = [&](const MeterResult& cached, bool read_only) {
+        return RunResult{cached.period_s, cached.spread_ppm, cached.cycles, transient.estimate_s, transient.step_s,
+                         true, read_only, 0.0, 0.0};
+    };
+    const auto note = [&](const std::string& discarded) {
+        if (!discarded.empty())
+            session().note("cache entry " + key.digest() + " was discarded: " + discarded);
+    };
+
     std::string discarded;
     if (const auto cached = cache_.load(key, &discarded))
-        return RunResult{cached->period_s, cached->spread_ppm, cached->cycles, transient.estimate_s, transient.step_s,
-                         true, 0.0, 0.0};
-    if (!discarded.empty())
-        session().note("cache entry " + key.digest() + " was discarded and the run is repeated: " + discarded);
+        return found(*cached, false);
+    note(discarded);
+    if (read_cache_) {
+        discarded.clear();
+        if (const auto cached = read_cache_->load(key, &discarded))
+            return found(*cached, true);
+        note(discarded);
+    }
     return std::nullopt;
 }
 
@@ -159,11 +177,21 @@ std::optional<RunResult> Engine::cached(const std::vector<double>& values, std::
     return load_cached(key, transient);
 }
 
-RunResult Engine::run(double r_scale, double c_scale)
+std::vector<double> Engine::values_at(double r_scale, double c_scale) const
 {
     if (oscillator_ == nullptr)
         fail("no oscillator is selected for the engine");
-    return run_values(oscillator_->element_values(r_scale, c_scale));
+    return oscillator_->element_values(r_scale, c_scale);
+}
+
+std::optional<RunResult> Engine::cached(double r_scale, double c_scale, std::filesystem::path* entry)
+{
+    return cached(values_at(r_scale, c_scale), entry);
+}
+
+RunResult Engine::run(double r_scale, double c_scale)
+{
+    return run_values(values_at(r_scale, c_scale));
 }
 
 RunResult Engine::run_values(const std::vector<double>& values)
@@ -221,6 +249,7 @@ RunResult Engine::run_values(const std::vector<double>& values)
             result.cycles,
             transient.estimate_s,
             transient.step_s,
+            false,
             false,
             load_seconds,
             std::chrono::duration<double>(done - running).count()};

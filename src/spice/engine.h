@@ -6,6 +6,7 @@
 #include <string>
 #include <vector>
 
+#include "spice/includes.h"
 #include "spice/oscillator.h"
 #include "spice/period_meter.h"
 #include "spice/run_cache.h"
@@ -26,7 +27,9 @@ struct EngineSettings {
     double supply_v = 1.8;
     double temperature_c = 25.0;
     std::filesystem::path run_folder;
-    std::filesystem::path cache_folder;
+    std::filesystem::path cache_folder;  // read and written
+    std::filesystem::path read_cache;    // looked up after cache_folder and never written, when given
+    std::vector<KeyFolder> key_folders;  // the folders that name included files in the cache key
 };
 
 struct TransientPlan {
@@ -50,6 +53,7 @@ struct RunResult {
     double estimate_s;
     double step_s;
     bool cached;
+    bool from_read_cache;  // found in read_cache
     double load_seconds;  // deck parse before this run, 0 when it was loaded already
     double run_seconds;   // alters, read-back and transient
 };
@@ -63,8 +67,13 @@ public:
     void select(const Oscillator& oscillator, const std::filesystem::path& netlist);
     RunResult run(double r_scale, double c_scale);
     RunResult run_values(const std::vector<double>& element_values);
-    // Runs nothing. entry, when given, receives the cache entry's path whether or not it exists.
+    // Runs nothing. entry, when given, receives the path of the entry in cache_folder whether or not it
+    // exists, which is where a run would store it.
     std::optional<RunResult> cached(const std::vector<double>& element_values, std::filesystem::path* entry = nullptr);
+    // The look-up of run(r_scale, c_scale), through the same element values
+    std::optional<RunResult> cached(double r_scale, double c_scale, std::filesystem::path* entry = nullptr);
+    // Every wire resistor at its nominal value times r_scale and every wire capacitor times c_scale
+    std::vector<double> values_at(double r_scale, double c_scale) const;
 
     TransientPlan plan(const std::vector<double>& element_values) const;
     CacheKey key_for(const std::vector<double>& element_values);
@@ -87,10 +96,12 @@ private:
     CellLibrary library_;
     StageModels models_;
     RunCache cache_;
+    std::optional<RunCache> read_cache_;
     std::unique_ptr<Session> session_;
 
     const Oscillator* oscillator_ = nullptr;
     std::string deck_text_;
+    std::string deck_key_;  // the deck text with its included files by key name
     std::string include_key_;
     std::string loaded_deck_;
 };

@@ -6,6 +6,8 @@
 #include <set>
 #include <sstream>
 
+#include <fmt/format.h>
+
 #include "common/error.h"
 #include "common/text.h"
 #include "spice/sha256.h"
@@ -197,6 +199,58 @@ std::vector<IncludedFile> included_files_in_text(std::string_view text, const st
     Walker walker;
     walker.follow(parsed.references, folder, "deck text");
     return std::move(walker).files();
+}
+
+std::string key_name(const std::filesystem::path& canonical, const std::vector<KeyFolder>& folders)
+{
+    for (const KeyFolder& entry : folders) {
+        std::error_code error;
+        const fs::path folder = fs::weakly_canonical(entry.folder, error);
+        if (error || folder.empty())
+            continue;
+        const fs::path relative = canonical.lexically_relative(folder);
+        if (!relative.empty() && *relative.begin() != ".." && relative != ".")
+            return entry.label + "/" + relative.generic_string();
+    }
+    return canonical.generic_string();
+}
+
+std::string text_for_key(std::string_view text, const std::filesystem::path& folder,
+                         const std::vector<KeyFolder>& folders)
+{
+    const ParsedFile parsed = parse(text, "deck text");
+    std::map<int, const Reference*> by_line;
+    for (const Reference& reference : parsed.references)
+        by_line[reference.line] = &reference;
+
+    std::string keyed;
+    int number = 0;
+    std::size_t begin = 0;
+    while (begin <= text.size()) {
+        std::size_t end = text.find('\n', begin);
+        const bool last = end == std::string_view::npos;
+        if (last)
+            end = text.size();
+        const std::string_view line = text.substr(begin, end - begin);
+        begin = end + 1;
+        ++number;
+
+        const auto found = by_line.find(number);
+        if (found == by_line.end()) {
+            keyed += line;
+        } else {
+            const Reference& reference = *found->second;
+            const std::size_t start = line.find_first_not_of(" \t");
+            const std::string_view keyword = line.substr(start, line.find_first_of(" \t", start) - start);
+            keyed += fmt::format("{} \"{}\"", lower(std::string(keyword)),
+                                 key_name(resolve(reference, folder, "deck text"), folders));
+            if (!reference.section.empty())
+                keyed += " " + reference.section;
+        }
+        if (!last)
+            keyed += '\n';
+    }
+    return keyed;
 }
 
 }  // namespace wirco::spice

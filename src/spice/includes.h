@@ -20,4 +20,19 @@ std::vector<IncludedFile> included_files(const std::filesystem::path& spice_file
 // against folder. The text itself is not in the list.
 std::vector<IncludedFile> included_files_in_text(std::string_view text, const std::filesystem::path& folder);
 
+// A folder whose files enter a cache key by their path within it, written after its label
+struct KeyFolder {
+    std::string label;  // out, root, $PDK_ROOT
+    std::filesystem::path folder;
+};
+
+// The canonical path of a file within the first of folders that holds it, as label/relative path. A file
+// that lies within none keeps its canonical path.
+std::string key_name(const std::filesystem::path& canonical, const std::vector<KeyFolder>& folders);
+
+// The text with the file of every .include and .lib line given by its key name, resolved as
+// included_files_in_text resolves it. Other lines are kept as they are.
+std::string text_for_key(std::string_view text, const std::filesystem::path& folder,
+                         const std::vector<KeyFolder>& folders);
+
 }  // namespace wirco::spice

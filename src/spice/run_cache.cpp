@@ -105,9 +105,14 @@ std::string CacheKey::digest() const
 }
 
 // CACHE
-RunCache::RunCache(std::filesystem::path folder) : folder_(std::move(folder))
+RunCache::RunCache(std::filesystem::path folder, Access access) : folder_(std::move(folder)), access_(access)
 {
     std::error_code error;
+    if (read_only()) {
+        if (!fs::is_directory(folder_, error))
+            fail("the run cache {} that is to be read does not exist or is not a folder", folder_.string());
+        return;
+    }
     fs::create_directories(folder_, error);
     if (error || !fs::is_directory(folder_))
         fail("cannot create run cache folder {}: {}", folder_.string(), error.message());
@@ -147,6 +152,11 @@ std::optional<MeterResult> RunCache::load(const CacheKey& key, std::string* disc
     if (reason.empty())
         return result;
 
+    if (read_only()) {
+        if (discarded != nullptr)
+            *discarded = fmt::format("{}: {} (kept, because this cache is only read)", path.string(), reason);
+        return std::nullopt;
+    }
     fs::remove_all(path, error);
     if (error)
         fail("cannot delete bad run cache entry {} ({}): {}", path.string(), reason, error.message());
@@ -157,6 +167,8 @@ std::optional<MeterResult> RunCache::load(const CacheKey& key, std::string* disc
 
 void RunCache::store(const CacheKey& key, const MeterResult& result) const
 {
+    if (read_only())
+        fail("the run cache {} is only read, and a run may not be stored in it", folder_.string());
     if (!valid_result(result))
         fail("refusing to cache an impossible result (period {} s, {} cycles, spread {} ppm)", result.period_s,
              result.cycles, result.spread_ppm);

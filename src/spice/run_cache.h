@@ -23,18 +23,23 @@ private:
 
 class RunCache {
 public:
-    explicit RunCache(std::filesystem::path folder);
+    enum class Access { read_write, read_only };
 
-    // A missing entry is nullopt. A torn or unreadable entry is deleted, its reason is put in
-    // discarded when given, and it also loads as nullopt so that the run is repeated.
+    // A read-write cache makes its folder. A read-only one needs the folder to exist and never changes it.
+    explicit RunCache(std::filesystem::path folder, Access access = Access::read_write);
+
+    // A missing entry is nullopt. A torn or unreadable entry is deleted (kept in a read-only cache), its reason
+    // is put in discarded when given, and it also loads as nullopt so that the run is repeated.
     std::optional<MeterResult> load(const CacheKey& key, std::string* discarded = nullptr) const;
     void store(const CacheKey& key, const MeterResult& result) const;
 
     std::filesystem::path entry_path(const CacheKey& key) const;
     const std::filesystem::path& folder() const { return folder_; }
+    bool read_only() const { return access_ == Access::read_only; }
 
 private:
     std::filesystem::path folder_;
+    Access access_;
 };
 
 }  // namespace wirco::spice

@@ -28,12 +28,11 @@ using wirco::testing::TemporaryFolder;
 
 const fs::path outside_nominal = root / "tests/cases/standin/outside_nominal.csv";
 const fs::path inside_nominal = root / "tests/cases/standin/inside_nominal.csv";
-const fs::path outside_standin = root / "tests/cases/standin/outside.csv";
-const fs::path committed_samples = root / "tests/cases/standin/samples.csv";
 
 Outcome calibrate(const fs::path& out, const fs::path& measured, const std::string& extra = "")
 {
-    return run_wirco("calibrate --measured " + measured.string() + " --out " + out.string() + " --jobs 2" + extra,
+    return run_wirco("calibrate --measured " + measured.string() + " --out " + out.string() + " --jobs 2" + extra +
+                         wirco::testing::main_job_cache(),
                      out / "stdout.txt");
 }
 
@@ -234,7 +233,8 @@ TEST(CalibrateCommand, SamplesOfAnotherMeasurementNameTheType)
     EXPECT_FALSE(fs::exists(out.path() / "calibration.json"));
 }
 
-// One cold sweep serves the spread, the histograms at both sample counts, and the run without samples.
+// The spread and histograms of nine samples and the run without samples, each a calibration of its own, and the
+// histograms of the committed samples from the main job.
 TEST(CalibrateCommand, SamplesGiveTheSpreadAndTheHistograms)
 {
     TemporaryFolder out{"wirco_calibrate_spread"};
@@ -272,12 +272,12 @@ TEST(CalibrateCommand, SamplesGiveTheSpreadAndTheHistograms)
         EXPECT_EQ(count, 9) << corner;
 
     // HISTOGRAMS OF THE COMMITTED SAMPLES
-    const Outcome committed =
-        calibrate(out.path(), outside_standin, " --samples " + committed_samples.string() + " --point outside");
-    ASSERT_EQ(committed.status, 0) << committed.output;
+    // The main job's calibration of the committed stand-ins
+    const fs::path main_job = wirco::testing::main_job;
+    ASSERT_TRUE(fs::is_regular_file(main_job / "calibration.json")) << "the fixture main_job writes " << main_job;
     const std::set<std::string> corners = {"nominal", "Cmax", "Cmin", "RCmax", "RCmin", "calibrated"};
     for (int type = 1; type <= 4; ++type) {
-        const fs::path csv = out.path() / fmt::format("histograms/type{}.csv", type);
+        const fs::path csv = main_job / fmt::format("histograms/type{}.csv", type);
         ASSERT_TRUE(fs::exists(csv)) << csv;
         const std::map<std::string, int> counts = corner_counts(histogram_rows(csv));
         std::set<std::string> found;
@@ -287,26 +287,26 @@ TEST(CalibrateCommand, SamplesGiveTheSpreadAndTheHistograms)
         }
         EXPECT_EQ(found, corners) << csv;
 
-        const fs::path png = out.path() / fmt::format("histograms/type{}.png", type);
+        const fs::path png = main_job / fmt::format("histograms/type{}.png", type);
         ASSERT_TRUE(fs::exists(png)) << png;
         EXPECT_TRUE(starts_as_png(png)) << png;
     }
-    const std::string histograms = read_text(out.path() / "calibration.md");
+    const std::string histograms = read_text(main_job / "calibration.md");
     EXPECT_NE(histograms.find("## Histograms"), std::string::npos) << histograms;
     EXPECT_NE(histograms.find("### Type IV"), std::string::npos) << histograms;
     EXPECT_NE(histograms.find("the 100 samples at point outside"), std::string::npos) << histograms;
 
     // The calibrated corner is an engine run, so it must land on the surface of the same sweep at (R_si, C_si).
     // A run at (R, C) exchanged misses type I by 18 %.
-    const auto calibrated = nlohmann::json::parse(read_text(out.path() / "calibration.json"));
+    const auto calibrated = nlohmann::json::parse(read_text(main_job / "calibration.json"));
     const double r_si = calibrated.at("r_si").get<double>();
     const double c_si = calibrated.at("c_si").get<double>();
-    const auto fits = nlohmann::json::parse(read_text(out.path() / "fits.json"));
+    const auto fits = nlohmann::json::parse(read_text(main_job / "fits.json"));
     for (const auto& fit : fits.at("types")) {
         const int type = fit.at("type") == "I" ? 1 : fit.at("type") == "II" ? 2 : fit.at("type") == "III" ? 3 : 4;
         const double surface_ps = fit.at("k1_ps").get<double>() * r_si + fit.at("k2_ps").get<double>() * c_si +
                                   fit.at("k3_ps").get<double>() * r_si * c_si + fit.at("k4_ps").get<double>();
-        const fs::path csv = out.path() / fmt::format("histograms/type{}.csv", type);
+        const fs::path csv = main_job / fmt::format("histograms/type{}.csv", type);
         const std::vector<HistogramRow> rows = histogram_rows(csv);
         const auto row = std::find_if(rows.begin(), rows.end(),
                                       [](const HistogramRow& entry) { return entry.corner == "calibrated"; });

@@ -29,7 +29,9 @@ const fs::path committed_samples = root / "tests/cases/standin/samples.csv";
 
 Outcome calibrate(const fs::path& out, const std::string& arguments)
 {
-    return run_wirco("calibrate " + arguments + " --out " + out.string() + " --jobs 2", out / "stdout.txt");
+    return run_wirco("calibrate " + arguments + " --out " + out.string() + " --jobs 2" +
+                         wirco::testing::main_job_cache(),
+                     out / "stdout.txt");
 }
 
 // Fields of a CSV's data rows by the first column, with '#' lines and the header left out
@@ -68,7 +70,8 @@ const json& error_entry(const json& findings, const std::string& type, const std
 }
 
 // MAIN JOB
-// One folder for every run, so that the corners are swept once and the later runs read the cache.
+// The main job with scribe options, then runs of other inputs in its folder. Every run finds its corners in
+// the main job's cache.
 TEST(FindingsCommand, MainJobThenCmaxFromItsOwnPeriodsThenFlagged)
 {
     TemporaryFolder out{"wirco_findings"};

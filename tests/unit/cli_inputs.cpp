@@ -235,12 +235,13 @@ TEST(InputFiles, EachBadFileIsNamedBeforeAnyRun)
 }
 
 // PROVENANCE
-// One cold sweep serves every step: the main job, every bad input and a flagged run into its folder, the good
-// rerun, the clone and the sweep that removes the calibration.
+// A copy of the main job's folder serves every step: every bad input and a flagged run into it, the good rerun,
+// the clone and the sweep that removes the calibration. The copied cache must answer every run of the rerun.
 TEST(Provenance, SameBytesFromTwoClonePathsAndAfterBadInputs)
 {
     TemporaryFolder folder{"wirco_provenance"};
     const fs::path out = folder.path() / "out";
+    fs::copy(wirco::testing::main_job, out, fs::copy_options::recursive);
     const std::string main_job = "calibrate --jobs 2 --measured tests/cases/standin/outside.csv --samples "
                                  "tests/cases/standin/samples.csv --point outside --out " + out.string();
     const std::vector<std::string> results = {"calibration.json", "calibration.md", "findings.md", "findings.json"};
@@ -252,8 +253,6 @@ TEST(Provenance, SameBytesFromTwoClonePathsAndAfterBadInputs)
     };
 
     // MAIN JOB
-    const Outcome first = run_wirco(main_job, folder.path() / "first.txt");
-    ASSERT_EQ(first.status, 0) << first.output;
     const std::vector<std::string> before = read_results();
     const std::string& json_text = before[0];
     for (const std::string& text : before) {
@@ -337,6 +336,11 @@ TEST(Provenance, SameBytesFromTwoClonePathsAndAfterBadInputs)
     // GOOD RERUN
     const Outcome again = run_wirco(main_job, folder.path() / "again.txt");
     ASSERT_EQ(again.status, 0) << again.output;
+    EXPECT_NE(again.output.find("run cache: 20 of 20 runs found in " + (out / "cache").string()), std::string::npos)
+        << again.output;
+    EXPECT_NE(again.output.find("run cache: 4 of 4 runs found in " + (out / "cache").string()), std::string::npos)
+        << again.output;
+    EXPECT_EQ(again.output.find("starting"), std::string::npos) << again.output;
     const std::vector<std::string> after = read_results();
     for (std::size_t index = 0; index < results.size(); ++index)
         EXPECT_EQ(after[index], before[index]) << results[index] << " differs after the flagged run";

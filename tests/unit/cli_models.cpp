@@ -29,7 +29,8 @@ const std::vector<std::string> model_files = {
 Outcome calibrate(const fs::path& out, const fs::path& measured)
 {
     fs::create_directories(out);
-    return run_wirco("calibrate --measured " + measured.string() + " --out " + out.string() + " --jobs 2",
+    return run_wirco("calibrate --measured " + measured.string() + " --out " + out.string() + " --jobs 2" +
+                         wirco::testing::main_job_cache(),
                      out / "stdout.txt");
 }
 
@@ -72,7 +73,7 @@ std::string last_net_as_n4(const std::string& text)
     return text.substr(0, last) + net;
 }
 
-// One calibration of the nominal stand-in at the outside point serves every step, because each costs a sweep.
+// One calibration of the nominal stand-in at the outside point serves every step.
 TEST(WrittenModels, WrittenReadBackAndRemovedOnAFlag)
 {
     TemporaryFolder folder{"wirco_models"};

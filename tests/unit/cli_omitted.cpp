@@ -46,7 +46,7 @@ double figure(const std::string& output, const std::string& name)
 }  // namespace
 
 // One calibration of the nominal stand-in at the outside point, with type II on the omitted list, serves every
-// step, because each calibration costs a sweep.
+// step.
 TEST(OmittedTypeCommands, CalibrateAndBothOpenStaBenchesReadTheOneList)
 {
     TemporaryFolder folder{"wirco_omitted"};
@@ -55,7 +55,9 @@ TEST(OmittedTypeCommands, CalibrateAndBothOpenStaBenchesReadTheOneList)
 
     // CALIBRATE
     const Outcome calibrated =
-        run_in(omitting, "calibrate --jobs 2 --measured " + outside_nominal.string() + " --out " + out.string(),
+        run_in(omitting,
+               "calibrate --jobs 2 --measured " + outside_nominal.string() + " --out " + out.string() +
+                   wirco::testing::main_job_cache(),
                folder.path() / "calibrate.txt");
     ASSERT_EQ(calibrated.status, 0) << calibrated.output;
     EXPECT_NE(calibrated.output.find("type II left out of the SPEF and Verilog"), std::string::npos)

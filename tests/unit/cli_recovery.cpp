@@ -39,11 +39,21 @@ void fill_standins(const TemporaryFolder& standins)
     standins.write("inside.csv", read_text(standin / "inside_nominal.csv"));
 }
 
-Outcome recovery(const TemporaryFolder& standins, const TemporaryFolder& out)
+// The bench as the sign-off runs it, on the main job's folder with a work folder of its own
+Outcome recovery(const TemporaryFolder& standins, const TemporaryFolder& work)
 {
-    return run_wirco("recovery --standins " + standins.path().string() + " --out " + out.path().string() +
-                         " --jobs 2",
-                     out.path() / "stdout.txt");
+    return run_wirco("recovery --standins " + standins.path().string() + " --written " +
+                         wirco::testing::main_job.string() + " --work " + work.path().string() + " --jobs 2",
+                     work.path() / "stdout.txt");
+}
+
+// Each cache entry's name and time
+std::map<std::string, fs::file_time_type> entries_of(const fs::path& cache)
+{
+    std::map<std::string, fs::file_time_type> entries;
+    for (const fs::directory_entry& entry : fs::directory_iterator(cache))
+        entries[entry.path().filename().string()] = entry.last_write_time();
+    return entries;
 }
 
 // The value printed as "name = number", if the name is printed at the start of a line
@@ -74,11 +84,24 @@ TEST(RecoveryCommand, NominalStandinsRecoverBothPoints)
     TemporaryFolder standins{"wirco_recovery_standins"};
     TemporaryFolder out{"wirco_recovery_out"};
     fill_standins(standins);
+    const fs::path main_cache = wirco::testing::main_job / "cache";
+    const auto before = entries_of(main_cache);
 
+    // The corners come from the main job's cache, which is left as it was.
     const Outcome outcome = recovery(standins, out);
     ASSERT_EQ(outcome.status, 0) << outcome.output;
+    EXPECT_NE(outcome.output.find("the bench reads the run cache " + main_cache.string() + " and never writes it"),
+              std::string::npos)
+        << outcome.output;
+    for (const auto& [name, point] : hidden)
+        EXPECT_NE(outcome.output.find("run cache: 20 of 20 runs found, 20 in the read-only " + main_cache.string() +
+                                      " and 0 in " + (out.path() / name / "cache").string()),
+                  std::string::npos)
+            << outcome.output;
+    EXPECT_EQ(outcome.output.find("starting"), std::string::npos) << outcome.output;
+    EXPECT_EQ(entries_of(main_cache), before);
     for (const auto& [name, point] : hidden) {
-        const auto result = nlohmann::json::parse(read_text(out.path() / "recovery" / name / "calibration.json"));
+        const auto result = nlohmann::json::parse(read_text(out.path() / name / "calibration.json"));
         const double c_pct = std::abs(result.at("c_si").get<double>() / point.c_scale - 1) * 100;
         const double r_pct = std::abs(result.at("r_si").get<double>() / point.r_scale - 1) * 100;
 
@@ -119,7 +142,7 @@ TEST(RecoveryCommand, StaleResultBesideGarbledStandinPrintsNoFigures)
     standins.write("outside.csv", garble(read_text(standin / "outside_nominal.csv")));
     const std::string stale = "{\"measured\": \"inside.csv\", \"measured_sha256\": \"" + std::string(64, 'b') +
                               "\", \"c_si\": 1.03, \"r_si\": 0.95, \"flags\": []}\n";
-    const fs::path stale_path = out.write("recovery/outside/calibration.json", stale);
+    const fs::path stale_path = out.write("outside/calibration.json", stale);
 
     const Outcome outcome = recovery(standins, out);
     EXPECT_EQ(outcome.status, 1) << outcome.output;

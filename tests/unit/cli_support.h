@@ -16,6 +16,16 @@ namespace wirco::testing {
 inline const std::filesystem::path root = WIRCO_SOURCE_DIR;
 inline const std::filesystem::path binary = WIRCO_BINARY;
 
+// The main job's output folder, written once by the ctest fixture main_job
+inline const std::filesystem::path main_job = WIRCO_MAIN_JOB;
+
+// For a case that calibrates inputs of its own and needs no run of its own: its engine finds the corners in
+// the main job's cache.
+inline std::string main_job_cache()
+{
+    return " --read-cache " + (main_job / "cache").string();
+}
+
 struct Outcome {
     int status = -1;
     std::string output;

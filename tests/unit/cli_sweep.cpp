@@ -172,8 +172,9 @@ TEST(SweepWorkers, FailedPartKeepsNoResultAndNoCacheEntry)
                 "[[point]]\nname = \"c0.90_r1.10\"\nc_scale = 0.90\nr_scale = 1.10\n\n"
                 "[[point]]\nname = \"floor\"\nc_scale = 1.0\nr_scale = 1e-300\n");
     const fs::path out = folder.path() / "out";
-    const Outcome outcome =
-        run_wirco("--out " + out.string() + " surface --types I --jobs 2", folder.path() / "stdout.txt", project);
+    const Outcome outcome = run_wirco("surface --types I --jobs 2 --written " + (folder.path() / "main").string() +
+                                          " --work " + out.string(),
+                                      folder.path() / "stdout.txt", project);
     EXPECT_EQ(outcome.status, 1) << outcome.output;
     EXPECT_NE(outcome.output.find("starting 2 workers for 8 runs of 1 type, at most 2 at once"), std::string::npos)
         << outcome.output;

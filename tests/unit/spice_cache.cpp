@@ -231,6 +231,49 @@ TEST(RunCache, EntryOfAnotherKeyIsDeleted)
     EXPECT_TRUE(cache.load(other).has_value());
 }
 
+// READ-ONLY CACHE
+TEST(RunCache, ReadOnlyCacheLoadsAndNeverWrites)
+{
+    TemporaryFolder folder;
+    RunCache writer(folder.path() / "main");
+    writer.store(sample_key(), sample_result);
+    const RunCache reader(folder.path() / "main", RunCache::Access::read_only);
+
+    const auto loaded = reader.load(sample_key());
+    ASSERT_TRUE(loaded.has_value());
+    EXPECT_EQ(loaded->cycles, sample_result.cycles);
+    EXPECT_THROW(reader.store(sample_key(), sample_result), Error);
+    CacheKey other;
+    other.add("deck", "other");
+    EXPECT_THROW(reader.store(other, sample_result), Error);
+    EXPECT_FALSE(fs::exists(reader.entry_path(other)));
+    EXPECT_EQ(entries_in(folder.path() / "main"), 1);
+}
+
+TEST(RunCache, ReadOnlyCacheKeepsATornEntry)
+{
+    TemporaryFolder folder;
+    RunCache writer(folder.path());
+    writer.store(sample_key(), sample_result);
+    const std::string whole = read_text(writer.entry_path(sample_key()));
+    write_text(writer.entry_path(sample_key()), whole.substr(0, whole.size() / 2));
+
+    const RunCache reader(folder.path(), RunCache::Access::read_only);
+    std::string discarded;
+    EXPECT_FALSE(reader.load(sample_key(), &discarded).has_value());
+    EXPECT_NE(discarded.find("kept, because this cache is only read"), std::string::npos) << discarded;
+    EXPECT_EQ(read_text(writer.entry_path(sample_key())), whole.substr(0, whole.size() / 2));
+}
+
+TEST(RunCache, MissingReadOnlyFolderFails)
+{
+    TemporaryFolder folder;
+    EXPECT_THROW(RunCache(folder.path() / "absent", RunCache::Access::read_only), Error);
+    EXPECT_FALSE(fs::exists(folder.path() / "absent"));
+    write_text(folder.path() / "file", "x");
+    EXPECT_THROW(RunCache(folder.path() / "file", RunCache::Access::read_only), Error);
+}
+
 TEST(RunCache, UnreadableEntryIsDeleted)
 {
     TemporaryFolder folder;

@@ -46,7 +46,7 @@ struct Bench {
     std::filesystem::path netlist;
     std::unique_ptr<Engine> engine;
 
-    explicit Bench(int type = 1, MeterSettings meter = EngineSettings{}.meter)
+    explicit Bench(int type = 1, MeterSettings meter = EngineSettings{}.meter, std::filesystem::path read_cache = {})
     {
         oscillator = Oscillator::read(root / "tests/cases/sky130hd/met1" / ("rosc_type" + std::to_string(type) + ".sp"), lef, wirco::testing::sky130_kit().pin_layer);
         netlist = write_netlist(oscillator, "netlist.sp");
@@ -57,6 +57,8 @@ struct Bench {
         settings.models = kit_file("sky130A/libs.tech/combined/sky130.lib.spice");
         settings.run_folder = folder / "run";
         settings.cache_folder = folder / "cache";
+        settings.read_cache = std::move(read_cache);
+        settings.key_folders = {{"out", folder}, {"$PDK_ROOT", kit_file("")}};
         engine = std::make_unique<Engine>(settings, library, models);
         engine->select(oscillator, netlist);
     }
@@ -272,6 +274,50 @@ TEST(EngineCache, TornEntryIsRerun)
     EXPECT_TRUE(bench.engine->run(1.0, 1.0).cached);
 }
 
+// The netlist lies in each output folder, so only a key without that folder's path lets the second find the
+// first one's entry.
+TEST(EngineCache, SecondFolderFindsTheFirstsEntryAndAByteChangeMisses)
+{
+    Bench main;
+    const RunResult first = main.engine->run(1.0, 1.0);
+    ASSERT_FALSE(first.cached);
+    const auto values = main.oscillator.element_values(1.0, 1.0);
+    main.engine.reset();  // a process holds one ngspice session
+
+    // COPIED IN
+    Bench copied;
+    std::filesystem::copy(main.folder / "cache", copied.folder / "cache");
+    const std::optional<RunResult> found = copied.engine->cached(values);
+    ASSERT_TRUE(found.has_value());
+    EXPECT_FALSE(found->from_read_cache);
+    EXPECT_EQ(found->period_s, first.period_s);
+    copied.engine.reset();
+
+    // READ IN PLACE
+    Bench reading(1, EngineSettings{}.meter, main.folder / "cache");
+    const RunResult read = reading.engine->run(1.0, 1.0);
+    EXPECT_TRUE(read.cached);
+    EXPECT_TRUE(read.from_read_cache);
+    EXPECT_EQ(read.period_s, first.period_s);
+    EXPECT_EQ(reading.cache_entries(), 0u);
+    EXPECT_EQ(main.cache_entries(), 1u);
+
+    // ONE BYTE OF THE NETLIST
+    std::string text = read_text(reading.netlist);
+    const std::size_t comment = text.find("* rosc_type1");
+    ASSERT_EQ(comment, 0u);
+    text[2] = 'R';
+    std::ofstream(reading.netlist, std::ios::trunc) << text;
+    ASSERT_EQ(std::filesystem::file_size(reading.netlist), std::filesystem::file_size(main.netlist));
+    reading.engine->select(reading.oscillator, reading.netlist);
+    EXPECT_FALSE(reading.engine->cached(values).has_value());
+    const RunResult again = reading.engine->run(1.0, 1.0);
+    EXPECT_FALSE(again.cached);
+    EXPECT_EQ(again.period_s, first.period_s);
+    EXPECT_EQ(reading.cache_entries(), 1u);
+    EXPECT_EQ(main.cache_entries(), 1u);
+}
+
 TEST(EngineCache, FailedRunIsNotCached)
 {
     // A bound no real ring meets, so the run ends at its cycle limit
@@ -302,4 +348,10 @@ TEST(EngineCache, LookUpRunsNothing)
     EXPECT_EQ(found->period_s, run.period_s);
     EXPECT_EQ(found->cycles, run.cycles);
     EXPECT_FALSE(bench.engine->cached(bench.oscillator.element_values(1.0, 1.0)).has_value());
+
+    // The look-up by scales takes the run's element values, in the same order.
+    const auto by_scales = bench.engine->cached(1.17, 0.78);
+    ASSERT_TRUE(by_scales.has_value());
+    EXPECT_EQ(by_scales->period_s, run.period_s);
+    EXPECT_FALSE(bench.engine->cached(0.78, 1.17).has_value());
 }

@@ -134,6 +134,55 @@ TEST(Includes, EnvironmentVariableIsExpanded)
     EXPECT_NE(failure_of(deck).find("WIRCO_TEST_MODELS"), std::string::npos);
 }
 
+// KEY NAMES
+TEST(KeyNames, FirstFolderThatHoldsTheFileNamesIt)
+{
+    TemporaryFolder folder;
+    const fs::path root = folder.path() / "project";
+    const fs::path out = root / "build" / "wirco";
+    const fs::path netlist = folder.write("project/build/wirco/netlists/rosc_type1.sp", "* ring\n");
+    const fs::path deck = folder.write("project/decks/engine.sp", "* deck\n");
+    const fs::path beside = folder.write("project/build/wircox/n.sp", "* beside the output folder\n");
+    const fs::path elsewhere = folder.write("elsewhere/m.sp", "* models\n");
+
+    const std::vector<KeyFolder> out_first = {{"out", out}, {"root", root}};
+    EXPECT_EQ(key_name(netlist, out_first), "out/netlists/rosc_type1.sp");
+    EXPECT_EQ(key_name(deck, out_first), "root/decks/engine.sp");
+    EXPECT_EQ(key_name(beside, out_first), "root/build/wircox/n.sp");
+    EXPECT_EQ(key_name(elsewhere, out_first), elsewhere.generic_string());
+
+    const std::vector<KeyFolder> root_first = {{"root", root}, {"out", out}};
+    EXPECT_EQ(key_name(netlist, root_first), "root/build/wirco/netlists/rosc_type1.sp");
+    EXPECT_EQ(key_name(deck, root_first), "root/decks/engine.sp");
+    EXPECT_EQ(key_name(netlist, {}), netlist.generic_string());
+}
+
+TEST(KeyNames, DeckTextOfTwoFoldersKeysTheSame)
+{
+    TemporaryFolder first;
+    TemporaryFolder second;
+    write_tree(first);
+    write_tree(second);
+    const std::string text = "* deck\n  .include \"common.sp\"\n.LIB lib/models.lib FF\nr1 a b 1k\n.end";
+
+    const std::string keyed_first = text_for_key(text, first.path(), {{"out", first.path()}});
+    const std::string keyed_second = text_for_key(text, second.path(), {{"out", second.path()}});
+    EXPECT_EQ(keyed_first, "* deck\n.include \"out/common.sp\"\n.lib \"out/lib/models.lib\" ff\nr1 a b 1k\n.end");
+    EXPECT_EQ(keyed_first, keyed_second);
+
+    // Without a folder to name them, each keeps its own absolute path.
+    EXPECT_NE(text_for_key(text, first.path(), {}), text_for_key(text, second.path(), {}));
+    EXPECT_NE(text_for_key(text, first.path(), {}).find((first.path() / "common.sp").generic_string()),
+              std::string::npos);
+}
+
+TEST(KeyNames, MissingFileFails)
+{
+    TemporaryFolder folder;
+    EXPECT_THROW(text_for_key(".include absent.sp\n", folder.path(), {{"out", folder.path()}}), Error);
+    EXPECT_THROW(text_for_key(".include\n", folder.path(), {{"out", folder.path()}}), Error);
+}
+
 // FAILURES
 TEST(Includes, MissingIncludeNamesIncludingFile)
 {
