@@ -5,8 +5,8 @@ The plan was reviewed once before design work started (findings D1 to D15), and 
 and the specification later gave two more cases (S1 and S2). The later cases R1 to R8 came from the landed
 sweep and the plans of the next parts, R9 to R13 from the plan of the written models and the findings report, R14
 and R15 from the plan of the repair of provenance, R16 from the plan of the grouped stand-in transients, and R17 from a trial of the
-benches of the written models on damaged copies of the main job's output. V6 and V11 came from a reading of the
-issues of the next release. Every finding below was
+benches of the written models on damaged copies of the main job's output. V6 to V8 and V11 came from a reading of
+the issues of the next release. Every finding below was
 accepted. The table gives the failing case in short, the change that answers it and what now covers it. Where the part is not built,
 the row says so and names the pending row that stands for it.
 
@@ -268,7 +268,7 @@ benches of the written models share.
      - moderate
      - ``wirco calibrate`` removes ``calibration.json`` and ``calibration.md`` from its output folder before it
        reads its input, takes ``--out`` for a folder of its own, and records the SHA-256 of the bytes it parsed.
-       ``wirco recovery`` calibrates each hidden point into ``recovery/NAME`` under its output folder, hashes each
+       ``wirco recovery`` calibrates each hidden point into ``NAME`` under the bench's own folder, hashes each
        measured file again and fails on a missing or garbled result, a point that is missing, not finite or not
        positive, and another input's hash.
      - ``CalibrateCommand.GarbledFileLeavesNoOlderResult``,
@@ -418,12 +418,13 @@ benches of the written models share.
 Next release
 ------------
 
-V6 and V11 came from a reading of the issues of the next release (the kit descriptor with the via stacks, the met2
-and met3 oscillators and the calibration per layer). Both are answered in the tech LEF reader and the deck builder,
-and V11 also in the files that were made again once the mcon landed. The other findings of that reading (V1 to V5,
-V7 to V10 and V12 to V14) belong to parts that are not built yet: the repair of CI's time and of the run cache
-(V7, V8), and the parts that stand under ``unbuilt:met2-met3-oscillators``, ``unbuilt:per-layer-calibration`` and
-``unbuilt:sg13g2-flow`` in ``signoff/pending``.
+V6 to V8 and V11 came from a reading of the issues of the next release (the kit descriptor with the via stacks,
+the repair of CI's time and of the run cache, the met2 and met3 oscillators and the calibration per layer). V6 and
+V11 are answered in the tech LEF reader and the deck builder, and V11 also in the files that were made again once
+the mcon landed. V7 and V8 are answered in the run cache, the benches, the build and the integration tests. The
+other findings of that reading (V1 to V5, V9, V10 and V12 to V14) belong to the parts that stand under
+``unbuilt:met2-met3-oscillators``, ``unbuilt:per-layer-calibration`` and ``unbuilt:sg13g2-flow`` in
+``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -445,6 +446,26 @@ V7 to V10 and V12 to V14) belong to parts that are not built yet: the repair of 
        cut resistances summed by hand), ``TechLef.KitCutLayersRead`` (licon read without a resistance),
        ``TechLefVias.CutWithoutResistanceFailsOnlyWhenStacked``, ``Oscillator.StackCutWithoutResistanceFails`` and
        ``TechLef.KitCutAfterMet1Fails``
+   * - V7
+     - The run cache keyed the deck text, which includes the oscillator netlist by the absolute path of the output
+       folder. A calibration into ``build/wirco/recovery/outside`` after the main job found none of its 68 entries
+       and swept all 20 corners cold, so the recovery bench and the ``sta`` bench's engine run gained nothing from
+       the main job.
+     - serious
+     - Every included file enters the key by its SHA-256 and by its path within the output folder, the root or
+       ``$PDK_ROOT``, and the deck's ``.include`` and ``.lib`` lines name their files the same way. The ``surface``,
+       ``recovery`` and ``sta`` benches look their runs up in the main job's cache, which they never write, and
+       store their own runs in their own folder. The look-up by scale factors takes the element values of the run
+       it stands for, so the planted fault ``rc_exchanged`` now changes both and still runs its corners.
+     - ``EngineCache.SecondFolderFindsTheFirstsEntryAndAByteChangeMisses`` (a copied cache and a read-only one
+       both answer a second folder, and one changed byte of the netlist misses), ``KeyNames.*``,
+       ``RunCache.ReadOnlyCacheLoadsAndNeverWrites``, ``RunCache.ReadOnlyCacheKeepsATornEntry``,
+       ``EngineCache.LookUpRunsNothing``, ``Provenance.SameBytesFromTwoClonePathsAndAfterBadInputs`` (the main
+       job's folder copied elsewhere reruns with no worker started and the same bytes) and
+       ``RecoveryCommand.NominalStandinsRecoverBothPoints`` (20 of 20 corners a point from the main job's cache,
+       whose entries keep their names and times). In the sign-off the main job's cache answered 20 of the 40 runs
+       of ``surface``, 40 of 40 of ``recovery`` and 4 of 4 of ``sta``, and ``rc_exchanged`` still failed
+       ``recovery_inside_r`` at 8.519302%.
    * - V11
      - The mcon moves type I by about 0.34%, but the committed nominal-device CSVs (held to the engine within
        0.01%), the direct bench's hand deck (within 1e-4) and the STA fixed-slew case (within 0.1%) held met1

@@ -57,7 +57,7 @@ The specification's limits are in `signoff/wirco.limits.toml`, a locked copy tha
 |---|---|---|
 | `surface` | `unseen_type1_pct` to `unseen_type4_pct` | runs every type directly at the hidden points and at (C, R) = (0.90, 1.10), (1.10, 0.90) and (1.25, 0.70), and prints the worst error of the fitted surface |
 | `period_type1` to `period_type4` | `engine_error_pct` | reruns the engine's nominal run as a plain ngspice deck and compares the `.meas` period with the engine's |
-| `recovery` | `outside_c_pct`, `outside_r_pct`, `inside_c_pct`, `inside_r_pct` | calibrates each committed stand-in CSV into a folder of its own and prints abs(recovered / hidden - 1) on each axis |
+| `recovery` | `outside_c_pct`, `outside_r_pct`, `inside_c_pct`, `inside_r_pct` | calibrates each committed stand-in CSV into a folder of its own, with the corners from the main job's run cache, and prints abs(recovered / hidden - 1) on each axis |
 | `standin` | `replay_pct` | reruns stand-in samples 0, 14, 28, 42, 57, 71, 85 and 99 and prints their worst difference from the committed periods |
 | `layer_rc` | `worst_pct` | sources the written `layer_rc.tcl` in OpenROAD after the tech LEF and the tt Liberty, and compares every routing layer's R and C at full precision with the LEF reader's minimum-width values times (R_si, C_si) |
 | `spef` | `worst_pct` | reads every written SPEF with its cut Verilog in OpenSTA, and compares each net's total R (from its `*RES`) with length times the LEF reader's per-um value at that wire's own width times R_si plus both via stacks at the LEF's cut resistance, and its total C (from `report_net`) with length times the per-um value times C_si. The `*D_NET` total is held to the sum of the net's `*CAP` |
@@ -84,7 +84,6 @@ Every type has a `direct_typeN` row, which is never left out. A type whose OpenS
 | `build/wirco/netlists/rosc_typeN.sp` | the oscillator with its stage wires as five pi sections between their two via stacks at nominal values, followed by the extracted kit cells |
 | `build/wirco/corner_periods.csv` | period of every type at every corner, with cycles and spread |
 | `build/wirco/fits.txt`, `fits.json` | k1 to k4 per type, the residual at every corner and the condition number |
-| `build/wirco/surface_check.csv` | direct runs against the surface at the unseen points |
 | `build/wirco/calibration.json`, `calibration.md` | the flags (at the top of `calibration.md`, with each flagged value marked), the calibrated point (R_si, C_si), every type's residual, the solver's iterations and condition number, the spread of the point when samples were given, and the inputs: the layer and its nominal R and C per um at each oscillator width, its via stack, the ngspice release, device section, supply and temperature, and every input file by path and SHA-256 |
 | `build/wirco/findings.md`, `findings.json` | written by every calibration, after `calibration.json`, from that file, `corner_periods.csv` and `fits.json`, and ending with the same inputs. With a flag raised, the flags stand at the top and no verdict is given |
 | `build/wirco/layer_rc.tcl` | written only when no flag is raised: `set_layer_rc` for every routing layer of the tech LEF at its minimum width, in kohm/um and pF/um, scaled by (R_si, C_si), with the inputs in its header comment. Source it after a Liberty in kohm and pF |
@@ -92,11 +91,11 @@ Every type has a `direct_typeN` row, which is never left out. A type whose OpenS
 | `build/wirco/sta/rosc_typeN.v` | written only when no flag is raised: the cut oscillator with the kit cell names, ports `en`, `ring_in` and `ring_out` |
 | `build/wirco/histograms/typeN.csv`, `typeN.png` | with samples only, the error of every sample against each corner's period and the calibrated corner's, in bins of 0.25 %, and their plot. The text histograms are in `calibration.md` |
 | `build/wirco/benches/period_typeN.sp` | the second-simulation deck of each type |
-| `build/wirco/recovery/NAME/` | the recovery bench's calibration of each hidden point, with its own sweep and cache |
 | `build/wirco/standin/LABEL/` | stand-in decks (`decks/N/`) and their ngspice logs (`runs/N/worker.log`), for `all`, `replay` or `sample` |
 | `build/wirco/runs/N/` | the Nth job of the last sweep, a whole type or a part of one: its engine deck, ngspice log (`run.log`), output (`worker.log`) and results (`result.json`) |
 | `build/wirco/runs/main/` | the main process's ngspice log, which only reads the version for the cache key |
-| `build/wirco/cache/` | measured periods keyed by the SHA-256 of everything that reaches ngspice |
+| `build/wirco/cache/` | measured periods keyed by the SHA-256 of everything that reaches ngspice, with included files by content and by paths within the output folder, the root or `$PDK_ROOT`. The `surface`, `recovery` and `sta` benches read it and never write it |
+| `build/surface/` | `make surface`: the surface bench's own runs and `surface_check.csv`, its direct runs against the surface at the unseen points. In the sign-off the bench writes them under its own folder |
 
 ## Layout
 

@@ -92,7 +92,7 @@ Two more benches hold the written models to the transistors. Both read the main 
 
 The `direct` bench (`wirco direct-check`) plays the layer RC back. OpenROAD reads the tech LEF and the tt Liberty, sources `layer_rc.tcl` and prints every routing layer's R and C at full precision (`sta/layer_rc_written.tcl`), because `report_layer_rc` prints three digits (D3). Every minimum-width stage wire takes the R and C that OpenROAD then holds for its layer. Type III's 0.28 um wire takes the LEF reader's 0.28 um values times (R_si, C_si) instead, because `set_layer_rc` holds minimum-width values only, and the bench says so on that type's line (D11). Each type is written as a plain batch deck (`decks/direct.sp`) with the extracted cells, `.lib` section `tt`, `.temp 25`, the five pi sections of every wire with their values written in and no `alter`. Its `.spiceinit` holds the engine session's settings. The step follows the engine's rule for the deck's own element values, ten rising crossings are measured by `.meas`, and the engine's meter picks the window from them (three start-up cycles, five that agree within 50 ppm). The figure is abs(D_direct / D_si - 1) in percent, with D_si the type's median in the measured CSV that `calibration.json` names, whose SHA-256 must still match.
 
-The `sta` bench (`wirco sta-check`) runs the engine at (C_si, R_si) with nominal devices, in its own folder and cache, and takes half of each type's period as the reference. OpenSTA then reads the tt Liberty, the type's cut Verilog and its SPEF (`sta/sta_ring.tcl`). The Tcl names `dmp_ceff_elmore`, holds the enable at 1 with `set_case_analysis`, and loads `ring_out` with the rise and fall capacitance of the NAND's B pin as the bench reads them from the Liberty. The rising and falling slews at `ring_in` start at zero and are set to those found at `ring_out` until neither moves by 0.01 ps or more, in at most 20 passes, else the bench fails. The ring path is the mean of the rising and falling traversals from `ring_in` to `ring_out`, and the figure is abs(ring path / half-period - 1) in percent. For every stage arc and edge the bench prints the input slew and the effective load of OpenSTA's `report_dcalc` beside the first and last index of the arc's Liberty tables, and names any lookup that lies outside them as extrapolated.
+The `sta` bench (`wirco sta-check`) runs the engine at (C_si, R_si) with nominal devices in its own folder, where the main job's run cache answers every run, and takes half of each type's period as the reference. OpenSTA then reads the tt Liberty, the type's cut Verilog and its SPEF (`sta/sta_ring.tcl`). The Tcl names `dmp_ceff_elmore`, holds the enable at 1 with `set_case_analysis`, and loads `ring_out` with the rise and fall capacitance of the NAND's B pin as the bench reads them from the Liberty. The rising and falling slews at `ring_in` start at zero and are set to those found at `ring_out` until neither moves by 0.01 ps or more, in at most 20 passes, else the bench fails. The ring path is the mean of the rising and falling traversals from `ring_in` to `ring_out`, and the figure is abs(ring path / half-period - 1) in percent. For every stage arc and edge the bench prints the input slew and the effective load of OpenSTA's `report_dcalc` beside the first and last index of the arc's Liberty tables, and names any lookup that lies outside them as extrapolated.
 
 A type whose ring path misses its `sta_typeN` row is left out of the written SPEF and Verilog by a row `spef-typeN` in `signoff/omitted_types`, which `calibrate`, the `spef` bench and the `sta` bench all read. The `sta` bench then times it from a SPEF and Verilog that it writes into its own folder, and prints its figure. A direct row is never left out. The list is empty.
 
@@ -124,7 +124,7 @@ The four benches check what they read before any tool runs, so that no row can p
 
 The Tcl scripts print a step line (`while reading SPEF PATH`, `while linking rosc_type1`, `while sourcing layer RC PATH`) before each step. When OpenSTA or OpenROAD fails, the bench names the step before the tool's first `Error` line and quotes that line with its number in the worker's log, and a warning or error that the report readers meet is named with its step too. A direct run that ends without converging, or without its periods, names its type, its layer and the R and C that it played back, and ngspice's `Timestep too small` line counts as an error line to quote.
 
-The `DamagedModels` tests run the benches on copies of one good output, which the ctest fixture `written_models` calibrates from the nominal stand-in at the outside point, each copy with one damage. The good output itself must pass all four benches.
+The `DamagedModels` tests run the benches on copies of one good output, which the ctest fixture `written_models` calibrates from the nominal stand-in at the outside point, each copy with one damage. The good output itself must pass all four benches. That fixture takes its corners from the cache of the ctest fixture `main_job`, which runs the main job once in `build/cmake/fixtures/main_job`. The command tests that only read the main job's outputs read that folder, and those that calibrate inputs of their own read its cache with `--read-cache`. The tests of the engine, the workers and the stand-in decks run cold.
 
 ## Spread
 
@@ -213,7 +213,7 @@ The cold runs took 7.9 s (outside) and 11.1 s (inside). The outside command run 
 
 ## Recovery bench
 
-`wirco recovery [--standins DIR]` is the bench of the recovery rows. It reads the hidden points from `DIR/hidden_points.toml` (default `tests/cases/standin`) and calibrates `DIR/NAME.csv` for each point, in file order, into a folder of its own, `recovery/NAME` under the output folder. Each folder keeps its own cache, so the first run of each point is a cold corner sweep.
+`wirco recovery [--standins DIR]` is the bench of the recovery rows. It reads the hidden points from `DIR/hidden_points.toml` (default `tests/cases/standin`) and calibrates `DIR/NAME.csv` for each point, in file order, into `NAME` under the bench's own folder (`--work`, else `$SIGNOFF_DIR`). Every corner comes from the main job's run cache (`build/wirco/cache`, or that of `--written`), which the bench never writes, so after the main job the bench starts no worker. Runs that the cache cannot answer go to the point's own folder.
 
 A raised flag does not stop the bench. The point in `calibration.json` is still reported, so a planted fault ends as a failing figure and not as an error (D8, D9). An input that cannot be read, or a failed run, ends the command non-zero as in `calibrate`. After every calibration the bench hashes each measured file again and reads each `calibration.json` back from disk. It fails, naming the file, when the file is missing or not valid JSON, when `c_si` or `r_si` is missing, null (how the writer records a value that is not finite) or not above zero, when the flags list is missing, and when `measured_sha256` differs from the file's hash now (R4).
 
@@ -224,7 +224,7 @@ A raised flag does not stop the bench. The point in `calibration.json` is still 
 
 Each point also gets a line with the hidden and recovered values, the signed errors and the kinds of flags raised. `RecoveryCommand.NominalStandinsRecoverBothPoints` runs the bench on copies of the nominal-device CSVs named `outside.csv` and `inside.csv`. The same bench on such copies (`wirco recovery --jobs 6 --standins DIR`, with DIR holding `hidden_points.toml` and the two copies, 2026-12-21 at 05:32 UTC on cores 2 to 7 of the 8-core host, 22.2 s) printed 0.000421 and 0.471643 for outside (C, R) and 0.004271 and 0.047427 for inside, the errors of the table above.
 
-On the committed Monte Carlo stand-ins with the mcon, the bench printed the figures below in `signoff run signoff/wirco.toml` on the 8-core host on 2026-12-21 from 05:25 to 05:29 UTC. It ran as `wirco recovery` with 8 workers, and its two cold calibrations took 15.3 s and 11.3 s inside the sign-off.
+On the committed Monte Carlo stand-ins with the mcon, the bench printed the figures below in `signoff run signoff/wirco.toml` on the 8-core host on 2026-12-21 from 05:25 to 05:29 UTC. It ran as `wirco recovery` with 8 workers, and its two cold calibrations took 15.3 s and 11.3 s inside the sign-off. Since the bench reads the main job's cache, it printed the same four figures in the sign-off on the 8-core host on 2026-12-21 at 07:41 UTC, in about 4 s with no worker started.
 
 | Point | Hidden (C, R) | Recovered C_si | Recovered R_si | C figure | R figure | Flags |
 |---|---|---|---|---|---|---|
@@ -242,7 +242,7 @@ A hand check of the outside R figure: 0.607156 / 0.60 - 1 = 0.011927, or 1.1927 
 
 ## Planted faults
 
-The recovery rows are what catches a wrong model, so the sign-off plants the four faults of the specification in a copy of the project and requires each to fail the row that its entry names. Each fault is a patch in `tests/faults/`, and `tests/faults/build.sh` configures a build tree of its own in the copy and remakes only the `wirco` binary. The copied `build/cmake` cannot be used, because its makefiles name the original tree by absolute path and would compile the original sources. Where ccache is installed, the build keeps its cache in `build/ccache`, keyed on paths relative to the project root, and the copy carries it along, so the fault's build compiles only the file that its patch touched and links. The stand-ins are never remade, so every fault is judged against the committed medians (D15).
+The recovery rows are what catches a wrong model, so the sign-off plants the four faults of the specification in a copy of the project and requires each to fail the row that its entry names. Each fault is a patch in `tests/faults/`, and `tests/faults/build.sh` configures a build tree of its own in the copy and remakes only the `wirco` binary. The copy carries the main job's run cache, and the recovery bench reads it. `k3_negated` and `dsi_type1` leave the runs alone, so every corner comes from that cache. `wire_cap_1000` changes the netlist, whose content is in the key, and `rc_exchanged` changes the element values that the look-up and the run both take, so both run their corners again (only the nominal corner of `rc_exchanged`, whose two scales are equal, is found). The copied `build/cmake` cannot be used, because its makefiles name the original tree by absolute path and would compile the original sources. Where ccache is installed, the build keeps its cache in `build/ccache`, keyed on paths relative to the project root, and the copy carries it along, so the fault's build compiles only the file that its patch touched and links. The stand-ins are never remade, so every fault is judged against the committed medians (D15).
 
 In `signoff run signoff/wirco.toml` on the 8-core host on 2026-12-21 from 05:25 to 05:29 UTC, on the stand-ins with the mcon, the four named rows printed 8.519302 %, 66.66667 %, 83.33333 % and 80.58252 %, and the four faults took 94 s in all. The table below is from the recovery lines of that run.
 
@@ -252,6 +252,8 @@ In `signoff run signoff/wirco.toml` on the 8-core host on 2026-12-21 from 05:25 
 | `k3_negated` | (1.420370, 0.200000) | 18.36 %, 66.67 % | (1.296658, 0.200000) | 25.89 %, 78.95 % | bound, 4 residual | `recovery_outside_r` |
 | `wire_cap_1000` | (0.200000, 0.200000) | 83.33 %, 66.67 % | (0.200000, 0.200000) | 80.58 %, 78.95 % | 2 bound, 4 residual, 4 range | `recovery_outside_c` |
 | `dsi_type1` | (0.200000, 0.200000) | 83.33 %, 66.67 % | (0.200000, 0.200000) | 80.58 %, 78.95 % | 2 bound, 4 residual | `recovery_inside_c` |
+
+The sign-off on the 8-core host on 2026-12-21 at 07:41 UTC, with the benches on the main job's cache, printed the same four figures, and the four faults took 88 s.
 
 The earlier runs below were all made before the mcon:
 

@@ -26,7 +26,7 @@ the worker count alone (`split_job_groups` in `src/spice/pool.cpp`):
 
 A group with a single uncached point is therefore never split. With the four types of five corners, 5 workers
 cut type I into parts of three and two points, and 8 workers cut every type that way. After `make calibrate`
-the corners are cached, so `wirco surface` splits only the unseen points.
+the corners are in the main job's cache, which `wirco surface` reads, so it splits only the unseen points.
 
 Each job runs in `runs/<N>/`, numbered in job order, and its folder may hold a whole type or part of one. The
 main process requires every `result.json` to hold exactly its job's points in order, then merges the cached and
