@@ -18,7 +18,7 @@ deps:
 	.ci/deps.sh
 
 $(BUILD)/Makefile: CMakeLists.txt | deps
-	cmake -S . -B $(BUILD) -DCMAKE_BUILD_TYPE=RelWithDebInfo
+	cmake -S . -B $(BUILD) -DCMAKE_BUILD_TYPE=Release
 
 wirco: deps $(BUILD)/Makefile
 	cmake --build $(BUILD) --target wirco -j $(JOBS)
