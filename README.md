@@ -22,7 +22,7 @@ The tests:
 make test
 ```
 
-Both first install the Debian packages they need when one is missing (`.ci/deps.sh`, the one list that `.ci/run` installs too). As a user who is not root, a missing package stops the build with the list to install. `make calibrate` builds only the `wirco` binary and `make test` builds the tests too, both with CMake into `build/cmake`, and both first write the kit descriptor's cells, extracted with capacitance, to `build/extracted/` with `signoff extract`. `KIT=FILE` names another descriptor. `PDK_ROOT` must name the kit folder. `JOBS` defaults to the cores this process may use (as `nproc` counts them) and is passed to the build, to ctest and to every `wirco` command as `--jobs`. `make calibrate MEASURED=FILE SAMPLES=` calibrates another CSV without a spread, and `SAMPLES=FILE POINT=NAME` give it one. `SCRIBE_C=C SCRIBE_R=R` pass a scribe-line pair to the findings as `--scribe-c` and `--scribe-r`, both in x nominal. The command exits 1 when the result raises a flag (doc/calibration.md). CI runs `.ci/run`, which installs the packages, runs `make test` and `make calibrate`, writes the oscillator study and the sample findings report again and compares each with the committed one, and then runs the whole sign-off.
+Both first install the Debian packages they need when one is missing (`.ci/deps.sh`, the one list that `.ci/run` installs too). As a user who is not root, a missing package stops the build with the list to install. `make calibrate` builds only the `wirco` binary and `make test` builds the tests too, both with CMake into `build/cmake` (a Release build at -O2 without debug information, with precompiled headers, and the tests' own sources at -O0), and both first write the kit descriptor's cells, extracted with capacitance, to `build/extracted/` with `signoff extract`. `KIT=FILE` names another descriptor. `PDK_ROOT` must name the kit folder. `JOBS` defaults to the cores this process may use (as `nproc` counts them) and is passed to the build, to ctest and to every `wirco` command as `--jobs`. `make calibrate MEASURED=FILE SAMPLES=` calibrates another CSV without a spread, and `SAMPLES=FILE POINT=NAME` give it one. `SCRIBE_C=C SCRIBE_R=R` pass a scribe-line pair to the findings as `--scribe-c` and `--scribe-r`, both in x nominal. The command exits 1 when the result raises a flag (doc/calibration.md). CI runs `.ci/run`, which installs the packages, runs `make test` and `make calibrate`, writes the oscillator study and the sample findings report again and compares each with the committed one, and then runs the whole sign-off.
 
 `wirco` finds the project root as the nearest folder at or above the current one that holds `decks/engine.sp`, or takes it from `--root`, which is relative to the current folder. Run elsewhere without `--root`, it stops and says that `--root` must name the root. Every other relative path option (`--kit`, `--lef`, `--models`, `--corners`, `--out`, `--measured`, `--samples`, `--standins`, `--points`, `--output`, `--written`, `--work`, `--log`) is taken relative to the root, never to the current folder. `--lef` and `--models` replace the descriptor's files, `--out DIR` replaces `build/wirco`, and `--jobs N` (a whole number of at least 1, default: the cores this process may use) bounds the workers. Usage errors end with status 2, and every other error with status 1.
 
