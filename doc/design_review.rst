@@ -466,6 +466,19 @@ other findings of that reading (V1 to V5, V9, V10 and V12 to V14) belong to the 
        whose entries keep their names and times). In the sign-off the main job's cache answered 20 of the 40 runs
        of ``surface``, 40 of 40 of ``recovery`` and 4 of 4 of ``sta``, and ``rc_exchanged`` still failed
        ``recovery_inside_r`` at 8.519302%.
+   * - V8
+     - met1 alone took 32.9 min on 2 cores (build about 14 min, tests 314 s, sign-off rows 484 s, faults 280 s),
+       over the 30 min budget, and the met2 and met3 oscillators and their stand-ins would add about 3.5 and
+       10 min, so sky130 alone would reach about 46 min.
+     - serious
+     - CI builds at -O2 without debug information, with the heavy headers precompiled per target and the tests'
+       own sources at -O0. The integration cases that only read the main job's outputs read those of the ctest
+       fixture ``main_job``, the cases that calibrate inputs of their own take its corners from its cache, and
+       the four longest cases start first. The benches read the main job's cache (V7). The eight locked replay
+       samples stay.
+     - ``.ci/run`` on a clean clone pinned to 2 cores: 1713 s before the repair (e6e0e4e) and 1155 s after it
+       (9f66775), with the build from 827 s to 423 s, the tests from 332 s to 197 s and the faults from 188 s to
+       155 s. The spec rows stay near 340 s, bound by the replay. Each part is in ``doc/performance.md``.
    * - V11
      - The mcon moves type I by about 0.34%, but the committed nominal-device CSVs (held to the engine within
        0.01%), the direct bench's hand deck (within 1e-4) and the STA fixed-slew case (within 0.1%) held met1

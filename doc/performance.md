@@ -108,3 +108,38 @@ processes, and 28.98 s, 13.56 s and 4.09 s for the direct batch. Its 8-process s
 - The `.lib` route is still the expensive part of a batch deck, 6 to 8 times the sweep at every process count.
 - Each job pays its own deck load, so a type of five corners cut into two jobs loads its deck twice. With 8
   workers that costs one deck load per type against the idle cores it fills.
+
+## CI time
+
+CI runs on a clean clone with an empty HOME, pinned to 2 cores with `taskset`. Every part below comes from the
+file times of the clone, and each run was green with SIGNOFF PASS. Nothing else was started on the host during the
+runs of e6e0e4e, 96e744b and 9f66775. During the run of 6a599ac a build, a full ctest and a cold calibration ran on
+cores 2 to 5 and a build on cores 6 and 7.
+
+| Part | e6e0e4e | 6a599ac | 96e744b | 9f66775 |
+|---|---|---|---|---|
+| Packages, build and extraction | 827 s | 790 s | 553 s | 423 s |
+| `make test` | 332 s | 205 s | 196 s | 197 s |
+| Main job, study and findings sample | 31 s | 33 s | 33 s | 31 s |
+| Sign-off spec rows | 335 s | 326 s | 354 s | 349 s |
+| Sign-off faults | 188 s | 140 s | 165 s | 155 s |
+| Total | 1713 s | 1494 s | 1301 s | 1155 s |
+
+- e6e0e4e is the kit descriptor with the via stacks, built RelWithDebInfo, with a run cache keyed on absolute
+  paths, so that every integration case and every bench swept the corners cold.
+- 6a599ac adds the path-free cache key, the benches on the main job's cache and the ctest fixture `main_job`.
+- 96e744b builds at -O2 without debug information and with precompiled headers.
+- 9f66775 builds the tests' own sources at -O0 and starts the four longest cases first.
+
+The spec rows are bound by the `standin` bench, which replays the eight locked samples (about 300 s of the two
+cores), so they barely moved. In 9f66775 the `recovery` bench started no worker, `sta` found its 4 runs and
+`surface` 28 of its 40 in the main job's cache (the 20 corners and the 8 runs at the hidden points that the
+study had made).
+
+The build alone was also timed on 2 cores with `-j 2`, a clean build folder and ccache disabled. RelWithDebInfo
+took 781 s and made an 89 MB `wirco`. The Release build at -O2 with precompiled headers took 479 s and made a
+2.6 MB one, with 1.7 GB in `build/cmake`, nearly all of it the 15 precompiled headers. Both ran on cores 6 and 7
+while other work ran on cores 2 to 5. Later, side by side on cores 2 and 3 and on cores 4 and 5, that build took
+477 s and the same build with the tests' sources at -O0 took 370 s. The tests ran in 212 s and 217 s on those
+builds, so -O0 costs the tests nothing that shows. Of the 302 s saved by the first change, dropping `-g` gave
+about 236 s and the precompiled headers about 66 s (a Release build without them took 545 s).
