@@ -74,10 +74,9 @@ calib::MeasuredFile calibrated_measurement(const Paths& paths, const calib::Cali
 
 }  // namespace
 
-int run_direct_check(const Paths& paths, const fs::path& written_given, const fs::path& work_given,
+int run_direct_check(const Paths& paths, const fs::path& written, const fs::path& work_given,
                      const std::vector<int>& types, int workers)
 {
-    const fs::path written = written_given.empty() ? paths.out() : written_given;
     const fs::path work = bench_folder(paths, work_given, written);
 
     // INPUTS

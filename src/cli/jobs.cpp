@@ -177,6 +177,9 @@ std::vector<PointRun> run_job_groups(Project& project, const std::vector<JobGrou
     std::vector<std::vector<std::optional<spice::RunResult>>> cached(groups.size());
     std::vector<std::vector<std::size_t>> uncached(groups.size());
     std::vector<std::vector<fs::path>> new_entries(groups.size());
+    std::size_t total = 0;
+    std::size_t found = 0;
+    std::size_t found_read_only = 0;
     for (std::size_t index = 0; index < groups.size(); ++index) {
         const JobGroup& group = groups[index];
         spice::Engine& engine = project.select(group.type);
@@ -184,23 +187,18 @@ std::vector<PointRun> run_job_groups(Project& project, const std::vector<JobGrou
             const calib::ScalePoint& scales = group.points[point];
             fs::path entry;
             cached[index].push_back(engine.cached(scales.r_scale, scales.c_scale, &entry));
-            if (cached[index].back())
+            ++total;
+            if (const auto& run = cached[index].back()) {
+                ++found;
+                found_read_only += run->from_read_cache ? 1 : 0;
                 continue;
+            }
             uncached[index].push_back(point);
             new_entries[index].push_back(entry);
         }
     }
 
     // The benches count on the main job's cache, so their logs say how much of it served them.
-    std::size_t found = 0;
-    std::size_t found_read_only = 0;
-    std::size_t total = 0;
-    for (const auto& group_runs : cached)
-        for (const auto& run : group_runs) {
-            ++total;
-            found += run ? 1 : 0;
-            found_read_only += run && run->from_read_cache ? 1 : 0;
-        }
     const spice::EngineSettings& settings = project.engine().settings();
     if (settings.read_cache.empty())
         fmt::print("run cache: {} of {} found in {}\n", found, counted(total, "run"), settings.cache_folder.string());

@@ -46,12 +46,11 @@ const tech::LayerRc& layer_of(const std::vector<tech::LayerRc>& set, const std::
 int run_layer_rc_check(const Paths& paths, const fs::path& written, const fs::path& work)
 {
     // WRITTEN FILES
-    const fs::path written_folder = written.empty() ? paths.out() : written;
-    const fs::path run_folder = bench_folder(paths, work, written_folder) / "layer_rc_check";
+    const fs::path run_folder = bench_folder(paths, work, written) / "layer_rc_check";
 
-    const calib::CalibratedPoint point = written_point(written_folder);
+    const calib::CalibratedPoint point = written_point(written);
 
-    const fs::path script = written_folder / "layer_rc.tcl";
+    const fs::path script = written / "layer_rc.tcl";
     const tech::TechLef lef = tech::TechLef::read(paths.lef);
     std::vector<std::string> layers;
     for (const tech::RoutingLayer& layer : lef.routing_layers())

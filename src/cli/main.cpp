@@ -236,7 +236,9 @@ int main(int argc, char** argv)
         const std::filesystem::path standins_folder = resolved(paths, standins);
         if (standins.given() && !std::filesystem::is_directory(standins_folder))
             fail("--standins {} is not a folder", standins_folder.string());
-        const std::filesystem::path written_folder = resolved(paths, written);
+        if (read_cache.given() && !std::filesystem::is_directory(paths.read_cache))
+            fail("--read-cache {} is not a folder", paths.read_cache.string());
+        const std::filesystem::path written_folder = written.given() ? resolved(paths, written) : paths.out();
         const std::filesystem::path work_folder = resolved(paths, work);
 
         if (*kit_command)

@@ -217,15 +217,13 @@ Paths bench_paths(const Paths& paths, const std::filesystem::path& written, cons
 {
     Paths bench = paths;
     bench.out_folder = work;
-    if (!bench.read_cache.empty()) {
-        if (!std::filesystem::is_directory(bench.read_cache))
-            fail("--read-cache {} is not a folder", bench.read_cache.string());
-    } else if (std::filesystem::is_directory(written / "cache")) {
+    if (bench.read_cache.empty()) {
+        if (!std::filesystem::is_directory(written / "cache")) {
+            // A folder of models written by hand has no cache, and the bench then makes every run itself.
+            fmt::print("{} holds no run cache, so every run is made in the bench's own folder\n", written.string());
+            return bench;
+        }
         bench.read_cache = written / "cache";
-    } else {
-        // A folder of models written by hand has no cache, and the bench then makes every run itself.
-        fmt::print("{} holds no run cache, so every run is made in the bench's own folder\n", written.string());
-        return bench;
     }
     fmt::print("the bench reads the run cache {} and never writes it\n", bench.read_cache.string());
     return bench;

@@ -73,8 +73,8 @@ std::filesystem::path bench_folder(const Paths& paths, const std::filesystem::pa
 calib::CalibratedPoint written_point(const std::filesystem::path& written);
 
 // The paths of a bench that runs oscillators in work and reads the run cache of written, the main job's folder,
-// unless --read-cache names another, which must be a folder. The bench prints which cache it reads, or that
-// written holds none.
+// unless --read-cache names another (main checks that it is a folder). The bench prints which cache it reads, or
+// that written holds none.
 Paths bench_paths(const Paths& paths, const std::filesystem::path& written, const std::filesystem::path& work);
 
 // Runs program (openroad or sta) on a Tcl script in folder, which it empties first, with the variables set,
@@ -113,6 +113,8 @@ private:
 };
 
 // SUBCOMMANDS
+// A bench's written is the main job's folder (main gives the output folder when --written is absent), and its
+// work is the folder given by --work, empty for $SIGNOFF_DIR (bench_folder).
 int run_kit(const Paths& paths, bool cells_only);
 int run_netlists(const Paths& paths, const std::vector<int>& types);
 int run_sweep(const Paths& paths, const std::vector<int>& types, int workers);

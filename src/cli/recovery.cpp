@@ -46,10 +46,9 @@ void print_recovery(const calib::Recovery& recovery)
 
 }  // namespace
 
-int run_recovery(const Paths& paths, const fs::path& standins, const fs::path& written_given, const fs::path& work_given,
+int run_recovery(const Paths& paths, const fs::path& standins, const fs::path& written, const fs::path& work_given,
                  int workers)
 {
-    const fs::path written = written_given.empty() ? paths.out() : written_given;
     const fs::path work = bench_folder(paths, work_given, written);
     const Paths shared = bench_paths(paths, written, work);
     const fs::path folder = standins.empty() ? paths.root / "tests/cases/standin" : standins;

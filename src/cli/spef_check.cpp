@@ -35,9 +35,8 @@ fs::path existing(const fs::path& path, const char* what)
 
 }  // namespace
 
-int run_spef_check(const Paths& paths, const fs::path& written_given, const fs::path& work_given)
+int run_spef_check(const Paths& paths, const fs::path& written, const fs::path& work_given)
 {
-    const fs::path written = written_given.empty() ? paths.out() : written_given;
     const fs::path work = bench_folder(paths, work_given, written);
 
     // INPUTS

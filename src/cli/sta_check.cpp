@@ -153,10 +153,9 @@ void require_annotated(const readback::RingReport& report, const writers::CutRin
 
 }  // namespace
 
-int run_sta_check(const Paths& paths, const fs::path& written_given, const fs::path& work_given,
+int run_sta_check(const Paths& paths, const fs::path& written, const fs::path& work_given,
                   const std::vector<int>& types, int workers)
 {
-    const fs::path written = written_given.empty() ? paths.out() : written_given;
     const fs::path work = bench_folder(paths, work_given, written);
 
     // INPUTS

@@ -165,10 +165,10 @@ int run_sweep(const Paths& paths, const std::vector<int>& types, int workers)
     return 0;
 }
 
-int run_surface(const Paths& paths, const std::filesystem::path& written_given, const std::filesystem::path& work_given,
+int run_surface(const Paths& paths, const std::filesystem::path& written,
+                const std::filesystem::path& work_given,
                 const std::vector<int>& types, int workers)
 {
-    const std::filesystem::path written = written_given.empty() ? paths.out() : written_given;
     const std::filesystem::path work = bench_folder(paths, work_given, written);
     auto points = calib::read_scale_points(paths.root / "tests/cases/standin/hidden_points.toml");
     for (const auto& point : calib::read_scale_points(paths.root / "corners/unseen_points.toml"))

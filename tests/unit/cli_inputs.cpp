@@ -108,6 +108,13 @@ TEST(ProjectRoot, RelativePathOptionsFollowTheRoot)
               std::string::npos)
         << standins.output;
 
+    const Outcome read_cache = run_from(folder.path(), root_option + " --read-cache tests/cases/nothing sweep --types I",
+                                        folder.path() / "read_cache.txt");
+    EXPECT_EQ(read_cache.status, 1) << read_cache.output;
+    EXPECT_NE(read_cache.output.find("--read-cache " + (root / "tests/cases/nothing").string() + " is not a folder"),
+              std::string::npos)
+        << read_cache.output;
+
     const Outcome lef = run_from(folder.path(), root_option + " --lef nothing.tlef netlists", folder.path() / "lef.txt");
     EXPECT_EQ(lef.status, 1) << lef.output;
     EXPECT_NE(lef.output.find("--lef " + (root / "nothing.tlef").string() + " is not a file"), std::string::npos)

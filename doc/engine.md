@@ -24,7 +24,7 @@ Before it starts any worker, the main process looks every point up in the run ca
 
 A run is cached in `build/wirco/cache/` under the SHA-256 of the deck text, the alter commands as sent, the transient and meter settings, the thread setting, the seed and the ngspice version, together with every file that the deck includes. Every path in the key is written relative to the first folder that holds it, in this order: the output folder (`out/netlists/rosc_type1.sp`), the project root (`root/...`) and `$PDK_ROOT` (`$PDK_ROOT/sky130A/...`). That holds for the `.include` and `.lib` lines of the deck text and for the list of included files, which also carries each file's SHA-256. A calibration written to another folder or from another clone therefore finds the main job's entries, while one changed byte in any included file misses. The look-up by scale factors takes the element values of the run it stands for, so a point is looked up under exactly the alters that it would send.
 
-The main process prints how many of its runs each cache answered. `--read-cache DIR` adds a cache that is looked up after the output folder's own and is never written, not even to delete a torn entry. The `surface`, `recovery` and `sta` benches read the main job's cache this way (`build/wirco/cache`, or that of `--written`) and store their own runs under their own folder. In the sign-off on the 8-core host on 2026-12-21 at 07:41 UTC the main job's cache answered the 20 corners of `surface` (whose 20 unseen points ran), all 40 corner runs of `recovery` and the 4 calibrated runs of `sta`. In CI, where `wirco study` has run the hidden points into the same cache before the sign-off, `surface` found 28 of its 40 runs there (CI of commit 9f66775, doc/performance.md).
+The main process prints how many of its runs each cache answered. `--read-cache DIR` adds a cache that is looked up after the output folder's own and is never written, not even to delete a torn entry. A `--read-cache` that is not a folder fails before any run. The `surface`, `recovery` and `sta` benches read the main job's cache this way (`build/wirco/cache`, or that of `--written`) and store their own runs under their own folder. In the sign-off on the 8-core host on 2026-12-21 at 07:41 UTC the main job's cache answered the 20 corners of `surface` (whose 20 unseen points ran), all 40 corner runs of `recovery` and the 4 calibrated runs of `sta`. In CI, where `wirco study` has run the hidden points into the same cache before the sign-off, `surface` found 28 of its 40 runs there (CI of commit 9f66775, doc/performance.md).
 
 ## Settings
 
