@@ -6,7 +6,7 @@ Everything that the kit supplies is named in one descriptor, `kits/sky130hd.toml
 
 Each stage wire runs on met1 and reaches the cells' pins on li1 through one mcon at each end. The tech LEF reader reads every cut layer's `RESISTANCE`, and the deck builder writes each end's stack as one resistor (`rvia<stage>_a` at the driver, `rvia<stage>_b` at the load) at the LEF's 9.30 ohm. The corners and the calibrated point scale the wire's R and C only, the engine never alters a stack and reads every stack back after its alters, and the SPEF carries both stacks at nominal in each net's `*RES`.
 
-All four oscillator types of the paper's Table I are built, with the corner sweep, the surface fits and the checks of both against direct runs. The runs go to worker processes, at most one per core, and a type's points are split over several workers when the workers outnumber the types. `wirco calibrate` reads a measured CSV of median periods and projects it onto the four surfaces to find (R_si, C_si), with its spread by bootstrap over the Monte Carlo samples behind the medians. With those samples it also runs every type at (R_si, C_si) and draws, per type, the histogram of each sample's period error at every corner and at the calibrated one. The stand-in measurements are 100 committed Monte Carlo samples at two hidden points (doc/standin.md), and the oscillator study (doc/oscillator_study.md) measures their bias, noise and recovery margin. When no flag is raised, it writes the calibrated models: the layer RC for OpenROAD, and a SPEF and a cut Verilog netlist of every oscillator for OpenSTA. Every calibration also writes a findings report for the designer (doc/findings.md): the nearest corner, whether silicon lies inside the corners' span, every corner's period error with the optimistic ones marked, the long-wire margin, and the distance of a scribe-line pair when one is given. Two benches read them back with the tools that consume them, a third plays the layer RC back in plain ngspice decks against the measured medians, and a fourth times each SPEF's ring path in OpenSTA against the engine's half-period. The sign-off plants four faults and requires each to fail a recovery row. `signoff/pending` lists everything that is not built yet.
+All four oscillator types of the paper's Table I are built, with the corner sweep, the surface fits and the checks of both against direct runs. The runs go to worker processes, at most one per core, and a type's points are split over several workers when the workers outnumber the types. `wirco calibrate` reads a measured CSV of median periods and projects it onto the four surfaces to find (R_si, C_si), with its spread by bootstrap over the Monte Carlo samples behind the medians. With those samples it also runs every type at (R_si, C_si) and draws, per type, the histogram of each sample's period error at every corner and at the calibrated one. The stand-in measurements are 100 committed Monte Carlo samples at two hidden points (doc/standin.md), and the oscillator study (doc/oscillator_study.md) measures their bias, noise and recovery margin. The engine and the stand-ins drive the enable from an ideal source and put no load on y1 beyond the ring, and the recovery holds for rings driven and loaded so. A cell that drives the enable or reads y1 out on a chip is not modelled, and it can move R_si past the 3 % bound. When no flag is raised, the calibration writes the calibrated models: the layer RC for OpenROAD, and a SPEF and a cut Verilog netlist of every oscillator for OpenSTA. Every calibration also writes a findings report for the designer (doc/findings.md): the nearest corner, whether silicon lies inside the corners' span, every corner's period error with the optimistic ones marked, the long-wire margin, and the distance of a scribe-line pair when one is given. Two benches read them back with the tools that consume them, a third plays the layer RC back in plain ngspice decks against the measured medians, and a fourth times each SPEF's ring path in OpenSTA against the engine's half-period. The sign-off plants four faults and requires each to fail a recovery row. `signoff/pending` lists everything that is not built yet.
 
 ## Fresh machine
 

@@ -18,7 +18,7 @@ type,device_corner,median_period_ps,samples
 I,tt,624.7873,100
 ```
 
-The header names the unit (`median_period_ps` or `median_period_ns`), and `_ns` values are converted to ps. Every row is at device corner `tt`, each type appears once, periods are finite decimal numbers above zero, and `samples` is a positive whole number. A hexadecimal float such as `0x1.37p+9`, a number with blanks around it and a UTF-8 byte-order mark at the start of the file are errors. Every other line is an error that names its line. The comment lines are echoed in `calibration.md`.
+The header names the unit (`median_period_ps` or `median_period_ns`), and `_ns` values are converted to ps. Every row is at device corner `tt`. The periods must be measured on tt dies at the engine's supply and temperature (1.8 V and 25 C), because the projection reads a shift of the devices, the supply or the temperature as a shift of wire R and C, and even a small one can move R_si past the 3 % bound without raising a flag. Each type appears once, periods are finite decimal numbers above zero, and `samples` is a positive whole number. A hexadecimal float such as `0x1.37p+9`, a number with blanks around it and a UTF-8 byte-order mark at the start of the file are errors. Every other line is an error that names its line. The comment lines are echoed in `calibration.md`.
 
 The corner spec's scale factors must lie inside the projection's box (0.2 to 5), so a slip such as 11.7 for 1.17 fails naming the corner and the key.
 

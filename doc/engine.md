@@ -5,7 +5,9 @@ typical section of the model library that the kit descriptor names (tt of sky130
 so ngspice parses only that corner's files, then includes the oscillator netlist from `build/wirco/netlists/`.
 Supply and temperature are the tt Liberty's `nom_voltage` and `nom_temperature`. The deck is loaded once per type,
 and every corner or point is set by `alter` on the flattened wire elements, each read back before the transient
-starts.
+starts. The engine and the stand-ins drive the enable from an ideal source and put no load on y1 beyond
+the ring, and the recovery holds for rings driven and loaded so. A cell that drives the enable or reads y1 out on a
+chip is not modelled, and it can move R_si past the 3 % bound.
 
 Each stage wire reaches the cells' pins on li1 through one mcon at each end, written as `rvia<stage>_a` at the
 driver and `rvia<stage>_b` at the load at the tech LEF's 9.30 ohm. The corners scale the wire alone, so the engine
